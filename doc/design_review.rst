@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the review of the plan is listed below with the fix taken into the plan and the test or run that will cover it. At this stage only the Half-C schematics, the device counter and the sign-off configuration exist, so most rows name a part that is not built yet. Nothing in this table has been simulated by the project.
+Each finding of the review of the plan is listed below with the fix taken into the plan and the test or run that will cover it. At this stage only the Half-C schematics, the device counter and the sign-off configuration exist, so most rows name a part that is not built yet. Nothing in this table has been simulated by the project. Every figure in the failing-case column is quoted from the runs and estimates of the plan's review (Design review of the architecture, the finding of the same row), not from a run of this repository.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ Each finding of the review of the plan is listed below with the fix taken into t
 Cases of the second review
 --------------------------
 
-Five more cases were found by reading the plan. None has been simulated here yet. They are listed so that the part they concern takes them in.
+Five more cases were found by reading the plan in a second review, in which nothing was simulated. Their figures are that review's arithmetic on the plan's numbers, and none has been simulated here yet. They are listed so that the part they concern takes them in.
 
 .. list-table::
    :header-rows: 1
