@@ -1,0 +1,125 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from uguisu import tech
+from uguisu.cells.__main__ import GENERATORS
+from uguisu.views.lef import LefError, abstract, write
+
+ROOT = Path(__file__).resolve().parents[1]
+PORTS = ["A", "Y", "VDD", "VSS"]
+
+
+def draw(path, width=0.96, height=3.78, origin=(0, 0), labels=None, extra_metal=()):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("probe")
+    boundary = layout.layer(*tech.PR_BOUNDARY)
+    metal = layout.layer(*tech.METAL1)
+    text = layout.layer(*tech.METAL1_TEXT)
+    x0, y0 = origin
+    cell.shapes(boundary).insert(db.DBox(x0, y0, x0 + width, y0 + height))
+    boxes = {
+        "VSS": db.DBox(0, -0.22, width, 0.22),
+        "VDD": db.DBox(0, 3.56, width, 4.0),
+        "A": db.DBox(0.37, 1.0, 0.59, 1.42),
+        "Y": db.DBox(0.80, 0.6, 0.90, 3.0),
+    }
+    for box in list(boxes.values()) + list(extra_metal):
+        cell.shapes(metal).insert(box)
+    for name, point in (labels or {name: box.center() for name, box in boxes.items()}).items():
+        cell.shapes(text).insert(db.DText(name, point.x, point.y))
+    layout.write(str(path))
+    return path
+
+
+def test_abstract_of_a_clean_cell(tmp_path):
+    text = abstract(draw(tmp_path / "probe.gds"), "probe", PORTS)
+    assert "SIZE 0.960 BY 3.780 ;" in text
+    assert "SITE CoreSite ;" in text
+    assert "PIN Y\n    DIRECTION OUTPUT" in text
+    assert "PIN A\n    DIRECTION INPUT" in text
+    assert "USE GROUND" in text and "USE POWER" in text
+    assert "OBS" not in text
+
+
+def test_unlabelled_metal_is_obstruction(tmp_path):
+    gds = draw(tmp_path / "probe.gds", extra_metal=[db.DBox(0.3, 2.5, 0.6, 2.8)])
+    text = abstract(gds, "probe", PORTS)
+    assert "OBS\n    LAYER Metal1 ;\n      RECT 0.300 2.500 0.600 2.800 ;" in text
+
+
+def test_width_just_past_a_site_fails(tmp_path):
+    with pytest.raises(LefError, match="whole number of sites"):
+        abstract(draw(tmp_path / "probe.gds", width=0.965), "probe", PORTS)
+
+
+def test_height_of_no_site_fails(tmp_path):
+    with pytest.raises(LefError, match="fits no site"):
+        abstract(draw(tmp_path / "probe.gds", height=3.785), "probe", PORTS)
+
+
+def test_boundary_off_the_origin_fails(tmp_path):
+    with pytest.raises(LefError, match="origin"):
+        abstract(draw(tmp_path / "probe.gds", origin=(0.005, 0)), "probe", PORTS)
+
+
+def test_missing_label_fails(tmp_path):
+    labels = {"A": db.DPoint(0.48, 1.2), "VDD": db.DPoint(0.4, 3.78), "VSS": db.DPoint(0.4, 0)}
+    with pytest.raises(LefError, match="differ from the schematic ports"):
+        abstract(draw(tmp_path / "probe.gds", labels=labels), "probe", PORTS)
+
+
+def test_label_off_metal_fails(tmp_path):
+    labels = {"A": db.DPoint(0.2, 2.5), "Y": db.DPoint(0.85, 2.0), "VDD": db.DPoint(0.4, 3.78), "VSS": db.DPoint(0.4, 0)}
+    with pytest.raises(LefError, match="on no Metal1"):
+        abstract(draw(tmp_path / "probe.gds", labels=labels), "probe", PORTS)
+
+
+def test_two_ports_on_one_wire_fail(tmp_path):
+    gds = draw(tmp_path / "probe.gds", extra_metal=[db.DBox(0.5, 1.2, 0.85, 1.3)])
+    with pytest.raises(LefError, match="shares its Metal1"):
+        abstract(gds, "probe", PORTS)
+
+
+def test_garbled_gds_fails_and_writes_nothing(tmp_path):
+    gds = tmp_path / "probe.gds"
+    gds.write_bytes(b"not a stream file")
+    out = tmp_path / "probe.lef"
+    with pytest.raises(RuntimeError):
+        write(gds, ROOT / "cells/uguisu_half_c_1.spice", "uguisu_half_c_1", out)
+    assert not out.exists()
+
+
+def test_missing_cell_fails(tmp_path):
+    with pytest.raises(LefError, match="has no cell"):
+        abstract(draw(tmp_path / "probe.gds"), "uguisu_half_c_1", PORTS)
+
+
+@pytest.mark.parametrize("name", sorted(GENERATORS))
+def test_signal_pins_reach_a_routing_grid_point(tmp_path, name):
+    # every signal pin holds a crossing of the 0.48 um vertical and 0.42 um horizontal tracks
+    cell = GENERATORS[name].build()
+    for pin, boxes in cell.pins.items():
+        if pin in ("VDD", "VSS"):
+            continue
+        hits = [
+            (x0, y0, x1, y1)
+            for x0, y0, x1, y1 in boxes
+            if any(x0 <= k * tech.TRACK_X <= x1 for k in range(20)) and any(y0 <= j * tech.TRACK_Y <= y1 for j in range(10))
+        ]
+        assert hits, f"{name}: pin {pin} misses the routing grid"
+
+
+@pytest.mark.parametrize("name", sorted(GENERATORS))
+def test_committed_lef_matches_the_generator(tmp_path, name):
+    gds = GENERATORS[name].build().write(tmp_path)
+    out = tmp_path / f"{name}.lef"
+    write(gds, ROOT / "cells" / f"{name}.spice", name, out)
+    assert out.read_text() == (ROOT / "lef" / f"{name}.lef").read_text()
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        abstract(tmp_path / "absent.gds", "probe", PORTS)
