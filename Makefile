@@ -1,14 +1,17 @@
 # ihp-gdsfactory is installed with --no-deps, after its dependencies, because its own pins conflict with gdsfactory 9.51
 PYTHON312 ?= $(shell ls -d /root/.pyenv/versions/3.12*/bin/python 2>/dev/null | tail -n 1)
 VENV := .venv
-PY := $(VENV)/bin/python
+PY := $(CURDIR)/$(VENV)/bin/python
+SIGNOFF ?= signoff
 export UV_CACHE_DIR ?= $(CURDIR)/build/uv-cache
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup cells check test signoff clean
+CELLS := uguisu_half_c_1 uguisu_clocked_half_c_1
 
-all: setup cells
+.PHONY: all setup cells extract lef lib verilog views block update-views check test signoff clean
+
+all: setup views block
 
 setup: $(VENV)/.done
 
@@ -21,14 +24,41 @@ $(VENV)/.done: pyproject.toml
 	$(PY) -c "import gdsfactory, ihp, klayout.db"
 	touch $@
 
+# layouts and the netlists that every simulation uses
 cells: setup
-	@echo "cells: no layout generator is written yet; see signoff/pending"
+	$(PY) -m uguisu.cells --out build/gds $(CELLS)
+
+extract: cells
+	$(SIGNOFF) extract signoff/uguisu.toml
+
+# views are built under build/; update-views copies them over the committed ones
+lef: cells
+	$(PY) -m uguisu.views.lef --out build/lef $(CELLS)
+
+lib: extract lef
+	$(PY) -m uguisu.characterise --out build/lib
+
+verilog: lib
+	$(PY) -m uguisu.views.verilog --lib-dir build/lib --out build/verilog
+
+views: lef lib verilog
+
+update-views: views
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+# shuttle_core, placed and routed with the committed views
+block: cells
+	test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }
+	$(PY) -m uguisu.die.shuttle_core block/shuttle_core.toml block/shuttle_core.v
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk
 
 test: setup
 	$(PY) -m pytest -q
 
 signoff:
-	signoff run signoff/uguisu.toml
+	$(SIGNOFF) run signoff/uguisu.toml
 
 check: test signoff
 

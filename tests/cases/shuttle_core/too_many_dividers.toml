@@ -1,0 +1,7 @@
+module = "too_many_dividers"
+
+[[ring]]
+name = "half_c"
+stage = "uguisu_half_c_1"
+stages = 20
+divider_stages = 9

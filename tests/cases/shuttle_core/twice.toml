@@ -1,0 +1,13 @@
+module = "twice"
+
+[[ring]]
+name = "half_c"
+stage = "uguisu_half_c_1"
+stages = 20
+divider_stages = 4
+
+[[ring]]
+name = "half_c"
+stage = "uguisu_clocked_half_c_1"
+stages = 20
+divider_stages = 3

@@ -1,0 +1,296 @@
+/* a small typical Liberty for the Verilog writer's tests */
+library (uguisu_typ_1p20V_25C) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  lu_table_template (TIMING_DELAY_7x7ds1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966");
+    index_2 ("0.001, 0.0234");
+  }
+  cell (uguisu_half_c_1) {
+    area : 7.2576;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0013;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0013;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      three_state : "A & !B";
+      capacitance : 0.0017;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : three_state_enable;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.02, 0.08", \
+          "0.05, 0.114" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.01, 0.1", \
+          "0.1, 0.1" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : three_state_disable;
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.001, 0.001", \
+          "-0.027, -0.027" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.02, 0.02", \
+          "0.05, 0.05" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : three_state_enable;
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.016, 0.06", \
+          "0.04, 0.101" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.01, 0.07", \
+          "0.07, 0.08" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : three_state_disable;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "-0.004, -0.004", \
+          "-0.038, -0.038" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.01, 0.01", \
+          "0.05, 0.05" \
+          );
+        }
+      }
+    }
+  }
+  cell (uguisu_clocked_half_c_1) {
+    area : 10.8864;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0013;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0013;
+    }
+    pin (CLK) {
+      direction : input;
+      capacitance : 0.0013;
+    }
+    pin (CLK_N) {
+      direction : input;
+      capacitance : 0.0013;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      three_state : "!CLK | (A & !B)";
+      capacitance : 0.0022;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : three_state_enable;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.02, 0.1", \
+          "0.15, 0.3" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.03, 0.2", \
+          "0.2, 0.2" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.02, 0.1", \
+          "0.11, 0.142" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.02, 0.1", \
+          "0.14, 0.14" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : three_state_disable;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0, 0", \
+          "0.05, 0.1" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.01, 0.01", \
+          "0.05, 0.05" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0, 0", \
+          "-0.016, -0.016" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.01, 0.01", \
+          "0.05, 0.05" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : three_state_enable;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.04, 0.17", \
+          "0.17, 0.195" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.03, 0.2", \
+          "0.2, 0.2" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : three_state_disable;
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.015, 0.015", \
+          "-0.007, -0.007" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.01, 0.01", \
+          "0.05, 0.05" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : three_state_enable;
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.03, 0.12", \
+          "0.12, 0.153" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.02, 0.14", \
+          "0.14, 0.14" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : three_state_disable;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.001, 0.001", \
+          "-0.02, -0.02" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+          "0.02, 0.02", \
+          "0.05, 0.05" \
+          );
+        }
+      }
+    }
+  }
+}

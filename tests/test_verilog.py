@@ -1,0 +1,116 @@
+import dataclasses
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from uguisu.characterise import config
+from uguisu.views import verilog
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+BENCH = """`timescale 1ns / 1ps
+module bench;
+  reg a, b;
+  wire y;
+  uguisu_half_c_1 element (.A(a), .B(b), .Y(y));
+  initial begin
+    a = 1; b = 1;
+    #1 $display("%b", y);
+    b = 0;
+    #1 $display("%b", y);
+    a = 0;
+    #0.05 $display("%b", y);
+    #1 $display("%b", y);
+    $finish(0);
+  end
+endmodule
+"""
+
+
+@pytest.fixture
+def work(request):
+    folder = ROOT / "build" / "tests" / request.node.name.replace("[", "_").replace("]", "")
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    return folder
+
+
+def library_with(case):
+    """The project's cells, with the typical corner's Liberty taken from a test case."""
+    lib = config.read("signoff/uguisu.toml", ROOT)
+    corners = tuple(dataclasses.replace(c, lib=f"tests/cases/{case}") if c.process == "tt" else c
+                    for c in lib.corners)
+    return dataclasses.replace(lib, corners=corners)
+
+
+def texts(case="verilog_typ.lib"):
+    found = verilog.verilog_texts(library_with(case), ROOT, "python -m uguisu.views.verilog")
+    return {path.stem: text for path, text in found.items()}
+
+
+def test_model_holds_function_three_state_and_table_delays():
+    text = texts()["uguisu_half_c_1"]
+    assert text.startswith("// uguisu_half_c_1: written by python -m uguisu.views.verilog from "
+                           "tests/cases/verilog_typ.lib")
+    assert "module uguisu_half_c_1 (A, B, Y);" in text
+    assert "assign Y = (A & ~B) ? 1'bz : ~A;" in text
+    assert "(A => Y) = (0.114, -0.027);" in text
+    assert "(B => Y) = (-0.038, 0.101);" in text
+
+
+@pytest.mark.parametrize("enable, disable", [("0.15, 0.3", "0.05, 0.1"), ("0.15, 0.1", "0.05, 0.3")])
+def test_greatest_rise_table_is_taken_in_either_order(work, enable, disable):
+    text = (CASES / "verilog_typ.lib").read_text()
+    text = text.replace('"0.15, 0.3"', f'"{enable}"').replace('"0.05, 0.1"', f'"{disable}"')
+    (work / "typ.lib").write_text(text)
+    lib = library_with("verilog_typ.lib")
+    lib = dataclasses.replace(lib, corners=tuple(dataclasses.replace(c, lib="typ.lib") if c.process == "tt" else c
+                                                 for c in lib.corners))
+    found = verilog.verilog_texts(lib, work, "python -m uguisu.views.verilog")
+    assert "(CLK => Y) = (0.3, 0.142);" in found[work / "verilog" / "uguisu_clocked_half_c_1.v"]
+
+
+@pytest.mark.parametrize("case, word", [("verilog_off_grid.lib", "grid"), ("verilog_short_row.lib", "values"),
+                                        ("no_such.lib", "no Liberty")])
+def test_garbled_or_missing_table_fails(case, word):
+    with pytest.raises(verilog.VerilogError, match=word):
+        texts(case)
+
+
+def test_ports_that_differ_from_liberty_fail():
+    lib = library_with("verilog_typ.lib")
+    cell = dataclasses.replace(lib.cells[0], ports=("A", "B", "C", "Y", "VDD", "VSS"))
+    with pytest.raises(verilog.VerilogError, match="ports"):
+        verilog.verilog_texts(dataclasses.replace(lib, cells=(cell,)), ROOT, "python -m uguisu.views.verilog")
+
+
+def test_liberty_and_models_in_folders_of_their_own(work, monkeypatch):
+    shutil.copytree(ROOT / "signoff", work / "signoff")
+    (work / "built").mkdir()
+    shutil.copy(CASES / "verilog_typ.lib", work / "built/uguisu_typ_1p20V_25C.lib")
+    monkeypatch.chdir(work)
+    assert verilog.main(["--lib-dir", "built", "--out", "models"]) == 0
+    text = (work / "models/uguisu_half_c_1.v").read_text()
+    assert text.startswith("// uguisu_half_c_1: written by python -m uguisu.views.verilog --lib-dir built --out models "
+                           "from built/uguisu_typ_1p20V_25C.lib")
+    assert not (work / "verilog").exists()
+
+
+def test_missing_liberty_writes_nothing(work, monkeypatch, capsys):
+    shutil.copytree(ROOT / "signoff", work / "signoff")
+    monkeypatch.chdir(work)
+    assert verilog.main([]) == 1
+    assert "no Liberty" in capsys.readouterr().err
+    assert not (work / "verilog").exists()
+
+
+def test_icarus_floats_and_drives_the_output(work):
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
+    (work / "cell.v").write_text(texts()["uguisu_half_c_1"])
+    (work / "bench.v").write_text(BENCH)
+    subprocess.run(["iverilog", "-gspecify", "-o", "bench.vvp", "bench.v", "cell.v"], cwd=work, check=True)
+    shown = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=work, check=True, capture_output=True, text=True)
+    assert shown.stdout.split() == ["0", "z", "z", "1"]

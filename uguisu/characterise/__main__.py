@@ -1,0 +1,51 @@
+import argparse
+import sys
+from pathlib import Path
+
+from uguisu.characterise import config, kit, run
+
+
+def _area(text):
+    name, _, value = text.partition("=")
+    try:
+        return name, float(value)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not CELL=UM2") from None
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="python -m uguisu.characterise",
+                                     description="Characterise the library's cells with ngspice and write Liberty.")
+    parser.add_argument("config", nargs="?", default="signoff/uguisu.toml")
+    parser.add_argument("--schematic", action="store_true",
+                        help="simulate the schematics instead of the extracted netlists (while no layout exists)")
+    parser.add_argument("--area", action="append", type=_area, default=[], metavar="CELL=UM2",
+                        help="area of a cell that has no LEF yet")
+    parser.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    parser.add_argument("--workers", type=int, default=run.MOST_WORKERS)
+    parser.add_argument("--out", help="folder for the Liberty files (default: the paths of the configuration)")
+    arguments = parser.parse_args(argv)
+
+    command = " ".join(["python -m uguisu.characterise", *argv])
+    start = run.clock()
+    try:
+        lib = config.read(arguments.config, Path.cwd())
+        texts = run.characterise(kit.load(lib.kit), lib, Path.cwd(),
+                                 source="schematic" if arguments.schematic else "extracted",
+                                 areas=dict(arguments.area), corners=arguments.corner,
+                                 workers=arguments.workers, out=arguments.out, command=command)
+    except run.FAILURES as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    run.write(texts)
+    timing = run.measured(*start)
+    for path in texts:
+        print(f"wrote {path.relative_to(Path.cwd())}")
+    print(f"characterise: {len(texts)} corners, {len(lib.cells)} cells, wall {timing.wall_s:.1f} s, "
+          f"CPU {timing.cpu_s:.1f} s, {timing.cores} cores")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,182 @@
+"""The sign-off configuration as the characteriser reads it."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from uguisu.characterise import logic
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SUPPLIES = ("VDD", "VSS")
+
+# Liberty function and three-state condition of each output; the configuration gives ports and legal states
+OUTPUTS = {
+    "uguisu_half_c_1": {"Y": ("!A", "A & !B")},
+    "uguisu_clocked_half_c_1": {"Y": ("!A", "!CLK | (A & !B)")},
+}
+
+
+class ConfigError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    lib: str
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    inputs: tuple
+    output: str
+    function: str
+    three_state: str
+    legal: str
+    schematic: str
+    layout: str
+    lefs: tuple
+
+
+@dataclass(frozen=True)
+class Library:
+    kit: str
+    cells: tuple
+    corners: tuple
+    config: str
+
+
+def _read_toml(path):
+    if not path.is_file():
+        raise ConfigError(f"no configuration {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}") from None
+
+
+def _merged(root, path, seen=()):
+    """The configuration with its included files, corners merged by name."""
+    if path in seen:
+        raise ConfigError(f"{path} includes itself")
+    data = _read_toml(path)
+    merged = {"corner": [], "cell": []}
+    includes = data.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        part = _merged(root, root / name, seen + (path,))
+        for key, value in part.items():
+            if key in ("corner", "cell"):
+                merged[key] += value
+            elif key in merged and merged[key] != value:
+                raise ConfigError(f"{key} differs between {path} and {name}")
+            else:
+                merged[key] = value
+    for key, value in data.items():
+        if key == "include":
+            continue
+        if key in ("corner", "cell"):
+            if not isinstance(value, list):
+                raise ConfigError(f"{path}: {key} must be an array of tables")
+            merged[key] += value
+        elif key in merged and merged[key] != value:
+            raise ConfigError(f"{key} is given twice, in {path} and an included file")
+        else:
+            merged[key] = value
+    return merged
+
+
+def _by_name(entries, what):
+    joined = {}
+    for entry in entries:
+        name = entry.get("name")
+        if not isinstance(name, str) or not name:
+            raise ConfigError(f"a [[{what}]] entry has no name")
+        current = joined.setdefault(name, {})
+        for key, value in entry.items():
+            if key in current and current[key] != value:
+                raise ConfigError(f"{what} {name}: {key} is given twice with different values")
+            current[key] = value
+    return joined
+
+
+def _number(corner, key):
+    value = corner.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ConfigError(f"corner {corner['name']}: {key} must be a number, not {value!r}")
+    return float(value)
+
+
+def _corner(entry):
+    name = entry["name"]
+    process = entry.get("process")
+    if process not in PROCESSES:
+        raise ConfigError(f"corner {name}: process {process!r} is none of {', '.join(PROCESSES)}")
+    vdd = _number(entry, "vdd")
+    if not 0.5 <= vdd <= 2.0:
+        raise ConfigError(f"corner {name}: vdd {vdd} V is outside 0.5 to 2.0 V")
+    temp = _number(entry, "temp")
+    if not -55 <= temp <= 175:
+        raise ConfigError(f"corner {name}: temp {temp} C is outside -55 to 175 C")
+    libs = entry.get("lib")
+    if not isinstance(libs, list) or len(libs) != 1 or not isinstance(libs[0], str):
+        raise ConfigError(f"corner {name}: lib must name exactly one Liberty file")
+    return Corner(name, process, vdd, temp, libs[0])
+
+
+def _cell(name, entry, library):
+    if name not in OUTPUTS:
+        raise ConfigError(f"cell {name} has no Liberty function in the characteriser")
+    ports = entry.get("ports")
+    if not isinstance(ports, str) or not ports.split():
+        raise ConfigError(f"cell {name}: ports are missing")
+    ports = tuple(ports.split())
+    if len(set(ports)) != len(ports):
+        raise ConfigError(f"cell {name}: a port is listed twice")
+    outputs = OUTPUTS[name]
+    if len(outputs) != 1:
+        raise ConfigError(f"cell {name}: exactly one output is characterised")
+    (output, (function, three_state)), = outputs.items()
+    inputs = tuple(p for p in ports if p != output and p not in SUPPLIES)
+    missing = [p for p in (output, *SUPPLIES) if p not in ports]
+    if missing:
+        raise ConfigError(f"cell {name}: ports lack {' '.join(missing)}")
+    legal = entry.get("legal", library.get("legal", "1"))
+    for text in (function, three_state, legal):
+        try:
+            unknown = logic.variables(logic.parse(text)) - set(inputs)
+        except logic.ExpressionError as error:
+            raise ConfigError(f"cell {name}: {error}") from None
+        if unknown:
+            raise ConfigError(f"cell {name}: {text!r} names {' '.join(sorted(unknown))}, which are no inputs")
+    schematic = entry.get("schematic", library.get("schematic"))
+    if not isinstance(schematic, str):
+        raise ConfigError(f"cell {name}: no schematic pattern")
+    layout = entry.get("layout", library.get("layout", ""))
+    lefs = entry.get("lef", library.get("lef", []))
+    lefs = [lefs] if isinstance(lefs, str) else lefs
+    return Cell(name, ports, inputs, output, function, three_state, legal, schematic.format(cell=name),
+                layout.format(cell=name), tuple(lef.format(cell=name) for lef in lefs))
+
+
+def read(config, root):
+    root = Path(root)
+    data = _merged(root, root / config)
+    kit = data.get("kit")
+    if not isinstance(kit, str):
+        raise ConfigError(f"{config}: no kit")
+    library = data.get("library", {})
+    names = library.get("cells")
+    if not isinstance(names, list) or not names:
+        raise ConfigError(f"{config}: [library] lists no cells")
+    entries = _by_name(data["cell"], "cell")
+    cells = tuple(_cell(name, entries.get(name, {}), library) for name in names)
+    corners = tuple(_corner(entry) for entry in _by_name(data["corner"], "corner").values())
+    if not corners:
+        raise ConfigError(f"{config}: no [[corner]]")
+    return Library(kit, cells, corners, str(config))

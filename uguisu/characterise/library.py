@@ -1,0 +1,218 @@
+"""Liberty text of a characterised library."""
+
+import re
+from pathlib import Path
+
+from uguisu.characterise import arcs, liberty
+from uguisu.characterise.liberty import number
+
+
+class LibraryError(ValueError):
+    pass
+
+
+def lef_area(path, cell):
+    """Area of MACRO CELL from the SIZE statement of a LEF file, in um2."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibraryError(f"no LEF {path}")
+    text = path.read_text()
+    macro = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
+    if not macro:
+        raise LibraryError(f"{path} has no MACRO {cell}")
+    sizes = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
+    if len(sizes) != 1:
+        raise LibraryError(f"{path}: MACRO {cell} has {len(sizes)} SIZE statements, not one")
+    try:
+        width, height = (float(v) for v in sizes[0])
+    except ValueError:
+        raise LibraryError(f"{path}: SIZE {' BY '.join(sizes[0])} is not numeric") from None
+    if width <= 0 or height <= 0:
+        raise LibraryError(f"{path}: SIZE {width} BY {height} is not positive")
+    return width * height
+
+
+def slowest(results, at):
+    """The result whose delay at grid point AT is the greatest."""
+    return max(results, key=lambda r: r.delay[at])
+
+
+def pin_energy(results, i):
+    """Energy of a steady toggle's edge, averaged over side states."""
+    return sum(r.toggle_energy[(i,)] for r in results) / len(results)
+
+
+def swing_energy(results, at):
+    """Energy that the output's swing adds to its edge, averaged over side states.
+
+    An enable edge also moves the pin's own nodes, which its steady toggle already counts.
+    """
+    total = 0.0
+    for r in results:
+        own = r.toggle_energy[(at[0],)] if r.event.kind == "three_state_enable" else 0.0
+        total += r.energy[at] - own
+    return total / len(results)
+
+
+def complements(events):
+    """Map each complementary pin to the primary pin that it switches with."""
+    return {event.moved[1]: event.moved[0] for event in events if len(event.moved) == 2}
+
+
+def energy_share(pin, pairs):
+    """Share of a paired edge's energy that each pin of the pair carries, so that the pair adds up to it."""
+    return 0.5 if pin in pairs or pin in pairs.values() else 1.0
+
+
+def _pin_edge(event, pin):
+    """Edge of PIN in EVENT; a complementary pin moves against the primary one."""
+    if pin == event.pin:
+        return event.edge
+    return "fall" if event.edge == "rise" else "rise"
+
+
+def _grid_values(grid, value):
+    return [[value(i, j) for j in range(len(grid.loads))] for i in range(len(grid.slews))]
+
+
+def capacitance_figures(values, what):
+    """Least, mean and greatest of the capacitances measured over side states."""
+    if not values:
+        raise LibraryError(f"no capacitance was measured for {what}")
+    if min(values) <= 0:
+        raise LibraryError(f"{what}: a capacitance of {min(values):.4g} pF is not positive")
+    return min(values), sum(values) / len(values), max(values)
+
+
+def _write_capacitance(writer, rises, falls, what):
+    rise = capacitance_figures(rises, f"{what} rising")
+    fall = capacitance_figures(falls, f"{what} falling")
+    writer.attribute("capacitance", number((rise[1] + fall[1]) / 2))
+    writer.attribute("rise_capacitance", number(rise[1]))
+    writer.line(f"rise_capacitance_range ({number(rise[0])}, {number(rise[2])});")
+    writer.attribute("fall_capacitance", number(fall[1]))
+    writer.line(f"fall_capacitance_range ({number(fall[0])}, {number(fall[2])});")
+
+
+def write_cell(writer, cell, results, static, grid, area):
+    events = [r.event for r in results]
+    by_event = {r.event: r for r in results}
+    pairs = complements(events)
+    slews, loads = list(grid.slews), list(grid.loads)
+    delay_template, power_template, pin_power_template = (t.name for t in grid.templates)
+
+    writer.open("cell", cell.name)
+    writer.attribute("area", number(area))
+    leakage = sorted(static.leakage.items())
+    writer.attribute("cell_leakage_power", number(sum(v for _, v in leakage) / len(leakage)))
+    for state, value in leakage:
+        writer.open("leakage_power")
+        writer.attribute("value", number(value))
+        writer.attribute("when", f'"{arcs.when(state)}"')
+        writer.close()
+
+    # inputs
+    for pin in cell.inputs:
+        share = energy_share(pin, pairs)
+        own = [r for r in results if pin in r.event.moved]
+        rises = [c for p, edge, c in static.input_capacitance if p == pin and edge == "rise"]
+        falls = [c for p, edge, c in static.input_capacitance if p == pin and edge == "fall"]
+        writer.open("pin", pin)
+        writer.attribute("direction", "input")
+        _write_capacitance(writer, rises, falls, f"pin {pin}")
+        writer.attribute("max_transition", number(slews[-1]))
+        tables = {}
+        for edge in ("rise", "fall"):
+            toggled = [r for r in own if r.event.kind != "combinational" and _pin_edge(r.event, pin) == edge]
+            if toggled:
+                tables[edge] = [[share * pin_energy(toggled, i) for i in range(len(slews))]]
+        if tables:
+            writer.open("internal_power")
+            for edge, values in tables.items():
+                writer.table(f"{edge}_power", pin_power_template, slews, values)
+            writer.close()
+        elif not any(r.event.output_moves for r in own):
+            raise LibraryError(f"{cell.name}: pin {pin} has no edge whose energy was measured")
+        writer.close()
+
+    # output
+    writer.open("pin", cell.output)
+    writer.attribute("direction", "output")
+    writer.attribute("function", f'"{cell.function}"')
+    writer.attribute("three_state", f'"{cell.three_state}"')
+    _write_capacitance(writer, [c for e, c in static.output_capacitance if e == "rise"],
+                       [c for e, c in static.output_capacitance if e == "fall"], f"pin {cell.output}")
+    writer.attribute("max_capacitance", number(loads[-1]))
+    for (pin, kind), (sense, tables) in sorted(arcs.arc_sets(events).items()):
+        writer.open("timing")
+        writer.attribute("related_pin", f'"{pin}"')
+        writer.attribute("timing_sense", sense)
+        writer.attribute("timing_type", kind)
+        for table in ("rise", "fall"):
+            if table not in tables:
+                continue
+            chosen = [by_event[e] for e in tables[table]]
+            delays = _grid_values(grid, lambda i, j: slowest(chosen, (i, j)).delay[(i, j)])
+            writer.table(f"cell_{table}", delay_template, slews, delays, loads)
+            transitions = _grid_values(grid, lambda i, j: slowest(chosen, (i, j)).transition[(i, j)])
+            writer.table(f"{table}_transition", delay_template, slews, transitions, loads)
+        writer.close()
+    for pin in cell.inputs:
+        share = energy_share(pin, pairs)
+        moving = [by_event[e] for e in events if e.output_moves and e.pin == pairs.get(pin, pin)]
+        if not moving:
+            continue
+        writer.open("internal_power")
+        writer.attribute("related_pin", f'"{pin}"')
+        for direction, value in (("rise", "1"), ("fall", "0")):
+            chosen = [r for r in moving if r.event.out_after == value]
+            if chosen:
+                values = _grid_values(grid, lambda i, j: share * swing_energy(chosen, (i, j)))
+                writer.table(f"{direction}_power", power_template, slews, values, loads)
+        writer.close()
+    writer.close()
+    writer.close()
+
+
+def header(writer, corner, grid, command, source):
+    name = f"uguisu_{corner.name}"
+    writer.line(f"/* {name}: written by {command}, from {source} netlists, with ngspice */")
+    writer.open("library", name)
+    writer.attribute("comment", f'"uguisu cells characterised at {corner.name} ({corner.process}, '
+                                f'{number(corner.vdd)} V, {number(corner.temp)} C) on {source} netlists"')
+    writer.attribute("delay_model", "table_lookup")
+    for unit, value in grid.units.items():
+        if unit == "capacitive_load_unit":
+            amount, scale = value.split()
+            writer.line(f"capacitive_load_unit ({amount}, {scale});")
+        else:
+            writer.attribute(unit, f'"{value}"')
+    for threshold, value in grid.thresholds.items():
+        writer.attribute(threshold, number(value))
+    writer.attribute("slew_derate_from_library", number(grid.slew_derate))
+    writer.attribute("nom_process", "1")
+    writer.attribute("nom_temperature", number(corner.temp))
+    writer.attribute("nom_voltage", number(corner.vdd))
+    writer.open("operating_conditions", corner.name)
+    writer.attribute("process", "1")
+    writer.attribute("temperature", number(corner.temp))
+    writer.attribute("voltage", number(corner.vdd))
+    writer.close()
+    writer.attribute("default_operating_conditions", corner.name)
+    for template in grid.templates:
+        writer.open(template.kind, template.name)
+        for n, variable in enumerate(template.variables, start=1):
+            writer.attribute(f"variable_{n}", variable)
+        for n, index in enumerate(template.indices, start=1):
+            writer.line(f"index_{n} ({liberty.quoted_list(index)});")
+        writer.close()
+
+
+def library_text(corner, grid, command, source, cells):
+    """CELLS holds (cell, event results, static result, area) for every cell of the library."""
+    writer = liberty.Writer()
+    header(writer, corner, grid, command, source)
+    for cell, results, static, area in cells:
+        write_cell(writer, cell, results, static, grid, area)
+    writer.close()
+    return writer.text()

@@ -1,0 +1,155 @@
+"""Characterisation of a library at every corner, with at most three parallel ngspice workers."""
+
+import os
+import resource
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from uguisu import netlist as schematic
+from uguisu.characterise import arcs, config, kit, liberty, library, logic, measure, runner, simulate
+
+MOST_WORKERS = 3
+EXTRACTED = "build/extracted/{cell}.spice"
+WORK = "build/characterise"
+
+
+class RunError(RuntimeError):
+    pass
+
+
+FAILURES = (config.ConfigError, kit.KitError, arcs.ArcError, logic.ExpressionError, liberty.LibertyError,
+            library.LibraryError, measure.MeasureError, simulate.SimulationError, runner.JobError, RunError)
+
+
+@dataclass(frozen=True)
+class Timing:
+    wall_s: float
+    cpu_s: float
+    cores: int
+
+
+def netlist_path(root, cell, source):
+    if source == "extracted":
+        path = Path(root) / EXTRACTED.format(cell=cell.name)
+        hint = "; run signoff extract on the configuration first"
+    elif source == "schematic":
+        path = Path(root) / cell.schematic
+        hint = ""
+    else:
+        raise RunError(f"netlist source {source!r} is neither extracted nor schematic")
+    if not path.is_file():
+        raise RunError(f"no netlist {path}{hint}")
+    layout = Path(root) / cell.layout if cell.layout else None
+    if source == "extracted" and layout and layout.is_file() and layout.stat().st_mtime > path.stat().st_mtime:
+        raise RunError(f"{path} is older than {cell.layout}; run signoff extract on the configuration again")
+    return path
+
+
+def check_netlist(path, cell):
+    """The netlist must hold CELL with the configured port order and at least one transistor."""
+    try:
+        subcircuits = schematic.read_subcircuits(Path(path).read_text())
+    except schematic.NetlistError as error:
+        raise RunError(f"{path}: {error}") from None
+    if cell.name not in subcircuits:
+        raise RunError(f"{path} has no subcircuit {cell.name}")
+    ports, instances = subcircuits[cell.name]
+    if tuple(ports) != cell.ports:
+        raise RunError(f"{path}: {cell.name} has ports {' '.join(ports)}, the configuration {' '.join(cell.ports)}")
+    if not any(words[0][0].lower() in "xm" for words in instances):
+        raise RunError(f"{path}: {cell.name} holds no transistor")
+
+
+def cell_area(root, cell, given):
+    """Area from the first LEF of the cell, or the given figure while no LEF exists."""
+    lefs = [Path(root) / lef for lef in cell.lefs]
+    existing = [lef for lef in lefs if lef.is_file()]
+    if existing:
+        if cell.name in given:
+            raise RunError(f"{cell.name}: an area is given, but {existing[0]} has one")
+        return library.lef_area(existing[0], cell.name)
+    if cell.name not in given:
+        raise RunError(f"{cell.name}: no LEF {cell.lefs[0] if cell.lefs else ''} and no area given")
+    area = given[cell.name]
+    if not area > 0:
+        raise RunError(f"{cell.name}: area {area} is not positive")
+    return area
+
+
+def _jobs(kit, corner, cell, netlist, work):
+    folder = Path(work) / corner.name / cell.name
+    events = arcs.events(cell)
+    jobs = [("static", runner.static_job, runner.Job(kit, corner, cell, netlist, folder / "static"),
+             arcs.legal_states(cell))]
+    for event in events:
+        jobs.append((event, runner.event_job, runner.Job(kit, corner, cell, netlist, folder / event.label()), event))
+    return jobs
+
+
+def characterise(kit, lib, root, source="extracted", areas=None, corners=None, workers=MOST_WORKERS,
+                 work=WORK, out=None, command="python -m uguisu.characterise"):
+    """Liberty text for every corner, by output path; nothing is written here.
+
+    The paths are those of the configuration, or files of the same names in OUT.
+    """
+    if not 1 <= workers <= MOST_WORKERS:
+        raise RunError(f"{workers} workers asked for; this machine takes 1 to {MOST_WORKERS}")
+    root = Path(root)
+    chosen = [c for c in lib.corners if corners is None or c.name in corners]
+    unknown = set(corners or ()) - {c.name for c in lib.corners}
+    if unknown:
+        raise RunError(f"no corner {', '.join(sorted(unknown))} in {lib.config}")
+    netlists, cell_areas = {}, {}
+    for cell in lib.cells:
+        netlists[cell.name] = netlist_path(root, cell, source)
+        check_netlist(netlists[cell.name], cell)
+        cell_areas[cell.name] = cell_area(root, cell, areas or {})
+    plan = []
+    for corner in chosen:
+        for cell in lib.cells:
+            for key, function, job, argument in _jobs(kit, corner, cell, netlists[cell.name], root / work):
+                plan.append((corner.name, cell.name, key, function, job, argument))
+    outcomes = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [(c, n, k, pool.submit(f, j, a)) for c, n, k, f, j, a in plan]
+        for corner_name, cell_name, key, future in futures:
+            try:
+                outcome = future.result()
+            except FAILURES as error:
+                pool.shutdown(cancel_futures=True)
+                what = key if key == "static" else key.label()
+                raise RunError(f"{cell_name} at {corner_name}, {what}: {error}") from error
+            outcomes.setdefault((corner_name, cell_name), {})[key] = outcome
+    texts = {}
+    for corner in chosen:
+        parts = []
+        for cell in lib.cells:
+            found = outcomes[(corner.name, cell.name)]
+            static = found.pop("static")
+            parts.append((cell, list(found.values()), static, cell_areas[cell.name]))
+        path = root / out / Path(corner.lib).name if out else root / corner.lib
+        texts[path] = library.library_text(corner, kit.grid, command, source, parts)
+    return texts
+
+
+def write(texts):
+    for path, text in texts.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+
+
+def _cpu_s():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def clock():
+    return time.monotonic(), _cpu_s()
+
+
+def measured(start_wall, start_cpu):
+    """Wall and CPU time since CLOCK gave START_WALL and START_CPU, ngspice's included."""
+    return Timing(time.monotonic() - start_wall, _cpu_s() - start_cpu, os.cpu_count())

@@ -1,0 +1,125 @@
+"""ngspice decks and sessions."""
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+# a pulse that holds its second level far beyond any window
+HOLD_S = 1.0
+
+_FAILURES = re.compile(r"^\s*(error\b|.*\berror:|.*simulation interrupted|.*timestep too small|"
+                       r".*no simulations run|.*unable to find definition|.*could not find a valid modelname|"
+                       r".*unknown model type|.*singular matrix|.*gmin stepping failed|.*source stepping failed)",
+                       re.I)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def node(port, tag):
+    return f"{port.lower()}_{tag}"
+
+
+def source(port, tag):
+    return f"v{port.lower()}_{tag}"
+
+
+def pulse(first, second, delay, ramp, width=HOLD_S, period=2 * HOLD_S):
+    return f"[ {first:.6g} {second:.6g} {delay:.6g} {ramp:.6g} {ramp:.6g} {width:.6g} {period:.6g} ]"
+
+
+@dataclass
+class Instance:
+    """One copy of the cell with its own supply, input sources and output termination."""
+    tag: str
+    levels: dict
+    vdd: float
+    load: float = None
+    clamp: float = None
+    start: float = None
+    driven: bool = False
+
+    def lines(self, cell):
+        ports = " ".join("0" if p == "VSS" else node(p, self.tag) for p in cell.ports)
+        lines = [f"x{self.tag} {ports} {cell.name}",
+                 f"{source('VDD', self.tag)} {node('VDD', self.tag)} 0 dc {self.vdd:.6g}"]
+        for pin in cell.inputs:
+            first, second = self.levels[pin]
+            if first == second:
+                lines.append(f"{source(pin, self.tag)} {node(pin, self.tag)} 0 dc {first * self.vdd:.6g}")
+            else:
+                shape = pulse(first * self.vdd, second * self.vdd, 1e-10, 1e-10)[1:-1].strip()
+                lines.append(f"{source(pin, self.tag)} {node(pin, self.tag)} 0 pulse({shape})")
+        out = node(cell.output, self.tag)
+        if self.load is not None:
+            lines.append(f"cload_{self.tag} {out} 0 {self.load:.6g}")
+        if self.clamp is not None:
+            lines.append(f"vclamp_{self.tag} {out} 0 dc {self.clamp:.6g}")
+        if self.driven:
+            shape = pulse(0.0, self.vdd, 1e-10, 1e-10)[1:-1].strip()
+            lines.append(f"{source(cell.output, self.tag)} {out} 0 pulse({shape})")
+        if self.start is not None:
+            lines.append(f".ic v({out})={self.start:.6g}")
+        return lines
+
+
+@dataclass
+class Point:
+    """One analysis of a session: its alterations, its analysis line and the vectors it writes."""
+    name: str
+    alters: list
+    analysis: str
+    vectors: list
+    data: dict = field(default_factory=dict)
+
+    @property
+    def file(self):
+        return f"{self.name}.txt"
+
+
+def deck(title, kit, corner, netlist, cell, instances, points):
+    lines = [
+        f"* {title}",
+        f".lib {kit.models} {kit.sections[corner.process]}",
+        f".include {Path(netlist).resolve()}",
+        f".temp {corner.temp:g}",
+        "",
+    ]
+    for instance in instances:
+        lines += instance.lines(cell)
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    for point in points:
+        lines += [f"alter {a}" for a in point.alters]
+        lines += [point.analysis, f"wrdata {point.file} {' '.join(point.vectors)}"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, text, kit, points):
+    """Run one ngspice session in FOLDER; fails on any simulator error or missing output."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(kit.spiceinit, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(text)
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise SimulationError("ngspice is not on PATH")
+    environment = {**os.environ, "PDK": kit.name, "PDK_ROOT": str(kit.root.parent), "OMP_NUM_THREADS": "1"}
+    result = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    failures = [line.strip() for line in log.splitlines() if _FAILURES.match(line)]
+    if result.returncode != 0 or failures:
+        detail = failures[0] if failures else f"exit status {result.returncode}"
+        raise SimulationError(f"ngspice failed in {folder}: {detail}")
+    missing = [p.file for p in points if not (folder / p.file).is_file()]
+    if missing:
+        raise SimulationError(f"ngspice wrote no {missing[0]} in {folder}")
+    return folder
