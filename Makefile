@@ -9,17 +9,19 @@ export PDK := ihp-sg13g2
 
 CELLS := uguisu_half_c_1 uguisu_clocked_half_c_1
 
-.PHONY: all setup cells extract lef lib verilog views block update-views check test signoff clean
+.PHONY: all setup lock cells extract lef lib verilog views block update-views check test signoff clean
 
 all: setup views block
 
 setup: $(VENV)/.done
 
-$(VENV)/.done: pyproject.toml
+# every package at the version of requirements.lock, written by `make lock` from pyproject.toml
+$(VENV)/.done: pyproject.toml requirements.lock
 	test -n "$(PYTHON312)" || { echo "no Python 3.12 found; set PYTHON312" >&2; exit 1; }
 	$(PYTHON312) -m venv $(VENV)
-	$(PY) -m pip install -q uv
-	$(PY) -m uv pip install --python $(PY) -e .
+	$(PY) -m pip install -q uv==0.13.15
+	$(PY) -m uv pip install --python $(PY) --no-deps -r requirements.lock
+	$(PY) -m uv pip install --python $(PY) --no-deps -e .
 	$(PY) -m uv pip install --python $(PY) --no-deps ihp-gdsfactory==2.0.1
 	$(PY) -c "import gdsfactory, ihp, klayout.db"
 	touch $@
@@ -53,6 +55,9 @@ block: cells
 	test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }
 	$(PY) -m uguisu.die.shuttle_core block/shuttle_core.toml block/shuttle_core.v
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk
+
+lock: setup
+	$(PY) -m uv pip compile pyproject.toml --python-version 3.12 -q -o requirements.lock
 
 test: setup
 	$(PY) -m pytest -q

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the review of the plan is listed below with the fix taken into the plan and the test or run that will cover it. At this stage only the Half-C schematics, the device counter and the sign-off configuration exist, so most rows name a part that is not built yet. Nothing in this table has been simulated by the project. Every figure in the failing-case column is quoted from the runs and estimates of the plan's review (Design review of the architecture, the finding of the same row), not from a run of this repository.
+Each finding of the review of the plan is listed below with the fix taken into the plan and the test or run that covers it. The two Half-C cells, their views, the characteriser and a first shuttle_core with both ring oscillators are built, so rows R1 and R2 name tests and runs of this repository. The other rows name a part that is not built yet. Every figure in the failing-case column is quoted from the runs and estimates of the plan's review (Design review of the architecture, the finding of the same row), not from a run of this repository.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ Each finding of the review of the plan is listed below with the fix taken into t
      - A ring of 21 stages closed through a NAND has an even number of inversions and stops.
      - critical
      - Each ring has 20 stages and the NAND enable (21 inversions). The hand check counts the NAND stage.
-     - the ring generator's test and the ring bench of signoff/shuttle_core.toml, a later part
+     - tests/test_shuttle_core.py, which builds every ring length from 2 to 100 stages, checks that each built ring has an odd inversion count and that a 21-stage ring (22 inversions) is refused. The ring bench of signoff/shuttle_core.toml is a later part
    * - R2
      - Characterisation at five corners with long bisections needed about 145 CPU-minutes.
      - critical
      - Liberty is written at the kit's three corners, sf and fs are judged by benches, and each constraint is bracketed from its neighbour and bisected in 7 steps.
-     - reports/ci_budget.md, written once the characteriser exists
+     - reports/ci_budget.md. The characterisation of the two Half-C cells at three corners took 36.2 s wall and 103.5 CPU-s (the run recorded there), with the ACFF and DICE ACFF still to come
    * - R3
      - The power and charge-injection benches needed about 70 CPU-minutes inside the library's sign-off.
      - critical
@@ -96,7 +96,7 @@ Five more cases were found by reading the plan in a second review, in which noth
      - not built yet, the write bench is to run each process corner at both temperature extremes (uguisu:spec:acff_write_failures)
    * - 4
      - A divider that never toggles shows the same edge count over 48 cycles as a working one.
-     - not built yet, the dividers are to run from a known state for at least 256 clocks (shuttle_core:*)
+     - not built yet, the divider stages are to start from a preset state in which every stage holds Q = 1, so that each stage's edge count over the 48 cycles of the chain run is exact and non-zero, and divider_stages_toggled must reach 16 (shuttle_core:*)
    * - 5
      - The single-node strike grid alone needs about 128 CPU-minutes over both configurations.
      - not built yet, a strike run is to end early once every node has settled at its correct rail (uguisu:spec:single_node_upsets)

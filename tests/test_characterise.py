@@ -16,14 +16,6 @@ CASES = ROOT / "tests" / "cases"
 FIXTURES = CASES.parent / "fixtures"
 
 
-@pytest.fixture
-def work(request):
-    folder = ROOT / "build" / "tests" / request.node.name.replace("[", "_").replace("]", "")
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    return folder
-
-
 def read_case(name):
     return config.read(f"tests/cases/{name}", ROOT)
 

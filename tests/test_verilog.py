@@ -30,14 +30,6 @@ endmodule
 """
 
 
-@pytest.fixture
-def work(request):
-    folder = ROOT / "build" / "tests" / request.node.name.replace("[", "_").replace("]", "")
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    return folder
-
-
 def library_with(case):
     """The project's cells, with the typical corner's Liberty taken from a test case."""
     lib = config.read("signoff/uguisu.toml", ROOT)
