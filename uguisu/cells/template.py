@@ -70,6 +70,11 @@ class RowCell:
         half = CONT_SIZE / 2
         self.box(tech.CONT, cx - half, cy - half, cx + half, cy + half)
 
+    def source_straps(self, x, pmos_width):
+        """Metal1 from the left diffusion column of the NMOS and PMOS at x down to VSS and up to VDD."""
+        self.box(tech.METAL1, x + SOURCE_X[0], 0, x + SOURCE_X[1], NMOS_Y)
+        self.box(tech.METAL1, x + SOURCE_X[0], PMOS_Y + pmos_width, x + SOURCE_X[1], self.height - tech.RAIL_WIDTH / 2)
+
     def gate_pad(self, name, gate_x, pad_x, nmos):
         """Poly jog from a gate column at gate_x to a contacted pad centred on pad_x, with its pin."""
         jog = NMOS_JOG_Y if nmos else PMOS_JOG_Y

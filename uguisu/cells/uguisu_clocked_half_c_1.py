@@ -21,8 +21,7 @@ def build():
     cell.transistor("pmos", clock_x, t.PMOS_Y, 1.12)
 
     # outer sources to the rails
-    cell.box(t.tech.METAL1, x + t.SOURCE_X[0], 0, x + t.SOURCE_X[1], t.NMOS_Y)
-    cell.box(t.tech.METAL1, x + t.SOURCE_X[0], t.PMOS_Y + 1.12, x + t.SOURCE_X[1], 3.56)
+    cell.source_straps(x, 1.12)
 
     # data gates on the left, clock gates on the right
     cell.gate_pad("B", x, LEFT_PAD_X, nmos=True)

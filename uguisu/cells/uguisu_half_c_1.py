@@ -17,8 +17,7 @@ def build():
     cell.transistor("pmos", x, t.PMOS_Y, 1.12)
 
     # sources to the rails
-    cell.box(t.tech.METAL1, x + t.SOURCE_X[0], 0, x + t.SOURCE_X[1], t.NMOS_Y)
-    cell.box(t.tech.METAL1, x + t.SOURCE_X[0], t.PMOS_Y + 1.12, x + t.SOURCE_X[1], 3.56)
+    cell.source_straps(x, 1.12)
 
     # gate pads on the left
     cell.gate_pad("B", x, PAD_X, nmos=True)
