@@ -40,7 +40,7 @@ Verilog
 Checks
 ------
 
-signoff's logic, liberty and arcs groups simulate the cells again. The project's own cross-check (tests/test_characterise_crosscheck.py) compares one enable delay and slew with a separate plain ngspice run at 174 ps input transition and 39 fF, where the characterisation run recorded in reports/ci_budget.md gave 190.7 ps against 190.8 ps for the delay and 167.1 ps against 166.2 ps for the slew.
+signoff's logic, liberty and arcs groups simulate the cells again. The project's own cross-check (tests/test_characterise_crosscheck.py) compares one enable delay and slew with a separate plain ngspice run at 174 ps input transition and 39 fF, where the characterisation run recorded in reports/ci_budget.md gave 190.7 ps against 190.8 ps for the delay and 167.1 ps against 166.2 ps for the slew. The two kinds of figure that signoff does not simulate again are compared with plain ngspice decks on the extracted netlist at 174 ps input transition: the disable delay from A of uguisu_half_c_1, with Y held at 90 % of VDD (within 2 % or 1 ps), and the rise energy of its pin A over the third edge of a steady toggle (within 10 %).
 
 Known limits
 ------------
