@@ -33,7 +33,6 @@ GATE_X = (0.34, 0.47)
 SOURCE_X = (0.07, 0.23)
 DRAIN_X = (0.58, 0.74)
 FINGER_PITCH = 0.51
-ENDCAP = 0.18
 
 
 class RowCell:

@@ -18,11 +18,6 @@ class LefError(ValueError):
     pass
 
 
-def _layer(layout, spec):
-    index = layout.find_layer(*spec)
-    return index
-
-
 def _region(cell, index):
     if index is None:
         return db.Region()
@@ -48,7 +43,7 @@ def abstract(gds, name, ports):
     cell = layout.cell(name)
     dbu = layout.dbu
 
-    boundary = _region(cell, _layer(layout, tech.PR_BOUNDARY))
+    boundary = _region(cell, layout.find_layer(*tech.PR_BOUNDARY))
     if boundary.count() != 1 or not boundary[0].is_box():
         raise LefError(f"{name}: prBoundary must be one rectangle, found {boundary.count()} shapes")
     frame = boundary[0].bbox()
@@ -61,8 +56,8 @@ def abstract(gds, name, ports):
     if abs(width / tech.SITE_WIDTH - round(width / tech.SITE_WIDTH)) > 1e-6:
         raise LefError(f"{name}: width {width} um is not a whole number of sites")
 
-    metal = _region(cell, _layer(layout, tech.METAL1))
-    text_index = _layer(layout, tech.METAL1_TEXT)
+    metal = _region(cell, layout.find_layer(*tech.METAL1))
+    text_index = layout.find_layer(*tech.METAL1_TEXT)
     labels = {}
     if text_index is not None:
         for shape in cell.each_shape(text_index):
