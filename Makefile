@@ -7,7 +7,7 @@ export UV_CACHE_DIR ?= $(CURDIR)/build/uv-cache
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-CELLS := uguisu_half_c_1 uguisu_clocked_half_c_1
+CELLS := uguisu_half_c_1 uguisu_clocked_half_c_1 uguisu_acff_1
 
 .PHONY: all setup lock cells extract lef lib verilog views block update-views check test signoff clean
 
