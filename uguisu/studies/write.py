@@ -1,0 +1,144 @@
+"""Write bench: every D and previous state through one CLK cycle of the shortest pulses that Liberty states."""
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from uguisu.studies import bench
+
+NS = 1e-9
+PS = 1e-12
+CASES = ((0, 0), (0, 1), (1, 0), (1, 1))
+
+# the stored state is set by .ic, D moves 1 ns before CLK falls, and Q is judged this long after the cycle
+D_MOVES_S = 0.5 * NS
+FALL_S = 1.5 * NS
+SETTLE_S = 3 * NS
+# longest pulse tried by the least-pulse search, its grid, and the bisection inside a grid interval
+PULSE_GRID_S = (0.05, 0.1, 0.2, 0.5, 1, 2, 5, 10, 20)
+BISECTIONS = 7
+# ngspice's largest time step; edges are resolved by the breakpoints of the sources
+MOST_STEP_S = 50 * PS
+
+
+@dataclass(frozen=True)
+class Cycle:
+    low: float
+    high: float
+
+
+def clock(cycle, vdd, ramp):
+    fall = FALL_S
+    rise = fall + cycle.low
+    again = rise + cycle.high
+    half = ramp / 2
+    return [(0, vdd), (fall - half, vdd), (fall + half, 0), (rise - half, 0), (rise + half, vdd),
+            (again - half, vdd), (again + half, 0)], again + half + SETTLE_S
+
+
+def cycle_deck(cell, condition, cycle, ramp):
+    vdd = condition.vdd
+    points, end = clock(cycle, vdd, ramp)
+    lines = [f"vdd vdd 0 {vdd:.6g}", f"vclk clk 0 {bench.pwl(points)}"]
+    ics = []
+    for previous, data in CASES:
+        tag = f"w{previous}{data}"
+        d_points = [(0, previous * vdd), (D_MOVES_S, previous * vdd), (D_MOVES_S + ramp, data * vdd)]
+        lines += [bench.instance(cell, tag, {"CLK": "clk", "D": f"d_{tag}", "Q": f"q_{tag}", "VDD": "vdd"}),
+                  f"vd_{tag} d_{tag} 0 {bench.pwl(d_points)}", f"cq_{tag} q_{tag} 0 1f"]
+        ics += [f"v(x{tag}.{node.lower()})={value * vdd:.6g}" for node, value in bench.states(cell, previous).items()]
+    lines.append(".ic " + " ".join(ics))
+    step = min(MOST_STEP_S, min(cycle.low, cycle.high) / 10)
+    vectors = " ".join(f"v(q_w{p}{d})" for p, d in CASES)
+    control = [f"tran {step:.4g} {end:.6g} 0 {step:.4g}", f"wrdata cycle.txt {vectors}"]
+    return bench.deck(f"write cycle of {cell}, CLK low {cycle.low:.4g} s and high {cycle.high:.4g} s",
+                      condition, lines, control), end
+
+
+def failures(cell, condition, cycle, folder, ramp, kit_facts):
+    """Cases of CASES that end with the wrong Q; a case whose stored state did not take is an error."""
+    text, end = cycle_deck(cell, condition, cycle, ramp)
+    table = bench.run(folder, text, ["cycle.txt"], kit_facts)["cycle.txt"]
+    time = bench.vector(table, "time")
+    if time[-1] < end * 0.999:
+        raise bench.BenchError(f"the transient in {folder} stopped at {time[-1]:.4g} s, before {end:.4g} s")
+    before = np.searchsorted(time, FALL_S - ramp)
+    wrong = []
+    for previous, data in CASES:
+        q = bench.vector(table, f"v(q_w{previous}{data})")
+        if bench.level(q[before], condition.vdd) != previous:
+            raise bench.BenchError(f"{folder}: case {previous}{data} did not hold Q = {previous} before the cycle")
+        if bench.level(q[-1], condition.vdd) != data:
+            wrong.append((previous, data))
+    return wrong
+
+
+def least_pulse(writes, shortest):
+    """Least pulse in s for which WRITES(pulse) is true, from the grid and a bisection; None past the grid.
+
+    No pulse shorter than SHORTEST, the full swing of the clock's ramp, is tried, because it never reaches a rail.
+    """
+    below = shortest
+    for grid_point in PULSE_GRID_S:
+        pulse = grid_point * NS
+        if writes(pulse):
+            above = pulse
+            break
+        below = pulse
+    else:
+        return None
+    for _ in range(BISECTIONS):
+        middle = (below + above) / 2
+        if writes(middle):
+            above = middle
+        else:
+            below = middle
+    return above
+
+
+def measure(cell, condition, root, folder):
+    kit_facts = bench.kit()
+    ramp = bench.fastest_ramp(kit_facts.grid, "rise")
+    pulses = bench.shortest_pulses(bench.liberty_file(root, condition.vdd), cell)
+    folder = Path(folder)
+    runs = iter(range(10 ** 6))
+
+    def attempt(cycle):
+        return failures(cell, condition, cycle, folder / f"run{next(runs):03d}", ramp, kit_facts)
+
+    figures = {f"{bench.cell_facts(cell)['figure']}_failures": len(attempt(Cycle(pulses["low"], pulses["high"])))}
+    longest = PULSE_GRID_S[-1] * NS
+    low = least_pulse(lambda pulse: not attempt(Cycle(pulse, longest)), ramp)
+    high = least_pulse(lambda pulse: not attempt(Cycle(longest if low is None else 2 * low, pulse)), ramp)
+    figures["liberty_low_pulse_ps"] = pulses["low"] / PS
+    figures["liberty_high_pulse_ps"] = pulses["high"] / PS
+    figures["low_pulse_found"] = int(low is not None)
+    figures["high_pulse_found"] = int(high is not None)
+    if low is not None:
+        figures["least_low_pulse_ps"] = low / PS
+    if high is not None:
+        figures["least_high_pulse_ps"] = high / PS
+    if low is not None and high is not None:
+        figures["least_pulse_ps"] = max(low, high) / PS
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m uguisu.studies.write", description=__doc__)
+    parser.add_argument("cell")
+    arguments = parser.parse_args(argv)
+    try:
+        condition = bench.condition()
+        figures = measure(arguments.cell, condition, Path.cwd(), condition.folder / "write")
+    except bench.BenchError as error:
+        print(f"write: {error}", file=sys.stderr)
+        return 1
+    bench.report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
