@@ -76,7 +76,7 @@ Each finding of the review of the plan is listed below with the fix taken into t
 Cases of the second review
 --------------------------
 
-Five more cases were found by reading the plan in a second review, in which nothing was simulated. Their figures are that review's arithmetic on the plan's numbers, and none has been simulated here yet. They are listed so that the part they concern takes them in.
+Five more cases were found by reading the plan in a second review, in which nothing was simulated. Their figures are that review's arithmetic on the plan's numbers. They are listed so that the part they concern takes them in, and case 3 has been simulated here (ACFF sizing, below).
 
 .. list-table::
    :header-rows: 1
@@ -91,12 +91,111 @@ Five more cases were found by reading the plan in a second review, in which noth
    * - 2
      - Opposite-value node pairs such as (M_u, MN_u) can also flip the latch, and the plan's critical pairs leave them out.
      - not built yet, every node pair of each latch is to be struck (uguisu:spec:critical_pair_qcrit)
-   * - 3
+   * - 3 (S3)
      - No write row runs a slow PMOS at -40 C, which is the worst case for the master's PMOS pass.
-     - not built yet, the write bench is to run each process corner at both temperature extremes (uguisu:spec:acff_write_failures)
+     - the write bench runs every process corner at both temperature extremes, and the ACFF misses its write rows at -40 C (ACFF sizing, below)
    * - 4
      - A divider that never toggles shows the same edge count over 48 cycles as a working one.
      - not built yet, the divider stages are to start from a preset state in which every stage holds Q = 1, so that each stage's edge count over the 48 cycles of the chain run is exact and non-zero, and divider_stages_toggled must reach 16 (shuttle_core:*)
    * - 5
      - The single-node strike grid alone needs about 128 CPU-minutes over both configurations.
      - not built yet, a strike run is to end early once every node has settled at its correct rail (uguisu:spec:single_node_upsets)
+
+Cases of the review of the changed plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - case
+     - what was found
+     - state
+   * - R11
+     - The plan's first sizing rule, NMOS-leaning in both latches, could not write a 1 into the master.
+     - the master leans to PMOS and the slave to NMOS in every element and both AC states (ACFF sizing, below)
+   * - T1
+     - A strike run that stops once the struck latch settles misjudges strikes that reach the open latch.
+     - not built yet, the strike benches stop only when every storage node, Q and Q_N have settled (uguisu:spec:single_node_upsets)
+   * - T2
+     - signoff runs a bench at the points of every row, so rows of one bench must share their ``at``.
+     - the write, hold-margin and falling-edge rows all carry ``at = {temp = [-40, 125]}`` in both configurations
+   * - T3
+     - A strike that a DICE stage survives still glitches its Q_N and clocks the next stage of a ripple divider.
+     - the ACFF divider of shuttle_core is synchronous, every stage on the common CLK with an sg13g2_and2_1 carry and an sg13g2_xor2_1 toggle
+   * - T4
+     - The ring bench was shorter than one divided period.
+     - not built yet, the ring bench runs 110 ns (shuttle_core:*)
+   * - T5
+     - AC pairs of a PMOS and an NMOS in parallel hold a node at a degraded level that never meets the settling test.
+     - each AC pair of the ACFF is a data-gated device beside an always-on long device of the same kind (ACFF sizing, below)
+
+ACFF sizing
+-----------
+
+The ACFF (rows S3, R11 and T5) was sized by schematic-level runs over tt, ss, ff, sf and fs at -40 C and 125 C, each at its corner's supply. Two figures decided the sizes. The first is the contention strength of each latch element, the current of its chosen side over that of the other side with the output held at half the supply and both sides' gates on. It must exceed 1 in both AC states, because the same elements become the Half-C-elements of the DICE ACFF, where each must resolve contention the same way whatever D is. The second is the least CLK pulse of the write bench.
+
+The master's PMOS pass writes a 0 only down to about half the supply at ss and -40 C, so the pull-up that fights it (the feedback PMOS in series with the AC pair, in the state D = 1 where only the long device conducts) must be weak. The master must also lean to PMOS in that same state, so its whole pull-down path must be weaker still, and an NMOS of a given width and length is several times stronger than a PMOS. The cheapest lever is a long master feedback NMOS, and its length is paid for in cell width. Exploratory schematic runs outside the repository (random draws of widths from 0.15 to 5 um and long lengths up to 8 um) found no sizing that kept both leans and wrote at ss and -40 C within 2 ns, and sizings that wrote there faster gave up the PMOS lean of the master feedback element with D = 1. Those were rejected, because they rely on a feedback element that changes side with D.
+
+With the chosen sizes every element leans the right way at every condition (least strength 1.22, master feedback with D = 1 at fs and -40 C), and every write passes within 0.63 ns at 125 C, but the master needs a CLK-low pulse of 7.9 ns at ss and 2.7 ns at fs, both at -40 C (reports/acff_sizing.md).
+
+Every AC pair is a data-gated device beside an always-on long device of the same kind, so a held node rests at its rail (row T5). The least hold margin on the schematic was 288 mV at fs and 125 C (``signoff sim signoff/uguisu_skew.toml hold_margin --schematic``).
+
+.. list-table:: ACFF device sizes (cells/uguisu_acff_1.spice)
+   :header-rows: 1
+   :widths: 24 14 14 48
+
+   * - devices
+     - W (um)
+     - L (um)
+     - role
+   * - XDP, XDN
+     - 1.12, 0.74
+     - 0.13
+     - input inverter
+   * - XMP
+     - 4.8
+     - 0.13
+     - master pass (PMOS)
+   * - XMFP, XMFN
+     - 4.0, 0.15
+     - 0.13
+     - master forward inverter, trip point high
+   * - XMBP, XMBN
+     - 1.4, 0.15
+     - 0.13, 4.0
+     - master feedback, long NMOS so that the PMOS side wins in both AC states
+   * - XMUD, XMUW
+     - 0.6, 0.15
+     - 0.13, 0.6
+     - master pull-up AC pair (gate D, always on)
+   * - XMDD, XMDW
+     - 0.15, 0.15
+     - 0.13, 0.36
+     - master pull-down AC pair (gate D, always on)
+   * - XSP
+     - 4.0
+     - 0.13
+     - slave pass (NMOS)
+   * - XSFP, XSFN
+     - 0.15, 3.6
+     - 0.4, 0.13
+     - slave forward inverter, trip point low
+   * - XSBP, XSBN
+     - 0.15, 0.4
+     - 2.0, 0.13
+     - slave feedback, long PMOS so that the NMOS side wins in both AC states
+   * - XSUD, XSUW
+     - 0.15, 0.15
+     - 0.13, 0.9
+     - slave pull-up AC pair (gate M, always on)
+   * - XSDD, XSDW
+     - 1.2, 0.15
+     - 0.13, 3.3
+     - slave pull-down AC pair (gate M, always on), long device weak against the slave pass
+   * - XOP, XON
+     - 1.12, 0.74
+     - 0.13
+     - output inverter
+
+The figures of every condition are in reports/acff_sizing.md, written by ``python -m uguisu.studies.acff_sizing``.
