@@ -64,6 +64,7 @@ test: setup
 
 signoff:
 	$(SIGNOFF) run signoff/uguisu.toml
+	$(SIGNOFF) run signoff/uguisu_skew.toml
 
 check: test signoff
 

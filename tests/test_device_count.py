@@ -7,7 +7,7 @@ from uguisu.netlist import NetlistError, device_count, read_subcircuits, schemat
 ROOT = Path(__file__).resolve().parents[1]
 
 
-@pytest.mark.parametrize("cell, count", [("uguisu_half_c_1", 2), ("uguisu_clocked_half_c_1", 4)])
+@pytest.mark.parametrize("cell, count", [("uguisu_half_c_1", 2), ("uguisu_clocked_half_c_1", 4), ("uguisu_acff_1", 22)])
 def test_schematic_device_count(cell, count):
     assert schematic_device_count(ROOT / "cells" / f"{cell}.spice") == count
 
