@@ -1,0 +1,12 @@
+module = "chain_stages_as_text"
+
+[[ring]]
+name = "half_c"
+stage = "uguisu_half_c_1"
+stages = 20
+divider_stages = 4
+
+[[shift_chain]]
+name = "acff_shift"
+stage = "uguisu_acff_1"
+stages = "32"

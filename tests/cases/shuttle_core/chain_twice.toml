@@ -1,0 +1,17 @@
+module = "chain_twice"
+
+[[ring]]
+name = "half_c"
+stage = "uguisu_half_c_1"
+stages = 20
+divider_stages = 4
+
+[[shift_chain]]
+name = "acff_shift"
+stage = "uguisu_acff_1"
+stages = 32
+
+[[shift_chain]]
+name = "acff_shift"
+stage = "sg13g2_dfrbp_1"
+stages = 32

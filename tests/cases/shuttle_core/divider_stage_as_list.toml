@@ -1,0 +1,12 @@
+module = "divider_stage_as_list"
+
+[[ring]]
+name = "half_c"
+stage = "uguisu_half_c_1"
+stages = 20
+divider_stages = 4
+
+[[divider]]
+name = "acff_divider"
+stage = ["uguisu_acff_1"]
+stages = 8
