@@ -12,7 +12,7 @@ export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/dont_touch.tcl
 
 # library
-UGUISU_CELLS = uguisu_half_c_1 uguisu_clocked_half_c_1
+UGUISU_CELLS = uguisu_half_c_1 uguisu_clocked_half_c_1 uguisu_acff_1
 export ADDITIONAL_LEFS = $(foreach cell,$(UGUISU_CELLS),$(PROJECT_DIR)/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(UGUISU_CELLS),$(PROJECT_DIR)/build/gds/$(cell).gds)
 
