@@ -137,7 +137,7 @@ The ACFF (rows S3, R11 and T5) was sized by schematic-level runs over tt, ss, ff
 
 The master's PMOS pass writes a 0 only down to about half the supply at ss and -40 C, so the pull-up that fights it (the feedback PMOS in series with the AC pair, in the state D = 1 where only the long device conducts) must be weak. The master must also lean to PMOS in that same state, so its whole pull-down path must be weaker still, and an NMOS of a given width and length is several times stronger than a PMOS. The cheapest lever is a long master feedback NMOS, and its length is paid for in cell width. Exploratory schematic runs outside the repository (random draws of widths from 0.15 to 5 um and long lengths up to 8 um) found no sizing that kept both leans and wrote at ss and -40 C within 2 ns, and sizings that wrote there faster gave up the PMOS lean of the master feedback element with D = 1. Those were rejected, because they rely on a feedback element that changes side with D.
 
-With the chosen sizes every element leans the right way at every condition (least strength 1.23, master feedback with D = 1 at fs and -40 C, and 1.38, slave feedback with M = 0 at sf and 125 C), and every write passes within 0.65 ns at 125 C, but the master needs a CLK-low pulse of 8.8 ns at ss and 2.8 ns at fs, both at -40 C (reports/acff_sizing.md). A sizing with a shorter master pull-down and a wider pass gave much the same figures (7.9 ns at ss and -40 C, in the version of reports/acff_sizing.md committed with it), but the layout generator found no routing for it, so the sizes below, whose long devices the generator places, were kept and the two weak devices that set the leans were widened from 0.15 to 0.2 um.
+With the chosen sizes every element leans the right way at every condition (least strength 1.22, master feedback with D = 1 at fs and -40 C), and every write passes within 0.63 ns at 125 C, but the master needs a CLK-low pulse of 7.9 ns at ss and 2.7 ns at fs, both at -40 C (reports/acff_sizing.md).
 
 Every AC pair is a data-gated device beside an always-on long device of the same kind, so a held node rests at its rail (row T5). The least hold margin on the schematic was 288 mV at fs and 125 C (``signoff sim signoff/uguisu_skew.toml hold_margin --schematic``).
 
@@ -154,7 +154,7 @@ Every AC pair is a data-gated device beside an always-on long device of the same
      - 0.13
      - input inverter
    * - XMP
-     - 4.0
+     - 4.8
      - 0.13
      - master pass (PMOS)
    * - XMFP, XMFN
@@ -162,36 +162,36 @@ Every AC pair is a data-gated device beside an always-on long device of the same
      - 0.13
      - master forward inverter, trip point high
    * - XMBP, XMBN
-     - 1.0, 0.15
+     - 1.4, 0.15
      - 0.13, 4.0
      - master feedback, long NMOS so that the PMOS side wins in both AC states
    * - XMUD, XMUW
-     - 1.0, 0.2
-     - 0.13, 0.8
+     - 0.6, 0.15
+     - 0.13, 0.6
      - master pull-up AC pair (gate D, always on)
    * - XMDD, XMDW
      - 0.15, 0.15
-     - 2.0, 0.5
+     - 0.13, 0.36
      - master pull-down AC pair (gate D, always on)
    * - XSP
      - 4.0
      - 0.13
      - slave pass (NMOS)
    * - XSFP, XSFN
-     - 0.15, 4.0
-     - 0.3, 0.13
+     - 0.15, 3.6
+     - 0.4, 0.13
      - slave forward inverter, trip point low
    * - XSBP, XSBN
-     - 0.15, 1.0
+     - 0.15, 0.4
      - 2.0, 0.13
      - slave feedback, long PMOS so that the NMOS side wins in both AC states
    * - XSUD, XSUW
      - 0.15, 0.15
-     - 0.13, 0.5
+     - 0.13, 0.9
      - slave pull-up AC pair (gate M, always on)
    * - XSDD, XSDW
-     - 1.0, 0.2
-     - 0.13, 6.0
+     - 1.2, 0.15
+     - 0.13, 3.3
      - slave pull-down AC pair (gate M, always on), long device weak against the slave pass
    * - XOP, XON
      - 1.12, 0.74
