@@ -14,6 +14,12 @@ SUPPLIES = ("VDD", "VSS")
 OUTPUTS = {
     "uguisu_half_c_1": {"Y": ("!A", "A & !B")},
     "uguisu_clocked_half_c_1": {"Y": ("!A", "!CLK | (A & !B)")},
+    "uguisu_acff_1": {"Q": ("IQ", None)},
+}
+
+# the ff group of each flip-flop: its state variables, the clock and the next state
+FLOPS = {
+    "uguisu_acff_1": {"state": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D"},
 }
 
 
@@ -42,6 +48,13 @@ class Cell:
     schematic: str
     layout: str
     lefs: tuple
+    state: tuple = ()
+    clock: str = None
+    next_state: str = None
+
+    @property
+    def sequential(self):
+        return self.clock is not None
 
 
 @dataclass(frozen=True)
@@ -147,7 +160,25 @@ def _cell(name, entry, library):
     if missing:
         raise ConfigError(f"cell {name}: ports lack {' '.join(missing)}")
     legal = entry.get("legal", library.get("legal", "1"))
-    for text in (function, three_state, legal):
+    flop = FLOPS.get(name, {})
+    state = tuple(flop.get("state", ()))
+    clock, next_state = flop.get("clocked_on"), flop.get("next_state")
+    if flop:
+        if three_state is not None:
+            raise ConfigError(f"cell {name}: a flip-flop's output has no three-state condition")
+        if clock not in inputs:
+            raise ConfigError(f"cell {name}: the clock {clock} is no input")
+        try:
+            named = logic.variables(logic.parse(function))
+        except logic.ExpressionError as error:
+            raise ConfigError(f"cell {name}: {error}") from None
+        if len(state) != 2 or not named or not named <= set(state):
+            raise ConfigError(f"cell {name}: the function {function!r} of {output} names no state of its ff group")
+        if legal != "1":
+            raise ConfigError(f"cell {name}: a flip-flop takes every input state, so it has no legal")
+    elif three_state is None:
+        raise ConfigError(f"cell {name}: a combinational output needs its three-state condition")
+    for text in [next_state] if flop else [function, three_state, legal]:
         try:
             unknown = logic.variables(logic.parse(text)) - set(inputs)
         except logic.ExpressionError as error:
@@ -161,7 +192,7 @@ def _cell(name, entry, library):
     lefs = entry.get("lef", library.get("lef", []))
     lefs = [lefs] if isinstance(lefs, str) else lefs
     return Cell(name, ports, inputs, output, function, three_state, legal, schematic.format(cell=name),
-                layout.format(cell=name), tuple(lef.format(cell=name) for lef in lefs))
+                layout.format(cell=name), tuple(lef.format(cell=name) for lef in lefs), state, clock, next_state)
 
 
 def read(config, root):

@@ -19,6 +19,8 @@ KITS = {
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
 PIN_POWER_TEMPLATE = "passive_POWER_7x1ds1"
+CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+PULSE_TEMPLATE = "mpw_CONSTRAINT_4x4"
 
 THRESHOLDS = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -53,6 +55,13 @@ class Grid:
     thresholds: dict
     units: dict
     slew_derate: float
+    constraint: Template = None
+    pulse: Template = None
+
+    @property
+    def constraint_slews(self):
+        """The data and clock transitions of setup and hold tables, and the clock's of pulse widths."""
+        return self.constraint.indices[0]
 
 
 @dataclass(frozen=True)
@@ -103,6 +112,8 @@ def read_grid(path):
         delay = _template(library, "lu_table_template", DELAY_TEMPLATE, 2)
         power = _template(library, "power_lut_template", POWER_TEMPLATE, 2)
         pin_power = _template(library, "power_lut_template", PIN_POWER_TEMPLATE, 1)
+        constraint = _template(library, "lu_table_template", CONSTRAINT_TEMPLATE, 2)
+        pulse = _template(library, "lu_table_template", PULSE_TEMPLATE, 1)
         thresholds = {}
         for name in THRESHOLDS:
             value = float(library.attribute(name))
@@ -123,7 +134,14 @@ def read_grid(path):
         raise KitError(f"kit Liberty {path.name}: the power and delay templates use different grids")
     if delay.variables != ("input_net_transition", "total_output_net_capacitance"):
         raise KitError(f"kit Liberty {path.name}: {DELAY_TEMPLATE} has variables {delay.variables}")
-    return Grid(delay.indices[0], delay.indices[1], (delay, power, pin_power), thresholds, units, derate)
+    if constraint.variables != ("constrained_pin_transition", "related_pin_transition") \
+            or constraint.indices[0] != constraint.indices[1]:
+        raise KitError(f"kit Liberty {path.name}: {CONSTRAINT_TEMPLATE} is not a square grid of data and clock "
+                       f"transitions")
+    if pulse.variables != ("constrained_pin_transition",) or pulse.indices[0] != constraint.indices[0]:
+        raise KitError(f"kit Liberty {path.name}: {PULSE_TEMPLATE} does not use the constraint grid's transitions")
+    return Grid(delay.indices[0], delay.indices[1], (delay, power, pin_power), thresholds, units, derate,
+                constraint, pulse)
 
 
 def load(name):
