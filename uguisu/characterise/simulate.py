@@ -10,7 +10,7 @@ from pathlib import Path
 # a pulse that holds its second level far beyond any window
 HOLD_S = 1.0
 
-_FAILURES = re.compile(r"^\s*(error\b|.*\berror:|.*simulation interrupted|.*timestep too small|"
+FAILURES = re.compile(r"^\s*(error\b|.*\berror:|.*simulation interrupted|.*timestep too small|"
                        r".*no simulations run|.*unable to find definition|.*could not find a valid modelname|"
                        r".*unknown model type|.*singular matrix|.*gmin stepping failed|.*source stepping failed)",
                        re.I)
@@ -115,7 +115,7 @@ def run(folder, text, kit, points):
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
-    failures = [line.strip() for line in log.splitlines() if _FAILURES.match(line)]
+    failures = [line.strip() for line in log.splitlines() if FAILURES.match(line)]
     if result.returncode != 0 or failures:
         detail = failures[0] if failures else f"exit status {result.returncode}"
         raise SimulationError(f"ngspice failed in {folder}: {detail}")
