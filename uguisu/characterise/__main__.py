@@ -20,6 +20,8 @@ def main(argv=None):
     parser.add_argument("config", nargs="?", default="signoff/uguisu.toml")
     parser.add_argument("--schematic", action="store_true",
                         help="simulate the schematics instead of the extracted netlists (while no layout exists)")
+    parser.add_argument("--schematic-cell", action="append", default=[], metavar="CELL",
+                        help="simulate this cell's schematic, the others' extracted netlists (repeatable)")
     parser.add_argument("--area", action="append", type=_area, default=[], metavar="CELL=UM2",
                         help="area of a cell that has no LEF yet")
     parser.add_argument("--corner", action="append", help="only this corner (repeatable)")
@@ -29,17 +31,21 @@ def main(argv=None):
 
     command = " ".join(["python -m uguisu.characterise", *argv])
     start = run.clock()
+    notes = []
     try:
         lib = config.read(arguments.config, Path.cwd())
         texts = run.characterise(kit.load(lib.kit), lib, Path.cwd(),
                                  source="schematic" if arguments.schematic else "extracted",
                                  areas=dict(arguments.area), corners=arguments.corner,
-                                 workers=arguments.workers, out=arguments.out, command=command)
+                                 workers=arguments.workers, out=arguments.out, command=command, notes=notes,
+                                 schematic_cells=tuple(arguments.schematic_cell))
     except run.FAILURES as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     run.write(texts)
     timing = run.measured(*start)
+    for note in notes:
+        print(f"characterise: note: {note}")
     for path in texts:
         print(f"wrote {path.relative_to(Path.cwd())}")
     print(f"characterise: {len(texts)} corners, {len(lib.cells)} cells, wall {timing.wall_s:.1f} s, "

@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from uguisu.characterise import arcs, liberty
+from uguisu.characterise import arcs, liberty, sequential
 from uguisu.characterise.liberty import number
 
 
@@ -174,12 +174,150 @@ def write_cell(writer, cell, results, static, grid, area):
     writer.close()
 
 
+def _pin_power(writer, template, slews, energies, when):
+    """A passive internal_power group; an edge that is missing moves the output and is counted on its arc."""
+    writer.open("internal_power")
+    writer.attribute("when", f'"{when}"')
+    for edge in ("rise", "fall"):
+        values = energies.get(edge)
+        if values is None:
+            writer.open(f"{edge}_power", "scalar")
+            writer.line('values ("0");')
+            writer.close()
+        else:
+            if len(values) != len(slews):
+                raise LibraryError(f"{len(values)} {edge} energies for {len(slews)} transitions ({when})")
+            writer.table(f"{edge}_power", template, slews, [values])
+    writer.close()
+
+
+def clock_max_transition(grid):
+    """CLK max_transition, which the constraint tables must cover."""
+    value = sequential.CLOCK_MAX_TRANSITION_NS
+    if not 0 < value <= grid.constraint_slews[-1] * (1 + 1e-9):
+        raise LibraryError(f"CLK max_transition {value} ns lies outside the characterised transitions "
+                           f"up to {grid.constraint_slews[-1]} ns")
+    return value
+
+
+def write_flop_cell(writer, cell, result, grid, area):
+    """A rising-edge flip-flop in the kit's form: ff group, CLK to Q, setup, hold and pulse widths."""
+    slews, loads = list(grid.slews), list(grid.loads)
+    constraint_slews = list(grid.constraint_slews)
+    delay_template, power_template, pin_power_template = (t.name for t in grid.templates)
+    clock, data, output = cell.clock, cell.next_state, cell.output
+    rows, columns = range(len(slews)), range(len(loads))
+    square = range(len(constraint_slews))
+
+    def table(values, edge, what):
+        try:
+            return [[values[(edge, i, j)] for j in columns] for i in rows]
+        except KeyError as missing:
+            raise LibraryError(f"{cell.name}: no {what} at {missing}") from None
+
+    def constraint(values, edge, what):
+        try:
+            return [[values[(edge, i, j)] for j in square] for i in square]
+        except KeyError as missing:
+            raise LibraryError(f"{cell.name}: no {what} at {missing}") from None
+
+    writer.open("cell", cell.name)
+    writer.attribute("area", number(area))
+    states = [state for state in result.leakage]
+    expected = 2 ** (len(cell.inputs) + 1)
+    if len(states) != expected:
+        raise LibraryError(f"{cell.name}: leakage of {len(states)} states, not {expected}")
+    writer.attribute("cell_leakage_power", number(sum(result.leakage.values()) / len(states)))
+    for state in sorted(states):
+        writer.open("leakage_power")
+        writer.attribute("value", number(result.leakage[state]))
+        writer.attribute("when", f'"{arcs.when(state)}"')
+        writer.close()
+    writer.open("ff", *cell.state)
+    writer.attribute("clocked_on", f'"{clock}"')
+    writer.attribute("next_state", f'"{cell.next_state}"')
+    writer.close()
+
+    # clock
+    writer.open("pin", clock)
+    writer.attribute("clock", "true")
+    writer.attribute("direction", "input")
+    _write_capacitance(writer, [c for p, e, c in result.capacitance if p == clock and e == "rise"],
+                       [c for p, e, c in result.capacitance if p == clock and e == "fall"], f"pin {clock}")
+    writer.attribute("max_transition", number(clock_max_transition(grid)))
+    writer.open("timing")
+    writer.attribute("related_pin", f'"{clock}"')
+    writer.attribute("timing_type", "min_pulse_width")
+    for table_name, level in (("rise_constraint", "high"), ("fall_constraint", "low")):
+        try:
+            widths = [result.pulse[(level, j)] for j in square]
+        except KeyError:
+            raise LibraryError(f"{cell.name}: no CLK {level} pulse width at every transition") from None
+        writer.table(table_name, grid.pulse.name, constraint_slews, [widths])
+    writer.close()
+    clock_energy = {}
+    for (pin, state, edge), values in result.pin_energy.items():
+        if pin == clock:
+            clock_energy.setdefault(state, {})[edge] = values
+    if len(clock_energy) != 4:
+        raise LibraryError(f"{cell.name}: {clock} energy in {len(clock_energy)} states of D and Q, not 4")
+    for state in sorted(clock_energy):
+        _pin_power(writer, pin_power_template, slews, clock_energy[state], arcs.when(state))
+    writer.close()
+
+    # data
+    writer.open("pin", data)
+    writer.attribute("direction", "input")
+    writer.attribute("nextstate_type", "data")
+    _write_capacitance(writer, [c for p, e, c in result.capacitance if p == data and e == "rise"],
+                       [c for p, e, c in result.capacitance if p == data and e == "fall"], f"pin {data}")
+    writer.attribute("max_transition", number(slews[-1]))
+    for kind in ("hold", "setup"):
+        writer.open("timing")
+        writer.attribute("related_pin", f'"{clock}"')
+        writer.attribute("timing_type", f"{kind}_rising")
+        for edge in ("rise", "fall"):
+            writer.table(f"{edge}_constraint", grid.constraint.name, constraint_slews,
+                         constraint(getattr(result, kind), edge, kind), constraint_slews)
+        writer.close()
+    data_energy = {}
+    for (pin, state, edge), values in result.pin_energy.items():
+        if pin == data:
+            data_energy.setdefault(state, {})[edge] = values
+    if len(data_energy) != 2 or any(len(edges) != 2 for edges in data_energy.values()):
+        raise LibraryError(f"{cell.name}: {data} energy is not measured on both edges with CLK low and high")
+    for state in sorted(data_energy):
+        _pin_power(writer, pin_power_template, slews, data_energy[state], arcs.when(state))
+    writer.close()
+
+    # output
+    writer.open("pin", output)
+    writer.attribute("direction", "output")
+    writer.attribute("function", f'"{cell.function}"')
+    writer.attribute("max_capacitance", number(loads[-1]))
+    writer.open("timing")
+    writer.attribute("related_pin", f'"{clock}"')
+    writer.attribute("timing_sense", "non_unate")
+    writer.attribute("timing_type", "rising_edge")
+    for edge in ("rise", "fall"):
+        writer.table(f"cell_{edge}", delay_template, slews, table(result.delay, edge, "delay"), loads)
+        writer.table(f"{edge}_transition", delay_template, slews, table(result.transition, edge, "transition"), loads)
+    writer.close()
+    writer.open("internal_power")
+    writer.attribute("related_pin", f'"{clock}"')
+    for edge in ("rise", "fall"):
+        writer.table(f"{edge}_power", power_template, slews, table(result.energy, edge, "energy"), loads)
+    writer.close()
+    writer.close()
+    writer.close()
+
+
 def header(writer, corner, grid, command, source):
     name = f"uguisu_{corner.name}"
-    writer.line(f"/* {name}: written by {command}, from {source} netlists, with ngspice */")
+    writer.line(f"/* {name}: written by {command}, from {source}, with ngspice */")
     writer.open("library", name)
     writer.attribute("comment", f'"uguisu cells characterised at {corner.name} ({corner.process}, '
-                                f'{number(corner.vdd)} V, {number(corner.temp)} C) on {source} netlists"')
+                                f'{number(corner.vdd)} V, {number(corner.temp)} C) on {source}"')
     writer.attribute("delay_model", "table_lookup")
     for unit, value in grid.units.items():
         if unit == "capacitive_load_unit":
@@ -199,7 +337,7 @@ def header(writer, corner, grid, command, source):
     writer.attribute("voltage", number(corner.vdd))
     writer.close()
     writer.attribute("default_operating_conditions", corner.name)
-    for template in grid.templates:
+    for template in (*grid.templates, grid.constraint, grid.pulse):
         writer.open(template.kind, template.name)
         for n, variable in enumerate(template.variables, start=1):
             writer.attribute(f"variable_{n}", variable)
@@ -213,6 +351,9 @@ def library_text(corner, grid, command, source, cells):
     writer = liberty.Writer()
     header(writer, corner, grid, command, source)
     for cell, results, static, area in cells:
-        write_cell(writer, cell, results, static, grid, area)
+        if cell.sequential:
+            write_flop_cell(writer, cell, results, grid, area)
+        else:
+            write_cell(writer, cell, results, static, grid, area)
     writer.close()
     return writer.text()

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from uguisu import netlist as schematic
-from uguisu.characterise import arcs, config, kit, liberty, library, logic, measure, runner, simulate
+from uguisu.characterise import arcs, config, kit, liberty, library, logic, measure, runner, sequential, simulate
 
 MOST_WORKERS = 3
 EXTRACTED = "build/extracted/{cell}.spice"
@@ -20,7 +20,8 @@ class RunError(RuntimeError):
 
 
 FAILURES = (config.ConfigError, kit.KitError, arcs.ArcError, logic.ExpressionError, liberty.LibertyError,
-            library.LibraryError, measure.MeasureError, simulate.SimulationError, runner.JobError, RunError)
+            library.LibraryError, measure.MeasureError, simulate.SimulationError, runner.JobError,
+            sequential.FlopError, RunError)
 
 
 @dataclass(frozen=True)
@@ -80,6 +81,9 @@ def cell_area(root, cell, given):
 
 def _jobs(kit, corner, cell, netlist, work):
     folder = Path(work) / corner.name / cell.name
+    if cell.sequential:
+        return [(part, sequential.flop_job, runner.Job(kit, corner, cell, netlist, folder / part.name), part)
+                for part in sequential.jobs()]
     events = arcs.events(cell)
     jobs = [("static", runner.static_job, runner.Job(kit, corner, cell, netlist, folder / "static"),
              arcs.legal_states(cell))]
@@ -88,11 +92,23 @@ def _jobs(kit, corner, cell, netlist, work):
     return jobs
 
 
+def described(lib, source, schematic_cells):
+    """The netlists of a run, as its Liberty header names them."""
+    own = [cell.name for cell in lib.cells if cell.name in schematic_cells]
+    if source == "schematic" or len(own) == len(lib.cells):
+        return "schematic netlists"
+    if not own:
+        return f"{source} netlists"
+    return f"{source} netlists and the schematics of {', '.join(own)}"
+
+
 def characterise(kit, lib, root, source="extracted", areas=None, corners=None, workers=MOST_WORKERS,
-                 work=WORK, out=None, command="python -m uguisu.characterise"):
+                 work=WORK, out=None, command="python -m uguisu.characterise", notes=None, schematic_cells=()):
     """Liberty text for every corner, by output path; nothing is written here.
 
-    The paths are those of the configuration, or files of the same names in OUT.
+    The paths are those of the configuration, or files of the same names in OUT. The cells named in
+    SCHEMATIC_CELLS are simulated on their schematics whatever SOURCE is. What a bench saw but did not
+    judge is appended to NOTES.
     """
     if not 1 <= workers <= MOST_WORKERS:
         raise RunError(f"{workers} workers asked for; this machine takes 1 to {MOST_WORKERS}")
@@ -101,9 +117,12 @@ def characterise(kit, lib, root, source="extracted", areas=None, corners=None, w
     unknown = set(corners or ()) - {c.name for c in lib.corners}
     if unknown:
         raise RunError(f"no corner {', '.join(sorted(unknown))} in {lib.config}")
+    unknown = set(schematic_cells) - {cell.name for cell in lib.cells}
+    if unknown:
+        raise RunError(f"no cell {', '.join(sorted(unknown))} in {lib.config}")
     netlists, cell_areas = {}, {}
     for cell in lib.cells:
-        netlists[cell.name] = netlist_path(root, cell, source)
+        netlists[cell.name] = netlist_path(root, cell, "schematic" if cell.name in schematic_cells else source)
         check_netlist(netlists[cell.name], cell)
         cell_areas[cell.name] = cell_area(root, cell, areas or {})
     plan = []
@@ -119,7 +138,7 @@ def characterise(kit, lib, root, source="extracted", areas=None, corners=None, w
                 outcome = future.result()
             except FAILURES as error:
                 pool.shutdown(cancel_futures=True)
-                what = key if key == "static" else key.label()
+                what = key if isinstance(key, str) else key.label()
                 raise RunError(f"{cell_name} at {corner_name}, {what}: {error}") from error
             outcomes.setdefault((corner_name, cell_name), {})[key] = outcome
     texts = {}
@@ -127,10 +146,17 @@ def characterise(kit, lib, root, source="extracted", areas=None, corners=None, w
         parts = []
         for cell in lib.cells:
             found = outcomes[(corner.name, cell.name)]
+            if cell.sequential:
+                whole = sequential.merged(found.values())
+                if notes is not None:
+                    notes += whole.notes
+                parts.append((cell, whole, None, cell_areas[cell.name]))
+                continue
             static = found.pop("static")
             parts.append((cell, list(found.values()), static, cell_areas[cell.name]))
         path = root / out / Path(corner.lib).name if out else root / corner.lib
-        texts[path] = library.library_text(corner, kit.grid, command, source, parts)
+        texts[path] = library.library_text(corner, kit.grid, command, described(lib, source, schematic_cells),
+                                           parts)
     return texts
 
 

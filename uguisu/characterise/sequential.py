@@ -1,0 +1,653 @@
+"""Clocked benches of a rising-edge flip-flop: CLK to Q tables, setup, hold, pulse widths, leakage and pins."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from uguisu.characterise import measure, runner, simulate
+from uguisu.characterise.session import Session
+from uguisu.characterise.simulate import node, source
+
+NS = 1e-9
+PF = 1e-12
+PJ = 1e-12
+PW = 1e-12
+
+# CLK max_transition of every flip-flop. The falling-edge bench sets it from its race results with margin;
+# until then it is the largest transition of the kit's grid.
+CLOCK_MAX_TRANSITION_NS = 2.5074
+
+# a setup or hold offset passes while CLK to Q is pushed out by at most this share of its nominal value
+PUSH_OUT = 0.10
+# least push-out allowed, for a nominal delay near zero
+LEAST_PUSH_OUT_S = 2e-12
+BISECTION_STEPS = 7
+# times a bracket may be doubled before the search gives up
+EXPANSIONS = 8
+# first brackets, before any neighbouring point has a result
+CONSTRAINT_SPAN_S = 0.1e-9
+PULSE_SPAN_S = 0.1e-9
+
+# the cell's settling time after each preparing edge, and the gap between edges on one pin
+SETTLE_S = 2e-9
+# time that D is given to write the master before a CLK edge that must capture it without delay; the
+# master's PMOS pass writes 0 slowly (3 to 4 ns at slow_1p08V_125C on the first sizes)
+DATA_SETTLE_S = 8e-9
+GAP_S = 0.1e-9
+# a held state is taken this long after its last edge, as the starting point of its operating point
+LEAK_SETTLE_S = 10e-9
+# a Q that ends within this share of VDD of its rail holds its value
+HELD_SHARE = 0.1
+# longest time step of every bench; a delay point takes a tenth of its expected output transition if less
+BENCH_STEP_S = 20e-12
+LEAST_STEP_S = 1e-12
+STEPS_PER_TRANSITION = 10
+
+
+class FlopError(RuntimeError):
+    pass
+
+
+class Wave:
+    """A piecewise-linear input between 0 and 1 (shares of VDD), starting at a given level."""
+
+    def __init__(self, level):
+        self.points = [(0.0, float(level))]
+
+    @property
+    def level(self):
+        return self.points[-1][1]
+
+    @property
+    def end(self):
+        return self.points[-1][0]
+
+    def _hold_until(self, time):
+        """Keep the present level until TIME, where the next edge starts."""
+        if time < self.end - 1e-16:
+            raise FlopError(f"an edge at {time:.4g} s starts before the last one ends at {self.end:.4g} s")
+        if time > self.end + 1e-16:
+            self.points.append((time, self.level))
+
+    def ramp(self, start, ramp):
+        """Move to the other level over RAMP from START; returns the end of the ramp."""
+        self._hold_until(start)
+        self.points.append((self.end + ramp, 1.0 - self.level))
+        return self.end
+
+    def edge(self, cross, ramp, share):
+        """Move to the other level, passing the input threshold at CROSS; SHARE is the part of the ramp before it."""
+        return self.ramp(cross - share * ramp, ramp)
+
+    def pulse(self, cross, width, ramp, out_share, back_share):
+        """Leave the level and come back, passing the threshold at CROSS and WIDTH later.
+
+        OUT_SHARE and BACK_SHARE are the parts of the excursion at which each edge passes the threshold. A pulse
+        narrower than its ramp is clipped to a triangle whose peak still passes it.
+        """
+        if width <= 0:
+            raise FlopError(f"a pulse of {width:.4g} s has no width")
+        start = cross - out_share * ramp
+        back = cross + width - (1 - back_share) * ramp
+        base = self.level
+        self._hold_until(start)
+        if back >= start + ramp:
+            self.points += [(start + ramp, 1 - base), (back, 1 - base), (back + ramp, base)]
+        else:
+            peak_time = (ramp + start + back) / 2
+            excursion = (peak_time - start) / ramp
+            level = base + (1 - 2 * base) * excursion
+            self.points += [(peak_time, level), (back + ramp, base)]
+        return back + ramp
+
+    def pwl(self, vdd):
+        return "[ " + " ".join(f"{t:.6g} {v * vdd:.6g}" for t, v in self.points) + " ]"
+
+
+def bisect(passes, guess, span, steps=BISECTION_STEPS, expansions=EXPANSIONS):
+    """The last failing and the least passing offset, bracketed around GUESS and then halved STEPS times.
+
+    The bracket is GUESS +- SPAN, moved outward with a doubled span while its upper end fails or its lower end
+    passes, at most EXPANSIONS times each way.
+    """
+    if not span > 0:
+        raise FlopError(f"a bracket of {span:.4g} s has no width")
+    known = {}
+
+    def check(offset):
+        if offset not in known:
+            known[offset] = bool(passes(offset))
+        return known[offset]
+
+    low, high = guess - span, guess + span
+    for _ in range(expansions + 1):
+        if check(high):
+            break
+        low, high, span = high, high + 2 * span, 2 * span
+    else:
+        raise FlopError(f"nothing passes up to {high:.4g} s")
+    for _ in range(expansions + 1):
+        if not check(low):
+            break
+        low, high, span = low - 2 * span, low, 2 * span
+    else:
+        raise FlopError(f"everything passes down to {low:.4g} s")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if check(middle):
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+def snake(rows, columns):
+    """Every grid point, each one next to the one before it."""
+    order = []
+    for i in range(rows):
+        line = range(columns) if i % 2 == 0 else reversed(range(columns))
+        order += [(i, j) for j in line]
+    return order
+
+
+def flop_deck(title, kit, corner, netlist, cell):
+    lines = [
+        f"* {title}",
+        f".lib {kit.models} {kit.sections[corner.process]}",
+        f".include {netlist.resolve()}",
+        f".temp {corner.temp:g}",
+        "",
+        f"x_l {' '.join('0' if p == 'VSS' else node(p, 'l') for p in cell.ports)} {cell.name}",
+        f"{source('VDD', 'l')} {node('VDD', 'l')} 0 dc {corner.vdd:.6g}",
+    ]
+    lines += [f"{source(pin, 'l')} {node(pin, 'l')} 0 pwl(0 0 1 0)" for pin in cell.inputs]
+    lines += [f"cload_l {node(cell.output, 'l')} 0 1e-15", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Stimulus:
+    clock: Wave
+    data: Wave
+    stop: float
+    clock_start: float = None
+    clock_cross: float = None
+
+
+@dataclass
+class FlopResult:
+    """What one job measured; each job fills its own part."""
+    delay: dict = field(default_factory=dict)
+    transition: dict = field(default_factory=dict)
+    energy: dict = field(default_factory=dict)
+    setup: dict = field(default_factory=dict)
+    hold: dict = field(default_factory=dict)
+    pulse: dict = field(default_factory=dict)
+    leakage: dict = field(default_factory=dict)
+    capacitance: list = field(default_factory=list)
+    pin_energy: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)
+    simulations: int = 0
+
+
+class Bench:
+    """Stimuli and judgements of one flip-flop at one corner, in one ngspice session."""
+
+    def __init__(self, job, session):
+        self.job = job
+        self.session = session
+        self.cell = job.cell
+        self.grid = job.kit.grid
+        self.vdd = job.corner.vdd
+        self.clock_pin = job.cell.clock
+        self.data_pin = job.cell.next_state
+        self.fast = self.ramp(self.grid.slews[0], "rise")
+        self.count = 0
+        self.vectors = [f"v({node(self.clock_pin, 'l')})", f"v({node(self.data_pin, 'l')})",
+                        f"v({node(self.cell.output, 'l')})", f"i({source('VDD', 'l')})",
+                        f"i({source(self.clock_pin, 'l')})", f"i({source(self.data_pin, 'l')})"]
+
+    def ramp(self, slew_ns, edge):
+        return runner.ramp_time(self.grid, slew_ns * NS, edge)
+
+    def share(self, level):
+        """Part of a ramp from LEVEL that lies before the input threshold."""
+        if level == 0:
+            return self.grid.thresholds["input_threshold_pct_rise"] / 100
+        return 1 - self.grid.thresholds["input_threshold_pct_fall"] / 100
+
+    def q(self, waves):
+        return waves[f"v({node(self.cell.output, 'l')})"]
+
+    def run(self, stimulus, load_pf, step):
+        self.count += 1
+        alters = [f"@{source(self.clock_pin, 'l')}[pwl] = {stimulus.clock.pwl(self.vdd)}",
+                  f"@{source(self.data_pin, 'l')}[pwl] = {stimulus.data.pwl(self.vdd)}",
+                  f"cload_l = {load_pf * PF:.6g}"]
+        return self.session.transient(alters, step, stimulus.stop, self.vectors)
+
+    def prepared(self, stored, leave_high=False, load_pf=None):
+        """CLK captures STORED on a fast edge and, unless LEAVE_HIGH, falls again; returns the waves and the end.
+
+        Q is given SETTLE_S and the time that its load adds, because it must be at its rail before any
+        measured edge.
+        """
+        clock, data = Wave(0), Wave(stored)
+        end = clock.ramp(runner.EDGE_START_S, self.fast)
+        load = self.grid.loads[0] * PF if load_pf is None else load_pf * PF
+        settle = runner.settle_time(load, self.vdd) - runner.settle_time(0.0, self.vdd) + SETTLE_S
+        if not leave_high:
+            end = clock.ramp(end + settle, self.fast)
+        return clock, data, end
+
+    def measured_edge(self, clock, earliest_cross, ramp):
+        cross = max(earliest_cross, clock.end + GAP_S + self.share(0) * ramp)
+        clock.edge(cross, ramp, self.share(0))
+        return cross - self.share(0) * ramp, cross
+
+    def check_start(self, waves, stored, at):
+        """Q must hold STORED when the measured edge starts, or the preparing edges did not work."""
+        value = float(np.interp(at, waves["time"], self.q(waves)))
+        if abs(value - stored * self.vdd) > HELD_SHARE * self.vdd:
+            raise FlopError(f"the preparing edges left Q at {value:.3g} V, not at {stored * self.vdd:.3g} V")
+
+    # CLK to Q
+
+    def delay_stimulus(self, captured, clock_ramp, window, load_pf):
+        clock, data, end = self.prepared(1 - captured, load_pf=load_pf)
+        end = data.ramp(end + GAP_S, self.fast)
+        start, cross = self.measured_edge(clock, end + DATA_SETTLE_S, clock_ramp)
+        return Stimulus(clock, data, start + clock_ramp + window, start, cross)
+
+    def clock_to_q(self, captured, slew_ns, load_pf, window, step):
+        """Delay, transition and supply energy of the edge that makes Q CAPTURED; None while Q has not settled."""
+        clock_ramp = self.ramp(slew_ns, "rise")
+        stimulus = self.delay_stimulus(captured, clock_ramp, window, load_pf)
+        waves = self.run(stimulus, load_pf, step)
+        self.check_start(waves, 1 - captured, stimulus.clock_start)
+        time, q = waves["time"], self.q(waves)
+        direction = "rise" if captured else "fall"
+        if not measure.settled(q, captured * self.vdd, self.vdd):
+            return None
+        threshold = self.grid.thresholds[f"output_threshold_pct_{direction}"] / 100 * self.vdd
+        delay = measure.crossing(time, q, threshold, direction, after=stimulus.clock_start) - stimulus.clock_cross
+        transition = measure.transition(time, q, self.vdd, direction,
+                                        self.grid.thresholds[f"slew_lower_threshold_pct_{direction}"],
+                                        self.grid.thresholds[f"slew_upper_threshold_pct_{direction}"])
+        charged = load_pf * PF * (float(q[-1]) - float(np.interp(stimulus.clock_start, time, q))) if captured else 0.0
+        return delay, transition, self.energy(waves, stimulus.clock_start, stimulus.stop, charged)
+
+    def energy(self, waves, start, stop, charged=0.0):
+        """Energy from VDD between START and STOP in pJ, less the current it settles at and the load's charge."""
+        time, current = waves["time"], waves[f"i({source('VDD', 'l')})"]
+        settled_current = float(np.interp(stop, time, current))
+        drawn = -(measure.integral(time, current, start, stop) - settled_current * (stop - start))
+        return (drawn - charged) * self.vdd / PJ
+
+    def settled_clock_to_q(self, captured, slew_ns, load_pf, step):
+        window = runner.settle_time(load_pf * PF, self.vdd)
+        for _ in range(runner.ROUNDS):
+            found = self.clock_to_q(captured, slew_ns, load_pf, window, step)
+            if found is not None:
+                return found
+            window *= 2
+        raise FlopError(f"Q has not settled {window:.3g} s after CLK at {slew_ns} ns and {load_pf} pF")
+
+    # setup and hold
+
+    def constraint_stimulus(self, kind, captured, data_ramp, clock_ramp, offset, window):
+        """The measured edge with D moving OFFSET before it (setup) or after it (hold)."""
+        if kind == "setup":
+            clock, data, end = self.prepared(1 - captured)
+            free = end + GAP_S
+            share = self.share(1 - captured)
+            earliest = max(free + self.share(0) * clock_ramp, free + share * data_ramp + offset)
+            start, cross = self.measured_edge(clock, earliest, clock_ramp)
+            data_end = data.edge(cross - offset, data_ramp, share)
+        else:
+            clock, data, end = self.prepared(1 - captured)
+            end = data.ramp(end + GAP_S, self.fast)
+            share = self.share(captured)
+            earliest = max(end + DATA_SETTLE_S, end + GAP_S + share * data_ramp - offset)
+            start, cross = self.measured_edge(clock, earliest, clock_ramp)
+            data_end = data.edge(cross + offset, data_ramp, share)
+        stop = max(start + clock_ramp + window, data_end + GAP_S)
+        return Stimulus(clock, data, stop, start, cross)
+
+    def captures_in_time(self, waves, stimulus, captured, limit):
+        """Q reaches CAPTURED's threshold no later than LIMIT after the CLK threshold and ends near its rail."""
+        time, q = waves["time"], self.q(waves)
+        if abs(float(q[-1]) - captured * self.vdd) > HELD_SHARE * self.vdd:
+            return False
+        direction = "rise" if captured else "fall"
+        threshold = self.grid.thresholds[f"output_threshold_pct_{direction}"] / 100 * self.vdd
+        try:
+            reached = measure.crossing(time, q, threshold, direction, after=stimulus.clock_start)
+        except measure.MeasureError:
+            return False
+        return reached - stimulus.clock_cross <= limit
+
+    def nominal(self, captured, slew_ns, load_pf):
+        """CLK to Q with D long settled, and the window that a constraint run gives Q after the CLK edge."""
+        delay, transition, _ = self.settled_clock_to_q(captured, slew_ns, load_pf, BENCH_STEP_S)
+        return delay, 2 * (self.ramp(slew_ns, "rise") + abs(delay) + transition) + 0.2 * NS
+
+    def constraint_point(self, kind, edge, data_slew_ns, clock_slew_ns, load_pf, nominal, guess, span):
+        """Least setup or hold offset of one D edge at one pair of transitions, in seconds."""
+        # a setup edge of D carries the value to capture; a hold edge of D follows the captured value
+        captured = int(edge == "rise") if kind == "setup" else int(edge == "fall")
+        data_ramp = self.ramp(data_slew_ns, edge)
+        clock_ramp = self.ramp(clock_slew_ns, "rise")
+        delay, window = nominal
+        limit = delay + max(PUSH_OUT * abs(delay), LEAST_PUSH_OUT_S)
+
+        def passes(offset):
+            stimulus = self.constraint_stimulus(kind, captured, data_ramp, clock_ramp, offset, window)
+            waves = self.run(stimulus, load_pf, BENCH_STEP_S)
+            self.check_start(waves, 1 - captured, stimulus.clock_start)
+            return self.captures_in_time(waves, stimulus, captured, limit)
+
+        try:
+            return bisect(passes, guess, span)[1]
+        except FlopError as error:
+            raise FlopError(f"{kind} of D {edge} at {data_slew_ns} ns and CLK {clock_slew_ns} ns: {error}") from None
+
+    def constraint(self, kind, edge, load_pf):
+        """Setup or hold table of one D edge, by (D transition, CLK transition) point of the constraint grid.
+
+        Each point is bracketed around the result of the point before it, which is its neighbour.
+        """
+        slews = self.grid.constraint_slews
+        captured = int(edge == "rise") if kind == "setup" else int(edge == "fall")
+        nominal = {j: self.nominal(captured, slew, load_pf) for j, slew in enumerate(slews)}
+        table = {}
+        previous = None
+        for i, j in snake(len(slews), len(slews)):
+            if previous is None:
+                guess, span = 0.0, CONSTRAINT_SPAN_S
+            else:
+                (pi, pj), guess = previous
+                span = CONSTRAINT_SPAN_S / 2 + 0.3 * (abs(self.ramp(slews[i], edge) - self.ramp(slews[pi], edge))
+                                                      + abs(self.ramp(slews[j], "rise") - self.ramp(slews[pj], "rise")))
+            least = self.constraint_point(kind, edge, slews[i], slews[j], load_pf, nominal[j], guess, span)
+            table[(i, j)] = least / NS
+            previous = ((i, j), least)
+        return table
+
+    # pulse widths
+
+    def pulse_stimulus(self, level, captured, clock_ramp, width):
+        """A CLK pulse at LEVEL (1 high, 0 low) of WIDTH that must carry CAPTURED to Q."""
+        if level == 1:
+            clock, data, end = self.prepared(1 - captured)
+            end = data.ramp(end + GAP_S, self.fast)
+            earliest = end + DATA_SETTLE_S
+        else:
+            clock, data, end = self.prepared(1 - captured, leave_high=True)
+            end = data.ramp(end + SETTLE_S, self.fast)
+            earliest = end + GAP_S
+        out_share, back_share = (self.share(0), self.share(0)) if level == 1 else (self.share(1), self.share(1))
+        cross = max(earliest + out_share * clock_ramp, clock.end + GAP_S + out_share * clock_ramp)
+        end = clock.pulse(cross, width, clock_ramp, out_share, back_share)
+        return Stimulus(clock, data, end + SETTLE_S, cross - out_share * clock_ramp, cross)
+
+    def least_pulse(self, level, captured, slew_ns, guess, span):
+        clock_ramp = self.ramp(slew_ns, "rise")
+
+        def passes(width):
+            if width <= 0:
+                return False
+            stimulus = self.pulse_stimulus(level, captured, clock_ramp, width)
+            waves = self.run(stimulus, self.grid.loads[0], BENCH_STEP_S)
+            self.check_start(waves, 1 - captured, stimulus.clock_start)
+            return abs(float(self.q(waves)[-1]) - captured * self.vdd) <= HELD_SHARE * self.vdd
+
+        try:
+            return bisect(passes, guess, span)[1]
+        except FlopError as error:
+            what = "high" if level else "low"
+            raise FlopError(f"CLK {what} pulse at {slew_ns} ns capturing {captured}: {error}") from None
+
+    def pulse_widths(self, level):
+        """Least CLK pulse at LEVEL that captures either value, by CLK transition."""
+        widths = {}
+        guess, span = None, PULSE_SPAN_S
+        for j, slew in enumerate(self.grid.constraint_slews):
+            ramp = self.ramp(slew, "rise")
+            if guess is None:
+                guess = ramp + PULSE_SPAN_S
+            else:
+                span = PULSE_SPAN_S / 2 + 0.3 * abs(ramp - self.ramp(self.grid.constraint_slews[j - 1], "rise"))
+            found = [self.least_pulse(level, captured, slew, guess, span) for captured in (1, 0)]
+            widths[j] = widest(found) / NS
+            guess = max(found)
+        return widths
+
+    # leakage and pins
+
+    def held_nodes(self, clock_level, data_level, stored):
+        """Voltages of the cell's own nets LEAK_SETTLE_S after the edges that bring it to a held state."""
+        clock, data, end = self.prepared(stored, leave_high=clock_level == 1)
+        if data_level != stored:
+            end = data.ramp(end + SETTLE_S, self.fast)
+        stimulus = Stimulus(clock, data, end + LEAK_SETTLE_S)
+        self.count += 1
+        alters = [f"@{source(self.clock_pin, 'l')}[pwl] = {stimulus.clock.pwl(self.vdd)}",
+                  f"@{source(self.data_pin, 'l')}[pwl] = {stimulus.data.pwl(self.vdd)}"]
+        nodes = self.session.final_values(alters, BENCH_STEP_S, stimulus.stop)
+        q = nodes.get(node(self.cell.output, "l"))
+        if q is None or abs(q - stored * self.vdd) > HELD_SHARE * self.vdd:
+            raise FlopError(f"Q does not hold {stored} with CLK {clock_level} and D {data_level}")
+        return {name[len("x_l."):]: value for name, value in nodes.items()
+                if name.startswith("x_l.") and "." not in name[len("x_l."):] and "#" not in name}
+
+
+    def toggles(self, pin, side_level, slew_ns):
+        """Two steady toggles of PIN (CLK with D at SIDE_LEVEL, or D with CLK at it); the second pair is measured.
+
+        Returns the charge from the pin's source and the supply energy of its second rise and fall.
+        """
+        ramp = self.ramp(slew_ns, "rise")
+        if pin == self.clock_pin:
+            clock, data = Wave(0), Wave(side_level)
+            moving, starts = clock, [runner.EDGE_START_S]
+        else:
+            clock, data, end = self.prepared(0, leave_high=side_level == 1)
+            moving, starts = data, [end + SETTLE_S]
+        settle = DATA_SETTLE_S if pin == self.data_pin and side_level == 0 else SETTLE_S
+        end = moving.ramp(starts[0], ramp)
+        for _ in range(3):
+            starts.append(end + settle)
+            end = moving.ramp(starts[-1], ramp)
+        stimulus = Stimulus(clock, data, end + settle)
+        waves = self.run(stimulus, self.grid.loads[0], BENCH_STEP_S)
+        if pin == self.clock_pin and abs(float(self.q(waves)[-1]) - side_level * self.vdd) > HELD_SHARE * self.vdd:
+            raise FlopError(f"Q does not follow D = {side_level} while CLK toggles")
+        time, current = waves["time"], waves[f"i({source(pin, 'l')})"]
+        windows = {"rise": (starts[2], starts[3]), "fall": (starts[3], stimulus.stop)}
+        found = {}
+        for edge, (start, stop) in windows.items():
+            charge = runner._window_charge(time, current, start, stop)
+            energy = self.energy(waves, start, stop)
+            found[edge] = (charge if edge == "rise" else -charge, energy)
+        return found
+
+    def clock_fall_after_data(self, stored, slew_ns, notes):
+        """Supply energy of a CLK fall after D has moved away from STORED while CLK was high.
+
+        A slow fall lets D race through the opening master into the closing slave. The energy of that edge
+        is still taken, and NOTES gets a line, because the CLK max_transition is set by the falling-edge
+        bench and not here.
+        """
+        ramp = self.ramp(slew_ns, "fall")
+        clock, data, end = self.prepared(stored, leave_high=True)
+        end = data.ramp(end + SETTLE_S, self.fast)
+        start = end + SETTLE_S
+        end = clock.ramp(start, ramp)
+        stimulus = Stimulus(clock, data, end + DATA_SETTLE_S)
+        waves = self.run(stimulus, self.grid.loads[0], BENCH_STEP_S)
+        if abs(float(self.q(waves)[-1]) - stored * self.vdd) > HELD_SHARE * self.vdd:
+            notes.append(f"{self.cell.name} at {self.job.corner.name}: Q did not hold {stored} when CLK fell "
+                         f"in {slew_ns} ns after D had moved while CLK was high (a falling-edge race)")
+        return self.energy(waves, start, stimulus.stop)
+
+
+def delay_step(transition):
+    """Longest time step for a delay point whose output transition is expected to be TRANSITION."""
+    if not transition > 0:
+        raise FlopError(f"an expected transition of {transition:.4g} s is not positive")
+    return min(BENCH_STEP_S, max(LEAST_STEP_S, transition / STEPS_PER_TRANSITION))
+
+
+def merged(results):
+    """One result from the parts of a flip-flop, each of which filled its own fields."""
+    whole = FlopResult()
+    for result in results:
+        for name in ("delay", "transition", "energy", "setup", "hold", "pulse", "leakage", "pin_energy"):
+            ours = getattr(whole, name)
+            for key, value in getattr(result, name).items():
+                if key in ours:
+                    raise FlopError(f"two parts measured {name} {key}")
+                ours[key] = value
+        whole.capacitance += result.capacitance
+        whole.notes += result.notes
+        whole.simulations += result.simulations
+    return whole
+
+
+def widest(widths):
+    if not widths:
+        raise FlopError("no pulse width was measured")
+    return max(widths)
+
+
+@dataclass(frozen=True)
+class FlopJob:
+    name: str
+    kind: str
+    edge: str = None
+
+    def label(self):
+        return self.name
+
+
+def jobs():
+    """The parallel parts of one flip-flop at one corner."""
+    found = [FlopJob(f"delay_{edge}", "delay", edge) for edge in ("rise", "fall")]
+    found += [FlopJob(f"{kind}_{edge}", kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")]
+    found += [FlopJob(f"pulse_{level}", "pulse", level) for level in ("high", "low")]
+    found += [FlopJob("leakage", "leakage"), FlopJob("pins", "pins")]
+    return found
+
+
+def flop_job(job, part):
+    """Run one part of a flip-flop's characterisation in its own ngspice session."""
+    cell = job.cell
+    if cell.next_state not in cell.inputs:
+        raise FlopError(f"{cell.name}: next_state {cell.next_state!r} is not a single input")
+    title = f"{cell.name} {part.name} at {job.corner.name}"
+    result = FlopResult()
+    with Session(job.folder, flop_deck(title, job.kit, job.corner, job.netlist, cell), job.kit) as session:
+        bench = Bench(job, session)
+        grid = job.kit.grid
+        if part.kind == "delay":
+            captured = int(part.edge == "rise")
+            expected = None
+            for i, slew in enumerate(grid.slews):
+                if expected is None:
+                    expected = bench.settled_clock_to_q(captured, slew, grid.loads[0], BENCH_STEP_S)[1]
+                else:
+                    expected = result.transition[(part.edge, i - 1, 0)] * NS
+                for j, load in enumerate(grid.loads):
+                    step = delay_step(expected)
+                    delay, transition, energy = bench.settled_clock_to_q(captured, slew, load, step)
+                    # the transition only grows with the load
+                    expected = transition
+                    result.delay[(part.edge, i, j)] = delay / NS
+                    result.transition[(part.edge, i, j)] = transition / NS
+                    result.energy[(part.edge, i, j)] = energy
+        elif part.kind in ("setup", "hold"):
+            table = bench.constraint(part.kind, part.edge, grid.loads[0])
+            getattr(result, part.kind).update({(part.edge, *point): value for point, value in table.items()})
+        elif part.kind == "pulse":
+            widths = bench.pulse_widths(1 if part.edge == "high" else 0)
+            result.pulse.update({(part.edge, j): value for j, value in widths.items()})
+        elif part.kind == "leakage":
+            leakage(job, bench, result)
+        elif part.kind == "pins":
+            pins(bench, result)
+        else:
+            raise FlopError(f"no flip-flop bench {part.kind}")
+        result.simulations = bench.count
+    return result
+
+
+def pins(bench, result):
+    """Pin capacitance from the fastest edges, and pin energy at every transition of the grid.
+
+    Energy is keyed by (pin, state, edge) with the state as (pin, level) pairs; a CLK rise that moves Q
+    belongs to the CLK to Q arc, so it is not measured here.
+    """
+    cell, slews = bench.cell, bench.grid.slews
+    for pin, side in ((cell.next_state, cell.clock), (cell.clock, cell.next_state)):
+        for level in (0, 1):
+            # a steady CLK leaves Q at D, and toggles of D never reach Q, so Q is D while CLK toggles
+            state = ((side, level),) if pin == cell.next_state else ((side, level), (cell.output, level))
+            for i, slew in enumerate(slews):
+                found = bench.toggles(pin, level, slew)
+                for edge, (charge, energy) in found.items():
+                    if i == 0:
+                        result.capacitance.append((pin, edge, charge / bench.vdd / PF))
+                    result.pin_energy.setdefault((pin, state, edge), []).append(energy)
+    for stored in (0, 1):
+        state = ((cell.next_state, 1 - stored), (cell.output, stored))
+        result.pin_energy[(cell.clock, state, "fall")] = [bench.clock_fall_after_data(stored, slew, result.notes)
+                                                          for slew in slews]
+
+
+def leakage(job, bench, result):
+    """Leakage of every state of CLK, D and Q, from operating points that start at the held nets."""
+    cell, vdd = job.cell, job.corner.vdd
+    states, held = [], []
+    for clock_level in (0, 1):
+        for data_level in (0, 1):
+            for stored in (0, 1):
+                states.append(((cell.clock, clock_level), (cell.next_state, data_level), (cell.output, stored)))
+                levels = {cell.clock: clock_level, cell.next_state: data_level}
+                held.append((levels, bench.held_nodes(clock_level, data_level, stored)))
+    title = f"{cell.name} leakage at {job.corner.name}"
+    vectors = []
+    for k in range(len(states)):
+        vectors += [f"i({source(pin, f's{k}')})" for pin in ("VDD", cell.clock, cell.next_state)]
+        vectors.append(f"v({node(cell.output, f's{k}')})")
+    with Session(job.folder / "op", leakage_deck(title, job.kit, job.corner, job.netlist, cell, held),
+                 job.kit) as session:
+        values = session.operating_point(vectors)
+    for k, (state, (levels, _)) in enumerate(zip(states, held)):
+        stored = dict(state)[cell.output]
+        q = values[f"v({node(cell.output, f's{k}')})"]
+        if abs(q - stored * vdd) > HELD_SHARE * vdd:
+            raise FlopError(f"the operating point of state {state} leaves Q at {q:.3g} V")
+        levels = {"VDD": 1, **levels}
+        power = -sum(values[f"i({source(pin, f's{k}')})"] * level * vdd for pin, level in levels.items())
+        if not power > 0:
+            raise FlopError(f"the sources take {power:.3g} W in state {state}")
+        result.leakage[state] = power / PW
+
+
+def leakage_deck(title, kit, corner, netlist, cell, held):
+    """One instance for each held state, every net of it set near its held voltage for the operating point."""
+    lines = [
+        f"* {title}",
+        f".lib {kit.models} {kit.sections[corner.process]}",
+        f".include {netlist.resolve()}",
+        f".temp {corner.temp:g}",
+    ]
+    for k, (levels, nets) in enumerate(held):
+        tag = f"s{k}"
+        lines += ["", f"x_{tag} {' '.join('0' if p == 'VSS' else node(p, tag) for p in cell.ports)} {cell.name}",
+                  f"{source('VDD', tag)} {node('VDD', tag)} 0 dc {corner.vdd:.6g}"]
+        lines += [f"{source(pin, tag)} {node(pin, tag)} 0 dc {level * corner.vdd:.6g}" for pin, level in levels.items()]
+        lines += [f".nodeset v(x_{tag}.{net})={value:.6g}" for net, value in sorted(nets.items())]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
