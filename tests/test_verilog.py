@@ -106,3 +106,66 @@ def test_icarus_floats_and_drives_the_output(work):
     subprocess.run(["iverilog", "-gspecify", "-o", "bench.vvp", "bench.v", "cell.v"], cwd=work, check=True)
     shown = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=work, check=True, capture_output=True, text=True)
     assert shown.stdout.split() == ["0", "z", "z", "1"]
+
+
+FLOP_BENCH = """`timescale 1ns / 1ps
+module bench;
+  reg clk, d;
+  wire q;
+  uguisu_acff_1 flop (.CLK(clk), .D(d), .Q(q));
+  initial begin
+    clk = 0; d = 1;
+    #2 clk = 1;
+    #2 $display("%b", q);
+    d = 0;
+    #2 $display("%b", q);
+    clk = 0;
+    #2 clk = 1;
+    #0.5 $display("%b", q);
+    #2 $display("%b", q);
+    $finish(0);
+  end
+endmodule
+"""
+
+
+def test_flop_model_holds_its_register_and_checks():
+    text = texts()["uguisu_acff_1"]
+    assert "module uguisu_acff_1 (CLK, D, Q);" in text
+    assert "  always @(posedge CLK) IQ <= D;\n  assign Q = IQ;" in text
+    assert "(posedge CLK => (Q : D)) = (0.255, 0.991);" in text
+    assert "$setuphold(posedge CLK, posedge D, 0.484, -0.069);" in text
+    assert "$setuphold(posedge CLK, negedge D, 0.319, -0.072);" in text
+    assert "$width(posedge CLK, 0.134);" in text
+    assert "$width(negedge CLK, 0.317);" in text
+
+
+def test_icarus_captures_on_the_rising_edge_after_its_delay(work):
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
+    (work / "cell.v").write_text(texts()["uguisu_acff_1"])
+    (work / "bench.v").write_text(FLOP_BENCH)
+    subprocess.run(["iverilog", "-gspecify", "-o", "bench.vvp", "bench.v", "cell.v"], cwd=work, check=True,
+                   capture_output=True)
+    shown = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=work, check=True, capture_output=True, text=True)
+    # the fall takes 0.991 ns, so Q is still 1 half a nanosecond after the edge
+    assert shown.stdout.split() == ["1", "1", "1", "0"]
+
+
+@pytest.mark.parametrize("old, new, word", [
+    ("    ff (IQ, IQN) {\n      clocked_on", "    ffx (IQ, IQN) {\n      clocked_on", "0 ff groups"),
+    ('timing_type : setup_rising;', 'timing_type : recovery_rising;', "recovery_rising"),
+    ('      clocked_on : "CLK";', '      clocked_on : "D";', "clocked_on"),
+    ('      function : "IQ";', '      function : "D";', "names D"),
+    ('        fall_constraint (mpw_CONSTRAINT_4x4) {\n          values ("0.317, 0.9");\n        }\n', '',
+     "fall_constraint"),
+    ('    index_1 ("0.0186, 0.51636");\n  }\n  cell', '    index_1 ("0.02, 0.51636");\n  }\n  cell', "grid"),
+])
+def test_garbled_flop_liberty_fails(work, old, new, word):
+    text = (CASES / "verilog_typ.lib").read_text()
+    assert old in text
+    (work / "typ.lib").write_text(text.replace(old, new))
+    lib = library_with("verilog_typ.lib")
+    lib = dataclasses.replace(lib, corners=tuple(dataclasses.replace(c, lib="typ.lib") if c.process == "tt" else c
+                                                 for c in lib.corners))
+    with pytest.raises(verilog.VerilogError, match=word):
+        verilog.verilog_texts(lib, work, "python -m uguisu.views.verilog")

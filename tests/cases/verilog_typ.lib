@@ -9,6 +9,16 @@ library (uguisu_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966");
     index_2 ("0.001, 0.0234");
   }
+  lu_table_template (CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636");
+    index_2 ("0.0186, 0.51636");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636");
+  }
   cell (uguisu_half_c_1) {
     area : 7.2576;
     pin (A) {
@@ -289,6 +299,67 @@ library (uguisu_typ_1p20V_25C) {
           "0.02, 0.02", \
           "0.05, 0.05" \
           );
+        }
+      }
+    }
+  }
+  cell (uguisu_acff_1) {
+    area : 50;
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      clock : true;
+      direction : input;
+      capacitance : 0.009;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          values ("0.134, 0.7");
+        }
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          values ("0.317, 0.9");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.007;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ("-0.069, -0.26", "-0.2, -0.4");
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          values ("-0.072, -0.16", "-0.2, -0.3");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ("0.484, 0.65", "0.64, 0.8");
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          values ("0.319, 0.37", "0.51, 0.55");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          values ("0.137, 0.2", "0.16, 0.255");
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          values ("0.81, 0.9", "0.85, 0.991");
         }
       }
     }

@@ -9,6 +9,8 @@ from uguisu.characterise import config, liberty, logic
 # the table point of every specify delay: the second input transition and the second load of the kit's grid
 SLEW_NS = 0.0966
 LOAD_PF = 0.0234
+# the point of every setup, hold and pulse width: the first data and clock transition of the constraint grid
+CONSTRAINT_SLEW_NS = 0.0186
 
 
 class VerilogError(ValueError):
@@ -32,16 +34,28 @@ def _index(table, library, n):
     return liberty.numbers(template[0].complex_values(f"index_{n}")[0], f"template index_{n}")
 
 
-def table_value(table, library):
-    """The table's value at the stated point, which must be on its grid."""
-    slews, loads = _index(table, library, 1), _index(table, library, 2)
+def _position(table, grid, value, what):
+    found = [k for k, v in enumerate(grid) if abs(v - value) <= 1e-9 * max(1.0, value)]
+    if not found:
+        raise VerilogError(f"{table.kind} (line {table.line}) has no {what} {value} on its grid")
+    return found[0]
+
+
+def table_value(table, library, first=SLEW_NS, second=LOAD_PF, what=("input transition", "load")):
+    """The table's value at the stated point, which must be on its grid; a table of one index takes FIRST only."""
+    slews = _index(table, library, 1)
+    i = _position(table, slews, first, what[0])
+    if second is None:
+        return liberty.table(table, 1, len(slews))[0][i]
+    loads = _index(table, library, 2)
     values = liberty.table(table, len(slews), len(loads))
-    for what, grid, value in (("input transition", slews, SLEW_NS), ("load", loads, LOAD_PF)):
-        if not any(abs(v - value) <= 1e-9 * max(1.0, value) for v in grid):
-            raise VerilogError(f"{table.kind} (line {table.line}) has no {what} {value} on its grid")
-    i = min(range(len(slews)), key=lambda k: abs(slews[k] - SLEW_NS))
-    j = min(range(len(loads)), key=lambda k: abs(loads[k] - LOAD_PF))
-    return values[i][j]
+    return values[i][_position(table, loads, second, what[1])]
+
+
+def constraint_value(table, library, dimensions):
+    """A setup, hold or pulse-width table at the constraint point."""
+    second = CONSTRAINT_SLEW_NS if dimensions == 2 else None
+    return table_value(table, library, CONSTRAINT_SLEW_NS, second, ("data transition", "clock transition"))
 
 
 def path_delays(output_pin, library):
@@ -73,6 +87,84 @@ def path_delays(output_pin, library):
     return delays
 
 
+def _single(group, kind, what):
+    found = group.children(kind)
+    if len(found) != 1:
+        raise VerilogError(f"{what} has {len(found)} {kind} groups, not one")
+    return found[0]
+
+
+def _tables(timing, what):
+    tables = {}
+    for table in timing.groups:
+        if table.kind in tables:
+            raise VerilogError(f"{what}: two {table.kind} tables")
+        tables[table.kind] = table
+    return tables
+
+
+def flop_specify(cell, pins, library):
+    """Specify lines of a rising-edge flip-flop: CLK to Q, setup and hold for each D edge, both CLK pulses."""
+    clock, data, output = cell.clock, cell.next_state, cell.output
+    edges = {"rise": "posedge", "fall": "negedge"}
+    arcs = [t for t in pins[output].children("timing") if t.attributes.get("related_pin") == clock]
+    if len(arcs) != 1 or arcs[0].attributes.get("timing_type") != "rising_edge":
+        raise VerilogError(f"{cell.name}: {output} has no single rising_edge arc from {clock}")
+    tables = _tables(arcs[0], f"{cell.name} {clock} to {output}")
+    try:
+        delays = [table_value(tables[f"cell_{edge}"], library) for edge in edges]
+    except KeyError as missing:
+        raise VerilogError(f"{cell.name}: the rising_edge arc has no {missing.args[0]} table") from None
+    lines = [f"    (posedge {clock} => ({output} : {data})) = ({', '.join(liberty.number(v) for v in delays)});"]
+    checks = {}
+    for timing in pins[data].children("timing"):
+        kind = timing.attributes.get("timing_type")
+        if kind not in ("setup_rising", "hold_rising") or timing.attributes.get("related_pin") != clock:
+            raise VerilogError(f"{cell.name}: {data} has a {kind} check from {timing.attributes.get('related_pin')}")
+        if kind in checks:
+            raise VerilogError(f"{cell.name}: {data} has two {kind} groups")
+        checks[kind] = _tables(timing, f"{cell.name} {kind}")
+    for edge, keyword in edges.items():
+        try:
+            setup, hold = (constraint_value(checks[kind][f"{edge}_constraint"], library, 2)
+                           for kind in ("setup_rising", "hold_rising"))
+        except KeyError as missing:
+            raise VerilogError(f"{cell.name}: {data} has no {missing.args[0]} for its {edge} edge") from None
+        lines.append(f"    $setuphold(posedge {clock}, {keyword} {data}, {liberty.number(setup)}, "
+                     f"{liberty.number(hold)});")
+    widths = [t for t in pins[clock].children("timing") if t.attributes.get("timing_type") == "min_pulse_width"]
+    if len(widths) != 1:
+        raise VerilogError(f"{cell.name}: {clock} has {len(widths)} min_pulse_width groups, not one")
+    tables = _tables(widths[0], f"{cell.name} min_pulse_width")
+    for table, keyword in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+        if table not in tables:
+            raise VerilogError(f"{cell.name}: the min_pulse_width of {clock} has no {table}")
+        lines.append(f"    $width({keyword} {clock}, {liberty.number(constraint_value(tables[table], library, 1))});")
+    return lines
+
+
+def flop_body(cell, group, pins):
+    """The state register on the rising clock edge and the output's function of it."""
+    ff = _single(group, "ff", cell.name)
+    if len(ff.args) != 2:
+        raise VerilogError(f"{cell.name}: the ff group names {len(ff.args)} state variables, not two")
+    state, inverse = ff.args
+    clock = ff.attribute("clocked_on").strip('"')
+    if clock != cell.clock or not pins[clock].attributes.get("clock") == "true":
+        raise VerilogError(f"{cell.name}: clocked_on {clock!r} is not the clock pin {cell.clock}")
+    next_state = logic.parse(ff.attribute("next_state"))
+    function = logic.parse(pins[cell.output].attribute("function"))
+    unknown = logic.variables(function) - {state, inverse}
+    if unknown or not logic.variables(function):
+        raise VerilogError(f"{cell.name}: the function of {cell.output} names {' '.join(sorted(unknown)) or 'no state'}")
+    lines = [f"  reg {state};"]
+    if inverse in logic.variables(function):
+        lines.append(f"  wire {inverse} = ~{state};")
+    lines += ["", f"  always @(posedge {clock}) {state} <= {logic.to_verilog(next_state)};",
+              f"  assign {cell.output} = {logic.to_verilog(function)};"]
+    return lines
+
+
 def module_text(cell, group, library, command, source):
     pins = {p.args[0]: p for p in group.children("pin")}
     expected = [p for p in cell.ports if p not in config.SUPPLIES]
@@ -82,17 +174,22 @@ def module_text(cell, group, library, command, source):
     if outputs != [cell.output]:
         raise VerilogError(f"{cell.name}: outputs {outputs} in Liberty, {cell.output} in the configuration")
     out = pins[cell.output]
-    function = logic.parse(out.attribute("function"))
-    enable = out.attributes.get("three_state")
     lines = [
         f"// {cell.name}: written by {command} from {source}; specify delays at {SLEW_NS} ns input transition "
-        f"and {LOAD_PF} pF load",
+        f"and {LOAD_PF} pF load" + (f", checks at {CONSTRAINT_SLEW_NS} ns transitions" if cell.sequential else ""),
         "`timescale 1ns / 1ps",
         "`celldefine",
         f"module {cell.name} ({', '.join(expected)});",
     ]
     lines += [f"  input {p};" for p in expected if p != cell.output]
-    lines += [f"  output {cell.output};", ""]
+    lines += [f"  output {cell.output};"]
+    if cell.sequential:
+        lines += flop_body(cell, group, pins)
+        lines += ["", "  specify", *flop_specify(cell, pins, library), "  endspecify", "endmodule", "`endcelldefine", ""]
+        return "\n".join(lines)
+    lines.append("")
+    function = logic.parse(out.attribute("function"))
+    enable = out.attributes.get("three_state")
     if enable is None:
         lines.append(f"  assign {cell.output} = {logic.to_verilog(function)};")
     else:
