@@ -1,0 +1,365 @@
+import dataclasses
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from uguisu.characterise import config, kit, liberty, library, runner, sequential, simulate
+from uguisu.characterise.session import Session
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FIXTURES = CASES.parent / "fixtures"
+
+
+def acff():
+    lib = config.read("signoff/uguisu.toml", ROOT)
+    return next(c for c in lib.cells if c.name == "uguisu_acff_1")
+
+
+def grid():
+    return kit.read_grid(FIXTURES / "sg13g2_stdcell_header.lib")
+
+
+# configuration
+
+def test_acff_is_a_rising_edge_flop():
+    cell = acff()
+    assert cell.sequential
+    assert (cell.clock, cell.next_state, cell.state, cell.function) == ("CLK", "D", ("IQ", "IQN"), "IQ")
+    assert cell.inputs == ("CLK", "D") and cell.output == "Q" and cell.three_state is None
+
+
+@pytest.mark.parametrize("change, word", [
+    ({"flop": {"state": ("IQ", "IQN"), "clocked_on": "CK", "next_state": "D"}}, "clock"),
+    ({"flop": {"state": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "E"}}, "no inputs"),
+    ({"output": ("IQ", "CLK")}, "three-state"),
+    ({"output": ("IQX", None)}, "names no state"),
+    ({"output": ("IQ &", None)}, "ends too early"),
+])
+def test_garbled_flop_description_fails(monkeypatch, change, word):
+    if "flop" in change:
+        monkeypatch.setitem(config.FLOPS, "uguisu_acff_1", change["flop"])
+    if "output" in change:
+        monkeypatch.setitem(config.OUTPUTS, "uguisu_acff_1", {"Q": change["output"]})
+    with pytest.raises(config.ConfigError, match=word):
+        config.read("signoff/uguisu.toml", ROOT)
+
+
+def test_flop_with_legal_states_fails(work):
+    text = (ROOT / "signoff" / "uguisu.toml").read_text().replace(
+        'ports = "CLK D Q VDD VSS"', 'ports = "CLK D Q VDD VSS"\nlegal = "D"')
+    text = text.replace('include = "signoff/uguisu.limits.toml"', f'include = "{ROOT}/signoff/uguisu.limits.toml"')
+    (work / "flop.toml").write_text(text)
+    with pytest.raises(config.ConfigError, match="legal"):
+        config.read("flop.toml", work)
+
+
+def test_combinational_output_needs_its_three_state(monkeypatch):
+    monkeypatch.setitem(config.OUTPUTS, "uguisu_half_c_1", {"Y": ("!A", None)})
+    with pytest.raises(config.ConfigError, match="three-state"):
+        config.read("signoff/uguisu.toml", ROOT)
+
+
+def test_kit_constraint_grids_are_read():
+    read = grid()
+    assert read.constraint_slews == (0.02, 0.5)
+    assert read.pulse.indices == ((0.02, 0.5),)
+
+
+@pytest.mark.parametrize("old, new, word", [
+    ('index_2 ("0.02, 0.5");', 'index_2 ("0.02, 0.6");', "square"),
+    ("variable_1 : constrained_pin_transition;\n    index_1", "variable_1 : related_pin_transition;\n    index_1",
+     "constraint grid"),
+    ("lu_table_template (mpw_CONSTRAINT_4x4)", "lu_table_template (mpw_other)", "mpw_CONSTRAINT_4x4"),
+])
+def test_garbled_constraint_template_fails(work, old, new, word):
+    text = (FIXTURES / "sg13g2_stdcell_header.lib").read_text()
+    assert old in text
+    (work / "kit.lib").write_text(text.replace(old, new))
+    with pytest.raises(kit.KitError, match=word):
+        kit.read_grid(work / "kit.lib")
+
+
+# waveforms
+
+def test_edge_passes_its_threshold_at_the_stated_time():
+    wave = sequential.Wave(0)
+    end = wave.edge(1e-9, 0.2e-9, 0.5)
+    assert end == pytest.approx(1.1e-9)
+    assert wave.points == [(0.0, 0.0), (pytest.approx(0.9e-9), 0.0), (pytest.approx(1.1e-9), 1.0)]
+    assert wave.pwl(1.2) == "[ 0 0 9e-10 0 1.1e-09 1.2 ]"
+
+
+def test_edge_that_starts_before_the_last_ends_fails():
+    wave = sequential.Wave(1)
+    wave.ramp(1e-9, 1e-9)
+    wave.ramp(2e-9, 1e-9)
+    with pytest.raises(sequential.FlopError, match="before the last one ends"):
+        wave.ramp(2.999e-9, 1e-9)
+
+
+@pytest.mark.parametrize("width, points", [
+    (1.0, [(0.0, 0.0), (0.5, 0.0), (1.5, 1.0), (1.5, 1.0), (2.5, 0.0)]),
+    (0.99, [(0.0, 0.0), (0.5, 0.0), (1.495, 0.995), (2.49, 0.0)]),
+])
+def test_pulse_just_narrower_than_its_ramp_is_a_triangle(width, points):
+    wave = sequential.Wave(0)
+    wave.pulse(1.0, width, 1.0, 0.5, 0.5)
+    assert [(pytest.approx(t), pytest.approx(v)) for t, v in points] == wave.points
+
+
+def test_low_pulse_passes_the_threshold_at_both_ends():
+    wave = sequential.Wave(1)
+    wave.pulse(2.0, 0.5, 1.0, 0.5, 0.5)
+    time = np.array([t for t, _ in wave.points])
+    level = np.array([v for _, v in wave.points])
+    fine = np.linspace(0, time[-1], 20001)
+    values = np.interp(fine, time, level)
+    below = fine[values < 0.5]
+    assert below[0] == pytest.approx(2.0, abs=1e-3) and below[-1] == pytest.approx(2.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("width", [0.0, -1e-12])
+def test_pulse_without_width_fails(width):
+    with pytest.raises(sequential.FlopError, match="no width"):
+        sequential.Wave(0).pulse(1e-9, width, 1e-10, 0.5, 0.5)
+
+
+# bisection
+
+def counted(limit):
+    calls = []
+
+    def passes(offset):
+        calls.append(offset)
+        return offset >= limit
+    return passes, calls
+
+
+@pytest.mark.parametrize("limit", [0.3, -0.45, 2.7, 0.1 + 1e-9])
+def test_bisection_closes_on_the_limit_from_either_side(limit):
+    passes, calls = counted(limit)
+    low, high = sequential.bisect(passes, 0.0, 0.1)
+    assert low < limit <= high
+    assert not passes(low) and passes(high)
+    assert high - low <= 2 * 0.1 * 2 ** 8 / 2 ** 7
+
+
+def test_bisection_takes_seven_steps_inside_a_good_bracket():
+    passes, calls = counted(0.03)
+    low, high = sequential.bisect(passes, 0.0, 0.1)
+    assert len(calls) == 2 + 7
+    assert high - low == pytest.approx(0.2 / 2 ** 7)
+
+
+@pytest.mark.parametrize("limit, fails", [(0.1 * 2 ** 9 - 0.1 - 1e-9, False), (0.1 * 2 ** 9 - 0.1 + 1e-9, True)])
+def test_bisection_gives_up_just_past_its_expansions(limit, fails):
+    passes, _ = counted(limit)
+    if fails:
+        with pytest.raises(sequential.FlopError, match="nothing passes"):
+            sequential.bisect(passes, 0.0, 0.1)
+    else:
+        assert sequential.bisect(passes, 0.0, 0.1)[1] >= limit
+
+
+def test_bisection_that_always_passes_fails():
+    with pytest.raises(sequential.FlopError, match="everything passes"):
+        sequential.bisect(lambda offset: True, 0.0, 0.1)
+
+
+def test_bisection_without_a_span_fails():
+    with pytest.raises(sequential.FlopError, match="no width"):
+        sequential.bisect(lambda offset: True, 0.0, 0.0)
+
+
+def test_grid_order_moves_between_neighbours():
+    order = sequential.snake(4, 4)
+    assert sorted(order) == [(i, j) for i in range(4) for j in range(4)]
+    assert all(abs(a[0] - b[0]) + abs(a[1] - b[1]) == 1 for a, b in zip(order, order[1:]))
+
+
+@pytest.mark.parametrize("widths", [[0.2, 0.3], [0.3, 0.2]])
+def test_widest_pulse_is_taken_in_either_order(widths):
+    assert sequential.widest(widths) == 0.3
+
+
+def test_widest_of_nothing_fails():
+    with pytest.raises(sequential.FlopError):
+        sequential.widest([])
+
+
+@pytest.mark.parametrize("transition, step", [(1e-9, 20e-12), (200e-12, 20e-12), (199e-12, 19.9e-12),
+                                              (10e-12, 1e-12), (9e-12, 1e-12)])
+def test_delay_step_follows_the_transition_within_its_limits(transition, step):
+    assert sequential.delay_step(transition) == pytest.approx(step)
+
+
+@pytest.mark.parametrize("transition", [0.0, -1e-12, float("nan")])
+def test_delay_step_of_no_transition_fails(transition):
+    with pytest.raises(sequential.FlopError):
+        sequential.delay_step(transition)
+
+
+def test_two_parts_that_measure_one_point_fail():
+    first, second = sequential.FlopResult(), sequential.FlopResult()
+    first.setup[("rise", 0, 0)] = 0.1
+    second.setup[("rise", 0, 0)] = 0.2
+    with pytest.raises(sequential.FlopError, match="two parts"):
+        sequential.merged([first, second])
+
+
+# judgements on made-up waveforms
+
+def bench(vdd=1.2):
+    """A bench with no session, for the judgements alone."""
+    job = SimpleNamespace(cell=acff(), kit=SimpleNamespace(grid=grid()), corner=SimpleNamespace(vdd=vdd))
+    return sequential.Bench(job, session=None)
+
+
+def q_wave(bench_, cross, final, start=0.0):
+    time = np.linspace(0, 2e-9, 2001)
+    q = np.where(time < cross, start, final) * bench_.vdd
+    return {"time": time, "v(q_l)": q}
+
+
+@pytest.mark.parametrize("cross, passes", [(1.0999e-9, True), (1.1001e-9, False)])
+def test_capture_just_past_the_push_out_limit_fails(cross, passes):
+    b = bench()
+    stimulus = sequential.Stimulus(None, None, 2e-9, clock_start=0.9e-9, clock_cross=1e-9)
+    assert b.captures_in_time(q_wave(b, cross, 1.0), stimulus, 1, 0.1e-9) == passes
+
+
+@pytest.mark.parametrize("final, passes", [(0.899, False), (0.901, True)])
+def test_capture_must_end_near_its_rail(final, passes):
+    b = bench()
+    stimulus = sequential.Stimulus(None, None, 2e-9, clock_start=0.9e-9, clock_cross=1e-9)
+    assert b.captures_in_time(q_wave(b, 1.05e-9, final), stimulus, 1, 0.1e-9) == passes
+
+
+def test_capture_that_never_crosses_fails():
+    b = bench()
+    stimulus = sequential.Stimulus(None, None, 2e-9, clock_start=0.9e-9, clock_cross=1e-9)
+    assert not b.captures_in_time(q_wave(b, 0.5e-9, 0.0, start=0.0), stimulus, 1, 0.1e-9)
+
+
+@pytest.mark.parametrize("level, fails", [(0.099, False), (0.101, True)])
+def test_preparing_edges_must_leave_q_at_its_rail(level, fails):
+    b = bench()
+    waves = q_wave(b, 1.5e-9, 1.0, start=level)
+    if fails:
+        with pytest.raises(sequential.FlopError, match="preparing edges"):
+            b.check_start(waves, 0, 1e-9)
+    else:
+        b.check_start(waves, 0, 1e-9)
+
+
+def test_energy_leaves_out_the_settled_current_and_the_load():
+    b = bench()
+    time = np.linspace(0, 1e-9, 1001)
+    # 1 pC in the first 0.1 ns on top of a steady 1 uA
+    current = -np.where(time < 0.1e-9, 1e-2, 0.0) - 1e-6
+    energy = b.energy({"time": time, "i(vvdd_l)": current}, 0.0, 1e-9, charged=0.4e-12)
+    assert energy == pytest.approx(0.6 * 1.2, rel=0.01)
+
+
+# Liberty of a flop
+
+def made_up_result(read):
+    result = sequential.FlopResult()
+    square = range(len(read.constraint_slews))
+    for edge in ("rise", "fall"):
+        for i in range(len(read.slews)):
+            for j in range(len(read.loads)):
+                result.delay[(edge, i, j)] = 0.1 + i + j / 10
+                result.transition[(edge, i, j)] = 0.05
+                result.energy[(edge, i, j)] = 0.01
+        for i in square:
+            for j in square:
+                result.setup[(edge, i, j)] = 0.2
+                result.hold[(edge, i, j)] = -0.05
+    for level in ("high", "low"):
+        for j in square:
+            result.pulse[(level, j)] = 0.3
+    for clock in (0, 1):
+        for data in (0, 1):
+            for stored in (0, 1):
+                result.leakage[(("CLK", clock), ("D", data), ("Q", stored))] = 100.0 + clock + data + stored
+    energies = [0.001] * len(read.slews)
+    for level in (0, 1):
+        result.pin_energy[("D", (("CLK", level),), "rise")] = energies
+        result.pin_energy[("D", (("CLK", level),), "fall")] = energies
+        result.pin_energy[("CLK", (("D", level), ("Q", level)), "rise")] = energies
+        result.pin_energy[("CLK", (("D", level), ("Q", level)), "fall")] = energies
+        result.pin_energy[("CLK", (("D", 1 - level), ("Q", level)), "fall")] = energies
+    for pin in ("CLK", "D"):
+        for edge in ("rise", "fall"):
+            result.capacitance.append((pin, edge, 0.005))
+    return result
+
+
+def flop_liberty(result):
+    read = kit.load("ihp-sg13g2").grid
+    corner = config.read("signoff/uguisu.toml", ROOT).corners[0]
+    text = library.library_text(corner, read, "python -m uguisu.characterise", "schematic netlists",
+                                [(acff(), result, None, 50.0)])
+    return liberty.parse(text).children("cell", "uguisu_acff_1")[0]
+
+
+def test_flop_liberty_follows_the_kit():
+    cell = flop_liberty(made_up_result(kit.load("ihp-sg13g2").grid))
+    ff = cell.children("ff")[0]
+    assert ff.args == ["IQ", "IQN"]
+    assert (ff.attribute("clocked_on"), ff.attribute("next_state")) == ("CLK", "D")
+    pins = {p.args[0]: p for p in cell.children("pin")}
+    assert pins["Q"].attribute("function") == "IQ"
+    arc = pins["Q"].children("timing")[0]
+    assert (arc.attribute("timing_type"), arc.attribute("timing_sense")) == ("rising_edge", "non_unate")
+    assert {t.kind for t in arc.groups} == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
+    assert pins["CLK"].attribute("clock") == "true"
+    assert float(pins["CLK"].attribute("max_transition")) == sequential.CLOCK_MAX_TRANSITION_NS
+    checks = {t.attribute("timing_type"): t for t in pins["D"].children("timing")}
+    assert set(checks) == {"setup_rising", "hold_rising"}
+    assert {t.kind for t in checks["setup_rising"].groups} == {"rise_constraint", "fall_constraint"}
+    widths = pins["CLK"].children("timing")[0]
+    assert widths.attribute("timing_type") == "min_pulse_width"
+    assert len(cell.children("leakage_power")) == 8
+    assert len(pins["CLK"].children("internal_power")) == 4
+    assert len(pins["D"].children("internal_power")) == 2
+
+
+def test_clock_max_transition_past_the_grid_fails(monkeypatch):
+    read = kit.load("ihp-sg13g2").grid
+    monkeypatch.setattr(sequential, "CLOCK_MAX_TRANSITION_NS", read.constraint_slews[-1] + 0.001)
+    with pytest.raises(library.LibraryError, match="max_transition"):
+        library.clock_max_transition(read)
+    monkeypatch.setattr(sequential, "CLOCK_MAX_TRANSITION_NS", read.constraint_slews[-1])
+    assert library.clock_max_transition(read) == read.constraint_slews[-1]
+
+
+@pytest.mark.parametrize("remove", ["leakage", "pulse", "setup", "delay", "pin_energy"])
+def test_flop_liberty_with_a_missing_figure_fails(remove):
+    result = made_up_result(kit.load("ihp-sg13g2").grid)
+    figures = getattr(result, remove)
+    figures.pop(next(iter(figures)))
+    with pytest.raises(library.LibraryError):
+        flop_liberty(result)
+
+
+# ngspice session
+
+def test_session_answers_and_a_garbled_command_fails(work):
+    the_kit = kit.load("ihp-sg13g2")
+    deck = "* two resistors\nv1 a 0 dc 1\nr1 a b 1k\nr2 b 0 1k\n.end\n"
+    with Session(work / "session", deck, the_kit) as session:
+        assert session.operating_point(["v(b)"])["v(b)"] == pytest.approx(0.5)
+        with pytest.raises(simulate.SimulationError):
+            session.command(["tran 1p 1n 0 1p", "wrdata nothing.txt v(nowhere)"])
+
+
+def test_session_whose_ngspice_stops_fails(work):
+    the_kit = kit.load("ihp-sg13g2")
+    with Session(work / "session", "* empty\nv1 a 0 dc 1\nr1 a 0 1k\n.end\n", the_kit) as session:
+        with pytest.raises(simulate.SimulationError, match="stopped"):
+            session.command(["quit"])
