@@ -255,13 +255,22 @@ def test_preparing_edges_must_leave_q_at_its_rail(level, fails):
         b.check_start(waves, 0, 1e-9)
 
 
-def test_energy_leaves_out_the_settled_current_and_the_load():
+def test_energy_leaves_out_the_held_state_and_the_load():
     b = bench()
+    after = b.state(1, 1, 1)
+    b.currents[after] = {"VDD": -1e-6}
     time = np.linspace(0, 1e-9, 1001)
-    # 1 pC in the first 0.1 ns on top of a steady 1 uA
+    # 1 pC in the first 0.1 ns on top of the held state's 1 uA
     current = -np.where(time < 0.1e-9, 1e-2, 0.0) - 1e-6
-    energy = b.energy({"time": time, "i(vvdd_l)": current}, 0.0, 1e-9, charged=0.4e-12)
+    energy = b.energy({"time": time, "i(vvdd_l)": current}, 0.0, 1e-9, after, charged=0.4e-12)
     assert energy == pytest.approx(0.6 * 1.2, rel=0.01)
+
+
+def test_energy_of_a_state_without_its_operating_point_fails():
+    b = bench()
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(sequential.FlopError, match="operating point"):
+        b.energy({"time": time, "i(vvdd_l)": time * 0}, 0.0, 1e-9, b.state(0, 1, 1))
 
 
 # Liberty of a flop

@@ -34,6 +34,9 @@ SETTLE_S = 2e-9
 # master's PMOS pass writes 0 slowly (3 to 4 ns at slow_1p08V_125C on the first sizes)
 DATA_SETTLE_S = 8e-9
 GAP_S = 0.1e-9
+# the energy of a CLK edge that moves Q is taken over at least this time from the edge, because the weak
+# devices of the latches take nanoseconds to finish (the first 1.1 ns hold 75 % of it at typ_1p20V_25C)
+ENERGY_WINDOW_S = 5e-9
 # a held state is taken this long after its last edge, as the starting point of its operating point
 LEAK_SETTLE_S = 10e-9
 # a Q that ends within this share of VDD of its rail holds its value
@@ -203,6 +206,7 @@ class Bench:
         self.data_pin = job.cell.next_state
         self.fast = self.ramp(self.grid.slews[0], "rise")
         self.count = 0
+        self.currents = {}
         self.vectors = [f"v({node(self.clock_pin, 'l')})", f"v({node(self.data_pin, 'l')})",
                         f"v({node(self.cell.output, 'l')})", f"i({source('VDD', 'l')})",
                         f"i({source(self.clock_pin, 'l')})", f"i({source(self.data_pin, 'l')})"]
@@ -257,7 +261,7 @@ class Bench:
         clock, data, end = self.prepared(1 - captured, load_pf=load_pf)
         end = data.ramp(end + GAP_S, self.fast)
         start, cross = self.measured_edge(clock, end + DATA_SETTLE_S, clock_ramp)
-        return Stimulus(clock, data, start + clock_ramp + window, start, cross)
+        return Stimulus(clock, data, start + max(clock_ramp + window, ENERGY_WINDOW_S), start, cross)
 
     def clock_to_q(self, captured, slew_ns, load_pf, window, step):
         """Delay, transition and supply energy of the edge that makes Q CAPTURED; None while Q has not settled."""
@@ -275,14 +279,31 @@ class Bench:
                                         self.grid.thresholds[f"slew_lower_threshold_pct_{direction}"],
                                         self.grid.thresholds[f"slew_upper_threshold_pct_{direction}"])
         charged = load_pf * PF * (float(q[-1]) - float(np.interp(stimulus.clock_start, time, q))) if captured else 0.0
-        return delay, transition, self.energy(waves, stimulus.clock_start, stimulus.stop, charged)
+        after = self.state(1, captured, captured)
+        energy = self.energy(waves, stimulus.clock_start, stimulus.stop, after, charged) if after in self.currents else None
+        return delay, transition, energy
 
-    def energy(self, waves, start, stop, charged=0.0):
-        """Energy from VDD between START and STOP in pJ, less the current it settles at and the load's charge."""
-        time, current = waves["time"], waves[f"i({source('VDD', 'l')})"]
-        settled_current = float(np.interp(stop, time, current))
-        drawn = -(measure.integral(time, current, start, stop) - settled_current * (stop - start))
-        return (drawn - charged) * self.vdd / PJ
+    def state(self, clock_level, data_level, stored):
+        return ((self.clock_pin, clock_level), (self.data_pin, data_level), (self.cell.output, stored))
+
+    def charge(self, waves, pin, start, stop, after):
+        """Charge that PIN's source gives between START and STOP beyond its current in the held state AFTER."""
+        time, current = waves["time"], waves[f"i({source(pin, 'l')})"]
+        if after not in self.currents:
+            raise FlopError(f"the held state {after} has no operating point")
+        held = self.currents[after][pin]
+        return -(measure.integral(time, current, start, stop) - held * (stop - start))
+
+    def energy(self, waves, start, stop, after, charged=0.0):
+        """Energy from VDD between START and STOP in pJ, beyond the leakage of the held state AFTER and the
+        load's charge."""
+        return (self.charge(waves, "VDD", start, stop, after) - charged) * self.vdd / PJ
+
+    def hold_states(self, states):
+        """Source currents of STATES at operating points that start from their held nets, for the energies."""
+        missing = [state for state in states if state not in self.currents]
+        if missing:
+            self.currents.update(held_currents(self.job, self, missing))
 
     def settled_clock_to_q(self, captured, slew_ns, load_pf, step):
         window = runner.settle_time(load_pf * PF, self.vdd)
@@ -449,9 +470,11 @@ class Bench:
         """
         ramp = self.ramp(slew_ns, "rise")
         if pin == self.clock_pin:
+            after = {"rise": self.state(1, side_level, side_level), "fall": self.state(0, side_level, side_level)}
             clock, data = Wave(0), Wave(side_level)
             moving, starts = clock, [runner.EDGE_START_S]
         else:
+            after = {"rise": self.state(side_level, 1, 0), "fall": self.state(side_level, 0, 0)}
             clock, data, end = self.prepared(0, leave_high=side_level == 1)
             moving, starts = data, [end + SETTLE_S]
         settle = DATA_SETTLE_S if pin == self.data_pin and side_level == 0 else SETTLE_S
@@ -460,16 +483,15 @@ class Bench:
             starts.append(end + settle)
             end = moving.ramp(starts[-1], ramp)
         stimulus = Stimulus(clock, data, end + settle)
-        waves = self.run(stimulus, self.grid.loads[0], BENCH_STEP_S)
-        if pin == self.clock_pin and abs(float(self.q(waves)[-1]) - side_level * self.vdd) > HELD_SHARE * self.vdd:
-            raise FlopError(f"Q does not follow D = {side_level} while CLK toggles")
-        time, current = waves["time"], waves[f"i({source(pin, 'l')})"]
+        waves = self.run(stimulus, self.grid.loads[0], edge_step(ramp))
+        stored = side_level if pin == self.clock_pin else 0
+        if abs(float(self.q(waves)[-1]) - stored * self.vdd) > HELD_SHARE * self.vdd:
+            raise FlopError(f"Q does not hold {stored} while {pin} toggles")
         windows = {"rise": (starts[2], starts[3]), "fall": (starts[3], stimulus.stop)}
         found = {}
         for edge, (start, stop) in windows.items():
-            charge = runner._window_charge(time, current, start, stop)
-            energy = self.energy(waves, start, stop)
-            found[edge] = (charge if edge == "rise" else -charge, energy)
+            charge = self.charge(waves, pin, start, stop, after[edge])
+            found[edge] = (charge if edge == "rise" else -charge, self.energy(waves, start, stop, after[edge]))
         return found
 
     def clock_fall_after_data(self, stored, slew_ns, notes):
@@ -485,11 +507,16 @@ class Bench:
         start = end + SETTLE_S
         end = clock.ramp(start, ramp)
         stimulus = Stimulus(clock, data, end + DATA_SETTLE_S)
-        waves = self.run(stimulus, self.grid.loads[0], BENCH_STEP_S)
+        waves = self.run(stimulus, self.grid.loads[0], edge_step(ramp))
         if abs(float(self.q(waves)[-1]) - stored * self.vdd) > HELD_SHARE * self.vdd:
             notes.append(f"{self.cell.name} at {self.job.corner.name}: Q did not hold {stored} when CLK fell "
                          f"in {slew_ns} ns after D had moved while CLK was high (a falling-edge race)")
-        return self.energy(waves, start, stimulus.stop)
+        return self.energy(waves, start, stimulus.stop, self.state(0, 1 - stored, stored))
+
+
+def edge_step(ramp):
+    """Longest time step of a run whose input edges last RAMP."""
+    return min(BENCH_STEP_S, max(LEAST_STEP_S, ramp / STEPS_PER_TRANSITION))
 
 
 def delay_step(transition):
@@ -536,7 +563,7 @@ def jobs():
     found = [FlopJob(f"delay_{edge}", "delay", edge) for edge in ("rise", "fall")]
     found += [FlopJob(f"{kind}_{edge}", kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")]
     found += [FlopJob(f"pulse_{level}", "pulse", level) for level in ("high", "low")]
-    found += [FlopJob("leakage", "leakage"), FlopJob("pins", "pins")]
+    found.append(FlopJob("static", "static"))
     return found
 
 
@@ -552,6 +579,7 @@ def flop_job(job, part):
         grid = job.kit.grid
         if part.kind == "delay":
             captured = int(part.edge == "rise")
+            bench.hold_states([bench.state(1, captured, captured)])
             expected = None
             for i, slew in enumerate(grid.slews):
                 if expected is None:
@@ -572,9 +600,8 @@ def flop_job(job, part):
         elif part.kind == "pulse":
             widths = bench.pulse_widths(1 if part.edge == "high" else 0)
             result.pulse.update({(part.edge, j): value for j, value in widths.items()})
-        elif part.kind == "leakage":
+        elif part.kind == "static":
             leakage(job, bench, result)
-        elif part.kind == "pins":
             pins(bench, result)
         else:
             raise FlopError(f"no flip-flop bench {part.kind}")
@@ -589,6 +616,7 @@ def pins(bench, result):
     belongs to the CLK to Q arc, so it is not measured here.
     """
     cell, slews = bench.cell, bench.grid.slews
+    bench.hold_states([bench.state(c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)])
     for pin, side in ((cell.next_state, cell.clock), (cell.clock, cell.next_state)):
         for level in (0, 1):
             # a steady CLK leaves Q at D, and toggles of D never reach Q, so Q is D while CLK toggles
@@ -605,31 +633,41 @@ def pins(bench, result):
                                                           for slew in slews]
 
 
-def leakage(job, bench, result):
-    """Leakage of every state of CLK, D and Q, from operating points that start at the held nets."""
+def held_currents(job, bench, states):
+    """Currents of every source of each held state, by state and pin, from operating points that start at the
+    state's held nets."""
     cell, vdd = job.cell, job.corner.vdd
-    states, held = [], []
-    for clock_level in (0, 1):
-        for data_level in (0, 1):
-            for stored in (0, 1):
-                states.append(((cell.clock, clock_level), (cell.next_state, data_level), (cell.output, stored)))
-                levels = {cell.clock: clock_level, cell.next_state: data_level}
-                held.append((levels, bench.held_nodes(clock_level, data_level, stored)))
-    title = f"{cell.name} leakage at {job.corner.name}"
+    held = []
+    for state in states:
+        levels = dict(state)
+        nets = bench.held_nodes(levels[cell.clock], levels[cell.next_state], levels[cell.output])
+        held.append(({cell.clock: levels[cell.clock], cell.next_state: levels[cell.next_state]}, nets))
+    pins = ("VDD", cell.clock, cell.next_state)
     vectors = []
     for k in range(len(states)):
-        vectors += [f"i({source(pin, f's{k}')})" for pin in ("VDD", cell.clock, cell.next_state)]
+        vectors += [f"i({source(pin, f's{k}')})" for pin in pins]
         vectors.append(f"v({node(cell.output, f's{k}')})")
+    title = f"{cell.name} held states at {job.corner.name}"
     with Session(job.folder / "op", leakage_deck(title, job.kit, job.corner, job.netlist, cell, held),
                  job.kit) as session:
         values = session.operating_point(vectors)
-    for k, (state, (levels, _)) in enumerate(zip(states, held)):
+    currents = {}
+    for k, state in enumerate(states):
         stored = dict(state)[cell.output]
         q = values[f"v({node(cell.output, f's{k}')})"]
         if abs(q - stored * vdd) > HELD_SHARE * vdd:
             raise FlopError(f"the operating point of state {state} leaves Q at {q:.3g} V")
-        levels = {"VDD": 1, **levels}
-        power = -sum(values[f"i({source(pin, f's{k}')})"] * level * vdd for pin, level in levels.items())
+        currents[state] = {pin: values[f"i({source(pin, f's{k}')})"] for pin in pins}
+    return currents
+
+
+def leakage(job, bench, result):
+    """Leakage of every state of CLK, D and Q: the power that all sources give at its operating point."""
+    states = [bench.state(c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
+    bench.hold_states(states)
+    for state in states:
+        levels = {"VDD": 1, **{pin: level for pin, level in state if pin != job.cell.output}}
+        power = -sum(bench.currents[state][pin] * level * job.corner.vdd for pin, level in levels.items())
         if not power > 0:
             raise FlopError(f"the sources take {power:.3g} W in state {state}")
         result.leakage[state] = power / PW
