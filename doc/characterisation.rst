@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-Liberty is written by ``python -m uguisu.characterise --out build/lib`` at the kit's three corners, with the kit's corner names, on the flat netlists that ``signoff extract signoff/uguisu.toml`` writes from the drawn layouts. The corners are read from signoff/uguisu.limits.toml. The characteriser refuses an extracted netlist that is older than its GDS.
+Liberty is written by ``python -m uguisu.characterise --out build/lib`` at the kit's three corners, with the kit's corner names, on the flat netlists that ``signoff extract signoff/uguisu.toml`` writes from the drawn layouts. The corners are read from signoff/uguisu.limits.toml. The characteriser refuses an extracted netlist that is older than its GDS. While a cell has no layout, ``--schematic-cell CELL`` simulates that cell's schematic and the others' extracted netlists (``--schematic`` takes every schematic), and ``--area CELL=UM2`` stands in for its LEF. The Liberty header then names the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -32,10 +32,57 @@ The arcs follow from each cell's function, three-state condition and legal input
 
 Pin capacitance is the charge over the swing with the driven device off, leakage is written for every legal input state, and internal energy is averaged over the side states that the legal states allow. For the clocked cell, CLK and CLK_N each carry half of the energy of the complementary pair.
 
+Flip-flops
+----------
+
+A flip-flop is described to the characteriser by its ff group (state variables IQ and IQN, ``clocked_on`` CLK, ``next_state`` D) and by the function of its output (Q is ``IQ``). Its Liberty follows the kit's flip-flops such as sg13g2_dfrbp_1, with the group and attribute names given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - group
+     - content
+   * - Q
+     - timing, ``rising_edge`` from CLK, ``non_unate``
+     - cell_rise, rise_transition, cell_fall and fall_transition on the 7 x 7 grid (CLK transition by Q load)
+   * - Q
+     - internal_power, related to CLK
+     - energy of the CLK edge that moves Q, on the same grid
+   * - D
+     - timing, ``setup_rising`` and ``hold_rising``
+     - rise_constraint and fall_constraint (D rising and falling) on the kit's 4 x 4 grid of D and CLK transition
+   * - D
+     - internal_power, when ``CLK`` and ``!CLK``
+     - energy of each D edge, by D transition
+   * - CLK
+     - timing, ``min_pulse_width``
+     - rise_constraint (least high pulse) and fall_constraint (least low pulse), by CLK transition
+   * - CLK
+     - internal_power, when each state of D and Q
+     - energy of each CLK edge that leaves Q unchanged, by CLK transition
+   * - cell
+     - leakage_power
+     - every state of CLK, D and Q
+
+Every measured run starts from a known stored value. CLK captures the old value on a fast edge and falls again, D moves, and then the measured edge follows. Q must be within 10 % of VDD of its rail when the measured edge starts, or the run fails. Q is given 2 ns (plus the charging time of its load) after each preparing CLK edge, and D is given 8 ns before an edge that must capture it without delay, because the master's PMOS pass writes a 0 slowly. In a schematic-level run at slow_1p08V_125C with the first sizes, that write took 3 to 4 ns.
+
+A setup or hold point passes when Q reaches the captured value's 50 % threshold no more than 10 % later than with D settled long before (with a least push-out of 2 ps), and ends within 10 % of VDD of its rail. The setup time is the least offset of the D edge before the CLK edge that passes, and the hold time is the least offset of D's return edge after it. Setup and hold are measured with the grid's least load. A rise_constraint belongs to the D edge that rises, so setup captures a 1 and hold keeps a 0 in it. A pulse width passes when the pulse, measured between the 50 % points of its ramps, leaves Q at the value it must capture. The table holds the greater of the widths for capturing 1 and 0. A pulse narrower than its ramps is a triangle whose peak still passes 50 %.
+
+Each point is searched by bisection. The bracket is centred on the result of the neighbouring grid point, whose own result came before it (the 4 x 4 grid is walked row by row, in alternate directions). The first point of a table starts from a bracket of 0 +- 0.1 ns (setup and hold) or one CLK ramp plus 0.1 +- 0.1 ns (pulse width). The half-width of a later bracket is 50 ps plus 0.3 of the change in ramp from the neighbour. A bracket whose upper end fails or whose lower end passes is moved outward with its width doubled, at most 8 times each way, after which the point fails. Seven halvings then leave an interval of 1/128 of the bracket, and the table holds its passing end.
+
+Leakage is the power of every source at an operating point. The operating point of each state starts from the nets of a transient that has held that state for 10 ns, given to ngspice as ``.nodeset``, because a held latch has two solutions and a transient has not settled its weak nodes within any practical time. Energies are taken from VDD beyond the current of the state that the edge leaves, less the charge that the supply puts into the load. The energy of a CLK edge that moves Q is taken over at least 5 ns from the edge, because the weak devices of the latches go on drawing current long after Q has settled (at typ_1p20V_25C, the first 1.1 ns hold about three quarters of it). Pin capacitance is the charge of the pin's own source over its swing on the second of two steady toggles, at the least transition.
+
+A bisection needs each next run before it can choose the one after, so the flip-flop benches keep one ngspice process in pipe mode for each job, and send it alterations and analyses one at a time. Each corner has nine such jobs: the two Q edges, setup and hold for each D edge, the two pulse widths, and the static job (leakage, capacitance and pin energy).
+
+The CLK ``max_transition`` is the constant ``CLOCK_MAX_TRANSITION_NS`` of uguisu/characterise/sequential.py, which the Liberty writer reads and refuses when it lies beyond the constraint grid. It holds the grid's largest transition (2.5074 ns) until the falling-edge bench sets it from its races with margin. A CLK fall that is slower than the master and slave passes can tolerate lets a D edge made while CLK was high race into the slave. The pin-energy bench sees this, and the characteriser prints a note for each such case without failing, because the limit belongs to the falling-edge bench.
+
 Verilog
 -------
 
 ``python -m uguisu.views.verilog --lib-dir build/lib --out build/verilog`` writes one module a cell from the typical Liberty, with the three-state function as a continuous assignment and a ``specify`` block whose delays are the table entries at 0.0966 ns input transition and 23.4 fF load.
+
+A flip-flop's module holds its state in a register that takes ``next_state`` on the rising edge of its clock, and assigns the output from it. Its ``specify`` block has the CLK to Q path delay from the rising_edge tables at the same point, a ``$setuphold`` for each D edge from the setup and hold tables, and a ``$width`` for each CLK level from the pulse-width tables, all at the constraint grid's first point (18.6 ps for D and CLK). ``$setuphold`` is used as in the kit's models because the hold times are negative.
 
 Checks
 ------
