@@ -11,8 +11,6 @@ from uguisu.characterise.session import Session
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cells" / "uguisu_acff_1.spice"
-# setup offsets of the plain deck's instances, in ps
-OFFSETS_PS = range(100, 1501, 20)
 
 
 def typical():
@@ -29,62 +27,77 @@ def plain_run(folder, the_kit, deck):
     environment = {**os.environ, "PDK": the_kit.name, "PDK_ROOT": str(the_kit.root.parent)}
     log = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, env=environment, capture_output=True,
                          text=True, check=True).stdout
-    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
+    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)}
 
 
 def test_clock_to_q_and_setup_match_a_plain_ngspice_run(work):
-    # Q of the ACFF rises on a CLK edge of 0.174 ns into 39 fF; then D rises at a sweep of offsets before
-    # an edge of 18.6 ps into 1 fF, and the least offset whose Q is pushed out by no more than 10 % is the setup
+    # Q of the ACFF rises on a CLK edge of 0.174 ns into 39 fF, measured by .meas. Then D rises before an
+    # edge of 18.6 ps into 1 fF, and ngspice's own control loop halves the offset ten times between 0 and
+    # 3 ns, keeping the least offset at which Q has passed 50 % by 1.1 times its delay with D long settled.
     cell, corner, the_kit = typical()
     grid = the_kit.grid
-    slow_clock, fast = grid.slews[2], grid.constraint_slews[0]
-    slow_ramp, fast_ramp = slow_clock / 0.6, fast / 0.6
-    instances = [f"xd clkd dd qd vdd 0 uguisu_acff_1",
-                 f"vclkd clkd 0 pwl(0 0 0.5n 0 {0.5 + fast_ramp}n 1.2 3n 1.2 {3 + fast_ramp}n 0 "
-                 f"14n 0 {14 + slow_ramp}n 1.2)",
-                 "vdd_ dd 0 pwl(0 0 4n 0 4.05n 1.2)", "cd qd 0 39f",
-                 f"xn clk dn qn vdd 0 uguisu_acff_1", "vdn dn 0 pwl(0 0 4n 0 4.05n 1.2)", "cn qn 0 1f"]
-    clock_cross = 14 + fast_ramp / 2
-    measures = ["meas tran clock_slow when v(clkd)=0.6 rise=2", "meas tran q_slow when v(qd)=0.6 rise=1",
-                "meas tran clock_fast when v(clk)=0.6 rise=2", "meas tran q_nominal when v(qn)=0.6 rise=1"]
-    for k, offset in enumerate(OFFSETS_PS):
-        start = clock_cross - offset / 1000 - fast_ramp / 2
-        instances += [f"x{k} clk d{k} q{k} vdd 0 uguisu_acff_1",
-                      f"vd{k} d{k} 0 pwl(0 0 {start:.4f}n 0 {start + fast_ramp:.4f}n 1.2)", f"c{k} q{k} 0 1f"]
-        measures.append(f"meas tran q{k} when v(q{k})=0.6 rise=1")
-    deck = "\n".join([
-        "* ACFF clock to Q and setup, measured by ngspice itself",
-        f".lib {the_kit.models} mos_tt",
-        f".include {SCHEMATIC}",
-        ".temp 25",
-        "vdd vdd 0 1.2",
-        f"vclk clk 0 pwl(0 0 0.5n 0 {0.5 + fast_ramp}n 1.2 3n 1.2 {3 + fast_ramp}n 0 14n 0 {14 + fast_ramp}n 1.2)",
-        *instances,
-        ".control",
-        "set num_threads=1",
-        "tran 2p 20n 0 2p",
-        *measures,
-        ".endc",
-        ".end",
-    ]) + "\n"
+    slow, fast = grid.slews[2] / 0.6 * 1e-9, grid.constraint_slews[0] / 0.6 * 1e-9
+    deck = f"""* ACFF clock to Q and setup, measured by ngspice itself
+.lib {the_kit.models} mos_tt
+.include {SCHEMATIC}
+.temp 25
+vdd vdd 0 1.2
+xslow clk_slow d_early q_slow vdd 0 uguisu_acff_1
+vclk_slow clk_slow 0 pwl(0 0 0.5n 0 {0.5e-9 + fast} 1.2 3n 1.2 {3e-9 + fast} 0 14n 0 {14e-9 + slow} 1.2)
+cslow q_slow 0 39f
+x1 clk d q vdd 0 uguisu_acff_1
+vclk clk 0 pwl(0 0 0.5n 0 {0.5e-9 + fast} 1.2 3n 1.2 {3e-9 + fast} 0 14n 0 {14e-9 + fast} 1.2)
+vd_early d_early 0 pwl(0 0 4n 0 {4e-9 + fast} 1.2)
+vd d 0 pwl(0 0 4n 0 {4e-9 + fast} 1.2)
+cq q 0 1f
+.control
+set num_threads=1
+tran 5p 18n 0 5p
+meas tran clock_slow when v(clk_slow)=0.6 rise=2
+meas tran q_slow when v(q_slow)=0.6 rise=1
+meas tran clock_fast when v(clk)=0.6 rise=2
+meas tran q_nominal when v(q)=0.6 rise=1
+let limit = clock_fast + 1.1 * (q_nominal - clock_fast)
+set limit = "$&limit"
+set clock = "$&clock_fast"
+set lo = 0
+set hi = 3e-9
+repeat 10
+  let mid = ($lo + $hi) / 2
+  let dstart = $clock - mid - {fast / 2}
+  let dend = dstart + {fast}
+  set mid = "$&mid"
+  alter @vd[pwl] = [ 0 0 $&dstart 0 $&dend 1.2 ]
+  tran 5p 18n 0 5p
+  meas tran q_at_limit find v(q) at=$limit
+  meas tran q_end find v(q) at=17.9n
+  if q_at_limit > 0.6 & q_end > 1.08
+    set hi = "$mid"
+  else
+    set lo = "$mid"
+  end
+end
+echo setup_least = $hi
+.endc
+.end
+"""
     found = plain_run(work, the_kit, deck)
-    delay_ps = (found["q_slow"] - found["clock_slow"]) * 1e12
-    nominal_ps = (found["q_nominal"] - found["clock_fast"]) * 1e12
-    limit_ps = 1.1 * nominal_ps
-    passing = [offset for k, offset in enumerate(OFFSETS_PS)
-               if f"q{k}" in found and (found[f"q{k}"] - found["clock_fast"]) * 1e12 <= limit_ps]
-    assert passing and passing[0] > OFFSETS_PS[0], "the sweep does not bracket the setup"
-    plain_setup_ps = passing[0]
+    assert {"clock_slow", "q_slow", "clock_fast", "q_nominal", "setup_least"} <= set(found), found
+    plain_delay = found["q_slow"] - found["clock_slow"]
+    plain_nominal = found["q_nominal"] - found["clock_fast"]
+    plain_setup = found["setup_least"]
+    assert 0 < plain_setup < 3e-9 - 2 * 3e-9 / 2 ** 10, "the plain bisection did not close inside 0 to 3 ns"
 
     job = runner.Job(the_kit, corner, cell, SCHEMATIC, work / "characteriser")
     text = sequential.flop_deck("crosscheck", the_kit, corner, SCHEMATIC, cell)
     with Session(job.folder, text, the_kit) as session:
         bench = sequential.Bench(job, session)
-        delay, _, _ = bench.settled_clock_to_q(1, slow_clock, grid.loads[2], sequential.delay_step(50e-12))
-        nominal = bench.nominal(1, fast, grid.loads[0])
-        setup = bench.constraint_point("setup", "rise", fast, fast, grid.loads[0], nominal, 0.5e-9, 0.1e-9)
+        delay, _, _ = bench.settled_clock_to_q(1, grid.slews[2], grid.loads[2], sequential.delay_step(50e-12))
+        nominal = bench.nominal(1, grid.constraint_slews[0], grid.loads[0])
+        setup = bench.constraint_point("setup", "rise", grid.constraint_slews[0], grid.constraint_slews[0],
+                                       grid.loads[0], nominal, 0.0, sequential.CONSTRAINT_SPAN_S)
 
-    assert delay * 1e12 == pytest.approx(delay_ps, rel=0.02, abs=2)
-    assert nominal[0] * 1e12 == pytest.approx(nominal_ps, rel=0.02, abs=2)
-    # the sweep's spacing is 20 ps, and its least passing offset lies at or just above the bisected limit
-    assert plain_setup_ps - 20 - 2 <= setup * 1e12 <= plain_setup_ps + 2
+    assert delay == pytest.approx(plain_delay, rel=0.02, abs=2e-12)
+    assert nominal[0] == pytest.approx(plain_nominal, rel=0.02, abs=2e-12)
+    # a delay error of 1 ps moves the 10 % push-out point by several picoseconds, so the setup agrees to 5 %
+    assert setup == pytest.approx(plain_setup, rel=0.05, abs=3e-12)
