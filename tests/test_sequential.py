@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from uguisu.characterise import config, kit, liberty, library, runner, sequential, simulate
+from uguisu.characterise import config, kit, liberty, library, run, sequential, simulate
 from uguisu.characterise.session import Session
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -372,3 +372,29 @@ def test_session_whose_ngspice_stops_fails(work):
     with Session(work / "session", "* empty\nv1 a 0 dc 1\nr1 a 0 1k\n.end\n", the_kit) as session:
         with pytest.raises(simulate.SimulationError, match="stopped"):
             session.command(["quit"])
+
+
+# netlists of a run
+
+def test_netlists_are_named_in_the_header():
+    lib = config.read("signoff/uguisu.toml", ROOT)
+    assert run.described(lib, "extracted", ()) == "extracted netlists"
+    assert run.described(lib, "schematic", ()) == "schematic netlists"
+    assert run.described(lib, "extracted", ("uguisu_acff_1",)) == \
+        "extracted netlists and the schematics of uguisu_acff_1"
+    every = tuple(c.name for c in lib.cells)
+    assert run.described(lib, "extracted", every) == "schematic netlists"
+
+
+def test_schematic_of_an_unknown_cell_fails():
+    lib = config.read("signoff/uguisu.toml", ROOT)
+    with pytest.raises(run.RunError, match="no cell uguisu_nothing_1"):
+        run.characterise(None, lib, ROOT, schematic_cells=("uguisu_nothing_1",))
+
+
+def test_flop_without_extracted_netlist_fails_unless_its_schematic_is_asked_for(work):
+    lib = config.read("signoff/uguisu.toml", ROOT)
+    acff_only = dataclasses.replace(lib, cells=tuple(c for c in lib.cells if c.name == "uguisu_acff_1"))
+    with pytest.raises(run.RunError, match="no netlist"):
+        run.characterise(None, acff_only, work, areas={"uguisu_acff_1": 50})
+    assert run.netlist_path(ROOT, acff_only.cells[0], "schematic") == ROOT / "cells" / "uguisu_acff_1.spice"

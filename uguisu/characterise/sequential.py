@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from uguisu.characterise import measure, runner, simulate
+from uguisu.characterise import measure, runner
 from uguisu.characterise.session import Session
 from uguisu.characterise.simulate import node, source
 
@@ -30,10 +30,10 @@ PULSE_SPAN_S = 0.1e-9
 
 # the cell's settling time after each preparing edge, and the gap between edges on one pin
 SETTLE_S = 2e-9
+GAP_S = 0.1e-9
 # time that D is given to write the master before a CLK edge that must capture it without delay; the
 # master's PMOS pass writes 0 slowly (3 to 4 ns at slow_1p08V_125C on the first sizes)
 DATA_SETTLE_S = 8e-9
-GAP_S = 0.1e-9
 # the energy of a CLK edge that moves Q is taken over at least this time from the edge, because the weak
 # devices of the latches take nanoseconds to finish (the first 1.1 ns hold 75 % of it at typ_1p20V_25C)
 ENERGY_WINDOW_S = 5e-9
@@ -407,7 +407,8 @@ class Bench:
             clock, data, end = self.prepared(1 - captured, leave_high=True)
             end = data.ramp(end + SETTLE_S, self.fast)
             earliest = end + GAP_S
-        out_share, back_share = (self.share(0), self.share(0)) if level == 1 else (self.share(1), self.share(1))
+        # shares of the excursion at which the leaving and the returning edge pass their thresholds
+        out_share, back_share = (self.share(0), 1 - self.share(1)) if level == 1 else (self.share(1), 1 - self.share(0))
         cross = max(earliest + out_share * clock_ramp, clock.end + GAP_S + out_share * clock_ramp)
         end = clock.pulse(cross, width, clock_ramp, out_share, back_share)
         return Stimulus(clock, data, end + SETTLE_S, cross - out_share * clock_ramp, cross)
@@ -461,7 +462,6 @@ class Bench:
             raise FlopError(f"Q does not hold {stored} with CLK {clock_level} and D {data_level}")
         return {name[len("x_l."):]: value for name, value in nodes.items()
                 if name.startswith("x_l.") and "." not in name[len("x_l."):] and "#" not in name}
-
 
     def toggles(self, pin, side_level, slew_ns):
         """Two steady toggles of PIN (CLK with D at SIDE_LEVEL, or D with CLK at it); the second pair is measured.
