@@ -30,3 +30,22 @@ Writing the Verilog models with `.venv/bin/python -m uguisu.views.verilog --lib-
 | total | 186 s wall, 247 s user and 24 s system time |
 
 The same script on all eight cores of the machine, one run earlier the same evening, took 161 s. The run covers the two Half-C cells and the first shuttle_core only, so it says nothing yet about the plan's estimate for the whole library, block and die.
+
+## Characterisation of uguisu_acff_1
+
+These runs were measured on 2026-12-22 between 22:40 and 22:55 UTC on the same shared 8-core machine, with nothing else of this work running beside them. They simulate the schematic (cells/uguisu_acff_1.spice, first sizes), because the cell has no layout yet. Each run characterised uguisu_acff_1 alone at one corner, from a scratch configuration that lists only that cell:
+
+    .venv/bin/python -m uguisu.characterise build/trial/acff_only.toml --schematic --area uguisu_acff_1=50 --corner CORNER --out build/trial/timing
+
+| corner | workers | wall time | CPU time |
+|---|---|---|---|
+| typ_1p20V_25C | 3 | 74.7 s | 193.6 s |
+| slow_1p08V_125C | 3 | 69.7 s | 186.1 s |
+| fast_1p32V_m40C | 3 | 63.1 s | 177.2 s |
+| typ_1p20V_25C | 2 | 102.3 s | 195.7 s |
+
+The three corners together take 557 CPU-seconds (9.3 CPU-minutes). Each corner runs nine ngspice sessions. The hold tables take about 30 s each, the setup tables about 22 s, the delay tables 15 to 34 s, the pulse widths 6 to 13 s and the static job (leakage, pin capacitance and pin energy) about 16 s. A setup or hold table of 16 points takes about 150 transients.
+
+The whole library at three corners, with uguisu_acff_1 from its schematic and the Half-C cells from their extracted netlists, took 223.0 s wall and 652.2 CPU-seconds with 3 workers (`python -m uguisu.characterise --schematic-cell uguisu_acff_1 --area uguisu_acff_1=50 --out build/lib`). With every cell from its schematic (`--schematic --area uguisu_acff_1=50`), it took 199.6 s wall and 587.6 CPU-seconds, an earlier version of the benches that gave D 2 ns instead of 8 ns to settle and took the energy of a CLK edge over a shorter window.
+
+At this cost a flip-flop uses a third of the library's budget of 30 CPU-minutes, and the plan has eight clocked cells, of which five are twice the size. The budget cannot be met by the present benches.
