@@ -46,6 +46,6 @@ These runs were measured on 2026-12-22 between 22:40 and 22:55 UTC on the same s
 
 The three corners together take 557 CPU-seconds (9.3 CPU-minutes). Each corner runs nine ngspice sessions. The hold tables take about 30 s each, the setup tables about 22 s, the delay tables 15 to 34 s, the pulse widths 6 to 13 s and the static job (leakage, pin capacitance and pin energy) about 16 s. A setup or hold table of 16 points takes about 150 transients.
 
-The whole library at three corners, with uguisu_acff_1 from its schematic and the Half-C cells from their extracted netlists, took 223.0 s wall and 652.2 CPU-seconds with 3 workers (`python -m uguisu.characterise --schematic-cell uguisu_acff_1 --area uguisu_acff_1=50 --out build/lib`). With every cell from its schematic (`--schematic --area uguisu_acff_1=50`), it took 199.6 s wall and 587.6 CPU-seconds, an earlier version of the benches that gave D 2 ns instead of 8 ns to settle and took the energy of a CLK edge over a shorter window.
+The whole library at three corners, with uguisu_acff_1 from its schematic and the Half-C cells from their extracted netlists, took 223.0 s wall and 652.2 CPU-seconds with 3 workers (`python -m uguisu.characterise --schematic-cell uguisu_acff_1 --area uguisu_acff_1=50 --out build/lib`). With every cell from its schematic (`python -m uguisu.characterise --schematic --area uguisu_acff_1=50 --out build/lib`), it took 237.0 s wall and 692.1 CPU-seconds.
 
 At this cost a flip-flop uses a third of the library's budget of 30 CPU-minutes, and the plan has eight clocked cells, of which five are twice the size. The budget cannot be met by the present benches.
