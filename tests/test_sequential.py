@@ -273,6 +273,12 @@ def test_energy_of_a_state_without_its_operating_point_fails():
         b.energy({"time": time, "i(vvdd_l)": time * 0}, 0.0, 1e-9, b.state(0, 1, 1))
 
 
+def test_own_nets_keep_extracted_names_and_leave_out_device_nodes():
+    vectors = {"time": 1.0, "x_l.m": 1.2, "x_l.a_10_20#": 0.1, "x_l.xmp.di": 0.5, "x_l.vx#branch": 1e-9,
+               "x_s0.m": 0.0, "n.x_l.xmp.nsg13_lv_pmos#gp": 0.3, "q_l": 1.2}
+    assert sequential.own_nets(vectors, "x_l") == {"m": 1.2, "a_10_20#": 0.1}
+
+
 # Liberty of a flop
 
 def made_up_result(read):

@@ -460,8 +460,7 @@ class Bench:
         q = nodes.get(node(self.cell.output, "l"))
         if q is None or abs(q - stored * self.vdd) > HELD_SHARE * self.vdd:
             raise FlopError(f"Q does not hold {stored} with CLK {clock_level} and D {data_level}")
-        return {name[len("x_l."):]: value for name, value in nodes.items()
-                if name.startswith("x_l.") and "." not in name[len("x_l."):] and "#" not in name}
+        return own_nets(nodes, "x_l")
 
     def toggles(self, pin, side_level, slew_ns):
         """Two steady toggles of PIN (CLK with D at SIDE_LEVEL, or D with CLK at it); the second pair is measured.
@@ -512,6 +511,16 @@ class Bench:
             notes.append(f"{self.cell.name} at {self.job.corner.name}: Q did not hold {stored} when CLK fell "
                          f"in {slew_ns} ns after D had moved while CLK was high (a falling-edge race)")
         return self.energy(waves, start, stimulus.stop, self.state(0, 1 - stored, stored))
+
+
+def own_nets(vectors, instance):
+    """Voltages of the nets of INSTANCE itself, by net name, from every vector of a transient.
+
+    Nets inside its devices and branch currents are left out; an extracted net may carry a '#'.
+    """
+    prefix = f"{instance}."
+    return {name[len(prefix):]: value for name, value in vectors.items()
+            if name.startswith(prefix) and "." not in name[len(prefix):] and not name.endswith("#branch")}
 
 
 def edge_step(ramp):
