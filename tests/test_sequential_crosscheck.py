@@ -99,5 +99,5 @@ echo setup_least = $hi
 
     assert delay == pytest.approx(plain_delay, rel=0.02, abs=2e-12)
     assert nominal[0] == pytest.approx(plain_nominal, rel=0.02, abs=2e-12)
-    # a delay error of 1 ps moves the 10 % push-out point by several picoseconds, so the setup agrees to 5 %
-    assert setup == pytest.approx(plain_setup, rel=0.05, abs=3e-12)
+    # the plain bisection ends within 3 ps of its limit, and the two runs take different time steps
+    assert setup == pytest.approx(plain_setup, rel=0.02, abs=3e-12)

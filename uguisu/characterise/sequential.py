@@ -43,6 +43,9 @@ LEAK_SETTLE_S = 10e-9
 HELD_SHARE = 0.1
 # longest time step of every bench; a delay point takes a tenth of its expected output transition if less
 BENCH_STEP_S = 20e-12
+# a setup or hold run takes a finer step, because 1 ps of CLK to Q near the 10 % push-out moves the offset by
+# about ten (484 ps at 20 ps steps against 497 ps at 10 ps and 5 ps, setup of D rising at typ_1p20V_25C)
+CONSTRAINT_STEP_S = 10e-12
 LEAST_STEP_S = 1e-12
 STEPS_PER_TRANSITION = 10
 
@@ -350,7 +353,7 @@ class Bench:
 
     def nominal(self, captured, slew_ns, load_pf):
         """CLK to Q with D long settled, and the window that a constraint run gives Q after the CLK edge."""
-        delay, transition, _ = self.settled_clock_to_q(captured, slew_ns, load_pf, BENCH_STEP_S)
+        delay, transition, _ = self.settled_clock_to_q(captured, slew_ns, load_pf, CONSTRAINT_STEP_S)
         return delay, 2 * (self.ramp(slew_ns, "rise") + abs(delay) + transition) + 0.2 * NS
 
     def constraint_point(self, kind, edge, data_slew_ns, clock_slew_ns, load_pf, nominal, guess, span):
@@ -364,7 +367,7 @@ class Bench:
 
         def passes(offset):
             stimulus = self.constraint_stimulus(kind, captured, data_ramp, clock_ramp, offset, window)
-            waves = self.run(stimulus, load_pf, BENCH_STEP_S)
+            waves = self.run(stimulus, load_pf, CONSTRAINT_STEP_S)
             self.check_start(waves, 1 - captured, stimulus.clock_start)
             return self.captures_in_time(waves, stimulus, captured, limit)
 
