@@ -12,8 +12,8 @@ module uguisu_acff_1 (CLK, D, Q);
 
   specify
     (posedge CLK => (Q : D)) = (0.254487, 0.999363);
-    $setuphold(posedge CLK, posedge D, 0.484375, -0.06875);
-    $setuphold(posedge CLK, negedge D, 0.309375, -0.090625);
+    $setuphold(posedge CLK, posedge D, 0.496875, -0.0703125);
+    $setuphold(posedge CLK, negedge D, 0.309375, -0.0921875);
     $width(posedge CLK, 0.1435);
     $width(negedge CLK, 0.316938);
   endspecify
