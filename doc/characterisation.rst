@@ -69,13 +69,15 @@ Every measured run starts from a known stored value. CLK captures the old value 
 
 A setup or hold point passes when Q reaches the captured value's 50 % threshold no more than 10 % later than with D settled long before (with a least push-out of 2 ps), and ends within 10 % of VDD of its rail. The setup time is the least offset of the D edge before the CLK edge that passes, and the hold time is the least offset of D's return edge after it. Setup and hold are measured with the grid's least load. A rise_constraint belongs to the D edge that rises, so setup captures a 1 and hold keeps a 0 in it. A pulse width passes when the pulse, measured between the 50 % points of its ramps, leaves Q at the value it must capture. The table holds the greater of the widths for capturing 1 and 0. A pulse narrower than its ramps is a triangle whose peak still passes 50 %.
 
+Setup and hold runs take time steps of at most 10 ps, the other flip-flop runs at most 20 ps, and a delay point at most a tenth of the output transition that its neighbour gave. Near the 10 % push-out, 1 ps of CLK to Q moves the offset by about 10 ps. In a schematic-level run at typ_1p20V_25C, the setup of D rising at 18.6 ps transitions was 484 ps with 20 ps steps and 497 ps with 10 ps and 5 ps steps.
+
 Each point is searched by bisection. The bracket is centred on the result of the neighbouring grid point, whose own result came before it (the 4 x 4 grid is walked row by row, in alternate directions). The first point of a table starts from a bracket of 0 +- 0.1 ns (setup and hold) or one CLK ramp plus 0.1 +- 0.1 ns (pulse width). The half-width of a later bracket is 50 ps plus 0.3 of the change in ramp from the neighbour. A bracket whose upper end fails or whose lower end passes is moved outward with its width doubled, at most 8 times each way, after which the point fails. Seven halvings then leave an interval of 1/128 of the bracket, and the table holds its passing end.
 
-Leakage is the power of every source at an operating point. The operating point of each state starts from the nets of a transient that has held that state for 10 ns, given to ngspice as ``.nodeset``, because a held latch has two solutions and a transient has not settled its weak nodes within any practical time. Energies are taken from VDD beyond the current of the state that the edge leaves, less the charge that the supply puts into the load. The energy of a CLK edge that moves Q is taken over at least 5 ns from the edge, because the weak devices of the latches go on drawing current long after Q has settled (at typ_1p20V_25C, the first 1.1 ns hold about three quarters of it). Pin capacitance is the charge of the pin's own source over its swing on the second of two steady toggles, at the least transition.
+Leakage is the power of every source at an operating point. The operating point of each state starts from the nets of a transient that has held that state for 10 ns, given to ngspice as ``.nodeset``, because a held latch has two solutions and a transient has not settled its weak nodes within any practical time. Energies are taken from VDD beyond the current of the state that the edge leaves, less the charge that the supply puts into the load. The energy of a CLK edge that moves Q is taken over at least 5 ns from the edge, because the weak devices of the latches go on drawing current long after Q has settled. In a schematic-level run at typ_1p20V_25C, the energy of Q rising and falling at 18.6 ps and 1 fF was 27.6 fJ over the first 1.1 ns, 35.5 fJ over 5 ns and 36.3 fJ over 10 ns. Pin capacitance is the charge of the pin's own source over its swing on the second of two steady toggles, at the least transition.
 
 A bisection needs each next run before it can choose the one after, so the flip-flop benches keep one ngspice process in pipe mode for each job, and send it alterations and analyses one at a time. Each corner has nine such jobs: the two Q edges, setup and hold for each D edge, the two pulse widths, and the static job (leakage, capacitance and pin energy).
 
-The CLK ``max_transition`` is the constant ``CLOCK_MAX_TRANSITION_NS`` of uguisu/characterise/sequential.py, which the Liberty writer reads and refuses when it lies beyond the constraint grid. It holds the grid's largest transition (2.5074 ns) until the falling-edge bench sets it from its races with margin. A CLK fall that is slower than the master and slave passes can tolerate lets a D edge made while CLK was high race into the slave. The pin-energy bench sees this, and the characteriser prints a note for each such case without failing, because the limit belongs to the falling-edge bench.
+The CLK ``max_transition`` is the constant ``CLOCK_MAX_TRANSITION_NS`` of uguisu/characterise/sequential.py, which the Liberty writer reads and refuses when it lies beyond the constraint grid. It holds the grid's largest transition (2.5074 ns) until the falling-edge bench sets it from its races with margin. A CLK fall that is slower than the master and slave passes can tolerate lets a D edge made while CLK was high race into the slave. The pin-energy bench sees this, and the characteriser prints a note for each such case without failing, because the limit belongs to the falling-edge bench. In the schematic-level runs recorded in reports/ci_budget.md, Q flipped at fast_1p32V_m40C when CLK fell in 2.5074 ns after D had fallen while CLK was high, so the present CLK max_transition is not safe at that corner.
 
 Verilog
 -------
@@ -89,7 +91,11 @@ Checks
 
 signoff's logic, liberty and arcs groups simulate the cells again. The project's own cross-check (tests/test_characterise_crosscheck.py) compares one enable delay and slew with a separate plain ngspice run at 174 ps input transition and 39 fF, where the characterisation run recorded in reports/ci_budget.md gave 190.7 ps against 190.8 ps for the delay and 167.1 ps against 166.2 ps for the slew. The two kinds of figure that signoff does not simulate again are compared with plain ngspice decks on the extracted netlist at 174 ps input transition: the disable delay from A of uguisu_half_c_1, with Y held at 90 % of VDD (within 2 % or 1 ps), and the rise energy of its pin A over the third edge of a steady toggle (within 10 %).
 
+tests/test_sequential_crosscheck.py compares the flip-flop benches with a plain ngspice deck on the schematic at typ_1p20V_25C. The deck measures CLK to Q rising at 0.174 ns and 39 fF with ``.meas`` (343.4 ps against the characteriser's 343.5 ps), and finds the setup of D rising at 18.6 ps transitions by a bisection loop in ngspice's own control language (498.0 ps against 496.9 ps), with the same 10 % push-out criterion. It requires 2 % (or 2 ps and 3 ps) agreement, which a swapped D edge (about 320 ps) or a factor of 2 would break.
+
 Known limits
 ------------
+
+signoff's model checks of a cell of kind cells simulate its extracted netlist, so uguisu_acff_1 is judged only once its layout exists. Until then its Liberty comes from the schematic (``--schematic-cell uguisu_acff_1 --area uguisu_acff_1=50``).
 
 signoff does not simulate three_state_disable arcs, and no legal input sequence shows it the energy of uguisu_half_c_1 (A, B and Y) or of the clocked cell's Y. Those figures are checked only by the characteriser's own runs. The input-pin energy of a Half-C cell is the small difference of nearly equal charges drawn on the two edges, so it depends on the state sequence and is much smaller than the figure that signoff's own sequence gives (for the clocked cell's A, 0.011 fJ in the characterisation run recorded in reports/ci_budget.md against 0.24 fJ in a signoff arcs run of the same day).
