@@ -191,7 +191,7 @@ def test_widest_of_nothing_fails():
 
 
 @pytest.mark.parametrize("transition, step", [(1e-9, 20e-12), (200e-12, 20e-12), (199e-12, 19.9e-12),
-                                              (10e-12, 1e-12), (9e-12, 1e-12)])
+                                              (20e-12, 2e-12), (19e-12, 2e-12)])
 def test_delay_step_follows_the_transition_within_its_limits(transition, step):
     assert sequential.delay_step(transition) == pytest.approx(step)
 

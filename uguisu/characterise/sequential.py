@@ -43,10 +43,12 @@ LEAK_SETTLE_S = 10e-9
 HELD_SHARE = 0.1
 # longest time step of every bench; a delay point takes a tenth of its expected output transition if less
 BENCH_STEP_S = 20e-12
+# ngspice stopped with a time step too small at a 1 ps limit on a CLK edge that 1.5 ps and 2 ps handle, so
+# no run takes a finer limit than this
+LEAST_STEP_S = 2e-12
 # a setup or hold run takes a finer step, because 1 ps of CLK to Q near the 10 % push-out moves the offset by
 # about ten (484 ps at 20 ps steps against 497 ps at 10 ps and 5 ps, setup of D rising at typ_1p20V_25C)
 CONSTRAINT_STEP_S = 10e-12
-LEAST_STEP_S = 1e-12
 STEPS_PER_TRANSITION = 10
 
 
@@ -107,7 +109,7 @@ class Wave:
         return back + ramp
 
     def pwl(self, vdd):
-        return "[ " + " ".join(f"{t:.6g} {v * vdd:.6g}" for t, v in self.points) + " ]"
+        return "[ " + " ".join(f"{t:.9g} {v * vdd:.6g}" for t, v in self.points) + " ]"
 
 
 def bisect(passes, guess, span, steps=BISECTION_STEPS, expansions=EXPANSIONS):
