@@ -33,18 +33,18 @@ The same script on all eight cores of the machine, one run earlier the same even
 
 ## Characterisation of uguisu_acff_1
 
-These runs were measured on 2026-12-22 between 23:05 and 23:25 UTC on the same shared 8-core machine, with nothing else of this work running beside them. They simulate the schematic (cells/uguisu_acff_1.spice, first sizes), because the cell has no layout yet. Each run characterised uguisu_acff_1 alone at one corner, from a scratch configuration under build/ that lists only that cell:
+These runs were measured on 2026-12-22 between 23:40 and 23:57 UTC on the same shared 8-core machine, while other work on it kept the load average between 4.5 and 6.3. They simulate the schematic (cells/uguisu_acff_1.spice, first sizes), because the cell has no layout yet. Each run characterised uguisu_acff_1 alone at one corner, from a scratch configuration under build/ that lists only that cell:
 
     .venv/bin/python -m uguisu.characterise build/trial/acff_only.toml --schematic --area uguisu_acff_1=50 --corner CORNER --out build/trial/timing
 
 | corner | workers | wall time | CPU time |
 |---|---|---|---|
-| typ_1p20V_25C | 3 | 98.8 s | 268.1 s |
-| slow_1p08V_125C | 3 | 106.2 s | 289.1 s |
-| fast_1p32V_m40C | 3 | 92.6 s | 267.2 s |
+| typ_1p20V_25C | 3 | 112.7 s | 325.1 s |
+| slow_1p08V_125C | 3 | 111.8 s | 302.7 s |
+| fast_1p32V_m40C | 3 | 97.6 s | 278.1 s |
 
-The three corners together take 824 CPU-seconds (13.7 CPU-minutes). Each corner runs nine ngspice sessions. The setup and hold tables are the largest part: a table of 16 points takes about 150 transients at a 10 ps step. An earlier version of the benches, which took 20 ps steps in the setup and hold runs, used 194 CPU-seconds at typ_1p20V_25C with 3 workers (74.7 s wall) and 195.7 CPU-seconds with 2 workers (102.3 s wall). Its hold tables took about 30 s each, the setup tables about 22 s, the delay tables 15 to 34 s, the pulse widths 6 to 13 s and the static job (leakage, pin capacitance and pin energy) about 16 s.
+The three corners together took 906 CPU-seconds (15.1 CPU-minutes). The same benches, run about 20 minutes earlier at a lower load, took 268.1, 289.1 and 267.2 CPU-seconds (98.8, 106.2 and 92.6 s wall), so the load moves these figures by up to a fifth. Each corner runs nine ngspice sessions. The setup and hold tables are the largest part: a table of 16 points takes about 150 transients at a 10 ps step. An earlier version of the benches, which took 20 ps steps in the setup and hold runs, used 193.6 CPU-seconds at typ_1p20V_25C with 3 workers (74.7 s wall) and 195.7 CPU-seconds with 2 workers (102.3 s wall). Its hold tables took about 30 s each, the setup tables about 22 s, the delay tables 15 to 34 s, the pulse widths 6 to 13 s and the static job (leakage, pin capacitance and pin energy) about 16 s.
 
-The whole library at three corners, with uguisu_acff_1 from its schematic and the Half-C cells from their extracted netlists, took 328.5 s wall and 962.9 CPU-seconds with 3 workers (`python -m uguisu.characterise --schematic-cell uguisu_acff_1 --area uguisu_acff_1=50 --out build/lib`). With every cell from its schematic (`python -m uguisu.characterise --schematic --area uguisu_acff_1=50 --out build/lib`), it took 338.0 s wall and 987.7 CPU-seconds.
+The whole library at three corners, with uguisu_acff_1 from its schematic and the Half-C cells from their extracted netlists, took 338.1 s wall and 997.0 CPU-seconds with 3 workers (`python -m uguisu.characterise --schematic-cell uguisu_acff_1 --area uguisu_acff_1=50 --out build/lib`). With every cell from its schematic (`python -m uguisu.characterise --schematic --area uguisu_acff_1=50 --out build/lib`), it took 340.7 s wall and 1013.2 CPU-seconds.
 
-At this cost one flip-flop uses almost half of the library's budget of 30 CPU-minutes, and the plan has eight clocked cells, of which five are twice the size or more. The budget cannot be met by the present benches.
+At this cost one flip-flop uses about half of the library's budget of 30 CPU-minutes, and the plan has eight clocked cells, of which five are twice the size or more. The budget cannot be met by the present benches.
