@@ -69,7 +69,7 @@ Every measured run starts from a known stored value. CLK captures the old value 
 
 A setup or hold point passes when Q reaches the captured value's 50 % threshold no more than 10 % later than with D settled long before (with a least push-out of 2 ps), and ends within 10 % of VDD of its rail. The setup time is the least offset of the D edge before the CLK edge that passes, and the hold time is the least offset of D's return edge after it. Setup and hold are measured with the grid's least load. A rise_constraint belongs to the D edge that rises, so setup captures a 1 and hold keeps a 0 in it. A pulse width passes when the pulse, measured between the 50 % points of its ramps, leaves Q at the value it must capture. The table holds the greater of the widths for capturing 1 and 0. A pulse narrower than its ramps is a triangle whose peak still passes 50 %.
 
-Setup and hold runs take time steps of at most 10 ps, the other flip-flop runs at most 20 ps, and a delay point at most a tenth of the output transition that its neighbour gave. Near the 10 % push-out, 1 ps of CLK to Q moves the offset by about 10 ps. In a schematic-level run at typ_1p20V_25C, the setup of D rising at 18.6 ps transitions was 484 ps with 20 ps steps and 497 ps with 10 ps and 5 ps steps.
+Setup and hold runs take time steps of at most 10 ps, the other flip-flop runs at most 20 ps, and a delay point at most a tenth of the output transition that its neighbour gave, but never less than 2 ps (ngspice stopped with a time step too small at a 1 ps limit). Near the 10 % push-out, 1 ps of CLK to Q moves the offset by about 10 ps. In a schematic-level run at typ_1p20V_25C, the setup of D rising at 18.6 ps transitions was 484 ps with 20 ps steps and 497 ps with 10 ps and 5 ps steps.
 
 Each point is searched by bisection. The bracket is centred on the result of the neighbouring grid point, whose own result came before it (the 4 x 4 grid is walked row by row, in alternate directions). The first point of a table starts from a bracket of 0 +- 0.1 ns (setup and hold) or one CLK ramp plus 0.1 +- 0.1 ns (pulse width). The half-width of a later bracket is 50 ps plus 0.3 of the change in ramp from the neighbour. A bracket whose upper end fails or whose lower end passes is moved outward with its width doubled, at most 8 times each way, after which the point fails. Seven halvings then leave an interval of 1/128 of the bracket, and the table holds its passing end.
 
