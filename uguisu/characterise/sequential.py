@@ -158,7 +158,8 @@ def snake(rows, columns):
     return order
 
 
-def flop_deck(title, kit, corner, netlist, cell):
+def flop_deck(title, kit, corner, netlist, cell, held=None):
+    """The cell with its own sources and load; HELD nets, if given, start every run in their state."""
     lines = [
         f"* {title}",
         f".lib {kit.models} {kit.sections[corner.process]}",
@@ -169,7 +170,9 @@ def flop_deck(title, kit, corner, netlist, cell):
         f"{source('VDD', 'l')} {node('VDD', 'l')} 0 dc {corner.vdd:.6g}",
     ]
     lines += [f"{source(pin, 'l')} {node(pin, 'l')} 0 pwl(0 0 1 0)" for pin in cell.inputs]
-    lines += [f"cload_l {node(cell.output, 'l')} 0 1e-15", ".end"]
+    lines.append(f"cload_l {node(cell.output, 'l')} 0 1e-15")
+    lines += [f".nodeset v(x_l.{net})={value:.6g}" for net, value in sorted((held or {}).items())]
+    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
@@ -201,9 +204,11 @@ class FlopResult:
 class Bench:
     """Stimuli and judgements of one flip-flop at one corner, in one ngspice session."""
 
-    def __init__(self, job, session):
+    def __init__(self, job, session, start=None):
+        """START holds the levels of CLK, D and Q in which the session's deck starts every run, if it does."""
         self.job = job
         self.session = session
+        self.start = start
         self.cell = job.cell
         self.grid = job.kit.grid
         self.vdd = job.corner.vdd
@@ -249,6 +254,21 @@ class Bench:
             end = clock.ramp(end + settle, self.fast)
         return clock, data, end
 
+    def reached(self, clock_level, data_level, stored, load_pf=None):
+        """Waves that bring the cell to a held state, and the time from which it may be moved.
+
+        A session whose deck starts in that state needs no edges. Otherwise CLK captures STORED, and D that
+        differs moves afterwards; with CLK low, D is then given DATA_SETTLE_S to write the master.
+        """
+        if self.start == (clock_level, data_level, stored):
+            return Wave(clock_level), Wave(data_level), runner.EDGE_START_S
+        clock, data, end = self.prepared(stored, leave_high=clock_level == 1, load_pf=load_pf)
+        if data_level == stored:
+            return clock, data, end + GAP_S
+        if clock_level == 1:
+            return clock, data, data.ramp(end + SETTLE_S, self.fast) + GAP_S
+        return clock, data, data.ramp(end + GAP_S, self.fast) + DATA_SETTLE_S
+
     def measured_edge(self, clock, earliest_cross, ramp):
         cross = max(earliest_cross, clock.end + GAP_S + self.share(0) * ramp)
         clock.edge(cross, ramp, self.share(0))
@@ -263,9 +283,8 @@ class Bench:
     # CLK to Q
 
     def delay_stimulus(self, captured, clock_ramp, window, load_pf):
-        clock, data, end = self.prepared(1 - captured, load_pf=load_pf)
-        end = data.ramp(end + GAP_S, self.fast)
-        start, cross = self.measured_edge(clock, end + DATA_SETTLE_S, clock_ramp)
+        clock, data, free = self.reached(0, captured, 1 - captured, load_pf)
+        start, cross = self.measured_edge(clock, free + self.share(0) * clock_ramp, clock_ramp)
         return Stimulus(clock, data, start + max(clock_ramp + window, ENERGY_WINDOW_S), start, cross)
 
     def clock_to_q(self, captured, slew_ns, load_pf, window, step):
@@ -324,17 +343,15 @@ class Bench:
     def constraint_stimulus(self, kind, captured, data_ramp, clock_ramp, offset, window):
         """The measured edge with D moving OFFSET before it (setup) or after it (hold)."""
         if kind == "setup":
-            clock, data, end = self.prepared(1 - captured)
-            free = end + GAP_S
+            clock, data, free = self.reached(0, 1 - captured, 1 - captured)
             share = self.share(1 - captured)
             earliest = max(free + self.share(0) * clock_ramp, free + share * data_ramp + offset)
             start, cross = self.measured_edge(clock, earliest, clock_ramp)
             data_end = data.edge(cross - offset, data_ramp, share)
         else:
-            clock, data, end = self.prepared(1 - captured)
-            end = data.ramp(end + GAP_S, self.fast)
+            clock, data, free = self.reached(0, captured, 1 - captured)
             share = self.share(captured)
-            earliest = max(end + DATA_SETTLE_S, end + GAP_S + share * data_ramp - offset)
+            earliest = max(free + self.share(0) * clock_ramp, free + share * data_ramp - offset)
             start, cross = self.measured_edge(clock, earliest, clock_ramp)
             data_end = data.edge(cross + offset, data_ramp, share)
         stop = max(start + clock_ramp + window, data_end + GAP_S)
@@ -404,14 +421,7 @@ class Bench:
 
     def pulse_stimulus(self, level, captured, clock_ramp, width):
         """A CLK pulse at LEVEL (1 high, 0 low) of WIDTH that must carry CAPTURED to Q."""
-        if level == 1:
-            clock, data, end = self.prepared(1 - captured)
-            end = data.ramp(end + GAP_S, self.fast)
-            earliest = end + DATA_SETTLE_S
-        else:
-            clock, data, end = self.prepared(1 - captured, leave_high=True)
-            end = data.ramp(end + SETTLE_S, self.fast)
-            earliest = end + GAP_S
+        clock, data, earliest = self.reached(level, captured, 1 - captured)
         # shares of the excursion at which the leaving and the returning edge pass their thresholds
         out_share, back_share = (self.share(0), 1 - self.share(1)) if level == 1 else (self.share(1), 1 - self.share(0))
         cross = max(earliest + out_share * clock_ramp, clock.end + GAP_S + out_share * clock_ramp)
@@ -588,8 +598,16 @@ def flop_job(job, part):
         raise FlopError(f"{cell.name}: next_state {cell.next_state!r} is not a single input")
     title = f"{cell.name} {part.name} at {job.corner.name}"
     result = FlopResult()
-    with Session(job.folder, flop_deck(title, job.kit, job.corner, job.netlist, cell), job.kit) as session:
-        bench = Bench(job, session)
+    start, held, count = start_state(part), None, 0
+    if start is not None:
+        deck = flop_deck(title, job.kit, job.corner, job.netlist, cell)
+        with Session(job.folder.parent / f"{job.folder.name}_held", deck, job.kit) as session:
+            bench = Bench(job, session)
+            held = bench.held_nodes(*start)
+            count = bench.count
+    with Session(job.folder, flop_deck(title, job.kit, job.corner, job.netlist, cell, held), job.kit) as session:
+        bench = Bench(job, session, start)
+        bench.count = count
         grid = job.kit.grid
         if part.kind == "delay":
             captured = int(part.edge == "rise")
@@ -621,6 +639,17 @@ def flop_job(job, part):
             raise FlopError(f"no flip-flop bench {part.kind}")
         result.simulations = bench.count
     return result
+
+
+def start_state(part):
+    """Levels of CLK, D and Q in which every run of PART starts, or None where its runs start differently."""
+    if part.kind in ("delay", "hold"):
+        captured = int(part.edge == "rise") if part.kind == "delay" else int(part.edge == "fall")
+        return 0, captured, 1 - captured
+    if part.kind == "setup":
+        captured = int(part.edge == "rise")
+        return 0, 1 - captured, 1 - captured
+    return None
 
 
 def pins(bench, result):
