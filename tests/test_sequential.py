@@ -255,6 +255,54 @@ def test_preparing_edges_must_leave_q_at_its_rail(level, fails):
         b.check_start(waves, 0, 1e-9)
 
 
+def level_at(wave, time):
+    return float(np.interp(time, [t for t, _ in wave.points], [v for _, v in wave.points]))
+
+
+@pytest.mark.parametrize("level", [1, 0])
+@pytest.mark.parametrize("start", [None, "held"])
+def test_pulse_leaves_the_other_level_and_carries_d(level, start):
+    b = bench()
+    if start:
+        b.start = (1 - level, 1, 0)
+    stimulus = b.pulse_stimulus(level, 1, 0.031e-9, 0.3e-9)
+    assert level_at(stimulus.clock, stimulus.clock_start - 1e-12) == 1 - level
+    assert level_at(stimulus.clock, stimulus.clock_cross + 0.15e-9) == level
+    assert level_at(stimulus.clock, stimulus.stop) == 1 - level
+    assert level_at(stimulus.data, stimulus.clock_start) == 1
+
+
+@pytest.mark.parametrize("kind, edge, captured", [("setup", "rise", 1), ("setup", "fall", 0),
+                                                  ("hold", "rise", 0), ("hold", "fall", 1)])
+@pytest.mark.parametrize("start", [False, True])
+def test_constraint_moves_d_by_the_offset_on_its_own_edge(kind, edge, captured, start):
+    b = bench()
+    if start:
+        b.start = sequential.start_state(sequential.FlopJob(f"{kind}_{edge}", kind, edge))
+    stimulus = b.constraint_stimulus(kind, captured, 0.1e-9, 0.2e-9, 0.3e-9, 1e-9)
+    sign = -1 if kind == "setup" else 1
+    cross = stimulus.clock_cross + sign * 0.3e-9
+    before, after = level_at(stimulus.data, cross - 0.06e-9), level_at(stimulus.data, cross + 0.06e-9)
+    assert (before, after) == ((0.0, 1.0) if edge == "rise" else (1.0, 0.0))
+    assert level_at(stimulus.clock, stimulus.clock_start) == 0 and level_at(stimulus.clock, stimulus.stop) == 1
+    # a setup edge brings the value to capture, a hold edge takes it away
+    assert level_at(stimulus.data, stimulus.clock_cross) == (captured if kind == "hold" else 1 - captured) \
+        or kind == "setup"
+    assert (after if kind == "setup" else before) == captured
+
+
+@pytest.mark.parametrize("start", [False, True])
+def test_delay_edge_finds_d_at_the_new_value(start):
+    b = bench()
+    if start:
+        b.start = sequential.start_state(sequential.FlopJob("delay_fall", "delay", "fall"))
+    stimulus = b.delay_stimulus(0, 0.1e-9, 1e-9, 0.001)
+    assert level_at(stimulus.data, stimulus.clock_start) == 0
+    assert level_at(stimulus.clock, stimulus.clock_start) == 0
+    assert level_at(stimulus.clock, stimulus.clock_cross) == pytest.approx(0.5)
+    assert stimulus.stop - stimulus.clock_start >= sequential.ENERGY_WINDOW_S
+
+
 def test_energy_leaves_out_the_held_state_and_the_load():
     b = bench()
     after = b.state(1, 1, 1)

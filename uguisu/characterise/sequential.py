@@ -421,7 +421,8 @@ class Bench:
 
     def pulse_stimulus(self, level, captured, clock_ramp, width):
         """A CLK pulse at LEVEL (1 high, 0 low) of WIDTH that must carry CAPTURED to Q."""
-        clock, data, earliest = self.reached(level, captured, 1 - captured)
+        # a high pulse starts from CLK low, and a low pulse from CLK high
+        clock, data, earliest = self.reached(1 - level, captured, 1 - captured)
         # shares of the excursion at which the leaving and the returning edge pass their thresholds
         out_share, back_share = (self.share(0), 1 - self.share(1)) if level == 1 else (self.share(1), 1 - self.share(0))
         cross = max(earliest + out_share * clock_ramp, clock.end + GAP_S + out_share * clock_ramp)
