@@ -11,9 +11,9 @@ module uguisu_acff_1 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.254487, 0.999363);
+    (posedge CLK => (Q : D)) = (0.254435, 1.00023);
     $setuphold(posedge CLK, posedge D, 0.496875, -0.0703125);
-    $setuphold(posedge CLK, negedge D, 0.309375, -0.0921875);
+    $setuphold(posedge CLK, negedge D, 0.325, -0.0921875);
     $width(posedge CLK, 0.1435);
     $width(negedge CLK, 0.316938);
   endspecify
