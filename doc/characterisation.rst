@@ -65,7 +65,7 @@ A flip-flop is described to the characteriser by its ff group (state variables I
      - leakage_power
      - every state of CLK, D and Q
 
-Every measured run starts from a known stored value. CLK captures the old value on a fast edge and falls again, D moves, and then the measured edge follows. Q must be within 10 % of VDD of its rail when the measured edge starts, or the run fails. Q is given 2 ns (plus the charging time of its load) after each preparing CLK edge, and D is given 8 ns before an edge that must capture it without delay, because the master's PMOS pass writes a 0 slowly. In a schematic-level run at slow_1p08V_125C with the first sizes, that write took 3 to 4 ns.
+Every measured run starts from a known stored value. The delay, setup and hold runs of one table all start in one held state (CLK low, D and Q at their levels before the measured edge). That state is reached once by a transient, and its nets are given to the session's deck as ``.nodeset``, so that the operating point of every run starts there. The other runs reach their state by preparing edges: CLK captures the old value on a fast edge and falls again, and then D moves. Q is given 2 ns (plus the charging time of its load) after each preparing CLK edge, and D is given 8 ns before an edge that must capture it without delay, because the master's PMOS pass writes a 0 slowly. In a schematic-level run at slow_1p08V_125C with the first sizes, that write took 3 to 4 ns. Either way, Q must be within 10 % of VDD of its rail when the measured edge starts, or the run fails.
 
 A setup or hold point passes when Q reaches the captured value's 50 % threshold no more than 10 % later than with D settled long before (with a least push-out of 2 ps), and ends within 10 % of VDD of its rail. The setup time is the least offset of the D edge before the CLK edge that passes, and the hold time is the least offset of D's return edge after it. Setup and hold are measured with the grid's least load. A rise_constraint belongs to the D edge that rises, so setup captures a 1 and hold keeps a 0 in it. A pulse width passes when the pulse, measured between the 50 % points of its ramps, leaves Q at the value it must capture. The table holds the greater of the widths for capturing 1 and 0. A pulse narrower than its ramps is a triangle whose peak still passes 50 %.
 

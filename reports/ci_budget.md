@@ -33,18 +33,19 @@ The same script on all eight cores of the machine, one run earlier the same even
 
 ## Characterisation of uguisu_acff_1
 
-These runs were measured on 2026-12-22 between 23:40 and 23:57 UTC on the same shared 8-core machine, while other work on it kept the load average between 4.5 and 6.3. They simulate the schematic (cells/uguisu_acff_1.spice, first sizes), because the cell has no layout yet. Each run characterised uguisu_acff_1 alone at one corner, from a scratch configuration under build/ that lists only that cell:
+These runs were measured on 2026-12-22 and 2026-12-23 between 00:19 and 00:27 UTC on the same shared 8-core machine, while other work on it kept the load average between 3 and 7. They simulate the schematic (cells/uguisu_acff_1.spice, first sizes), because the cell has no layout yet. Each run characterised uguisu_acff_1 alone at one corner, from a scratch configuration under build/ that lists only that cell:
 
     .venv/bin/python -m uguisu.characterise build/trial/acff_only.toml --schematic --area uguisu_acff_1=50 --corner CORNER --out build/trial/timing
 
 | corner | workers | wall time | CPU time |
 |---|---|---|---|
-| typ_1p20V_25C | 3 | 112.7 s | 325.1 s |
-| slow_1p08V_125C | 3 | 111.8 s | 302.7 s |
-| fast_1p32V_m40C | 3 | 97.6 s | 278.1 s |
+| typ_1p20V_25C | 3 | 64.7 s | 175.1 s |
+| slow_1p08V_125C | 3 | 64.9 s | 182.5 s |
+| fast_1p32V_m40C | 3 | 64.9 s | 173.2 s |
+| typ_1p20V_25C | 2 | 100.0 s | 188.9 s |
 
-The three corners together took 906 CPU-seconds (15.1 CPU-minutes). The same benches, run about 20 minutes earlier at a lower load, took 268.1, 289.1 and 267.2 CPU-seconds (98.8, 106.2 and 92.6 s wall), so the load moves these figures by up to a fifth. Each corner runs nine ngspice sessions. The setup and hold tables are the largest part: a table of 16 points takes about 150 transients at a 10 ps step. An earlier version of the benches, which took 20 ps steps in the setup and hold runs, used 193.6 CPU-seconds at typ_1p20V_25C with 3 workers (74.7 s wall) and 195.7 CPU-seconds with 2 workers (102.3 s wall). Its hold tables took about 30 s each, the setup tables about 22 s, the delay tables 15 to 34 s, the pulse widths 6 to 13 s and the static job (leakage, pin capacitance and pin energy) about 16 s.
+The three corners together took 531 CPU-seconds (8.8 CPU-minutes), so on the two cores of CI the cell takes about 5 minutes of wall time. Each corner runs nine ngspice sessions. The setup and hold tables are the largest part: a table of 16 points takes about 150 transients at a 10 ps step. The delay, setup and hold runs start in their held state from an operating point. Before that change, the same benches with preparing CLK edges in every run took 268 to 325 CPU-seconds a corner.
 
-The whole library at three corners, with uguisu_acff_1 from its schematic and the Half-C cells from their extracted netlists, took 338.1 s wall and 997.0 CPU-seconds with 3 workers (`python -m uguisu.characterise --schematic-cell uguisu_acff_1 --area uguisu_acff_1=50 --out build/lib`). With every cell from its schematic (`python -m uguisu.characterise --schematic --area uguisu_acff_1=50 --out build/lib`), it took 340.7 s wall and 1013.2 CPU-seconds.
+The whole library at three corners, with uguisu_acff_1 from its schematic and the Half-C cells from their extracted netlists, took 218.6 s wall and 631.4 CPU-seconds with 3 workers (`python -m uguisu.characterise --schematic-cell uguisu_acff_1 --area uguisu_acff_1=50 --out build/lib`). With every cell from its schematic (`python -m uguisu.characterise --schematic --area uguisu_acff_1=50 --out build/lib`), it took 211.6 s wall and 618.6 CPU-seconds.
 
-At this cost one flip-flop uses about half of the library's budget of 30 CPU-minutes, and the plan has eight clocked cells, of which five are twice the size or more. The budget cannot be met by the present benches.
+At this cost one flip-flop uses more than a quarter of the library's budget of 30 CPU-minutes, and the plan has eight clocked cells, of which five are twice the size or more. The budget cannot be met by the present benches.
