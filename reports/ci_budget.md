@@ -33,7 +33,7 @@ The same script on all eight cores of the machine, one run earlier the same even
 
 ## Characterisation of uguisu_acff_1
 
-These runs were measured on 2026-12-22 and 2026-12-23 between 00:19 and 00:27 UTC on the same shared 8-core machine, while other work on it kept the load average between 3 and 7. They simulate the schematic (cells/uguisu_acff_1.spice, first sizes), because the cell has no layout yet. Each run characterised uguisu_acff_1 alone at one corner, from a scratch configuration under build/ that lists only that cell:
+These runs were measured on 2026-12-23 between 00:19 and 00:27 UTC on the same shared 8-core machine, while other work on it kept the load average between 3 and 7. They simulate the schematic (cells/uguisu_acff_1.spice, first sizes), because the cell has no layout yet. Each run characterised uguisu_acff_1 alone at one corner, from a scratch configuration under build/ that lists only that cell:
 
     .venv/bin/python -m uguisu.characterise build/trial/acff_only.toml --schematic --area uguisu_acff_1=50 --corner CORNER --out build/trial/timing
 
