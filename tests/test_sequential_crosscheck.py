@@ -1,0 +1,103 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from uguisu.characterise import config, kit, runner, sequential
+from uguisu.characterise.session import Session
+
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "cells" / "uguisu_acff_1.spice"
+
+
+def typical():
+    lib = config.read("signoff/uguisu.toml", ROOT)
+    cell = next(c for c in lib.cells if c.name == "uguisu_acff_1")
+    corner = next(c for c in lib.corners if c.process == "tt")
+    assert (corner.vdd, corner.temp) == (1.2, 25)
+    return cell, corner, kit.load(lib.kit)
+
+
+def plain_run(folder, the_kit, deck):
+    (folder / "plain.sp").write_text(deck)
+    shutil.copy(the_kit.spiceinit, folder / ".spiceinit")
+    environment = {**os.environ, "PDK": the_kit.name, "PDK_ROOT": str(the_kit.root.parent)}
+    log = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, env=environment, capture_output=True,
+                         text=True, check=True).stdout
+    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)}
+
+
+def test_clock_to_q_and_setup_match_a_plain_ngspice_run(work):
+    # Q of the ACFF rises on a CLK edge of 0.174 ns into 39 fF, measured by .meas. Then D rises before an
+    # edge of 18.6 ps into 1 fF, and ngspice's own control loop halves the offset ten times between 0 and
+    # 3 ns, keeping the least offset at which Q has passed 50 % by 1.1 times its delay with D long settled.
+    cell, corner, the_kit = typical()
+    grid = the_kit.grid
+    slow, fast = grid.slews[2] / 0.6 * 1e-9, grid.constraint_slews[0] / 0.6 * 1e-9
+    deck = f"""* ACFF clock to Q and setup, measured by ngspice itself
+.lib {the_kit.models} mos_tt
+.include {SCHEMATIC}
+.temp 25
+vdd vdd 0 1.2
+xslow clk_slow d_early q_slow vdd 0 uguisu_acff_1
+vclk_slow clk_slow 0 pwl(0 0 0.5n 0 {0.5e-9 + fast} 1.2 3n 1.2 {3e-9 + fast} 0 14n 0 {14e-9 + slow} 1.2)
+cslow q_slow 0 39f
+x1 clk d q vdd 0 uguisu_acff_1
+vclk clk 0 pwl(0 0 0.5n 0 {0.5e-9 + fast} 1.2 3n 1.2 {3e-9 + fast} 0 14n 0 {14e-9 + fast} 1.2)
+vd_early d_early 0 pwl(0 0 4n 0 {4e-9 + fast} 1.2)
+vd d 0 pwl(0 0 4n 0 {4e-9 + fast} 1.2)
+cq q 0 1f
+.control
+set num_threads=1
+tran 5p 18n 0 5p
+meas tran clock_slow when v(clk_slow)=0.6 rise=2
+meas tran q_slow when v(q_slow)=0.6 rise=1
+meas tran clock_fast when v(clk)=0.6 rise=2
+meas tran q_nominal when v(q)=0.6 rise=1
+let limit = clock_fast + 1.1 * (q_nominal - clock_fast)
+set limit = "$&limit"
+set clock = "$&clock_fast"
+set lo = 0
+set hi = 3e-9
+repeat 10
+  let mid = ($lo + $hi) / 2
+  let dstart = $clock - mid - {fast / 2}
+  let dend = dstart + {fast}
+  set mid = "$&mid"
+  alter @vd[pwl] = [ 0 0 $&dstart 0 $&dend 1.2 ]
+  tran 5p 18n 0 5p
+  meas tran q_at_limit find v(q) at=$limit
+  meas tran q_end find v(q) at=17.9n
+  if q_at_limit > 0.6 & q_end > 1.08
+    set hi = "$mid"
+  else
+    set lo = "$mid"
+  end
+end
+echo setup_least = $hi
+.endc
+.end
+"""
+    found = plain_run(work, the_kit, deck)
+    assert {"clock_slow", "q_slow", "clock_fast", "q_nominal", "setup_least"} <= set(found), found
+    plain_delay = found["q_slow"] - found["clock_slow"]
+    plain_nominal = found["q_nominal"] - found["clock_fast"]
+    plain_setup = found["setup_least"]
+    assert 0 < plain_setup < 3e-9 - 2 * 3e-9 / 2 ** 10, "the plain bisection did not close inside 0 to 3 ns"
+
+    job = runner.Job(the_kit, corner, cell, SCHEMATIC, work / "characteriser")
+    text = sequential.flop_deck("crosscheck", the_kit, corner, SCHEMATIC, cell)
+    with Session(job.folder, text, the_kit) as session:
+        bench = sequential.Bench(job, session)
+        delay, _, _ = bench.settled_clock_to_q(1, grid.slews[2], grid.loads[2], sequential.delay_step(50e-12))
+        nominal = bench.nominal(1, grid.constraint_slews[0], grid.loads[0])
+        setup = bench.constraint_point("setup", "rise", grid.constraint_slews[0], grid.constraint_slews[0],
+                                       grid.loads[0], nominal, 0.0, sequential.CONSTRAINT_SPAN_S)
+
+    assert delay == pytest.approx(plain_delay, rel=0.02, abs=2e-12)
+    assert nominal[0] == pytest.approx(plain_nominal, rel=0.02, abs=2e-12)
+    # the plain bisection ends within 3 ps of its limit, and the two runs take different time steps
+    assert setup == pytest.approx(plain_setup, rel=0.02, abs=3e-12)
