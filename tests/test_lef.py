@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PORTS = ["A", "Y", "VDD", "VSS"]
 
 
-def draw(path, width=0.96, height=3.78, origin=(0, 0), labels=None, extra_metal=()):
+def draw(path, width=0.96, height=3.78, origin=(0, 0), labels=None, extra_metal=(), second_metal=()):
     layout = db.Layout()
     layout.dbu = tech.DBU
     cell = layout.create_cell("probe")
@@ -28,6 +28,8 @@ def draw(path, width=0.96, height=3.78, origin=(0, 0), labels=None, extra_metal=
     }
     for box in list(boxes.values()) + list(extra_metal):
         cell.shapes(metal).insert(box)
+    for box in second_metal:
+        cell.shapes(layout.layer(*tech.METAL2)).insert(box)
     for name, point in (labels or {name: box.center() for name, box in boxes.items()}).items():
         cell.shapes(text).insert(db.DText(name, point.x, point.y))
     layout.write(str(path))
@@ -48,6 +50,18 @@ def test_unlabelled_metal_is_obstruction(tmp_path):
     gds = draw(tmp_path / "probe.gds", extra_metal=[db.DBox(0.3, 2.5, 0.6, 2.8)])
     text = abstract(gds, "probe", PORTS)
     assert "OBS\n    LAYER Metal1 ;\n      RECT 0.300 2.500 0.600 2.800 ;" in text
+
+
+def test_metal2_is_obstruction(tmp_path):
+    gds = draw(tmp_path / "probe.gds", second_metal=[db.DBox(0.2, 1.0, 0.8, 1.2)])
+    text = abstract(gds, "probe", PORTS)
+    assert "OBS\n    LAYER Metal2 ;\n      RECT 0.200 1.000 0.800 1.200 ;\n  END" in text
+
+
+def test_metal2_follows_metal1_obstruction(tmp_path):
+    gds = draw(tmp_path / "probe.gds", extra_metal=[db.DBox(0.3, 2.5, 0.6, 2.8)], second_metal=[db.DBox(0.2, 1.0, 0.8, 1.2)])
+    text = abstract(gds, "probe", PORTS)
+    assert "LAYER Metal1 ;\n      RECT 0.300 2.500 0.600 2.800 ;\n    LAYER Metal2 ;\n      RECT 0.200 1.000 0.800 1.200 ;" in text
 
 
 def test_width_just_past_a_site_fails(tmp_path):

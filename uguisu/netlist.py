@@ -1,5 +1,6 @@
 """SPICE subcircuit reading for schematics under cells/."""
 
+from dataclasses import dataclass
 from pathlib import Path
 
 DEVICE_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
@@ -84,3 +85,60 @@ def schematic_device_count(path, name=None):
     path = Path(path)
     subcircuits = read_subcircuits(path.read_text())
     return device_count(subcircuits, name or path.stem)
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+TERMINALS = ("drain", "gate", "source", "body")
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    w: float
+    l: float
+
+    @property
+    def kind(self):
+        return "pmos" if self.model.endswith("pmos") else "nmos"
+
+
+def micrometres(text):
+    """A SPICE length such as 1.12u or 130.00n in um; a bare number is in metres."""
+    value = text.strip().lower()
+    scale = 1.0
+    if value[-1:] in SCALE:
+        scale = SCALE[value[-1]]
+        value = value[:-1]
+    try:
+        metres = float(value) * scale
+    except ValueError:
+        raise NetlistError(f"{text!r} is no length") from None
+    return round(metres * 1e6, 6)
+
+
+def transistors(subcircuits, name):
+    """The sg13_lv devices of subcircuit NAME with their sizes, in schematic order."""
+    if name not in subcircuits:
+        raise NetlistError(f"no subcircuit {name}")
+    devices = []
+    for words in subcircuits[name][1]:
+        positional = [w for w in words[1:] if "=" not in w]
+        parameters = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+        if len(positional) != 5 or positional[4] not in DEVICE_MODELS:
+            raise NetlistError(f"{name}: {words[0]} is not a four-terminal transistor")
+        for key in ("w", "l"):
+            if key not in parameters:
+                raise NetlistError(f"{name}: {words[0]} has no {key}")
+        for key, default in (("ng", "1"), ("m", "1")):
+            if parameters.get(key, default) != default:
+                raise NetlistError(f"{name}: {words[0]} sets {key}={parameters[key]}; the layout folds devices itself")
+        w, l = micrometres(parameters["w"]), micrometres(parameters["l"])
+        if w <= 0 or l <= 0:
+            raise NetlistError(f"{name}: {words[0]} has a size of zero or less")
+        devices.append(Transistor(words[0], positional[4], *positional[:4], w, l))
+    return devices

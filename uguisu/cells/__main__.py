@@ -1,9 +1,9 @@
 import argparse
 import sys
 
-from uguisu.cells import uguisu_clocked_half_c_1, uguisu_half_c_1
+from uguisu.cells import uguisu_acff_1, uguisu_clocked_half_c_1, uguisu_half_c_1
 
-GENERATORS = {module.NAME: module for module in (uguisu_half_c_1, uguisu_clocked_half_c_1)}
+GENERATORS = {module.NAME: module for module in (uguisu_half_c_1, uguisu_clocked_half_c_1, uguisu_acff_1)}
 
 
 def main(argv=None):

@@ -1,4 +1,5 @@
-"""LEF abstracts written from the cell GDS: size from prBoundary, pins from labelled Metal1, the rest as OBS."""
+"""LEF abstracts written from the cell GDS: size from prBoundary, pins from labelled Metal1, the rest of Metal1 and
+all of Metal2 as OBS."""
 
 import argparse
 import sys
@@ -24,12 +25,12 @@ def _region(cell, index):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def _rectangles(region):
+def _rectangles(region, layer="Metal1"):
     boxes = []
     for polygon in region.each():
         for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             if not piece.is_box():
-                raise LefError(f"a Metal1 shape is not Manhattan near {piece.bbox()}")
+                raise LefError(f"a {layer} shape is not Manhattan near {piece.bbox()}")
             boxes.append(piece.bbox())
     return sorted(boxes, key=lambda box: (box.bottom, box.left))
 
@@ -80,6 +81,8 @@ def abstract(gds, name, ports):
         pins[port] = touched
         taken += touched
     obstruction = metal - taken
+    # the cell's own wiring on Metal2 is all obstruction, because no pin is drawn there
+    second = _region(cell, layout.find_layer(*tech.METAL2))
 
     def rect(box, indent):
         return f"{indent}RECT {box.left * dbu:.3f} {box.bottom * dbu:.3f} {box.right * dbu:.3f} {box.top * dbu:.3f} ;"
@@ -103,9 +106,12 @@ def abstract(gds, name, ports):
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [rect(box, "        ") for box in _rectangles(pins[port])]
         lines += ["    END", f"  END {port}"]
-    if not obstruction.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [rect(box, "      ") for box in _rectangles(obstruction)]
+    if not obstruction.is_empty() or not second.is_empty():
+        lines.append("  OBS")
+        for layer, region in (("Metal1", obstruction), ("Metal2", second)):
+            if not region.is_empty():
+                lines.append(f"    LAYER {layer} ;")
+                lines += [rect(box, "      ") for box in _rectangles(region, layer)]
         lines.append("  END")
     lines.append(f"END {name}")
     return "\n".join(lines) + "\n"

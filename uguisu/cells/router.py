@@ -1,0 +1,363 @@
+"""A maze router on Metal1 and Metal2 for the inside of a cell, with negotiated congestion.
+
+Wires are laid on a grid of centre lines. A node is open to a net when a wire, or a via with its landing
+squares, centred there keeps the kit's spacing to every fixed shape of other nets. Routed nets may at first come
+too close to each other; each pass rips every net up and routes it again at a rising price for nodes that other
+nets crowd, and at a price that remembers where the crowding was, until no two nets come too close.
+"""
+
+import heapq
+from collections import defaultdict
+
+import klayout.db as db
+import numpy as np
+
+from uguisu import tech
+
+M1, M2 = 0, 1
+
+# half widths and spacings, in dbu
+WIRE = (80, 100)
+SPACE = (180, 210)
+# half sides (x, y) of the Metal1 and Metal2 around a via: endcaps of 0.05 um along the preferred direction of
+# each layer, vertical Metal1 and horizontal Metal2, and the least enclosure across it
+# around a via; the Metal1 is wide enough to meet M1.d on a contact head, and the Metal2 meets M2.d between two vias
+LANDING = ((155, 145), (145, 105))
+VIA_REACH = 500        # least distance between two vias of one net, so that the Metal2 between them meets M2.d
+VIA = 95
+VIA_SPACE = 220
+STEP = 50
+VIA_COST = 300
+# price per dbu of a step along x and along y on each layer: Metal1 runs up and down, Metal2 across
+COST = ((4.0, 1.5), (1.0, 3.0))
+CROWDING = 400         # price of a node that one other net crowds, in the first pass
+HISTORY = 500          # price added to a node for every pass that ended with it crowded
+PASSES = 40
+REPAIR = 60            # crowded nodes few enough to try walling the crowded nets in, one at a time
+
+
+class RouteError(RuntimeError):
+    def __init__(self, message, net=None):
+        super().__init__(message)
+        self.net = net
+
+
+def _box(x0, y0, x1, y1):
+    return db.Box(tech.um(x0), tech.um(y0), tech.um(x1), tech.um(y1))
+
+
+class Router:
+    def __init__(self, width, height, margin=(0.17, 0.205), via_margin=0.25):
+        self.width = tech.um(width)
+        self.height = tech.um(height)
+        self.margin = tuple(tech.um(m) for m in margin)
+        self.via_margin = tech.um(via_margin)
+        self.fixed = [defaultdict(list), defaultdict(list)]   # layer -> net -> [Box]
+        self.keepouts = [[], []]                              # layer -> [(Box, nets allowed)]
+        self.lines = [set(), set()]                           # extra grid lines in x and y, in dbu
+        self.routes = {}                                      # net -> (boxes by layer, vias, nodes used)
+        self.trace = None
+
+    def add(self, net, layer, box):
+        """A shape that is already drawn, in um: (x0, y0, x1, y1)."""
+        self.fixed[layer][net].append(_box(*box))
+
+    def keep_out(self, layer, box, allowed=()):
+        self.keepouts[layer].append((_box(*box), set(allowed)))
+
+    def align(self, x=None, y=None):
+        """Put a grid line through x or y, so that a wire can run exactly along a terminal."""
+        if x is not None:
+            self.lines[0].add(tech.um(x))
+        if y is not None:
+            self.lines[1].add(tech.um(y))
+
+    # grid and masks
+
+    def _grid(self):
+        xs = set(range(0, self.width + 1, STEP)) | {x for x in self.lines[0] if 0 <= x <= self.width}
+        ys = set(range(0, self.height + 1, STEP)) | {y for y in self.lines[1] if 0 <= y <= self.height}
+        return np.array(sorted(xs)), np.array(sorted(ys))
+
+    def _mark(self, mask, box, grow, half=(0, 0)):
+        # nodes whose box of half sides HALF comes closer than GROW to BOX
+        gx, gy = grow + half[0], grow + half[1]
+        i0 = np.searchsorted(self.xs, box.left - gx, side="right")
+        i1 = np.searchsorted(self.xs, box.right + gx, side="left")
+        j0 = np.searchsorted(self.ys, box.bottom - gy, side="right")
+        j1 = np.searchsorted(self.ys, box.top + gy, side="left")
+        if i0 < i1 and j0 < j1:
+            mask[i0:i1, j0:j1] = True
+
+    def _empty(self):
+        return np.zeros((len(self.xs), len(self.ys)), bool)
+
+    def _hard(self, net):
+        """Nodes that fixed shapes of other nets, keepouts and the cell's sides close to NET."""
+        wire = [self._empty(), self._empty()]
+        via = self._empty()
+        for layer in (M1, M2):
+            for other, boxes in self.fixed[layer].items():
+                if other == net:
+                    continue
+                for box in boxes:
+                    self._mark(wire[layer], box, SPACE[layer] + WIRE[layer])
+                    self._mark(via, box, SPACE[layer], LANDING[layer])
+            for box, allowed in self.keepouts[layer]:
+                if net not in allowed:
+                    self._mark(wire[layer], box, WIRE[layer])
+                    self._mark(via, box, 0, LANDING[layer])
+            m = self.margin[layer]
+            wire[layer][(self.xs < m) | (self.xs > self.width - m), :] = True
+            wire[layer][:, (self.ys < m) | (self.ys > self.height - m)] = True
+        m = self.via_margin
+        via[(self.xs < m) | (self.xs > self.width - m), :] = True
+        via[:, (self.ys < m) | (self.ys > self.height - m)] = True
+        via |= wire[M1] | wire[M2]
+
+        # a wire that lies wholly on the net's own metal adds nothing, so it may pass where a new one could not
+        groups = self._groups(net)
+        members = [self._nodes(group) for group in groups]
+        if not all(members):
+            raise RouteError(f"a piece of {net} holds no grid node", net)
+        for nodes in members:
+            for layer, i, j in nodes:
+                wire[layer][i, j] = False
+        return wire, via, members
+
+    def _crowding(self, boxes, vias):
+        """Nodes where another net's wire or via would come too close to a routed net."""
+        wire = [self._empty(), self._empty()]
+        via = self._empty()
+        for layer in (M1, M2):
+            for box in boxes[layer]:
+                self._mark(wire[layer], box, SPACE[layer] + WIRE[layer])
+                self._mark(via, box, SPACE[layer], LANDING[layer])
+        for x, y in vias:
+            self._mark(via, db.Box(x - VIA, y - VIA, x + VIA, y + VIA), VIA_SPACE + VIA)
+        return wire, via
+
+    def _groups(self, net):
+        """Connected pieces of NET's fixed metal."""
+        pieces = []
+        for layer in (M1, M2):
+            region = db.Region()
+            for box in self.fixed[layer].get(net, []):
+                region.insert(box)
+            for polygon in region.merged().each():
+                pieces.append([(layer, polygon)])
+        return pieces
+
+    def _nodes(self, group):
+        """Nodes where a wire lies wholly on GROUP."""
+        nodes = set()
+        for layer, polygon in group:
+            half = WIRE[layer]
+            for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+                box = piece.bbox()
+                i0 = np.searchsorted(self.xs, box.left + half, side="left")
+                i1 = np.searchsorted(self.xs, box.right - half, side="right")
+                j0 = np.searchsorted(self.ys, box.bottom + half, side="left")
+                j1 = np.searchsorted(self.ys, box.top - half, side="right")
+                nodes.update((layer, i, j) for i in range(i0, i1) for j in range(j0, j1))
+        return nodes
+
+    # negotiation
+
+    def route_all(self, nets):
+        """Route every net of NETS; raises RouteError when crowding is left after the last pass."""
+        self.xs, self.ys = self._grid()
+        hard = {net: self._hard(net) for net in nets}
+        shape = (len(self.xs), len(self.ys))
+        history = [np.zeros(shape), np.zeros(shape), np.zeros(shape)]   # Metal1, Metal2, via
+        crowd = {}
+        totals = [np.zeros(shape, int), np.zeros(shape, int), np.zeros(shape, int)]
+        price = CROWDING
+        for attempt in range(PASSES):
+            # the order turns round by one net a pass, so that no net is always routed into the others' leftovers
+            turn = attempt % len(nets)
+            for net in nets[turn:] + nets[:turn]:
+                if net in crowd:
+                    for total, mask in zip(totals, crowd.pop(net)):
+                        total -= mask
+                penalty = [history[k] + price * totals[k] for k in range(3)]
+                self.routes[net] = self._route_net(net, hard[net], penalty)
+                wire, via = self._crowding(*self.routes[net][:2])
+                crowd[net] = (wire[M1].astype(int), wire[M2].astype(int), via.astype(int))
+                for total, mask in zip(totals, crowd[net]):
+                    total += mask
+            clashes = 0
+            self.clashes = defaultdict(list)
+            for net in nets:
+                own = crowd[net]
+                for k, nodes in enumerate(self._used(net)):
+                    for i, j in nodes:
+                        if totals[k][i, j] - own[k][i, j] > 0:
+                            history[k][i, j] += HISTORY
+                            clashes += 1
+                            self.clashes[net].append((k, int(self.xs[i]), int(self.ys[j])))
+            if self.trace:
+                self.trace(attempt, clashes)
+            if clashes == 0:
+                return attempt + 1
+            if clashes <= REPAIR and self._repair(nets, hard, crowd, totals):
+                return attempt + 1
+            price *= 1.3
+        raise RouteError(f"{clashes} crowded nodes are left after {PASSES} passes")
+
+    def _repair(self, nets, hard, crowd, totals):
+        """Route each crowded net once more with every other net's routes as hard walls; True when none is left."""
+        for net in [n for n in nets if self.clashes.get(n)]:
+            others = [total - mask for total, mask in zip(totals, crowd[net])]
+            wire, via, members = hard[net]
+            walled = ([wire[M1] | (others[0] > 0), wire[M2] | (others[1] > 0)], via | (others[2] > 0), members)
+            zero = [np.zeros(wire[M1].shape)] * 3
+            try:
+                route = self._route_net(net, walled, zero)
+            except RouteError:
+                continue
+            for total, mask in zip(totals, crowd[net]):
+                total -= mask
+            self.routes[net] = route
+            wire_mask, via_mask = self._crowding(*route[:2])
+            crowd[net] = (wire_mask[M1].astype(int), wire_mask[M2].astype(int), via_mask.astype(int))
+            for total, mask in zip(totals, crowd[net]):
+                total += mask
+        for net in nets:
+            for k, nodes in enumerate(self._used(net)):
+                for i, j in nodes:
+                    if totals[k][i, j] - crowd[net][k][i, j] > 0:
+                        return False
+        return True
+
+    def _used(self, net):
+        """Nodes that NET's routes occupy, as Metal1, Metal2 and via node lists."""
+        return self.routes[net][2]
+
+    def _route_net(self, net, hard, penalty):
+        wire, via, members = hard
+        tree = set(members[0])
+        remaining = [set(m) for m in members[1:]]
+        boxes, vias, used = [[], []], [], [set(), set(), set()]
+        own = self._empty()
+        while remaining:
+            targets = {}
+            for index, nodes in enumerate(remaining):
+                for node in nodes:
+                    targets[node] = index
+            banned = self._empty()
+            for attempt in range(50):
+                path = self._search(tree, targets, wire, via | own | banned, penalty)
+                if path is None:
+                    raise RouteError(f"no route for {net} from {self._where(tree)} to {self._where(set(targets))}", net)
+                # two vias of the path too close together: the later spot is barred and the search runs again
+                spots = [a[1:] for a, b in zip(path, path[1:]) if a[0] != b[0]]
+                close = [q for p, q in zip(spots, spots[1:]) if p != q and max(
+                    abs(int(self.xs[p[0]]) - int(self.xs[q[0]])), abs(int(self.ys[p[1]]) - int(self.ys[q[1]]))) < VIA_REACH]
+                if not close:
+                    break
+                banned[close[0]] = True
+            else:
+                raise RouteError(f"no route for {net} with its vias apart", net)
+            reached = targets[path[-1]]
+            for node in path:
+                used[node[0]].add(node[1:])
+            for a, b in zip(path, path[1:]):
+                if a[0] != b[0]:
+                    x, y = int(self.xs[a[1]]), int(self.ys[a[2]])
+                    vias.append((x, y))
+                    used[2].add(a[1:])
+                    near = self._empty()
+                    self._mark(near, db.Box(x, y, x, y), VIA_REACH)
+                    near[a[1], a[2]] = False
+                    own |= near
+            boxes[M1] += self._runs(path, M1)
+            boxes[M2] += self._runs(path, M2)
+            tree |= set(path) | remaining.pop(reached)
+        for x, y in vias:
+            for layer in (M1, M2):
+                hx, hy = LANDING[layer]
+                boxes[layer].append(db.Box(x - hx, y - hy, x + hx, y + hy))
+        return boxes, vias, used
+
+    def _runs(self, path, layer):
+        """Steps of PATH on LAYER as boxes of wire."""
+        half = WIRE[layer]
+        boxes = []
+        for a, b in zip(path, path[1:]):
+            if a[0] == b[0] == layer:
+                x0, x1 = sorted((int(self.xs[a[1]]), int(self.xs[b[1]])))
+                y0, y1 = sorted((int(self.ys[a[2]]), int(self.ys[b[2]])))
+                boxes.append(db.Box(x0 - half, y0 - half, x1 + half, y1 + half))
+        return boxes
+
+    def _where(self, nodes):
+        node = min(nodes)
+        return f"({self.xs[node[1]] * tech.DBU:.3f}, {self.ys[node[2]] * tech.DBU:.3f}) on Metal{node[0] + 1}"
+
+    def _search(self, sources, targets, blocked, via, penalty):
+        """A* from SOURCES to the nearest of TARGETS; the bound is the cheapest step cost to their bounding box."""
+        xs, ys = self.xs, self.ys
+        nx, ny = len(xs), len(ys)
+        tx = [int(xs[n[1]]) for n in targets]
+        ty = [int(ys[n[2]]) for n in targets]
+        left, right, bottom, top = min(tx), max(tx), min(ty), max(ty)
+        cheap_x = min(c[0] for c in COST)
+        cheap_y = min(c[1] for c in COST)
+
+        def bound(i, j):
+            x, y = int(xs[i]), int(ys[j])
+            dx = left - x if x < left else (x - right if x > right else 0)
+            dy = bottom - y if y < bottom else (y - top if y > top else 0)
+            return dx * cheap_x + dy * cheap_y
+
+        best = {}
+        came = {}
+        heap = []
+        for node in sources:
+            best[node] = 0.0
+            heapq.heappush(heap, (bound(node[1], node[2]), 0.0, node))
+        while heap:
+            _, cost, node = heapq.heappop(heap)
+            if cost > best.get(node, float("inf")):
+                continue
+            if node in targets:
+                path = [node]
+                while path[-1] in came:
+                    path.append(came[path[-1]])
+                return path[::-1]
+            layer, i, j = node
+            steps = []
+            for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                a, b = i + di, j + dj
+                if 0 <= a < nx and 0 <= b < ny and not blocked[layer][a, b]:
+                    length = abs(int(xs[a]) - int(xs[i])) * COST[layer][0] + abs(int(ys[b]) - int(ys[j])) * COST[layer][1]
+                    steps.append(((layer, a, b), length + penalty[layer][a, b]))
+            other = 1 - layer
+            if not via[i, j] and not blocked[other][i, j]:
+                steps.append(((other, i, j), VIA_COST + penalty[2][i, j] + penalty[other][i, j]))
+            for nxt, extra in steps:
+                total = cost + extra
+                if total < best.get(nxt, float("inf")):
+                    best[nxt] = total
+                    came[nxt] = node
+                    heapq.heappush(heap, (total + bound(nxt[1], nxt[2]), total, nxt))
+        return None
+
+    # results
+
+    def regions(self, layer):
+        """Merged routes of every net on LAYER with the fixed shapes they meet, notches narrower than the spacing
+        filled."""
+        result = {}
+        grow = SPACE[layer] // 2
+        for net, (boxes, _, _) in self.routes.items():
+            region = db.Region()
+            for box in boxes[layer] + self.fixed[layer].get(net, []):
+                region.insert(box)
+            region.merge()
+            result[net] = region.sized(grow).sized(-grow) | region
+        return result
+
+    def via_boxes(self):
+        return [db.Box(x - VIA, y - VIA, x + VIA, y + VIA) for _, vias, _ in self.routes.values() for x, y in vias]
