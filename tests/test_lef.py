@@ -1,3 +1,4 @@
+import functools
 from pathlib import Path
 
 import klayout.db as db
@@ -9,6 +10,12 @@ from uguisu.views.lef import LefError, abstract, write
 
 ROOT = Path(__file__).resolve().parents[1]
 PORTS = ["A", "Y", "VDD", "VSS"]
+
+
+@functools.cache
+def built(name):
+    # the ACFF is routed in about a minute, so each layout is generated once for the tests below
+    return GENERATORS[name].build()
 
 
 def draw(path, width=0.96, height=3.78, origin=(0, 0), labels=None, extra_metal=(), second_metal=()):
@@ -114,7 +121,7 @@ def test_missing_cell_fails(tmp_path):
 @pytest.mark.parametrize("name", sorted(GENERATORS))
 def test_signal_pins_reach_a_routing_grid_point(tmp_path, name):
     # every signal pin holds a crossing of the 0.48 um vertical and 0.42 um horizontal tracks
-    cell = GENERATORS[name].build()
+    cell = built(name)
     for pin, boxes in cell.pins.items():
         if pin in ("VDD", "VSS"):
             continue
@@ -128,7 +135,7 @@ def test_signal_pins_reach_a_routing_grid_point(tmp_path, name):
 
 @pytest.mark.parametrize("name", sorted(GENERATORS))
 def test_committed_lef_matches_the_generator(tmp_path, name):
-    gds = GENERATORS[name].build().write(tmp_path)
+    gds = built(name).write(tmp_path)
     out = tmp_path / f"{name}.lef"
     write(gds, ROOT / "cells" / f"{name}.spice", name, out)
     assert out.read_text() == (ROOT / "lef" / f"{name}.lef").read_text()

@@ -33,6 +33,7 @@ COST = ((4.0, 1.5), (1.0, 3.0))
 CROWDING = 400         # price of a node that one other net crowds, in the first pass
 HISTORY = 500          # price added to a node for every pass that ended with it crowded
 PASSES = 40
+STALL = 8              # passes without fewer crowded nodes before the negotiation is given up
 REPAIR = 60            # crowded nodes few enough to try walling the crowded nets in, one at a time
 
 
@@ -56,6 +57,7 @@ class Router:
         self.keepouts = [[], []]                              # layer -> [(Box, nets allowed)]
         self.lines = [set(), set()]                           # extra grid lines in x and y, in dbu
         self.routes = {}                                      # net -> (boxes by layer, vias, nodes used)
+        self.clashes = {}                                     # net -> [(layer or 2 for a via, x, y)] left crowded
         self.trace = None
 
     def add(self, net, layer, box):
@@ -173,6 +175,7 @@ class Router:
         crowd = {}
         totals = [np.zeros(shape, int), np.zeros(shape, int), np.zeros(shape, int)]
         price = CROWDING
+        least, since = None, 0
         for attempt in range(PASSES):
             # the order turns round by one net a pass, so that no net is always routed into the others' leftovers
             turn = attempt % len(nets)
@@ -202,8 +205,15 @@ class Router:
                 return attempt + 1
             if clashes <= REPAIR and self._repair(nets, hard, crowd, totals):
                 return attempt + 1
+            # a negotiation that has stopped improving is given up early
+            if least is None or clashes < least:
+                least, since = clashes, 0
+            else:
+                since += 1
+                if since >= STALL:
+                    break
             price *= 1.3
-        raise RouteError(f"{clashes} crowded nodes are left after {PASSES} passes")
+        raise RouteError(f"{clashes} crowded nodes are left after {attempt + 1} passes")
 
     def _repair(self, nets, hard, crowd, totals):
         """Route each crowded net once more with every other net's routes as hard walls; True when none is left."""
@@ -245,20 +255,10 @@ class Router:
             for index, nodes in enumerate(remaining):
                 for node in nodes:
                     targets[node] = index
-            banned = self._empty()
-            for attempt in range(50):
-                path = self._search(tree, targets, wire, via | own | banned, penalty)
-                if path is None:
-                    raise RouteError(f"no route for {net} from {self._where(tree)} to {self._where(set(targets))}", net)
-                # two vias of the path too close together: the later spot is barred and the search runs again
-                spots = [a[1:] for a, b in zip(path, path[1:]) if a[0] != b[0]]
-                close = [q for p, q in zip(spots, spots[1:]) if p != q and max(
-                    abs(int(self.xs[p[0]]) - int(self.xs[q[0]])), abs(int(self.ys[p[1]]) - int(self.ys[q[1]]))) < VIA_REACH]
-                if not close:
-                    break
-                banned[close[0]] = True
-            else:
-                raise RouteError(f"no route for {net} with its vias apart", net)
+            path = self._search(tree, targets, wire, via | own, penalty)
+            if path is None:
+                self.clashes = {net: [(k, int(self.xs[i]), int(self.ys[j])) for k, i, j in list(targets)[:1] + list(tree)[:1]]}
+                raise RouteError(f"no route for {net} from {self._where(tree)} to {self._where(set(targets))}", net)
             reached = targets[path[-1]]
             for node in path:
                 used[node[0]].add(node[1:])
@@ -334,7 +334,7 @@ class Router:
                     length = abs(int(xs[a]) - int(xs[i])) * COST[layer][0] + abs(int(ys[b]) - int(ys[j])) * COST[layer][1]
                     steps.append(((layer, a, b), length + penalty[layer][a, b]))
             other = 1 - layer
-            if not via[i, j] and not blocked[other][i, j]:
+            if not via[i, j] and not blocked[other][i, j] and self._apart(came, node):
                 steps.append(((other, i, j), VIA_COST + penalty[2][i, j] + penalty[other][i, j]))
             for nxt, extra in steps:
                 total = cost + extra
@@ -343,6 +343,20 @@ class Router:
                     came[nxt] = node
                     heapq.heappush(heap, (total + bound(nxt[1], nxt[2]), total, nxt))
         return None
+
+    def _apart(self, came, node):
+        """True when the path that reaches NODE has made no via within VIA_REACH of it."""
+        x, y = int(self.xs[node[1]]), int(self.ys[node[2]])
+        current = node
+        while current in came:
+            previous = came[current]
+            px, py = int(self.xs[previous[1]]), int(self.ys[previous[2]])
+            if max(abs(px - x), abs(py - y)) >= VIA_REACH:
+                return True
+            if previous[0] != current[0]:
+                return False
+            current = previous
+        return True
 
     # results
 

@@ -20,14 +20,15 @@ class FoldError(ValueError):
 def fold(width, largest):
     """(fingers, finger width) for a device of WIDTH um with no finger wider than LARGEST.
 
-    Finger widths are on the 10 nm grid, because the PCells draw no contacts in a narrow finger off that grid,
-    and the total stays within half a percent of WIDTH, inside the 1 % that LVS allows.
+    Folded fingers are at least NARROW wide and on the 5 nm drawing grid (the PCells draw no contacts in a finger
+    under NARROW that is off the 10 nm grid), and the total stays within half a percent of WIDTH, inside the 1 %
+    that LVS allows.
     """
     if width <= 0 or largest < 2 * NARROW:
         raise FoldError(f"cannot fold {width} um into fingers of at most {largest} um")
     first = max(1, math.ceil(width / largest - 1e-9))
     for fingers in range(first, first + 20):
-        finger = round(width / fingers, 2)
+        finger = round(round(width / fingers / 0.005) * 0.005, 3)
         if finger > largest + 1e-9:
             continue
         if fingers > 1 and finger < NARROW:
