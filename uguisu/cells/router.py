@@ -33,7 +33,7 @@ COST = ((4.0, 1.5), (1.0, 3.0))
 CROWDING = 400         # price of a node that one other net crowds, in the first pass
 HISTORY = 500          # price added to a node for every pass that ended with it crowded
 PASSES = 40
-STALL = 8              # passes without fewer crowded nodes before the negotiation is given up
+STALL = 15             # passes without fewer crowded nodes before the negotiation is given up
 REPAIR = 60            # crowded nodes few enough to try walling the crowded nets in, one at a time
 
 

@@ -32,7 +32,7 @@ PSD_Y = (1.76, 3.60)
 NECK = 0.065
 EDGE = 0.30
 # room for wiring between blocks, tried in turn
-SLACKS = (1.5, 2.0, 3.0)
+SLACKS = (0.5, 1.0, 2.0, 3.0, 5.0)
 
 # Sections from left to right, each an NMOS and a PMOS part that start together. A part is a list of blocks, and a
 # block is a chain of devices on one diffusion or a stack of dogbone chains, the lower one under the upper ones.
@@ -247,11 +247,7 @@ def draw_unit(cell, router, item):
         router.add(net, M1, (x0, y0, x1, y1))
         router.align(x=(x0 + x1) / 2)
         if item.narrow:
-            # a contact head has room for one via only, so no other net may take it
-            cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
-            router.align(y=cy)
-            for layer, (rx, ry) in ((M1, (0.335, 0.325)), (M2, (0.355, 0.315))):
-                router.keep_out(layer, (cx - rx, cy - ry, cx + rx, cy + ry), [net])
+            router.align(y=(y0 + y1) / 2)
         if net == RAILS[item.device.kind] and item.row != "upper":
             strap = (x0, 0, x1, y0 + 0.01) if nmos else (x0, y1 - 0.01, x1, cell.height)
             cell.box(tech.METAL1, *strap)
