@@ -128,7 +128,8 @@ def test_signal_pins_reach_a_routing_grid_point(tmp_path, name):
         hits = [
             (x0, y0, x1, y1)
             for x0, y0, x1, y1 in boxes
-            if any(x0 <= k * tech.TRACK_X <= x1 for k in range(20)) and any(y0 <= j * tech.TRACK_Y <= y1 for j in range(10))
+            if any(x0 <= k * tech.TRACK_X <= x1 for k in range(round(cell.width / tech.TRACK_X) + 1))
+            and any(y0 <= j * tech.TRACK_Y <= y1 for j in range(10))
         ]
         assert hits, f"{name}: pin {pin} misses the routing grid"
 

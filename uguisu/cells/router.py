@@ -1,10 +1,4 @@
-"""A maze router on Metal1 and Metal2 for the inside of a cell, with negotiated congestion.
-
-Wires are laid on a grid of centre lines. A node is open to a net when a wire, or a via with its landing
-squares, centred there keeps the kit's spacing to every fixed shape of other nets. Routed nets may at first come
-too close to each other; each pass rips every net up and routes it again at a rising price for nodes that other
-nets crowd, and at a price that remembers where the crowding was, until no two nets come too close.
-"""
+"""A maze router on Metal1 and Metal2 for the inside of a cell, nets negotiating the crowded places pass by pass."""
 
 import heapq
 from collections import defaultdict
@@ -19,9 +13,8 @@ M1, M2 = 0, 1
 # half widths and spacings, in dbu
 WIRE = (80, 100)
 SPACE = (180, 210)
-# half sides (x, y) of the Metal1 and Metal2 around a via: endcaps of 0.05 um along the preferred direction of
-# each layer, vertical Metal1 and horizontal Metal2, and the least enclosure across it
-# around a via; the Metal1 is wide enough to meet M1.d on a contact head, and the Metal2 meets M2.d between two vias
+# half sides (x, y) of the Metal1 and Metal2 around a via, with endcaps of at least 0.05 um: the Metal1 is wide
+# enough to meet M1.d on a contact head alone, and the Metal2 meets M2.d between two vias VIA_REACH apart
 LANDING = ((155, 145), (145, 105))
 VIA_REACH = 500        # least distance between two vias of one net, so that the Metal2 between them meets M2.d
 VIA = 95
@@ -58,7 +51,6 @@ class Router:
         self.lines = [set(), set()]                           # extra grid lines in x and y, in dbu
         self.routes = {}                                      # net -> (boxes by layer, vias, nodes used)
         self.clashes = {}                                     # net -> [(layer or 2 for a via, x, y)] left crowded
-        self.trace = None
 
     def add(self, net, layer, box):
         """A shape that is already drawn, in um: (x0, y0, x1, y1)."""
@@ -167,7 +159,13 @@ class Router:
     # negotiation
 
     def route_all(self, nets):
-        """Route every net of NETS; raises RouteError when crowding is left after the last pass."""
+        """Route every net of NETS; raises RouteError when crowding is left after the last pass.
+
+        A node is open to a net where a wire, or a via with its landings, centred there keeps the kit's spacing to
+        every fixed shape of other nets. Routes of different nets may come too close at first: each pass routes
+        every net again at a rising price for the nodes that other nets crowd, and at a price that remembers where
+        the crowding was.
+        """
         self.xs, self.ys = self._grid()
         hard = {net: self._hard(net) for net in nets}
         shape = (len(self.xs), len(self.ys))
@@ -193,14 +191,12 @@ class Router:
             self.clashes = defaultdict(list)
             for net in nets:
                 own = crowd[net]
-                for k, nodes in enumerate(self._used(net)):
+                for k, nodes in enumerate(self.routes[net][2]):
                     for i, j in nodes:
                         if totals[k][i, j] - own[k][i, j] > 0:
                             history[k][i, j] += HISTORY
                             clashes += 1
                             self.clashes[net].append((k, int(self.xs[i]), int(self.ys[j])))
-            if self.trace:
-                self.trace(attempt, clashes)
             if clashes == 0:
                 return attempt + 1
             if clashes <= REPAIR and self._repair(nets, hard, crowd, totals):
@@ -234,15 +230,11 @@ class Router:
             for total, mask in zip(totals, crowd[net]):
                 total += mask
         for net in nets:
-            for k, nodes in enumerate(self._used(net)):
+            for k, nodes in enumerate(self.routes[net][2]):
                 for i, j in nodes:
                     if totals[k][i, j] - crowd[net][k][i, j] > 0:
                         return False
         return True
-
-    def _used(self, net):
-        """Nodes that NET's routes occupy, as Metal1, Metal2 and via node lists."""
-        return self.routes[net][2]
 
     def _route_net(self, net, hard, penalty):
         wire, via, members = hard

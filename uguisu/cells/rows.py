@@ -3,8 +3,6 @@
 import math
 from dataclasses import dataclass, field
 
-import klayout.db as db
-
 from uguisu import tech
 
 # a finger narrower than this is drawn by the PCells with contact heads, as a dogbone
