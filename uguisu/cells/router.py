@@ -15,7 +15,7 @@ WIRE = (80, 100)
 SPACE = (180, 210)
 # half sides (x, y) of the Metal1 and Metal2 around a via, with endcaps of at least 0.05 um: the Metal1 is wide
 # enough to meet M1.d on a contact head alone, and the Metal2 meets M2.d between two vias VIA_REACH apart
-LANDING = ((155, 145), (145, 105))
+LANDING = ((160, 145), (145, 105))
 VIA_REACH = 500        # least distance between two vias of one net, so that the Metal2 between them meets M2.d
 VIA = 95
 VIA_SPACE = 220
