@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -44,8 +45,8 @@ def test_missing_subcircuit_fails():
 
 def test_a_changed_size_reaches_the_layout(tmp_path):
     text = (ROOT / "cells/uguisu_acff_1.spice").read_text()
-    text = text.replace("XMBN M MN MD VSS sg13_lv_nmos w=0.15u l=4.0u", "XMBN M MN MD VSS sg13_lv_nmos w=0.15u l=8.0u")
-    text = text.replace("XMP DN CLK M VDD sg13_lv_pmos w=4.0u", "XMP DN CLK M VDD sg13_lv_pmos w=5.0u")
+    text = re.sub(r"^(XMBN .*) l=\S+", r"\1 l=8.0u", text, flags=re.M)
+    text = re.sub(r"^(XMP .*) w=\S+", r"\1 w=5.0u", text, flags=re.M)
     schematic = tmp_path / "uguisu_acff_1.spice"
     schematic.write_text(text)
     cell, _ = acff.placed(schematic, 0.0)
