@@ -14,7 +14,7 @@ PORTS = ["A", "Y", "VDD", "VSS"]
 
 @functools.cache
 def built(name):
-    # the ACFF is routed in about a minute, so each layout is generated once for the tests below
+    # routing the ACFF takes minutes, so each layout is generated once for the tests below
     return GENERATORS[name].build()
 
 

@@ -88,7 +88,6 @@ def schematic_device_count(path, name=None):
 
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-TERMINALS = ("drain", "gate", "source", "body")
 
 
 @dataclass(frozen=True)

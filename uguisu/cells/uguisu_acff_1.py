@@ -46,7 +46,7 @@ SECTIONS = [
 
 # pins: a gate pad or a drain column placed on a routing-grid crossing
 PINS = {"D": ("XDN", "gate"), "CLK": ("XSP", "gate"), "Q": ("XON", "drain")}
-PIN_Y = {"gate": 5 * tech.TRACK_Y, "drain": 2 * tech.TRACK_Y}
+PAD_PIN_Y = 5 * tech.TRACK_Y
 PIN_KEEPOUT = (0.355, 0.31)
 PIN_LANDING = (0.145, 0.10)
 
@@ -203,7 +203,8 @@ def placed(schematic=SCHEMATIC, slack=0.0):
         else:
             box = item.column_box(item.nets().index(item.device.drain))
             x = (box[0] + box[2]) / 2
-        grid_y = PIN_Y[what]
+        # a pad holds the track at PAD_PIN_Y, a drain column the lowest track it crosses
+        grid_y = PAD_PIN_Y if what == "gate" else math.ceil(round(box[1] / tech.TRACK_Y, 6)) * tech.TRACK_Y
         if not (box[0] <= x <= box[2] and box[1] <= grid_y <= box[3]) or abs(x / tech.TRACK_X - round(x / tech.TRACK_X)) > 1e-6:
             raise ValueError(f"{NAME}: pin {pin} at {box} holds no routing-grid crossing")
         cell.pin(pin, *box)
