@@ -1,3 +1,4 @@
+import functools
 from pathlib import Path
 
 import klayout.db as db
@@ -11,7 +12,13 @@ ROOT = Path(__file__).resolve().parents[1]
 PORTS = ["A", "Y", "VDD", "VSS"]
 
 
-def draw(path, width=0.96, height=3.78, origin=(0, 0), labels=None, extra_metal=()):
+@functools.cache
+def built(name):
+    # routing the ACFF takes minutes, so each layout is generated once for the tests below
+    return GENERATORS[name].build()
+
+
+def draw(path, width=0.96, height=3.78, origin=(0, 0), labels=None, extra_metal=(), second_metal=()):
     layout = db.Layout()
     layout.dbu = tech.DBU
     cell = layout.create_cell("probe")
@@ -28,6 +35,8 @@ def draw(path, width=0.96, height=3.78, origin=(0, 0), labels=None, extra_metal=
     }
     for box in list(boxes.values()) + list(extra_metal):
         cell.shapes(metal).insert(box)
+    for box in second_metal:
+        cell.shapes(layout.layer(*tech.METAL2)).insert(box)
     for name, point in (labels or {name: box.center() for name, box in boxes.items()}).items():
         cell.shapes(text).insert(db.DText(name, point.x, point.y))
     layout.write(str(path))
@@ -48,6 +57,18 @@ def test_unlabelled_metal_is_obstruction(tmp_path):
     gds = draw(tmp_path / "probe.gds", extra_metal=[db.DBox(0.3, 2.5, 0.6, 2.8)])
     text = abstract(gds, "probe", PORTS)
     assert "OBS\n    LAYER Metal1 ;\n      RECT 0.300 2.500 0.600 2.800 ;" in text
+
+
+def test_metal2_is_obstruction(tmp_path):
+    gds = draw(tmp_path / "probe.gds", second_metal=[db.DBox(0.2, 1.0, 0.8, 1.2)])
+    text = abstract(gds, "probe", PORTS)
+    assert "OBS\n    LAYER Metal2 ;\n      RECT 0.200 1.000 0.800 1.200 ;\n  END" in text
+
+
+def test_metal2_follows_metal1_obstruction(tmp_path):
+    gds = draw(tmp_path / "probe.gds", extra_metal=[db.DBox(0.3, 2.5, 0.6, 2.8)], second_metal=[db.DBox(0.2, 1.0, 0.8, 1.2)])
+    text = abstract(gds, "probe", PORTS)
+    assert "LAYER Metal1 ;\n      RECT 0.300 2.500 0.600 2.800 ;\n    LAYER Metal2 ;\n      RECT 0.200 1.000 0.800 1.200 ;" in text
 
 
 def test_width_just_past_a_site_fails(tmp_path):
@@ -100,21 +121,22 @@ def test_missing_cell_fails(tmp_path):
 @pytest.mark.parametrize("name", sorted(GENERATORS))
 def test_signal_pins_reach_a_routing_grid_point(tmp_path, name):
     # every signal pin holds a crossing of the 0.48 um vertical and 0.42 um horizontal tracks
-    cell = GENERATORS[name].build()
+    cell = built(name)
     for pin, boxes in cell.pins.items():
         if pin in ("VDD", "VSS"):
             continue
         hits = [
             (x0, y0, x1, y1)
             for x0, y0, x1, y1 in boxes
-            if any(x0 <= k * tech.TRACK_X <= x1 for k in range(20)) and any(y0 <= j * tech.TRACK_Y <= y1 for j in range(10))
+            if any(x0 <= k * tech.TRACK_X <= x1 for k in range(round(cell.width / tech.TRACK_X) + 1))
+            and any(y0 <= j * tech.TRACK_Y <= y1 for j in range(10))
         ]
         assert hits, f"{name}: pin {pin} misses the routing grid"
 
 
 @pytest.mark.parametrize("name", sorted(GENERATORS))
 def test_committed_lef_matches_the_generator(tmp_path, name):
-    gds = GENERATORS[name].build().write(tmp_path)
+    gds = built(name).write(tmp_path)
     out = tmp_path / f"{name}.lef"
     write(gds, ROOT / "cells" / f"{name}.spice", name, out)
     assert out.read_text() == (ROOT / "lef" / f"{name}.lef").read_text()
