@@ -11,11 +11,11 @@ module uguisu_acff_1 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.254435, 1.00023);
-    $setuphold(posedge CLK, posedge D, 0.496875, -0.0703125);
-    $setuphold(posedge CLK, negedge D, 0.325, -0.0921875);
-    $width(posedge CLK, 0.1435);
-    $width(negedge CLK, 0.316938);
+    (posedge CLK => (Q : D)) = (0.312856, 1.18846);
+    $setuphold(posedge CLK, posedge D, 1.01875, -0.0875);
+    $setuphold(posedge CLK, negedge D, 0.459375, -0.0984375);
+    $width(posedge CLK, 0.16225);
+    $width(negedge CLK, 0.502875);
   endspecify
 endmodule
 `endcelldefine

@@ -13,9 +13,9 @@ PF = 1e-12
 PJ = 1e-12
 PW = 1e-12
 
-# CLK max_transition of every flip-flop. The falling-edge bench sets it from its race results with margin;
-# until then it is the largest transition of the kit's grid.
-CLOCK_MAX_TRANSITION_NS = 2.5074
+# CLK max_transition of every flip-flop, at most a third of the least CLK fall at which the falling-edge bench
+# saw a race (1.5 ns on the schematic and 2.0 ns on the extracted netlist, ff at 1.32 V and 125 C)
+CLOCK_MAX_TRANSITION_NS = 0.5
 
 # a setup or hold offset passes while CLK to Q is pushed out by at most this share of its nominal value
 PUSH_OUT = 0.10
