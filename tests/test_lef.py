@@ -18,7 +18,7 @@ def built(name):
     return GENERATORS[name].build()
 
 
-def draw(path, width=0.96, height=3.78, origin=(0, 0), labels=None, extra_metal=(), second_metal=()):
+def draw(path, width=0.96, height=3.78, origin=(0, 0), labels=None, extra_metal=(), second_metal=(), vias=()):
     layout = db.Layout()
     layout.dbu = tech.DBU
     cell = layout.create_cell("probe")
@@ -37,6 +37,8 @@ def draw(path, width=0.96, height=3.78, origin=(0, 0), labels=None, extra_metal=
         cell.shapes(metal).insert(box)
     for box in second_metal:
         cell.shapes(layout.layer(*tech.METAL2)).insert(box)
+    for box in vias:
+        cell.shapes(layout.layer(*tech.VIA1)).insert(box)
     for name, point in (labels or {name: box.center() for name, box in boxes.items()}).items():
         cell.shapes(text).insert(db.DText(name, point.x, point.y))
     layout.write(str(path))
@@ -71,6 +73,32 @@ def test_metal2_follows_metal1_obstruction(tmp_path):
     assert "LAYER Metal1 ;\n      RECT 0.300 2.500 0.600 2.800 ;\n    LAYER Metal2 ;\n      RECT 0.200 1.000 0.800 1.200 ;" in text
 
 
+def test_metal2_joined_by_a_via_belongs_to_the_pin(tmp_path):
+    # Metal2 from the via on A's pad to a second via on a Metal1 piece, which joins the pin too
+    gds = draw(tmp_path / "probe.gds", extra_metal=[db.DBox(0.3, 2.5, 0.6, 2.8)],
+               second_metal=[db.DBox(0.38, 1.1, 0.58, 2.7), db.DBox(0.1, 3.0, 0.3, 3.2)],
+               vias=[db.DBox(0.39, 1.12, 0.57, 1.30), db.DBox(0.39, 2.52, 0.57, 2.70)])
+    text = abstract(gds, "probe", PORTS)
+    pin = text[text.index("PIN A"):text.index("END A")]
+    assert "LAYER Metal2 ;\n        RECT 0.380 1.100 0.580 2.700 ;" in pin
+    assert "RECT 0.300 2.500 0.600 2.800 ;" in pin
+    assert "OBS\n    LAYER Metal2 ;\n      RECT 0.100 3.000 0.300 3.200 ;\n  END" in text
+
+
+def test_metal2_without_a_via_stays_obstruction(tmp_path):
+    gds = draw(tmp_path / "probe.gds", second_metal=[db.DBox(0.38, 1.1, 0.58, 2.7)])
+    text = abstract(gds, "probe", PORTS)
+    assert "LAYER Metal2" not in text[text.index("PIN A"):text.index("END A")]
+    assert "OBS\n    LAYER Metal2 ;\n      RECT 0.380 1.100 0.580 2.700 ;" in text
+
+
+def test_two_ports_joined_through_metal2_fail(tmp_path):
+    gds = draw(tmp_path / "probe.gds", second_metal=[db.DBox(0.4, 1.1, 0.88, 1.3)],
+               vias=[db.DBox(0.42, 1.12, 0.56, 1.28), db.DBox(0.81, 1.12, 0.89, 1.28)])
+    with pytest.raises(LefError, match="shares its metal"):
+        abstract(gds, "probe", PORTS)
+
+
 def test_width_just_past_a_site_fails(tmp_path):
     with pytest.raises(LefError, match="whole number of sites"):
         abstract(draw(tmp_path / "probe.gds", width=0.965), "probe", PORTS)
@@ -100,7 +128,7 @@ def test_label_off_metal_fails(tmp_path):
 
 def test_two_ports_on_one_wire_fail(tmp_path):
     gds = draw(tmp_path / "probe.gds", extra_metal=[db.DBox(0.5, 1.2, 0.85, 1.3)])
-    with pytest.raises(LefError, match="shares its Metal1"):
+    with pytest.raises(LefError, match="shares its metal"):
         abstract(gds, "probe", PORTS)
 
 

@@ -1,5 +1,5 @@
-"""LEF abstracts written from the cell GDS: size from prBoundary, pins from labelled Metal1, the rest of Metal1 and
-all of Metal2 as OBS."""
+"""LEF abstracts written from the cell GDS: size from prBoundary, pins from labelled Metal1 and the Metal1 and Metal2
+joined to it through Via1, and the rest of Metal1 and Metal2 as OBS."""
 
 import argparse
 import sys
@@ -35,6 +35,18 @@ def _rectangles(region, layer="Metal1"):
     return sorted(boxes, key=lambda box: (box.bottom, box.left))
 
 
+def _joined(first, second, vias, start):
+    """The Metal1 and Metal2 that START reaches through vias, as two regions."""
+    reached_first, reached_second = start.merged(), db.Region()
+    while True:
+        landing = vias.interacting(reached_first) + vias.interacting(reached_second)
+        grown_first = (first.interacting(landing) + reached_first).merged()
+        grown_second = second.interacting(landing).merged()
+        if grown_first.area() == reached_first.area() and grown_second.area() == reached_second.area():
+            return reached_first, reached_second
+        reached_first, reached_second = grown_first, grown_second
+
+
 def abstract(gds, name, ports):
     """Return the LEF MACRO text of cell NAME in GDS, whose labels must be exactly PORTS."""
     layout = db.Layout()
@@ -67,8 +79,14 @@ def abstract(gds, name, ports):
     if set(labels) != set(ports):
         raise LefError(f"{name}: labels {sorted(labels)} differ from the schematic ports {sorted(ports)}")
 
+    # the cell's own Metal2 wiring is part of a pin where Via1 joins it to the pin's Metal1, so that the router
+    # can land on it; the rest is obstruction
+    second = _region(cell, layout.find_layer(*tech.METAL2))
+    vias = _region(cell, layout.find_layer(*tech.VIA1))
     pins = {}
+    upper = {}
     taken = db.Region()
+    taken_second = db.Region()
     for port in ports:
         if len(labels[port]) != 1:
             raise LefError(f"{name}: port {port} is labelled {len(labels[port])} times")
@@ -76,13 +94,15 @@ def abstract(gds, name, ports):
         touched = metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
         if touched.is_empty():
             raise LefError(f"{name}: label {port} is on no Metal1")
-        if not (touched & taken).is_empty():
-            raise LefError(f"{name}: port {port} shares its Metal1 with another port")
+        if port not in POWER:
+            touched, upper[port] = _joined(metal, second, vias, touched)
+        if not (touched & taken).is_empty() or not (upper.get(port, db.Region()) & taken_second).is_empty():
+            raise LefError(f"{name}: port {port} shares its metal with another port")
         pins[port] = touched
         taken += touched
+        taken_second += upper.get(port, db.Region())
     obstruction = metal - taken
-    # the cell's own wiring on Metal2 is all obstruction, because no pin is drawn there
-    second = _region(cell, layout.find_layer(*tech.METAL2))
+    second = second - taken_second
 
     def rect(box, indent):
         return f"{indent}RECT {box.left * dbu:.3f} {box.bottom * dbu:.3f} {box.right * dbu:.3f} {box.top * dbu:.3f} ;"
@@ -105,6 +125,9 @@ def abstract(gds, name, ports):
             lines += [f"    DIRECTION {direction} ;", "    USE SIGNAL ;"]
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [rect(box, "        ") for box in _rectangles(pins[port])]
+        if not upper.get(port, db.Region()).is_empty():
+            lines.append("      LAYER Metal2 ;")
+            lines += [rect(box, "        ") for box in _rectangles(upper[port], "Metal2")]
         lines += ["    END", f"  END {port}"]
     if not obstruction.is_empty() or not second.is_empty():
         lines.append("  OBS")
