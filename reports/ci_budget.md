@@ -49,3 +49,18 @@ The three corners together took 531 CPU-seconds (8.8 CPU-minutes), so on the two
 The whole library at three corners, with uguisu_acff_1 from its schematic and the Half-C cells from their extracted netlists, took 218.6 s wall and 631.4 CPU-seconds with 3 workers (`python -m uguisu.characterise --schematic-cell uguisu_acff_1 --area uguisu_acff_1=50 --out build/lib`). With every cell from its schematic (`python -m uguisu.characterise --schematic --area uguisu_acff_1=50 --out build/lib`), it took 211.6 s wall and 618.6 CPU-seconds.
 
 At this cost one flip-flop uses more than a quarter of the library's budget of 30 CPU-minutes, and the plan has eight clocked cells, of which five are twice the size or more. The budget cannot be met by the present benches.
+
+## The ACFF from its layout
+
+These steps were timed on 2026-12-23 between 00:35 and 01:30 UTC on the same shared 8-core machine, with the ACFF at the sizes of cells/uguisu_acff_1.spice and its generated layout. They are single runs of each step, not a CI record.
+
+| step | command | wall time |
+|---|---|---|
+| layouts, of which the ACFF's routing is nearly all | `make cells` | 3.5 min |
+| characterisation, three cells at three corners, 3 workers | `python -m uguisu.characterise --out build/lib` | 388.4 s (1125 CPU-s) |
+| shuttle_core through OpenROAD-flow-scripts, with `make cells` before it | `make block` | 4 min 56 s |
+| pytest, 322 cases | `python -m pytest -q` | 4 min 30 s |
+| the library's sign-off, with the write, hold-margin and falling-edge benches at six points | `signoff run signoff/uguisu.toml` | 2 min 13 s (spec group 132 s) |
+| the skewed corners, the same benches at six points | `signoff run signoff/uguisu_skew.toml` | 2 min 3 s (spec group 122 s) |
+
+The write bench takes most of each spec group, because its least-pulse searches run about 25 transients at each point. The ACFF sizing study (`python -m uguisu.studies.acff_sizing`) is not part of CI; with 4 workers it took 3 min 59 s on the schematic and 7 min 49 s on the extracted netlist.
