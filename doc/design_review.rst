@@ -139,7 +139,7 @@ The master's PMOS pass writes a 0 only down to about half the supply at ss and -
 
 With the chosen sizes every element leans the right way at every condition (least strength 1.22, master feedback with D = 1 at fs and -40 C), and every write passes within 0.63 ns at 125 C, but the master needs a CLK-low pulse of 7.9 ns at ss and 2.7 ns at fs, both at -40 C (reports/acff_sizing.md).
 
-On the extracted netlist of the generated layout (38 fF of wiring), the same study finds no CLK-low pulse up to 20 ns that writes the master at ss and -40 C, and 6.4 ns at fs and -40 C (reports/acff_sizing_extracted.md). The write bench in the sign-off runs also judges a cycle of both shortest Liberty pulses, which leaves 1 or 2 of the 4 cases unwritten at every point, because each Liberty pulse width is measured with the other clock level held long. The write rows therefore stay pending with these figures, and the datasheet limit is the least pulse of each condition.
+On the extracted netlist of the generated layout (31 fF of wiring), the same study finds no CLK-low pulse up to 20 ns that writes the master at ss and -40 C, and 5.1 ns at fs and -40 C (reports/acff_sizing_extracted.md). The write bench in the sign-off runs also judges a cycle of both shortest Liberty pulses, which leaves 1 or 2 of the 4 cases unwritten at every point, because each Liberty pulse width is measured with the other clock level held long. The write rows therefore stay pending with these figures, and the datasheet limit is the least pulse of each condition.
 
 Every AC pair is a data-gated device beside an always-on long device of the same kind, so a held node rests at its rail (row T5). The least hold margin on the schematic was 288 mV at fs and 125 C (``signoff sim signoff/uguisu_skew.toml hold_margin --schematic``).
 

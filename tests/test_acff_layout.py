@@ -1,6 +1,8 @@
 import re
 from pathlib import Path
 
+import klayout.db as db
+import numpy as np
 import pytest
 
 from uguisu.cells import uguisu_acff_1 as acff
@@ -143,3 +145,45 @@ def test_a_walled_net_fails():
         router.keep_out(layer, (1.4, 0.0, 1.6, 3.0))
     with pytest.raises(RouteError):
         router.route_all(["A"])
+
+
+def _bridged(height):
+    # A's two pieces sit either side of a Metal1 wall, so the route must cross on Metal2 between the two rails
+    router = Router(3.0, height)
+    router.add("A", M1, (0.3, height / 2 - 0.1, 0.6, height / 2 + 0.1))
+    router.add("A", M1, (2.4, height / 2 - 0.1, 2.7, height / 2 + 0.1))
+    router.keep_out(M1, (1.4, 0.0, 1.6, height))
+    return router
+
+
+def test_metal2_keeps_clear_of_the_rails():
+    router = _bridged(1.0)
+    router.route_all(["A"])
+    second = router.regions(M2)["A"].bbox()
+    assert not router.regions(M2)["A"].is_empty()
+    assert second.bottom >= 355 and second.top <= 1000 - 355
+
+
+def test_no_room_between_the_rails_fails():
+    # 0.9 um leaves no row where a via's Metal2 landing keeps 0.355 um from both rails
+    with pytest.raises(RouteError):
+        _bridged(0.9).route_all(["A"])
+
+
+
+def _stepped(step):
+    # a column, a wire that jogs up by STEP nm before its via landing, and the landing, in dbu
+    router = Router(8.0, 3.0)
+    router.xs, router.ys = router._grid()
+    boxes = [db.Box(6920, 1000, 7080, 1580), db.Box(6920, 1420, 7280, 1580), db.Box(7120, 1420 + step, 7280, 1580 + step),
+             db.Box(7140, 1405, 7460, 1695)]
+    router.routes["A"] = ([boxes, []], [], [set(), set(), set()])
+    return router
+
+
+@pytest.mark.parametrize("step, found", [(0, 0), (50, 1)])
+def test_a_net_close_to_itself_corner_to_corner_is_counted(step, found):
+    # a jog of one grid step left two inner corners 0.1795 um apart, which the kit's M1.b (0.18 um) finds
+    router = _stepped(step)
+    history = [np.zeros((len(router.xs), len(router.ys))) for _ in range(3)]
+    assert router._notches(["A"], history) == found

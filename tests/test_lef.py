@@ -85,6 +85,19 @@ def test_metal2_joined_by_a_via_belongs_to_the_pin(tmp_path):
     assert "OBS\n    LAYER Metal2 ;\n      RECT 0.100 3.000 0.300 3.200 ;\n  END" in text
 
 
+def test_joining_cuts_belong_to_the_pin_and_the_others_are_obstruction(tmp_path):
+    # the two vias that join A's Metal1 to its Metal2 go with the pin; a via under loose Metal2 is obstruction
+    gds = draw(tmp_path / "probe.gds", extra_metal=[db.DBox(0.3, 2.5, 0.6, 2.8)],
+               second_metal=[db.DBox(0.38, 1.1, 0.58, 2.7), db.DBox(0.1, 3.0, 0.3, 3.2)],
+               vias=[db.DBox(0.39, 1.12, 0.57, 1.30), db.DBox(0.39, 2.52, 0.57, 2.70), db.DBox(0.11, 3.01, 0.29, 3.19)])
+    text = abstract(gds, "probe", PORTS)
+    pin = text[text.index("PIN A"):text.index("END A")]
+    assert "LAYER Via1 ;\n        RECT 0.390 1.120 0.570 1.300 ;\n        RECT 0.390 2.520 0.570 2.700 ;\n" in pin
+    obstruction = text[text.index("OBS"):]
+    assert "LAYER Via1 ;\n      RECT 0.110 3.010 0.290 3.190 ;\n" in obstruction
+    assert "0.390 1.120" not in obstruction
+
+
 def test_metal2_without_a_via_stays_obstruction(tmp_path):
     gds = draw(tmp_path / "probe.gds", second_metal=[db.DBox(0.38, 1.1, 0.58, 2.7)])
     text = abstract(gds, "probe", PORTS)
@@ -173,3 +186,11 @@ def test_committed_lef_matches_the_generator(tmp_path, name):
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(RuntimeError):
         abstract(tmp_path / "absent.gds", "probe", PORTS)
+
+
+def test_acff_metal2_keeps_clear_of_the_rails():
+    # the power grid's via stacks put Metal2 on the rails wherever a strap crosses them (tech.RAIL_METAL2_CLEAR)
+    cell = built("uguisu_acff_1")
+    clear = tech.um(tech.RAIL_METAL2_CLEAR)
+    second = cell.layers[tech.METAL2].bbox()
+    assert second.bottom >= clear and second.top <= tech.um(cell.height) - clear

@@ -16,6 +16,10 @@ ROW_HEIGHT = 3.78
 RAIL_WIDTH = 0.44
 TRACK_X = 0.48
 TRACK_Y = 0.42
+# The block's power grid (the platform's pdn.tcl) puts a Metal1 to TopMetal1 via stack on a rail wherever a strap
+# crosses it. The stack's Metal2 is Via1 (0.19 um) with 0.05 um enclosure across the rail, so it reaches 0.145 um to
+# either side of the rail's centre line, and M2.b (0.21 um) keeps a cell's Metal2 this far from that line.
+RAIL_METAL2_CLEAR = 0.355
 
 # kit layers as (layer, datatype)
 ACTIV = (1, 0)

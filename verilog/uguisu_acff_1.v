@@ -11,11 +11,11 @@ module uguisu_acff_1 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.312856, 1.18846);
-    $setuphold(posedge CLK, posedge D, 1.01875, -0.0875);
-    $setuphold(posedge CLK, negedge D, 0.459375, -0.0984375);
-    $width(posedge CLK, 0.16225);
-    $width(negedge CLK, 0.502875);
+    (posedge CLK => (Q : D)) = (0.303097, 1.16049);
+    $setuphold(posedge CLK, posedge D, 0.8375, -0.0796875);
+    $setuphold(posedge CLK, negedge D, 0.359375, -0.0875);
+    $width(posedge CLK, 0.163813);
+    $width(negedge CLK, 0.429438);
   endspecify
 endmodule
 `endcelldefine

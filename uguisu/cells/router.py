@@ -41,11 +41,14 @@ def _box(x0, y0, x1, y1):
 
 
 class Router:
-    def __init__(self, width, height, margin=(0.17, 0.205), via_margin=0.25):
+    def __init__(self, width, height, margin=(0.17, 0.205), via_margin=0.25, rail_clear=tech.RAIL_METAL2_CLEAR):
+        """MARGIN keeps each layer's wires from the cell's sides, VIA_MARGIN the vias, and RAIL_CLEAR every piece of
+        Metal2, a via's landing too, from the centre lines of the two rails, in um."""
         self.width = tech.um(width)
         self.height = tech.um(height)
         self.margin = tuple(tech.um(m) for m in margin)
         self.via_margin = tech.um(via_margin)
+        self.rail_clear = tech.um(rail_clear)
         self.fixed = [defaultdict(list), defaultdict(list)]   # layer -> net -> [Box]
         self.keepouts = [[], []]                              # layer -> [(Box, nets allowed)]
         self.lines = [set(), set()]                           # extra grid lines in x and y, in dbu
@@ -119,6 +122,14 @@ class Router:
                 wire[layer][i, j] = False
         return wire, via, members
 
+    def _rail_bands(self):
+        """Nodes, for Metal1, Metal2 and vias, whose Metal2 would come closer than rail_clear to a rail's centre."""
+        bands = [self._empty(), self._empty(), self._empty()]
+        for k, half in ((M2, WIRE[M2]), (2, LANDING[M2][1])):
+            m = self.rail_clear + half
+            bands[k][:, (self.ys < m) | (self.ys > self.height - m)] = True
+        return bands
+
     def _crowding(self, boxes, vias):
         """Nodes where another net's wire or via would come too close to a routed net."""
         wire = [self._empty(), self._empty()]
@@ -164,10 +175,12 @@ class Router:
         A node is open to a net where a wire, or a via with its landings, centred there keeps the kit's spacing to
         every fixed shape of other nets. Routes of different nets may come too close at first: each pass routes
         every net again at a rising price for the nodes that other nets crowd, and at a price that remembers where
-        the crowding was.
+        the crowding was. Metal2 near the rails is priced and counted as crowding in the same way, so that no route
+        is left there.
         """
         self.xs, self.ys = self._grid()
         hard = {net: self._hard(net) for net in nets}
+        bands = self._rail_bands()
         shape = (len(self.xs), len(self.ys))
         history = [np.zeros(shape), np.zeros(shape), np.zeros(shape)]   # Metal1, Metal2, via
         crowd = {}
@@ -181,7 +194,7 @@ class Router:
                 if net in crowd:
                     for total, mask in zip(totals, crowd.pop(net)):
                         total -= mask
-                penalty = [history[k] + price * totals[k] for k in range(3)]
+                penalty = [history[k] + price * (totals[k] + bands[k]) for k in range(3)]
                 self.routes[net] = self._route_net(net, hard[net], penalty)
                 wire, via = self._crowding(*self.routes[net][:2])
                 crowd[net] = (wire[M1].astype(int), wire[M2].astype(int), via.astype(int))
@@ -193,14 +206,16 @@ class Router:
                 own = crowd[net]
                 for k, nodes in enumerate(self.routes[net][2]):
                     for i, j in nodes:
-                        if totals[k][i, j] - own[k][i, j] > 0:
+                        if totals[k][i, j] - own[k][i, j] > 0 or bands[k][i, j]:
                             history[k][i, j] += HISTORY
                             clashes += 1
                             self.clashes[net].append((k, int(self.xs[i]), int(self.ys[j])))
-            if clashes == 0:
-                return attempt + 1
-            if clashes <= REPAIR and self._repair(nets, hard, crowd, totals):
-                return attempt + 1
+            if clashes == 0 or (clashes <= REPAIR and self._repair(nets, hard, crowd, totals, bands)):
+                # the nets keep apart; a net that comes too close to itself is priced where it does and the
+                # negotiation goes on
+                clashes = self._notches(nets, history)
+                if clashes == 0:
+                    return attempt + 1
             # a negotiation that has stopped improving is given up early
             if least is None or clashes < least:
                 least, since = clashes, 0
@@ -211,10 +226,28 @@ class Router:
             price *= 1.3
         raise RouteError(f"{clashes} crowded nodes are left after {attempt + 1} passes")
 
-    def _repair(self, nets, hard, crowd, totals):
-        """Route each crowded net once more with every other net's routes as hard walls; True when none is left."""
+    def _notches(self, nets, history):
+        """Count the places where a net's own metal comes closer to itself than the spacing, corner to corner too
+        (KLayout's notch check, as the kit's deck runs it), and price the net's nodes there."""
+        found = 0
+        self.clashes = defaultdict(list)
+        for net in nets:
+            for layer in (M1, M2):
+                for pair in self._region(net, layer).notch_check(SPACE[layer]).each():
+                    near = self._empty()
+                    self._mark(near, pair.bbox(), SPACE[layer] + WIRE[layer])
+                    for i, j in self.routes[net][2][layer]:
+                        if near[i, j]:
+                            history[layer][i, j] += HISTORY
+                    found += 1
+                    self.clashes[net].append((layer, pair.bbox().center().x, pair.bbox().center().y))
+        return found
+
+    def _repair(self, nets, hard, crowd, totals, bands):
+        """Route each crowded net once more with every other net's routes and the rail bands as hard walls; True
+        when none is left."""
         for net in [n for n in nets if self.clashes.get(n)]:
-            others = [total - mask for total, mask in zip(totals, crowd[net])]
+            others = [total - mask + band for total, mask, band in zip(totals, crowd[net], bands)]
             wire, via, members = hard[net]
             walled = ([wire[M1] | (others[0] > 0), wire[M2] | (others[1] > 0)], via | (others[2] > 0), members)
             zero = [np.zeros(wire[M1].shape)] * 3
@@ -232,7 +265,7 @@ class Router:
         for net in nets:
             for k, nodes in enumerate(self.routes[net][2]):
                 for i, j in nodes:
-                    if totals[k][i, j] - crowd[net][k][i, j] > 0:
+                    if totals[k][i, j] - crowd[net][k][i, j] > 0 or bands[k][i, j]:
                         return False
         return True
 
@@ -355,15 +388,15 @@ class Router:
     def regions(self, layer):
         """Merged routes of every net on LAYER with the fixed shapes they meet, notches narrower than the spacing
         filled."""
-        result = {}
+        return {net: self._region(net, layer) for net in self.routes}
+
+    def _region(self, net, layer):
         grow = SPACE[layer] // 2
-        for net, (boxes, _, _) in self.routes.items():
-            region = db.Region()
-            for box in boxes[layer] + self.fixed[layer].get(net, []):
-                region.insert(box)
-            region.merge()
-            result[net] = region.sized(grow).sized(-grow) | region
-        return result
+        region = db.Region()
+        for box in self.routes[net][0][layer] + self.fixed[layer].get(net, []):
+            region.insert(box)
+        region.merge()
+        return (region.sized(grow).sized(-grow) | region).merged()
 
     def via_boxes(self):
         return [db.Box(x - VIA, y - VIA, x + VIA, y + VIA) for _, vias, _ in self.routes.values() for x, y in vias]

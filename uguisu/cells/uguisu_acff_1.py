@@ -40,7 +40,7 @@ SECTIONS = [
     ([["XDN"]], [["XDP"]]),
     ([{"lower": ["XMDW", "XSDW"], "upper": [["XMBN", "XMDD"]]}, ["XMFN"]],
      [["XMP"], ["XMBP", "XMUD"], ["XMUW"], ["XMFP"]]),
-    ([["XSDD", "XSBN", "XSP"], ["XSFN"]], [["XSFP", "XSUD", "XSBP"], ["XSUW"]]),
+    ([["XSDD", "XSBN", "XSP"], ["XSFN"]], [["XSUW", "XSUD", "XSBP"], ["XSFP"]]),
     ([["XON"]], [["XOP"]]),
 ]
 

@@ -1,5 +1,5 @@
-"""LEF abstracts written from the cell GDS: size from prBoundary, pins from labelled Metal1 and the Metal1 and Metal2
-joined to it through Via1, and the rest of Metal1 and Metal2 as OBS."""
+"""LEF abstracts written from the cell GDS: size from prBoundary, pins from labelled Metal1 and the Metal1, Via1 and
+Metal2 joined to it, and the rest of Metal1, Via1 and Metal2 as OBS."""
 
 import argparse
 import sys
@@ -80,11 +80,12 @@ def abstract(gds, name, ports):
         raise LefError(f"{name}: labels {sorted(labels)} differ from the schematic ports {sorted(ports)}")
 
     # the cell's own Metal2 wiring is part of a pin where Via1 joins it to the pin's Metal1, so that the router
-    # can land on it; the rest is obstruction
+    # can land on it; the rest is obstruction. The cuts are written too, so that the router keeps V1.b to them.
     second = _region(cell, layout.find_layer(*tech.METAL2))
     vias = _region(cell, layout.find_layer(*tech.VIA1))
     pins = {}
     upper = {}
+    cuts = {}
     taken = db.Region()
     taken_second = db.Region()
     for port in ports:
@@ -96,6 +97,7 @@ def abstract(gds, name, ports):
             raise LefError(f"{name}: label {port} is on no Metal1")
         if port not in POWER:
             touched, upper[port] = _joined(metal, second, vias, touched)
+            cuts[port] = vias.interacting(touched) & vias.interacting(upper[port])
         if not (touched & taken).is_empty() or not (upper.get(port, db.Region()) & taken_second).is_empty():
             raise LefError(f"{name}: port {port} shares its metal with another port")
         pins[port] = touched
@@ -103,6 +105,7 @@ def abstract(gds, name, ports):
         taken_second += upper.get(port, db.Region())
     obstruction = metal - taken
     second = second - taken_second
+    loose = vias - sum(cuts.values(), db.Region())
 
     def rect(box, indent):
         return f"{indent}RECT {box.left * dbu:.3f} {box.bottom * dbu:.3f} {box.right * dbu:.3f} {box.top * dbu:.3f} ;"
@@ -126,12 +129,14 @@ def abstract(gds, name, ports):
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [rect(box, "        ") for box in _rectangles(pins[port])]
         if not upper.get(port, db.Region()).is_empty():
+            lines.append("      LAYER Via1 ;")
+            lines += [rect(box, "        ") for box in _rectangles(cuts[port], "Via1")]
             lines.append("      LAYER Metal2 ;")
             lines += [rect(box, "        ") for box in _rectangles(upper[port], "Metal2")]
         lines += ["    END", f"  END {port}"]
-    if not obstruction.is_empty() or not second.is_empty():
+    if not obstruction.is_empty() or not second.is_empty() or not loose.is_empty():
         lines.append("  OBS")
-        for layer, region in (("Metal1", obstruction), ("Metal2", second)):
+        for layer, region in (("Metal1", obstruction), ("Via1", loose), ("Metal2", second)):
             if not region.is_empty():
                 lines.append(f"    LAYER {layer} ;")
                 lines += [rect(box, "      ") for box in _rectangles(region, layer)]

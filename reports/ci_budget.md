@@ -52,15 +52,15 @@ At this cost one flip-flop uses more than a quarter of the library's budget of 3
 
 ## The ACFF from its layout
 
-These steps were timed on 2026-12-23 between 00:35 and 01:30 UTC on the same shared 8-core machine, with the ACFF at the sizes of cells/uguisu_acff_1.spice and its generated layout. They are single runs of each step, not a CI record.
+These steps were timed on 2026-12-23 on the same shared 8-core machine, with the ACFF at the sizes of cells/uguisu_acff_1.spice and its generated layout. They are single runs of each step, not a CI record. The rows marked 03:00 were run between 03:00 and 03:30 UTC, after the layout kept its Metal2 clear of the rails and took its 56-site floorplan; the characterisation, the block flow and the extracted sizing study of that hour ran at the same time and shared the cores. The other rows were run between 00:35 and 01:30 UTC on the 70-site layout.
 
 | step | command | wall time |
 |---|---|---|
-| layouts, of which the ACFF's routing is nearly all | `make cells` | 3.5 min |
-| characterisation, three cells at three corners, 3 workers | `python -m uguisu.characterise --out build/lib` | 388.4 s (1125 CPU-s) |
-| shuttle_core through OpenROAD-flow-scripts, with `make cells` before it | `make block` | 4 min 56 s |
+| the ACFF's layout alone (03:00) | `python -m uguisu.cells uguisu_acff_1` | 1 min 13 s |
+| characterisation, three cells at three corners, 3 workers (03:00) | `python -m uguisu.characterise --out build/lib` | 428.9 s (1203.4 CPU-s) |
+| shuttle_core through OpenROAD-flow-scripts, without the layouts (03:00) | the two commands of `make block` after `make cells` | 1 min 28 s |
 | pytest, 322 cases | `python -m pytest -q` | 4 min 30 s |
-| the library's sign-off, with the write, hold-margin and falling-edge benches at six points | `signoff run signoff/uguisu.toml` | 2 min 13 s (spec group 132 s) |
-| the skewed corners, the same benches at six points | `signoff run signoff/uguisu_skew.toml` | 2 min 3 s (spec group 122 s) |
+| the library's sign-off, with the write, hold-margin and falling-edge benches at six points (03:00) | `signoff run signoff/uguisu.toml` | 1 min 37 s (spec group 96 s) |
+| the skewed corners, the same benches at six points (03:00) | `signoff run signoff/uguisu_skew.toml` | 59 s (spec group 58 s) |
 
-The write bench takes most of each spec group, because its least-pulse searches run about 25 transients at each point. The ACFF sizing study (`python -m uguisu.studies.acff_sizing`) is not part of CI; with 4 workers it took 3 min 59 s on the schematic and 7 min 49 s on the extracted netlist.
+The write bench takes most of each spec group, because its least-pulse searches run about 25 transients at each point. The ACFF sizing study (`python -m uguisu.studies.acff_sizing`) is not part of CI. With 4 workers it took 3 min 59 s on the schematic and 7 min 49 s on the extracted netlist of the 70-site layout; with 3 workers, beside the characterisation, it took 11 min 44 s on the extracted netlist of the 56-site layout (03:00).
