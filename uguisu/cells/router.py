@@ -227,8 +227,9 @@ class Router:
         raise RouteError(f"{clashes} crowded nodes are left after {attempt + 1} passes")
 
     def _notches(self, nets, history):
-        """Count the places where a net's own metal comes closer to itself than the spacing, corner to corner too
-        (KLayout's notch check, as the kit's deck runs it), and price the net's nodes there."""
+        """Count the places where a net's own metal comes closer to itself than the spacing, corner to corner too,
+        and price the net's nodes there. KLayout's notch check finds the pair of inner corners that the kit's M1.b
+        found in an earlier layout of the ACFF (tests/test_acff_layout.py)."""
         found = 0
         self.clashes = defaultdict(list)
         for net in nets:
