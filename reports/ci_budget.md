@@ -31,6 +31,23 @@ Writing the Verilog models with `.venv/bin/python -m uguisu.views.verilog --lib-
 
 The same script on all eight cores of the machine, one run earlier the same evening, took 161 s. The run covers the two Half-C cells and the first shuttle_core only, so it says nothing yet about the plan's estimate for the whole library, block and die.
 
+## Whole CI run with the ACFF
+
+`bash .ci/run` was run on a fresh clone of main with CI=true and an empty HOME, pinned to two cores with `taskset -c 0,1`, on 2026-12-23 between 03:36 and 04:01 UTC (commit "doc: the old slave order failed at every gap"). No other job of this session ran beside it. It exited 0, and both `signoff run signoff/uguisu.toml` and `signoff run signoff/uguisu_skew.toml` ended in SIGNOFF OPEN.
+
+| step | wall time |
+|---|---|
+| apt packages | 0 s |
+| python environment | 28 s |
+| build (`make`: layouts, extraction, LEF, characterisation, Verilog, shuttle_core through OpenROAD-flow-scripts) | 729 s |
+| of which characterisation, three cells at three corners, 3 workers on the 2 cores | 604.0 s wall, 1171.8 CPU-s |
+| of which the OpenROAD-flow-scripts steps, as the flow's own summary gives them | 33 s |
+| tests and signoff (`make check`: 331 pytest cases in 128.5 s, then both sign-off configurations) | 730 s |
+| of which the spec group of signoff/uguisu.toml and of signoff/uguisu_skew.toml | 336 s and 260 s |
+| total | 24 min 47 s wall, 43 min 11 s user time |
+
+The characteriser's log line gives "8 cores", the count of the machine, not of the two cores that taskset left it. The run covers the three cells and shuttle_core with the ACFF chains and divider. It does not include the DICE cells, the strike benches or the die, so the plan's estimate for the whole library (library:ci:two_core_budget) is still open.
+
 ## Characterisation of uguisu_acff_1
 
 These runs were measured on 2026-12-23 between 00:19 and 00:27 UTC on the same shared 8-core machine, while other work on it kept the load average between 3 and 7. They simulate the schematic (cells/uguisu_acff_1.spice, first sizes), because the cell has no layout yet. Each run characterised uguisu_acff_1 alone at one corner, from a scratch configuration under build/ that lists only that cell:
