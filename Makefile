@@ -1,5 +1,6 @@
 # ihp-gdsfactory is installed with --no-deps, after its dependencies, because its own pins conflict with gdsfactory 9.51
-PYTHON312 ?= $(shell ls -d /root/.pyenv/versions/3.12*/bin/python 2>/dev/null | tail -n 1)
+# a pyenv shim answers for 3.12 only when asked for that version, so PYENV_VERSION is set for the look-up
+PYTHON312 ?= $(shell for name in python3.12 python3; do PYENV_VERSION=3.12 $$name -c 'import sys; assert sys.version_info[:2] == (3, 12); print(sys.executable)' 2>/dev/null && break; done)
 VENV := .venv
 PY := $(CURDIR)/$(VENV)/bin/python
 SIGNOFF ?= signoff
@@ -17,7 +18,7 @@ setup: $(VENV)/.done
 
 # every package at the version of requirements.lock, written by `make lock` from pyproject.toml
 $(VENV)/.done: pyproject.toml requirements.lock
-	test -n "$(PYTHON312)" || { echo "no Python 3.12 found; set PYTHON312" >&2; exit 1; }
+	test -n "$(PYTHON312)" || { echo "no Python 3.12 found: neither python3.12 nor python3 on PATH runs version 3.12; set PYTHON312" >&2; exit 1; }
 	$(PYTHON312) -m venv $(VENV)
 	$(PY) -m pip install -q uv==0.13.15
 	$(PY) -m uv pip install --python $(PY) --no-deps -r requirements.lock

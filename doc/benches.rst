@@ -3,12 +3,12 @@ Storage-cell benches
 
 The write, hold-margin and falling-edge benches judge a flip-flop's latches where static timing cannot, because every latch of the library is ratioed. Each bench is a Python command under ``uguisu/studies/`` that signoff runs once for each corner and temperature point of the rows that use it (``[[bench]]`` entries of ``signoff/uguisu.toml`` and ``signoff/uguisu_skew.toml``). A command reads the point from signoff's environment (``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``, ``SIGNOFF_VDD``, ``SIGNOFF_TEMP``), writes its ngspice decks and run folders under ``SIGNOFF_DIR``, prints its figures as ``name = value`` and exits non-zero when a simulation fails, a file or table is missing, or a state cannot be decided. The netlist is the one that signoff passes, which is the extracted cell in a sign-off run and the schematic under ``signoff sim --schematic``.
 
-The benches take their CLK pulse and CLK transition from the library's own Liberty file of the same supply, so a skewed corner at 1.08 V (sf, fs) is judged against the slow corner's figures and a point at the other temperature extreme against the figures of its corner's Liberty file. Input edges are straight ramps at the kit's fastest slew (18.6 ps between the 20 and 80 % points). Stored states are set by ``.ic`` on the storage nodes (M, MN, S and SN of the ACFF), and each bench checks that the state took before it judges anything.
+The benches take their CLK pulses and CLK transition from the library's Liberty files. At a Liberty corner's own point (the corner whose name is ``SIGNOFF_CORNER``, at that file's temperature) the figures are the ones of that corner's file, which the bench finds by its ``default_operating_conditions``, because two files (slow_1p08V_125C and cold_1p08V_m40C) share 1.08 V. At every other point, such as tt at -40 C or sf, they are the cell's longest figures over all Liberty files, because a design that is timed at every Liberty corner with one clock applies at least those. A cell that a file which must hold it leaves out has no figure at that point. Its own rows then fail, because the bench prints none of its judged figures, while the other cells of the same run are judged as usual. A file that holds the cell without the figure, or that cannot be read, fails the bench. Input edges are straight ramps at the kit's fastest slew (18.6 ps between the 20 and 80 % points). Stored states are set by ``.ic`` on the storage nodes (M, MN, S and SN of the ACFF), and each bench checks that the state took before it judges anything.
 
 Write
 -----
 
-Four copies of the cell share one CLK, one for each previous state and D. CLK starts high, D moves to its new value 1 ns before CLK falls, and CLK then goes low for the shortest CLK-low pulse of Liberty and high for the shortest CLK-high pulse (the least values of the ``min_pulse_width`` tables of pin CLK). Q is judged 3 ns after the last falling edge.
+Four copies of the cell share one CLK, one for each previous state and D. CLK starts high, D moves to its new value 1 ns before CLK falls, and CLK then goes low for the CLK-low pulse and high for the CLK-high pulse that the library promises at the point (the least values of the ``min_pulse_width`` tables of pin CLK, chosen as above). Q is judged 3 ns after the last falling edge. The bench takes one or more cells (``python -m uguisu.studies.write CELL ...``), and every figure carries the cell's prefix (``acff_`` for uguisu_acff_1).
 
 .. list-table::
    :header-rows: 1
@@ -18,16 +18,14 @@ Four copies of the cell share one CLK, one for each previous state and D. CLK st
      - meaning
    * - ``acff_failures``
      - cases whose Q does not end within 10 % of the rail of D (the spec rows allow 0)
-   * - ``least_low_pulse_ps``
+   * - ``acff_least_low_pulse_ps``
      - least CLK-low pulse that writes every case with a 20 ns CLK-high pulse after it
-   * - ``least_high_pulse_ps``
+   * - ``acff_least_high_pulse_ps``
      - least CLK-high pulse that writes every case after a CLK-low pulse of twice the least
-   * - ``least_pulse_ps``
-     - the greater of the two
-   * - ``low_pulse_found``, ``high_pulse_found``
+   * - ``acff_low_pulse_found``, ``acff_high_pulse_found``
      - 0 where no pulse up to 20 ns writes every case, and the least pulse is then not printed
-   * - ``liberty_low_pulse_ps``, ``liberty_high_pulse_ps``
-     - the pulses that were judged
+   * - ``acff_liberty_low_pulse_ps``, ``acff_liberty_high_pulse_ps``
+     - the pulses that were judged, printed only where the library promises them
 
 A least pulse is searched on the grid 0.05, 0.1, 0.2, 0.5, 1, 2, 5, 10 and 20 ns and bisected in 7 steps inside the first interval that writes. No pulse shorter than the full swing of the clock ramp is tried.
 
@@ -41,7 +39,7 @@ An element that never trips within the sweep, or a node that does not rest withi
 Falling edge
 ------------
 
-The falling CLK edge is a straight ramp whose 20 to 80 % share lasts the CLK ``max_transition`` of Liberty. Each copy stores Q, and its D toggles to the other value at one of 17 times: 16 evenly spaced from one full ramp before the 50 % point of CLK to half a ramp after it, and one 0.3 ns before the ramp starts. Both stored values are run, 34 copies in one transient. ``race_failures`` counts the copies whose Q crosses half the supply at any time or does not end within 10 % of its stored rail, 3 ns after the ramp. The ACFF's CLK ``max_transition`` was chosen from this bench (Design review, row R11).
+The falling CLK edge is a straight ramp whose 20 to 80 % share lasts the CLK ``max_transition`` of Liberty. Each copy stores Q, and its D toggles to the other value at one of 17 times: 16 evenly spaced from one full ramp before the 50 % point of CLK to half a ramp after it, and one 0.3 ns before the ramp starts. Both stored values are run, 34 copies in one transient. ``race_failures`` counts the copies whose Q crosses half the supply at any time or does not end within 10 % of its stored rail, 3 ns after the ramp, over every cell that the command names, and ``acff_race_failures`` gives the ACFF's share. ``race_failures`` is printed only when every cell has a CLK ``max_transition`` at the point. The ACFF's CLK ``max_transition`` was chosen from this bench (Design review, row R11).
 
 Second simulations
 ------------------

@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-Liberty is written by ``python -m uguisu.characterise --out build/lib`` at the kit's three corners, with the kit's corner names, on the flat netlists that ``signoff extract signoff/uguisu.toml`` writes from the drawn layouts. The corners are read from signoff/uguisu.limits.toml. The characteriser refuses an extracted netlist that is older than its GDS. While a cell has no layout, ``--schematic-cell CELL`` simulates that cell's schematic and the others' extracted netlists (``--schematic`` takes every schematic), and ``--area CELL=UM2`` stands in for its LEF. The Liberty header then names the schematics.
+Liberty is written by ``python -m uguisu.characterise --out build/lib`` at the kit's three corners, with the kit's corner names, and at the cold slow corner cold_1p08V_m40C, on the flat netlists that ``signoff extract signoff/uguisu.toml`` writes from the drawn layouts. The corners are read from signoff/uguisu.limits.toml. The characteriser refuses an extracted netlist that is older than its GDS. While a cell has no layout, ``--schematic-cell CELL`` simulates that cell's schematic and the others' extracted netlists (``--schematic`` takes every schematic), and ``--area CELL=UM2`` stands in for its LEF. The Liberty header then names the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -18,10 +18,23 @@ Liberty is written by ``python -m uguisu.characterise --out build/lib`` at the k
      - ss
      - 1.08 V
      - 125 C
+   * - cold_1p08V_m40C
+     - ss
+     - 1.08 V
+     - -40 C
    * - fast_1p32V_m40C
      - ff
      - 1.32 V
      - -40 C
+
+The cold slow corner
+--------------------
+
+The kit publishes no corner with slow devices at -40 C, but every flip-flop of the ACFF family needs one. Its master is written through a single PMOS pass, which brings M down only to about its threshold, and with slow devices at 1.08 V and -40 C that degraded level lies within about 0.1 V of the trip point of the forward element that reads M. The least CLK-low pulse there is several times the one at slow_1p08V_125C. A design timed at the slow corner alone would therefore be given a clock that the cell cannot follow when it is cold. cold_1p08V_m40C carries the pulses that the cell needs there, so a user who times a block at that corner sees them.
+
+A block that also uses kit cells can be timed at cold_1p08V_m40C only with the kit's slow_1p08V_125C Liberty standing in for the kit's cells, because the kit has no cold slow Liberty. Kit cells are usually faster when cold, so their delays are then overstated, and the constraints of the library's own cells are the ones that the cold corner is for.
+
+A cell that no cycle of pulses up to 20 ns writes at a corner has no pulse there. It is left out of that corner's file, and a comment in the file names it with the reason, for example ``/* uguisu_acff_1 is not in this file: CLK pulse pair at 0.0186 ns: no CLK-low pulse up to 20 ns writes every case, with the other level held 20 ns */``. Its other parts are not simulated at that corner, and the characteriser prints the same note. signoff's model checks of that cell at that corner then fail, and they stand in signoff/pending with the measured figure.
 
 Method
 ------
@@ -67,15 +80,17 @@ A flip-flop is described to the characteriser by its ff group (state variables I
 
 Every measured run starts from a known stored value. The delay, setup and hold runs of one table all start in one held state (CLK low, D and Q at their levels before the measured edge). That state is reached once by a transient, and its nets are given to the session's deck as ``.nodeset``, so that the operating point of every run starts there. The other runs reach their state by preparing edges: CLK captures the old value on a fast edge and falls again, and then D moves. Q is given 2 ns (plus the charging time of its load) after each preparing CLK edge, and D is given 8 ns before an edge that must capture it without delay, because the master's PMOS pass writes a 0 slowly. In a schematic-level run at slow_1p08V_125C with the first sizes, that write took 3 to 4 ns. Either way, Q must be within 10 % of VDD of its rail when the measured edge starts, or the run fails.
 
-A setup or hold point passes when Q reaches the captured value's 50 % threshold no more than 10 % later than with D settled long before (with a least push-out of 2 ps), and ends within 10 % of VDD of its rail. The setup time is the least offset of the D edge before the CLK edge that passes, and the hold time is the least offset of D's return edge after it. Setup and hold are measured with the grid's least load. A rise_constraint belongs to the D edge that rises, so setup captures a 1 and hold keeps a 0 in it. A pulse width passes when the pulse, measured between the 50 % points of its ramps, leaves Q at the value it must capture. The table holds the greater of the widths for capturing 1 and 0. A pulse narrower than its ramps is a triangle whose peak still passes 50 %.
+A setup or hold point passes when Q reaches the captured value's 50 % threshold no more than 10 % later than with D settled long before (with a least push-out of 2 ps), and ends within 10 % of VDD of its rail. The setup time is the least offset of the D edge before the CLK edge that passes, and the hold time is the least offset of D's return edge after it. Setup and hold are measured with the grid's least load. A rise_constraint belongs to the D edge that rises, so setup captures a 1 and hold keeps a 0 in it. The two ``min_pulse_width`` tables are found together, so that one CLK cycle made of both pulses writes. The cycle is the write bench's (see Storage-cell benches): four copies of the cell on one CLK, one for each previous value and D, start in their held states with CLK high, D passes its threshold 1 ns before CLK falls, CLK stays low for the low pulse and high for the high pulse, and every Q must end within 10 % of VDD of the rail of D 3 ns after CLK falls again. Pulses are measured between the 50 % points of their ramps, and ramps that overlap meet in a peak, so a pulse narrower than its ramp is a triangle that still passes 50 %.
+
+At each CLK transition, each level's own least pulse is found first, with the other level held 2 ns beyond one CLK ramp (or 20 ns where that writes nothing). Where the two least pulses do not write as one cycle, both are stretched by the least common factor that makes the cycle write, found by bisection to 0.4 %. The factor is common to both levels because signoff's pulse check requires the cell to be disturbed 30 % short of each stated pulse, which a pulse more than 1 / 0.7 = 1.43 times its own least can never show. A search that holds one level at its least and lengthens the other instead ends at a corner of the trade-off. In a run at typ_1p20V_25C it gave a 1.73 ns low pulse beside a 0.167 ns high pulse, where 0.44 ns was the low pulse's own least.
 
 Setup and hold runs take time steps of at most 10 ps, the other flip-flop runs at most 20 ps, and a delay point at most a tenth of the output transition that its neighbour gave, but never less than 2 ps (ngspice stopped with a time step too small at a 1 ps limit). Near the 10 % push-out, 1 ps of CLK to Q moves the offset by about 10 ps. In a schematic-level run at typ_1p20V_25C, the setup of D rising at 18.6 ps transitions was 484 ps with 20 ps steps and 497 ps with 10 ps and 5 ps steps.
 
-Each point is searched by bisection. The bracket is centred on the result of the neighbouring grid point, whose own result came before it (the 4 x 4 grid is walked row by row, in alternate directions). The first point of a table starts from a bracket of 0 +- 0.1 ns (setup and hold) or one CLK ramp plus 0.1 +- 0.1 ns (pulse width). The half-width of a later bracket is 50 ps plus 0.3 of the change in ramp from the neighbour. A bracket whose upper end fails or whose lower end passes is moved outward with its width doubled, at most 8 times each way, after which the point fails. Seven halvings then leave an interval of 1/128 of the bracket, and the table holds its passing end.
+Each point is searched by bisection. The bracket is centred on the result of the neighbouring grid point, whose own result came before it (the 4 x 4 grid is walked row by row, in alternate directions). The first point of a table starts from a bracket of 0 +- 0.1 ns (setup and hold) or one CLK ramp plus 0.1 +- 0.1 ns (each level's own least pulse). The half-width of a later bracket is 50 ps plus 0.3 of the change in ramp from the neighbour. A bracket whose upper end fails or whose lower end passes is moved outward with its width doubled, at most 8 times each way, after which the point fails. Seven halvings then leave an interval of 1/128 of the bracket, and the table holds its passing end.
 
 Leakage is the power of every source at an operating point. The operating point of each state starts from the nets of a transient that has held that state for 10 ns, given to ngspice as ``.nodeset``, because a held latch has two solutions and a transient has not settled its weak nodes within any practical time. Energies are taken from VDD beyond the current of the state that the edge leaves, less the charge that the supply puts into the load. The energy of a CLK edge that moves Q is taken over at least 5 ns from the edge, because the weak devices of the latches go on drawing current long after Q has settled. In a schematic-level run at typ_1p20V_25C, the energy of Q rising and falling at 18.6 ps and 1 fF was 27.6 fJ over the first 1.1 ns, 35.5 fJ over 5 ns and 36.3 fJ over 10 ns. Pin capacitance is the charge of the pin's own source over its swing on the second of two steady toggles, at the least transition.
 
-A bisection needs each next run before it can choose the one after, so the flip-flop benches keep one ngspice process in pipe mode for each job, and send it alterations and analyses one at a time. Each corner has nine such jobs: the two Q edges, setup and hold for each D edge, the two pulse widths, and the static job (leakage, capacitance and pin energy).
+A bisection needs each next run before it can choose the one after, so the flip-flop benches keep one ngspice process in pipe mode for each job, and send it alterations and analyses one at a time. Each corner has eight such jobs: the two Q edges, setup and hold for each D edge, the pulse pair, and the static job (leakage, capacitance and pin energy). The pulse pair of every flip-flop runs first, with the combinational cells, and a flip-flop's other jobs at a corner start only once its pulse pair has found a pulse there.
 
 The CLK ``max_transition`` is the constant ``CLOCK_MAX_TRANSITION_NS`` of uguisu/characterise/sequential.py, which the Liberty writer reads and refuses when it lies beyond the constraint grid. It holds the grid's largest transition (2.5074 ns) until the falling-edge bench sets it from its races with margin. A CLK fall that is slower than the master and slave passes can tolerate lets a D edge made while CLK was high race into the slave. The pin-energy bench sees this, and the characteriser prints a note for each such case without failing, because the limit belongs to the falling-edge bench. In the schematic-level runs recorded in reports/ci_budget.md, Q flipped at fast_1p32V_m40C when CLK fell in 2.5074 ns after D had fallen while CLK was high, so the present CLK max_transition is not safe at that corner.
 

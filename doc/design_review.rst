@@ -119,7 +119,7 @@ Cases of the review of the changed plan
      - not built yet, the strike benches stop only when every storage node, Q and Q_N have settled (uguisu:spec:single_node_upsets)
    * - T2
      - signoff runs a bench at the points of every row, so rows of one bench must share their ``at``.
-     - the write, hold-margin and falling-edge rows all carry ``at = {temp = [-40, 125]}`` in both configurations
+     - the write, hold-margin and falling-edge rows of signoff/uguisu_skew.toml all carry ``at = {temp = [-40, 125]}``, and those of signoff/uguisu.toml none, so that each runs at the four Liberty corners at their own temperatures
    * - T3
      - A strike that a DICE stage survives still glitches its Q_N and clocks the next stage of a ripple divider.
      - the ACFF divider of shuttle_core is synchronous, every stage on the common CLK with an sg13g2_and2_1 carry and an sg13g2_xor2_1 toggle
@@ -130,6 +130,29 @@ Cases of the review of the changed plan
      - AC pairs of a PMOS and an NMOS in parallel hold a node at a degraded level that never meets the settling test.
      - each AC pair of the ACFF is a data-gated device beside an always-on long device of the same kind (ACFF sizing, below)
 
+Cases of the third review
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - case
+     - what was found
+     - state
+   * - R12
+     - No DICE ACFF sizing found is immune to single-node strikes and still writes at ss, 1.08 V, -40 C.
+     - not built yet, the DICE ACFF is built to a stated envelope (library:study:dice_acff_envelope)
+   * - R13
+     - The ACFF cannot write within a pulse characterised at 125 C when it is cold, and the two shortest Liberty pulses did not write as one cycle.
+     - the cold slow corner cold_1p08V_m40C is characterised, and the two pulses of each corner are found as a pair (Characterisation). The ACFF has no pulse at that corner until it is sized on its measured front (uguisu:liberty:uguisu_acff_1/cold_1p08V_m40C/present)
+   * - U3
+     - The write rows at tt and ff took pulses from a temperature with no Liberty.
+     - at a Liberty corner's own point the write bench takes that file's pulses, and elsewhere the cell's longest pulse of each level over every Liberty file (Storage-cell benches), tested in tests/test_benches.py
+   * - U5
+     - A cell without a pulse at a point voided the other cells' figures, and two files at 1.08 V confused the bench's look-up.
+     - each cell's figures are printed on their own, a cell without a pulse prints no failure count, and the file of a Liberty corner is found by its ``default_operating_conditions``, tested in tests/test_benches.py
+
 ACFF sizing
 -----------
 
@@ -139,7 +162,7 @@ The master's PMOS pass writes a 0 only down to about half the supply at ss and -
 
 With the chosen sizes every element leans the right way at every condition (least strength 1.22, master feedback with D = 1 at fs and -40 C), and every write passes within 0.63 ns at 125 C, but the master needs a CLK-low pulse of 7.9 ns at ss and 2.7 ns at fs, both at -40 C (reports/acff_sizing.md).
 
-On the extracted netlist of the generated layout (31 fF of wiring), the same study finds no CLK-low pulse up to 20 ns that writes the master at ss and -40 C, and 5.1 ns at fs and -40 C (reports/acff_sizing_extracted.md). The write bench in the sign-off runs also judges a cycle of both shortest Liberty pulses, which leaves 1 or 2 of the 4 cases unwritten at every point, because each Liberty pulse width is measured with the other clock level held long. The write rows therefore stay pending with these figures, and the datasheet limit is the least pulse of each condition.
+On the extracted netlist of the generated layout (31 fF of wiring), the same study finds no CLK-low pulse up to 20 ns that writes the master at ss and -40 C, and 5.1 ns at fs and -40 C (reports/acff_sizing_extracted.md). The write bench in the sign-off runs judges one cycle of both Liberty pulses. With each pulse measured alone, with the other clock level held long, that cycle left 1 or 2 of the 4 cases unwritten at every point. The characteriser now finds the two pulses as a pair (Characterisation, Method), and the cycle writes every case at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (``signoff run signoff/uguisu.toml`` of 2026-12-23, 07:33 UTC). At cold_1p08V_m40C no CLK-low pulse up to 20 ns writes the extracted cell, so it has no pulse there, and its write, falling-edge and model items at that corner stay pending with that figure.
 
 Every AC pair is a data-gated device beside an always-on long device of the same kind, so a held node rests at its rail (row T5). The least hold margin on the schematic was 288 mV at fs and 125 C (``signoff sim signoff/uguisu_skew.toml hold_margin --schematic``).
 

@@ -1,5 +1,6 @@
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -41,17 +42,85 @@ def library_folder(tmp_path, *names):
     return tmp_path
 
 
-def test_liberty_file_is_the_one_of_the_supply(tmp_path):
-    root = library_folder(tmp_path, "typical_library.lib", "slow_library.lib")
-    assert bench.liberty_file(root, 1.08).name == "uguisu_1.lib"
-    assert bench.liberty_file(root, 1.2).name == "uguisu_0.lib"
+def point(tmp_path, corner, vdd, temp):
+    return bench.condition(environment(tmp_path, SIGNOFF_CORNER=corner, SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp)))
 
 
-@pytest.mark.parametrize("names, vdd", [(("slow_library.lib", "slow_library.lib"), 1.08),
-                                        (("slow_library.lib",), 1.32), (("unclosed.lib",), 1.08), ((), 1.08)])
-def test_liberty_file_must_be_one_and_readable(tmp_path, names, vdd):
+@pytest.mark.parametrize("names", [("slow_library.lib", "cold_library.lib"), ("cold_library.lib", "slow_library.lib")])
+def test_pulses_off_a_liberty_corner_are_the_longest_of_each_level(tmp_path, names):
+    root = library_folder(tmp_path, "typical_library.lib", *names)
+    pulses, reason = bench.cell_pulses(root, point(tmp_path, "sf_1p08V_m40C", 1.08, -40), "uguisu_acff_1")
+    # the high pulse comes from the slow file and the low pulse from the cold one
+    assert reason is None
+    assert pulses == {"high": pytest.approx(0.25e-9), "low": pytest.approx(0.9e-9)}
+
+
+@pytest.mark.parametrize("corner, temp, pulses", [("cold_1p08V_m40C", -40, (0.9e-9, 0.2e-9)),
+                                                   ("slow_1p08V_125C", 125, (0.3e-9, 0.25e-9))])
+def test_pulses_at_a_liberty_corner_are_its_own_file_among_files_of_one_supply(tmp_path, corner, temp, pulses):
+    root = library_folder(tmp_path, "slow_library.lib", "cold_library.lib", "typical_library.lib")
+    found, _ = bench.cell_pulses(root, point(tmp_path, corner, 1.08, temp), "uguisu_acff_1")
+    assert (found["low"], found["high"]) == (pytest.approx(pulses[0]), pytest.approx(pulses[1]))
+
+
+def test_a_liberty_corner_away_from_its_temperature_takes_every_file(tmp_path):
+    root = library_folder(tmp_path, "slow_library.lib", "cold_library.lib")
+    found, _ = bench.cell_pulses(root, point(tmp_path, "slow_1p08V_125C", 1.08, -40), "uguisu_acff_1")
+    assert found["low"] == pytest.approx(0.9e-9)
+
+
+@pytest.mark.parametrize("corner, temp", [("cold_1p08V_m40C", -40), ("sf_1p08V_m40C", -40)])
+def test_a_cell_missing_from_a_file_that_must_hold_it_has_no_pulse(tmp_path, corner, temp):
+    root = library_folder(tmp_path, "slow_library.lib", "other_cell_library.lib")
+    shutil.copy(CASES / "other_cell_library.lib", root / "lib" / "uguisu_1.lib")
+    text = (root / "lib" / "uguisu_1.lib").read_text()
+    (root / "lib" / "uguisu_1.lib").write_text(text.replace("nom_temperature : 125", "nom_temperature : -40")
+                                               .replace("slow_1p08V_125C", "cold_1p08V_m40C"))
+    pulses, reason = bench.cell_pulses(root, point(tmp_path, corner, 1.08, temp), "uguisu_acff_1")
+    assert pulses is None and "uguisu_1.lib" in reason
+    transition, reason = bench.clock_transition(root, point(tmp_path, corner, 1.08, temp), "uguisu_acff_1")
+    assert transition is None and "uguisu_1.lib" in reason
+
+
+@pytest.mark.parametrize("names", [("slow_library.lib", "no_low_pulse.lib"), ("garbled_pulse.lib",),
+                                   ("unclosed.lib",), ()])
+def test_pulses_refuse_a_missing_or_garbled_library(tmp_path, names):
     with pytest.raises(bench.BenchError):
-        bench.liberty_file(library_folder(tmp_path, *names), vdd)
+        bench.cell_pulses(library_folder(tmp_path, *names), point(tmp_path, "sf_1p08V_m40C", 1.08, -40),
+                          "uguisu_acff_1")
+
+
+def test_two_files_for_one_corner_fail(tmp_path):
+    root = library_folder(tmp_path, "slow_library.lib", "slow_library.lib")
+    with pytest.raises(bench.BenchError):
+        bench.cell_pulses(root, point(tmp_path, "slow_1p08V_125C", 1.08, 125), "uguisu_acff_1")
+
+
+def test_a_corner_file_at_another_supply_fails(tmp_path):
+    root = library_folder(tmp_path, "slow_library.lib")
+    with pytest.raises(bench.BenchError):
+        bench.cell_pulses(root, point(tmp_path, "slow_1p08V_125C", 1.2, 125), "uguisu_acff_1")
+
+
+def test_a_cell_without_a_pulse_fails_its_own_row_only(tmp_path, monkeypatch, capsys):
+    root = library_folder(tmp_path, "slow_library.lib")
+    monkeypatch.chdir(root)
+    for name, value in environment(tmp_path, SIGNOFF_CORNER="slow_1p08V_125C", SIGNOFF_TEMP="125").items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setitem(bench.CELLS, "uguisu_other_1", {**bench.CELLS["uguisu_acff_1"], "figure": "other"})
+    monkeypatch.setattr(bench, "kit", lambda: SimpleNamespace(grid=None))
+    monkeypatch.setattr(bench, "fastest_ramp", lambda grid, edge: 0.031e-9)
+    applied = []
+
+    def failures(cell, condition, cycle, folder, ramp, kit_facts):
+        applied.append((cell, cycle))
+        return []
+    monkeypatch.setattr(write, "failures", failures)
+    assert write.main(["uguisu_other_1", "uguisu_acff_1"]) == 0
+    printed = capsys.readouterr()
+    assert "acff_failures = 0" in printed.out
+    assert "other_failures" not in printed.out and "uguisu_other_1 has no pulse" in printed.err
+    assert (("uguisu_acff_1", write.Cycle(pytest.approx(0.3e-9), pytest.approx(0.25e-9)))) in applied
 
 
 def test_shortest_pulses_are_the_least_table_values():

@@ -180,14 +180,117 @@ def test_grid_order_moves_between_neighbours():
     assert all(abs(a[0] - b[0]) + abs(a[1] - b[1]) == 1 for a, b in zip(order, order[1:]))
 
 
-@pytest.mark.parametrize("widths", [[0.2, 0.3], [0.3, 0.2]])
-def test_widest_pulse_is_taken_in_either_order(widths):
-    assert sequential.widest(widths) == 0.3
+# pulse pair
+
+def crossings(wave, level=0.5):
+    time = np.array([t for t, _ in wave.points])
+    values = np.array([v for _, v in wave.points])
+    fine = np.linspace(0, time[-1], 200001)
+    above = np.interp(fine, time, values) > level
+    return fine[1:][above[1:] != above[:-1]]
 
 
-def test_widest_of_nothing_fails():
+@pytest.mark.parametrize("low, high, ramp", [(0.5, 0.4, 0.1), (0.05, 0.4, 0.1), (0.5, 0.05, 0.1), (0.3, 0.2, 1.0)])
+def test_cycle_passes_the_threshold_at_each_stated_time(low, high, ramp):
+    wave = sequential.cycle_wave(1.0, low, high, ramp, 0.5, 0.5)
+    assert list(crossings(wave)) == [pytest.approx(t, abs=1e-4) for t in (1.0, 1.0 + low, 1.0 + low + high)]
+    assert wave.points[0] == (0.0, 1.0) and wave.points[-1][1] == 0.0
+    assert all(0.0 <= v <= 1.0 for _, v in wave.points)
+
+
+def test_cycle_wider_than_its_ramps_reaches_both_rails():
+    wave = sequential.cycle_wave(1.0, 0.5, 0.5, 0.1, 0.5, 0.5)
+    assert [v for _, v in wave.points] == [1.0, 1.0, 0.0, 0.0, 1.0, 1.0, 0.0] or \
+        min(v for _, v in wave.points) == 0.0 and max(v for t, v in wave.points if 1.2 < t < 1.9) == 1.0
+
+
+@pytest.mark.parametrize("low, high", [(0.0, 0.3), (0.3, -1e-12)])
+def test_cycle_without_width_fails(low, high):
     with pytest.raises(sequential.FlopError):
-        sequential.widest([])
+        sequential.cycle_wave(1.0, low, high, 0.1, 0.5, 0.5)
+
+
+class Coupled:
+    """A cell that writes a cycle when the low and high pulses together exceed their own leasts by MARGIN."""
+
+    def __init__(self, low, high, margin):
+        self.low, self.high, self.margin = low, high, margin
+        self.calls = []
+
+    def least_low(self, high):
+        self.calls.append(("low", high))
+        return self.low
+
+    def least_high(self, low):
+        self.calls.append(("high", low))
+        return self.high
+
+    def writes(self, low, high):
+        self.calls.append(("cycle", low, high))
+        return low >= self.low and high >= self.high and low / self.low + high / self.high >= 2 + self.margin
+
+
+def test_pair_that_is_safe_at_once_keeps_each_levels_least():
+    cell = Coupled(0.4e-9, 0.2e-9, 0.0)
+    assert sequential.pulse_pair(cell.least_low, cell.least_high, cell.writes) == (0.4e-9, 0.2e-9)
+    assert [call[0] for call in cell.calls] == ["low", "high", "cycle"]
+
+
+@pytest.mark.parametrize("low, high", [(0.4e-9, 0.2e-9), (0.2e-9, 0.4e-9)])
+def test_pair_that_needs_stretching_stretches_both_levels_alike(low, high):
+    cell = Coupled(low, high, 0.5)
+    found_low, found_high = sequential.pulse_pair(cell.least_low, cell.least_high, cell.writes)
+    # the least common stretch is 1.25; seven halvings of the first bracket leave 0.4 %
+    assert found_low / low == pytest.approx(found_high / high)
+    assert 1.25 <= found_low / low <= 1.25 * 1.004
+    assert cell.writes(found_low, found_high)
+
+
+def test_pair_just_past_its_least_stretch_writes_and_just_short_does_not():
+    cell = Coupled(0.4e-9, 0.2e-9, 0.5)
+    low, high = sequential.pulse_pair(cell.least_low, cell.least_high, cell.writes)
+    assert cell.writes(low, high) and not cell.writes(low * 0.99, high * 0.99)
+
+
+def test_pair_that_no_stretch_writes_fails():
+    cell = Coupled(0.4e-9, 0.2e-9, 0.5)
+    with pytest.raises(sequential.FlopError, match="no common stretch"):
+        sequential.pulse_pair(cell.least_low, cell.least_high, lambda low, high: False)
+
+
+def test_pair_stretched_past_the_longest_pulse_is_no_pulse():
+    cell = Coupled(10e-9, 0.2e-9, 2.4)
+    with pytest.raises(sequential.NoPulse, match="stretched"):
+        sequential.pulse_pair(cell.least_low, cell.least_high, cell.writes, longest=20e-9)
+
+
+@pytest.mark.parametrize("level", ["low", "high"])
+def test_pair_without_a_pulse_up_to_the_longest_is_no_pulse(level):
+    asked = []
+
+    def least(name):
+        def find(other):
+            asked.append((name, other))
+            return None if name == level else 0.3e-9
+        return find
+    with pytest.raises(sequential.NoPulse, match=f"no CLK-{level} pulse"):
+        sequential.pulse_pair(least("low"), least("high"), lambda low, high: True)
+    # the longest pulse is tried before the cell is found to have none
+    assert (level, sequential.LONGEST_PULSE_S) in asked
+
+
+def test_pair_that_writes_only_with_the_longest_other_level_starts_there():
+    asked = []
+
+    def least_low(high):
+        asked.append(high)
+        return 3e-9 if high >= 10e-9 else None
+
+    def least_high(low):
+        return 0.5e-9
+    assert sequential.pulse_pair(least_low, least_high, lambda low, high: True, start=2e-9,
+                                 longest=20e-9) == (3e-9, 0.5e-9)
+    assert asked == [2e-9, 20e-9]
 
 
 @pytest.mark.parametrize("transition, step", [(1e-9, 20e-12), (200e-12, 20e-12), (199e-12, 19.9e-12),
@@ -259,17 +362,59 @@ def level_at(wave, time):
     return float(np.interp(time, [t for t, _ in wave.points], [v for _, v in wave.points]))
 
 
-@pytest.mark.parametrize("level", [1, 0])
-@pytest.mark.parametrize("start", [None, "held"])
-def test_pulse_leaves_the_other_level_and_carries_d(level, start):
-    b = bench()
-    if start:
-        b.start = (1 - level, 1, 0)
-    stimulus = b.pulse_stimulus(level, 1, 0.031e-9, 0.3e-9)
-    assert level_at(stimulus.clock, stimulus.clock_start - 1e-12) == 1 - level
-    assert level_at(stimulus.clock, stimulus.clock_cross + 0.15e-9) == level
-    assert level_at(stimulus.clock, stimulus.stop) == 1 - level
-    assert level_at(stimulus.data, stimulus.clock_start) == 1
+class CycleSession:
+    """Answers a pulse-pair transient with each case's Q at its previous value, then at FINAL[case]."""
+
+    def __init__(self, finals, vdd=1.2, held=True):
+        self.finals, self.vdd, self.held = finals, vdd, held
+        self.alters = None
+
+    def transient(self, alters, step, stop, vectors):
+        self.alters, self.step = alters, step
+        time = np.linspace(0, stop, 4001)
+        waves = {"time": time}
+        for (previous, data), vector in zip(sequential.CYCLE_CASES, vectors):
+            start = previous if self.held else 0.5
+            waves[vector] = np.where(time < stop * 0.9, start, self.finals[(previous, data)]) * self.vdd
+        return waves
+
+
+def pair_bench(session):
+    job = SimpleNamespace(cell=acff(), kit=SimpleNamespace(grid=grid()), corner=SimpleNamespace(vdd=1.2))
+    return sequential.PairBench(job, session)
+
+
+def pwl_points(alter):
+    values = [float(v) for v in alter.split("[", 2)[2].strip(" ]").split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_pair_cycle_moves_d_before_clk_falls_and_lists_the_wrong_cases():
+    finals = {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 1}
+    session = CycleSession(finals)
+    assert pair_bench(session).wrong(0.4e-9, 0.2e-9, 0.05e-9) == [(1, 0)]
+    clock = sequential.Wave(1)
+    clock.points = [(t, v / 1.2) for t, v in pwl_points(session.alters[0])]
+    falls = crossings(clock)
+    assert falls[1] - falls[0] == pytest.approx(0.4e-9, abs=1e-12)
+    assert falls[2] - falls[1] == pytest.approx(0.2e-9, abs=1e-12)
+    moved = {}
+    for alter, case in zip(session.alters[1:], sequential.CYCLE_CASES):
+        points = pwl_points(alter)
+        moved[case] = points[-1][1] / 1.2
+        if case[0] != case[1]:
+            # D passes its threshold one lead before CLK falls
+            d = sequential.Wave(case[0])
+            d.points = [(t, v / 1.2) for t, v in points] + [(falls[-1], points[-1][1] / 1.2)]
+            assert crossings(d)[0] == pytest.approx(falls[0] - sequential.CYCLE_DATA_LEAD_S, abs=1e-12)
+    assert moved == {case: case[1] for case in sequential.CYCLE_CASES}
+    assert session.step == pytest.approx(0.02e-9)
+
+
+def test_pair_cycle_whose_case_lost_its_start_fails():
+    session = CycleSession({case: case[1] for case in sequential.CYCLE_CASES}, held=False)
+    with pytest.raises(sequential.FlopError, match="before the cycle"):
+        pair_bench(session).wrong(0.4e-9, 0.2e-9, 0.05e-9)
 
 
 @pytest.mark.parametrize("kind, edge, captured", [("setup", "rise", 1), ("setup", "fall", 0),
@@ -452,3 +597,91 @@ def test_flop_without_extracted_netlist_fails_unless_its_schematic_is_asked_for(
     with pytest.raises(run.RunError, match="no netlist"):
         run.characterise(None, acff_only, work, areas={"uguisu_acff_1": 50})
     assert run.netlist_path(ROOT, acff_only.cells[0], "schematic") == ROOT / "cells" / "uguisu_acff_1.spice"
+
+
+# a flip-flop without a pulse at a corner
+
+def planned(corner_name_without_pulse, failing=None):
+    """Jobs of the ACFF in which the pulse pair finds no pulse at one corner; FAILING names a part that fails."""
+    ran = []
+
+    def part_job(job, part):
+        ran.append((job.corner.name, part.name))
+        if part.kind == "pulse" and job.corner.name == corner_name_without_pulse:
+            raise sequential.NoPulse("no CLK-low pulse up to 20 ns writes every case")
+        if part.name == failing:
+            raise sequential.FlopError("the delay did not settle")
+        return sequential.FlopResult()
+
+    def jobs(kit_, corner, cell, netlist, work):
+        return [(part, part_job, SimpleNamespace(corner=corner), part) for part in sequential.jobs()]
+    return jobs, ran
+
+
+def test_flop_without_a_pulse_is_left_out_of_that_corner_alone(monkeypatch, work):
+    lib = config.read("signoff/uguisu.toml", ROOT)
+    acff_only = dataclasses.replace(lib, cells=tuple(c for c in lib.cells if c.name == "uguisu_acff_1"))
+    jobs, ran = planned("cold_1p08V_m40C")
+    monkeypatch.setattr(run, "_jobs", jobs)
+    monkeypatch.setattr(run, "netlist_path", lambda root, cell, source: ROOT / cell.schematic)
+    written = {}
+
+    def library_text(corner, grid, command, source, parts, missing=()):
+        written[corner.name] = ([cell.name for cell, *_ in parts], list(missing))
+        return ""
+    monkeypatch.setattr(run.library, "library_text", library_text)
+    notes = []
+    run.characterise(SimpleNamespace(grid=None), acff_only, ROOT, areas={}, notes=notes)
+    assert written["cold_1p08V_m40C"][0] == []
+    assert written["cold_1p08V_m40C"][1][0][0] == "uguisu_acff_1"
+    assert all(written[name][0] == ["uguisu_acff_1"] for name in written if name != "cold_1p08V_m40C")
+    # only the pulse pair ran at the corner where it found no pulse
+    assert [part for corner, part in ran if corner == "cold_1p08V_m40C"] == ["pulse_pair"]
+    assert any("left out of cold_1p08V_m40C" in note for note in notes)
+
+
+def test_another_part_that_fails_still_stops_the_run(monkeypatch):
+    lib = config.read("signoff/uguisu.toml", ROOT)
+    acff_only = dataclasses.replace(lib, cells=tuple(c for c in lib.cells if c.name == "uguisu_acff_1"))
+    jobs, _ = planned("cold_1p08V_m40C", failing="delay_rise")
+    monkeypatch.setattr(run, "_jobs", jobs)
+    monkeypatch.setattr(run, "netlist_path", lambda root, cell, source: ROOT / cell.schematic)
+    with pytest.raises(run.RunError, match="delay_rise"):
+        run.characterise(SimpleNamespace(grid=None), acff_only, ROOT, areas={})
+
+
+def test_liberty_of_a_corner_names_the_cell_it_leaves_out():
+    corner = SimpleNamespace(name="cold_1p08V_m40C", process="ss", vdd=1.08, temp=-40)
+    with pytest.raises(library.LibraryError, match="no cell"):
+        library.library_text(corner, grid(), "test", "extracted netlists", [],
+                             [("uguisu_acff_1", "no CLK-low pulse up to 20 ns writes every case")])
+
+
+# cost of a run
+
+def test_costs_are_summed_by_corner_and_cell_beyond_the_first_ledger(tmp_path):
+    corners = [SimpleNamespace(name="typ_1p20V_25C"), SimpleNamespace(name="cold_1p08V_m40C")]
+    cells = [SimpleNamespace(name="uguisu_acff_1")]
+    work = tmp_path.resolve()
+    before = {work / "typ_1p20V_25C/uguisu_acff_1/delay_rise": 5.0}
+    after = {work / "typ_1p20V_25C/uguisu_acff_1/delay_rise": 7.5,
+             work / "typ_1p20V_25C/uguisu_acff_1/pulse_pair": 1.5,
+             work / "cold_1p08V_m40C/uguisu_acff_1/pulse_pair_held": 0.25}
+    costs = run.cell_costs(before, after, tmp_path, corners, cells)
+    assert costs == {("typ_1p20V_25C", "uguisu_acff_1"): 4.0, ("cold_1p08V_m40C", "uguisu_acff_1"): 0.25}
+
+
+@pytest.mark.parametrize("folder", ["/elsewhere/typ_1p20V_25C/uguisu_acff_1/delay_rise",
+                                    "WORK/fast_1p32V_m40C/uguisu_acff_1/delay_rise"])
+def test_cost_of_a_folder_outside_the_run_fails(tmp_path, folder):
+    corners, cells = [SimpleNamespace(name="typ_1p20V_25C")], [SimpleNamespace(name="uguisu_acff_1")]
+    path = Path(folder.replace("WORK", str(tmp_path.resolve())))
+    with pytest.raises(run.RunError):
+        run.cell_costs({}, {path: 1.0}, tmp_path, corners, cells)
+
+
+def test_a_session_records_the_cpu_time_of_its_ngspice(work):
+    folder = work / "ledger"
+    with Session(folder, "* ledger\nv1 a 0 1\nr1 a 0 1k\n.end\n", kit.load("ihp-sg13g2")) as session:
+        session.operating_point(["v(a)"])
+    assert simulate.spent()[folder.resolve()] > 0

@@ -14,8 +14,8 @@ module uguisu_acff_1 (CLK, D, Q);
     (posedge CLK => (Q : D)) = (0.303097, 1.16049);
     $setuphold(posedge CLK, posedge D, 0.8375, -0.0796875);
     $setuphold(posedge CLK, negedge D, 0.359375, -0.0875);
-    $width(posedge CLK, 0.163813);
-    $width(negedge CLK, 0.429438);
+    $width(posedge CLK, 0.215845);
+    $width(negedge CLK, 0.569391);
   endspecify
 endmodule
 `endcelldefine

@@ -31,14 +31,14 @@ def main(argv=None):
 
     command = " ".join(["python -m uguisu.characterise", *argv])
     start = run.clock()
-    notes = []
+    notes, costs = [], {}
     try:
         lib = config.read(arguments.config, Path.cwd())
         texts = run.characterise(kit.load(lib.kit), lib, Path.cwd(),
                                  source="schematic" if arguments.schematic else "extracted",
                                  areas=dict(arguments.area), corners=arguments.corner,
                                  workers=arguments.workers, out=arguments.out, command=command, notes=notes,
-                                 schematic_cells=tuple(arguments.schematic_cell))
+                                 schematic_cells=tuple(arguments.schematic_cell), costs=costs)
     except run.FAILURES as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
@@ -48,6 +48,8 @@ def main(argv=None):
         print(f"characterise: note: {note}")
     for path in texts:
         print(f"wrote {path.relative_to(Path.cwd())}")
+    for (corner, cell), seconds in costs.items():
+        print(f"characterise: ngspice CPU {seconds:.1f} s, {cell} at {corner}")
     print(f"characterise: {len(texts)} corners, {len(lib.cells)} cells, wall {timing.wall_s:.1f} s, "
           f"CPU {timing.cpu_s:.1f} s, {timing.cores} cores")
     return 0

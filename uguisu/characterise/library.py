@@ -346,10 +346,15 @@ def header(writer, corner, grid, command, source):
         writer.close()
 
 
-def library_text(corner, grid, command, source, cells):
-    """CELLS holds (cell, event results, static result, area) for every cell of the library."""
+def library_text(corner, grid, command, source, cells, missing=()):
+    """CELLS holds (cell, event results, static result, area) for every cell that the corner's file holds;
+    MISSING holds (cell name, reason) for each cell of the library that it leaves out."""
+    if not cells:
+        raise LibraryError(f"{corner.name}: no cell is left to write")
     writer = liberty.Writer()
     header(writer, corner, grid, command, source)
+    for name, reason in missing:
+        writer.line(f"/* {name} is not in this file: {reason} */")
     for cell, results, static, area in cells:
         if cell.sequential:
             write_flop_cell(writer, cell, results, grid, area)

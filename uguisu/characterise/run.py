@@ -103,12 +103,13 @@ def described(lib, source, schematic_cells):
 
 
 def characterise(kit, lib, root, source="extracted", areas=None, corners=None, workers=MOST_WORKERS,
-                 work=WORK, out=None, command="python -m uguisu.characterise", notes=None, schematic_cells=()):
+                 work=WORK, out=None, command="python -m uguisu.characterise", notes=None, schematic_cells=(),
+                 costs=None):
     """Liberty text for every corner, by output path; nothing is written here.
 
     The paths are those of the configuration, or files of the same names in OUT. The cells named in
     SCHEMATIC_CELLS are simulated on their schematics whatever SOURCE is. What a bench saw but did not
-    judge is appended to NOTES.
+    judge is appended to NOTES, and COSTS, if given, receives the CPU seconds of ngspice by (corner, cell).
     """
     if not 1 <= workers <= MOST_WORKERS:
         raise RunError(f"{workers} workers asked for; this machine takes 1 to {MOST_WORKERS}")
@@ -130,21 +131,31 @@ def characterise(kit, lib, root, source="extracted", areas=None, corners=None, w
         for cell in lib.cells:
             for key, function, job, argument in _jobs(kit, corner, cell, netlists[cell.name], root / work):
                 plan.append((corner.name, cell.name, key, function, job, argument))
-    outcomes = {}
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [(c, n, k, pool.submit(f, j, a)) for c, n, k, f, j, a in plan]
-        for corner_name, cell_name, key, future in futures:
-            try:
-                outcome = future.result()
-            except FAILURES as error:
-                pool.shutdown(cancel_futures=True)
-                what = key if isinstance(key, str) else key.label()
-                raise RunError(f"{cell_name} at {corner_name}, {what}: {error}") from error
-            outcomes.setdefault((corner_name, cell_name), {})[key] = outcome
+    before = simulate.spent()
+    # a flip-flop's pulse pair decides whether it writes at the corner at all, so its other parts wait for it
+    first = [entry for entry in plan if not _waits(entry[2])]
+    outcomes = _outcomes(first, workers)
+    left_out = {}
+    for (corner_name, cell_name), found in outcomes.items():
+        for key, outcome in list(found.items()):
+            if isinstance(outcome, sequential.NoPulse):
+                left_out[(corner_name, cell_name)] = str(outcome)
+                del found[key]
+    second = [entry for entry in plan if _waits(entry[2]) and (entry[0], entry[1]) not in left_out]
+    for place, found in _outcomes(second, workers).items():
+        outcomes.setdefault(place, {}).update(found)
+    if costs is not None:
+        costs.update(cell_costs(before, simulate.spent(), root / work, chosen, lib.cells))
     texts = {}
     for corner in chosen:
-        parts = []
+        parts, missing = [], []
         for cell in lib.cells:
+            if (corner.name, cell.name) in left_out:
+                reason = left_out[(corner.name, cell.name)]
+                missing.append((cell.name, reason))
+                if notes is not None:
+                    notes.append(f"{cell.name} is left out of {corner.name}: {reason}")
+                continue
             found = outcomes[(corner.name, cell.name)]
             if cell.sequential:
                 whole = sequential.merged(found.values())
@@ -156,8 +167,53 @@ def characterise(kit, lib, root, source="extracted", areas=None, corners=None, w
             parts.append((cell, list(found.values()), static, cell_areas[cell.name]))
         path = root / out / Path(corner.lib).name if out else root / corner.lib
         texts[path] = library.library_text(corner, kit.grid, command, described(lib, source, schematic_cells),
-                                           parts)
+                                           parts, missing)
     return texts
+
+
+def cell_costs(before, after, work, corners, cells):
+    """CPU seconds spent between two ledgers of simulate.spent, by (corner, cell) of the run folders under
+    WORK; a folder of no corner and cell fails."""
+    costs = {(corner.name, cell.name): 0.0 for corner in corners for cell in cells}
+    work = Path(work).resolve()
+    for folder, seconds in after.items():
+        extra = seconds - before.get(folder, 0.0)
+        if extra <= 0:
+            continue
+        try:
+            corner_name, cell_name = folder.relative_to(work).parts[:2]
+        except ValueError:
+            raise RunError(f"ngspice ran in {folder}, outside {work}") from None
+        if (corner_name, cell_name) not in costs:
+            raise RunError(f"ngspice ran in {folder}, which belongs to no corner and cell of the run")
+        costs[(corner_name, cell_name)] += extra
+    return costs
+
+
+def _waits(key):
+    """Parts of a flip-flop other than its pulse pair."""
+    return isinstance(key, sequential.FlopJob) and key.kind != "pulse"
+
+
+def _outcomes(plan, workers):
+    """Results of the jobs of PLAN by (corner, cell) and key; a pulse pair that finds no pulse gives its
+    NoPulse, and every other failure stops the run."""
+    outcomes = {}
+    if not plan:
+        return outcomes
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [(c, n, k, pool.submit(f, j, a)) for c, n, k, f, j, a in plan]
+        for corner_name, cell_name, key, future in futures:
+            try:
+                outcome = future.result()
+            except sequential.NoPulse as error:
+                outcome = error
+            except FAILURES as error:
+                pool.shutdown(cancel_futures=True)
+                what = key if isinstance(key, str) else key.label()
+                raise RunError(f"{cell_name} at {corner_name}, {what}: {error}") from error
+            outcomes.setdefault((corner_name, cell_name), {})[key] = outcome
+    return outcomes
 
 
 def write(texts):

@@ -27,6 +27,17 @@ EXPANSIONS = 8
 # first brackets, before any neighbouring point has a result
 CONSTRAINT_SPAN_S = 0.1e-9
 PULSE_SPAN_S = 0.1e-9
+# first bracket of the common stretch of a pulse pair, 1 + PAIR_SPAN +- PAIR_SPAN; seven halvings leave
+# 0.4 % of it
+PAIR_SPAN = 0.25
+# the other level's pulse, beyond one CLK ramp, while each level's own least is searched
+START_PULSE_S = 2e-9
+# longest pulse of either level; a cell that no cycle of such pulses writes has no pulse at the corner
+LONGEST_PULSE_S = 20e-9
+# D passes its threshold this long before CLK falls into the cycle, and Q is judged this long after the
+# cycle's last edge, as in the write bench
+CYCLE_DATA_LEAD_S = 1e-9
+CYCLE_SETTLE_S = 3e-9
 
 # the cell's settling time after each preparing edge, and the gap between edges on one pin
 SETTLE_S = 2e-9
@@ -54,6 +65,10 @@ STEPS_PER_TRANSITION = 10
 
 class FlopError(RuntimeError):
     pass
+
+
+class NoPulse(FlopError):
+    """No cycle of pulses up to LONGEST_PULSE_S writes every case, so the cell has no pulse at the corner."""
 
 
 class Wave:
@@ -156,6 +171,70 @@ def snake(rows, columns):
         line = range(columns) if i % 2 == 0 else reversed(range(columns))
         order += [(i, j) for j in line]
     return order
+
+
+def cycle_wave(fall_cross, low, high, ramp, fall_share, rise_share):
+    """CLK from high through a low pulse of LOW and a high pulse of HIGH, falling again at the end.
+
+    Each edge is a straight ramp of RAMP that passes the input threshold at its crossing (FALL_SHARE and
+    RISE_SHARE are the parts of a falling and a rising ramp before it). Ramps that overlap meet in a peak,
+    so a pulse narrower than its ramp still passes the threshold at both ends.
+    """
+    if not (low > 0 and high > 0 and ramp > 0):
+        raise FlopError(f"a cycle of {low:.4g} s low and {high:.4g} s high with {ramp:.4g} s ramps has no width")
+    starts = (fall_cross - fall_share * ramp, fall_cross + low - rise_share * ramp,
+              fall_cross + low + high - fall_share * ramp)
+
+    def edge(start, rising, time):
+        part = min(max((time - start) / ramp, 0.0), 1.0)
+        return part if rising else 1.0 - part
+
+    def level(time):
+        low_pulse = max(edge(starts[0], False, time), edge(starts[1], True, time))
+        return min(low_pulse, edge(starts[2], False, time))
+
+    times = {0.0, *starts, *(start + ramp for start in starts)}
+    # where two ramps in flight cross each other
+    times.add((ramp + starts[0] + starts[1]) / 2)
+    times.add((ramp + starts[1] + starts[2]) / 2)
+    times = sorted(t for t in times if t >= 0)
+    points = [(t, level(t)) for t in times]
+    wave = Wave(1)
+    wave.points = points if points[0][0] == 0 else [(0.0, 1.0), *points]
+    return wave
+
+
+def pulse_pair(least_low, least_high, writes, start=START_PULSE_S, longest=LONGEST_PULSE_S):
+    """The least CLK-low and CLK-high pulses that write every case when applied together in one cycle.
+
+    LEAST_LOW(high) and LEAST_HIGH(low) give one level's least pulse with the other level fixed, or None
+    where nothing up to LONGEST writes, and WRITES(low, high) judges one cycle. Each level's own least is
+    found with the other level at START (at LONGEST where START writes nothing). Where that pair does not
+    write as one cycle, both are stretched by the least common factor that makes it write, so that neither
+    pulse is longer than the other needs; a search that holds one level and shortens the other ends at a
+    corner of the trade-off instead (a 1.73 ns low pulse beside a 0.167 ns high pulse at typ_1p20V_25C,
+    where 0.44 ns is the low pulse's own least).
+    """
+    least = {}
+    for name, search in (("low", least_low), ("high", least_high)):
+        found = search(start)
+        if found is None and start < longest:
+            found = search(longest)
+        if found is None:
+            raise NoPulse(f"no CLK-{name} pulse up to {longest / NS:g} ns writes every case, with the other "
+                          f"level held {longest / NS:g} ns")
+        least[name] = found
+    low, high = least["low"], least["high"]
+    if writes(low, high):
+        return low, high
+    try:
+        _, factor = bisect(lambda f: f > 1 and writes(f * low, f * high), 1 + PAIR_SPAN, PAIR_SPAN)
+    except FlopError as error:
+        raise FlopError(f"no common stretch of the low pulse {low / NS:.4g} ns and the high pulse "
+                        f"{high / NS:.4g} ns writes as one cycle: {error}") from None
+    if factor * max(low, high) > longest:
+        raise NoPulse(f"the pair writes only when stretched by {factor:.3g}, past {longest / NS:g} ns")
+    return factor * low, factor * high
 
 
 def flop_deck(title, kit, corner, netlist, cell, held=None):
@@ -417,50 +496,6 @@ class Bench:
             previous = ((i, j), least)
         return table
 
-    # pulse widths
-
-    def pulse_stimulus(self, level, captured, clock_ramp, width):
-        """A CLK pulse at LEVEL (1 high, 0 low) of WIDTH that must carry CAPTURED to Q."""
-        # a high pulse starts from CLK low, and a low pulse from CLK high
-        clock, data, earliest = self.reached(1 - level, captured, 1 - captured)
-        # shares of the excursion at which the leaving and the returning edge pass their thresholds
-        out_share, back_share = (self.share(0), 1 - self.share(1)) if level == 1 else (self.share(1), 1 - self.share(0))
-        cross = max(earliest + out_share * clock_ramp, clock.end + GAP_S + out_share * clock_ramp)
-        end = clock.pulse(cross, width, clock_ramp, out_share, back_share)
-        return Stimulus(clock, data, end + SETTLE_S, cross - out_share * clock_ramp, cross)
-
-    def least_pulse(self, level, captured, slew_ns, guess, span):
-        clock_ramp = self.ramp(slew_ns, "rise")
-
-        def passes(width):
-            if width <= 0:
-                return False
-            stimulus = self.pulse_stimulus(level, captured, clock_ramp, width)
-            waves = self.run(stimulus, self.grid.loads[0], BENCH_STEP_S)
-            self.check_start(waves, 1 - captured, stimulus.clock_start)
-            return abs(float(self.q(waves)[-1]) - captured * self.vdd) <= HELD_SHARE * self.vdd
-
-        try:
-            return bisect(passes, guess, span)[1]
-        except FlopError as error:
-            what = "high" if level else "low"
-            raise FlopError(f"CLK {what} pulse at {slew_ns} ns capturing {captured}: {error}") from None
-
-    def pulse_widths(self, level):
-        """Least CLK pulse at LEVEL that captures either value, by CLK transition."""
-        widths = {}
-        guess, span = None, PULSE_SPAN_S
-        for j, slew in enumerate(self.grid.constraint_slews):
-            ramp = self.ramp(slew, "rise")
-            if guess is None:
-                guess = ramp + PULSE_SPAN_S
-            else:
-                span = PULSE_SPAN_S / 2 + 0.3 * abs(ramp - self.ramp(self.grid.constraint_slews[j - 1], "rise"))
-            found = [self.least_pulse(level, captured, slew, guess, span) for captured in (1, 0)]
-            widths[j] = widest(found) / NS
-            guess = max(found)
-        return widths
-
     # leakage and pins
 
     def held_nodes(self, clock_level, data_level, stored):
@@ -529,6 +564,144 @@ class Bench:
         return self.energy(waves, start, stimulus.stop, self.state(0, 1 - stored, stored))
 
 
+# previous value and D of each instance of the pulse-pair deck, the cases of the write bench
+CYCLE_CASES = ((0, 0), (0, 1), (1, 0), (1, 1))
+
+
+def cycle_tag(previous, data):
+    return f"w{previous}{data}"
+
+
+def pair_deck(title, kit, corner, netlist, cell, held, load_pf):
+    """One instance for each case of CYCLE_CASES on one CLK, each starting at HELD[previous], the nets of the
+    cell holding its previous value with CLK high."""
+    clock, data, output = cell.clock, cell.next_state, cell.output
+    others = [p for p in cell.inputs if p not in (clock, data)]
+    if others:
+        raise FlopError(f"{cell.name}: the pulse-pair deck drives CLK and D only, not {' '.join(others)}")
+    vdd = corner.vdd
+    lines = [
+        f"* {title}",
+        f".lib {kit.models} {kit.sections[corner.process]}",
+        f".include {netlist.resolve()}",
+        f".temp {corner.temp:g}",
+        "",
+        f"{source('VDD', 'p')} {node('VDD', 'p')} 0 dc {vdd:.6g}",
+        f"{source(clock, 'p')} {node(clock, 'p')} 0 pwl(0 {vdd:.6g} 1 {vdd:.6g})",
+    ]
+    for previous, value in CYCLE_CASES:
+        tag = cycle_tag(previous, value)
+        nets = {clock: node(clock, "p"), "VDD": node("VDD", "p"), "VSS": "0"}
+        lines += ["", f"x{tag} {' '.join(nets.get(p, node(p, tag)) for p in cell.ports)} {cell.name}",
+                  f"{source(data, tag)} {node(data, tag)} 0 pwl(0 {previous * vdd:.6g} 1 {previous * vdd:.6g})",
+                  f"cload_{tag} {node(output, tag)} 0 {load_pf * PF:.6g}"]
+        lines += [f".nodeset v(x{tag}.{net})={level:.6g}" for net, level in sorted(held[previous].items())]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+class PairBench:
+    """Cycles of one CLK-low and one CLK-high pulse on the four instances of the pulse-pair deck."""
+
+    def __init__(self, job, session):
+        self.job = job
+        self.session = session
+        self.cell = job.cell
+        self.grid = job.kit.grid
+        self.vdd = job.corner.vdd
+        self.fast = runner.ramp_time(self.grid, self.grid.slews[0] * NS, "rise")
+        self.count = 0
+        self.vectors = [f"v({node(self.cell.output, cycle_tag(*case))})" for case in CYCLE_CASES]
+
+    def shares(self):
+        """Parts of a falling and of a rising ramp that lie before the input threshold."""
+        thresholds = self.grid.thresholds
+        return 1 - thresholds["input_threshold_pct_fall"] / 100, thresholds["input_threshold_pct_rise"] / 100
+
+    def wrong(self, low, high, clock_ramp):
+        """Cases that one cycle of LOW and HIGH leaves with Q not at D; a case that lost its start fails."""
+        fall_share, rise_share = self.shares()
+        fall_cross = runner.EDGE_START_S + CYCLE_DATA_LEAD_S + fall_share * clock_ramp
+        clock = cycle_wave(fall_cross, low, high, clock_ramp, fall_share, rise_share)
+        alters = [f"@{source(self.cell.clock, 'p')}[pwl] = {clock.pwl(self.vdd)}"]
+        for previous, data in CYCLE_CASES:
+            wave = Wave(previous)
+            if data != previous:
+                wave.edge(fall_cross - CYCLE_DATA_LEAD_S, self.fast, rise_share if data else fall_share)
+            alters.append(f"@{source(self.cell.next_state, cycle_tag(previous, data))}[pwl] = {wave.pwl(self.vdd)}")
+        stop = clock.end + CYCLE_SETTLE_S
+        step = min(BENCH_STEP_S, max(LEAST_STEP_S, min(low, high) / STEPS_PER_TRANSITION))
+        self.count += 1
+        waves = self.session.transient(alters, step, stop, self.vectors)
+        start = fall_cross - fall_share * clock_ramp
+        found = []
+        for (previous, data), vector in zip(CYCLE_CASES, self.vectors):
+            q = waves[vector]
+            before = float(np.interp(start, waves["time"], q))
+            if abs(before - previous * self.vdd) > HELD_SHARE * self.vdd:
+                raise FlopError(f"case {previous}{data} left Q at {before:.3g} V before the cycle, "
+                                f"not at {previous * self.vdd:.3g} V")
+            if abs(float(q[-1]) - data * self.vdd) > HELD_SHARE * self.vdd:
+                found.append((previous, data))
+        return found
+
+    def least(self, level, other, clock_ramp, guess, span):
+        """Least pulse at LEVEL ("low" or "high") with the other level at OTHER; None where not even
+        LONGEST_PULSE_S writes."""
+
+        def passes(width):
+            if width <= 0:
+                return False
+            low, high = (width, other) if level == "low" else (other, width)
+            return not self.wrong(low, high, clock_ramp)
+
+        try:
+            width = bisect(passes, guess, span)[1]
+        except FlopError:
+            if not passes(LONGEST_PULSE_S):
+                return None
+            raise
+        return width if width <= LONGEST_PULSE_S else None
+
+    def widths(self):
+        """The pulse pair at each CLK transition of the constraint grid, by (level, index), in ns."""
+        slews = self.grid.constraint_slews
+        found, latest, ramp_before = {}, None, None
+        for j, slew in enumerate(slews):
+            ramp = runner.ramp_time(self.grid, slew * NS, "rise")
+            if latest is None:
+                searched = {level: (ramp + PULSE_SPAN_S, PULSE_SPAN_S) for level in ("low", "high")}
+            else:
+                span = PULSE_SPAN_S / 2 + 0.3 * abs(ramp - ramp_before)
+                searched = {level: (latest[level], span) for level in ("low", "high")}
+            try:
+                low, high = pulse_pair(lambda high: self.least("low", high, ramp, *searched["low"]),
+                                       lambda low: self.least("high", low, ramp, *searched["high"]),
+                                       lambda low, high: not self.wrong(low, high, ramp),
+                                       start=START_PULSE_S + ramp)
+            except FlopError as error:
+                raise type(error)(f"CLK pulse pair at {slew} ns: {error}") from None
+            found[("low", j)], found[("high", j)] = low / NS, high / NS
+            latest, ramp_before = {"low": low, "high": high}, ramp
+        return found
+
+
+def pulse_job(job, title):
+    """The CLK pulse pair of a flip-flop at one corner, in a session of its own."""
+    cell = job.cell
+    with Session(job.folder.parent / f"{job.folder.name}_held", flop_deck(title, job.kit, job.corner, job.netlist,
+                                                                         cell), job.kit) as session:
+        bench = Bench(job, session)
+        held = {stored: bench.held_nodes(1, stored, stored) for stored in (0, 1)}
+        count = bench.count
+    deck = pair_deck(title, job.kit, job.corner, job.netlist, cell, held, job.kit.grid.loads[0])
+    with Session(job.folder, deck, job.kit) as session:
+        pair = PairBench(job, session)
+        result = FlopResult(pulse=pair.widths())
+        result.simulations = count + pair.count
+    return result
+
+
 def own_nets(vectors, instance):
     """Voltages of the nets of INSTANCE itself, by net name, from every vector of a transient.
 
@@ -567,12 +740,6 @@ def merged(results):
     return whole
 
 
-def widest(widths):
-    if not widths:
-        raise FlopError("no pulse width was measured")
-    return max(widths)
-
-
 @dataclass(frozen=True)
 class FlopJob:
     name: str
@@ -587,7 +754,7 @@ def jobs():
     """The parallel parts of one flip-flop at one corner."""
     found = [FlopJob(f"delay_{edge}", "delay", edge) for edge in ("rise", "fall")]
     found += [FlopJob(f"{kind}_{edge}", kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")]
-    found += [FlopJob(f"pulse_{level}", "pulse", level) for level in ("high", "low")]
+    found.append(FlopJob("pulse_pair", "pulse"))
     found.append(FlopJob("static", "static"))
     return found
 
@@ -598,6 +765,8 @@ def flop_job(job, part):
     if cell.next_state not in cell.inputs:
         raise FlopError(f"{cell.name}: next_state {cell.next_state!r} is not a single input")
     title = f"{cell.name} {part.name} at {job.corner.name}"
+    if part.kind == "pulse":
+        return pulse_job(job, title)
     result = FlopResult()
     start, held, count = start_state(part), None, 0
     if start is not None:
@@ -630,9 +799,6 @@ def flop_job(job, part):
         elif part.kind in ("setup", "hold"):
             table = bench.constraint(part.kind, part.edge, grid.loads[0])
             getattr(result, part.kind).update({(part.edge, *point): value for point, value in table.items()})
-        elif part.kind == "pulse":
-            widths = bench.pulse_widths(1 if part.edge == "high" else 0)
-            result.pulse.update({(part.edge, j): value for j, value in widths.items()})
         elif part.kind == "static":
             leakage(job, bench, result)
             pins(bench, result)

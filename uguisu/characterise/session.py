@@ -101,17 +101,14 @@ class Session:
         return {vector: float(waves[vector][0]) for vector in vectors}
 
     def close(self):
-        if self.process.poll() is None:
+        # the process is reaped only by simulate.reap, which records its CPU time
+        if self.process.returncode is None:
             try:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.close()
             except (BrokenPipeError, OSError):
                 pass
-            try:
-                self.process.wait(timeout=60)
-            except subprocess.TimeoutExpired:
-                self.process.kill()
-                self.process.wait()
+            simulate.reap(self.process, self.folder, simulate.QUIT_WAIT_S)
         self.log.close()
 
     def __enter__(self):

@@ -4,6 +4,8 @@ import os
 import re
 import shutil
 import subprocess
+import threading
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -18,6 +20,41 @@ FAILURES = re.compile(r"^\s*(error\b|.*\berror:|.*simulation interrupted|.*times
 
 class SimulationError(RuntimeError):
     pass
+
+
+# CPU seconds of every ngspice process, by run folder, for the cost record of a characterisation
+_spent = {}
+_spent_lock = threading.Lock()
+# a process that has been told to quit is killed when it has not ended after this long
+QUIT_WAIT_S = 60
+
+
+def spent():
+    """CPU seconds of the ngspice processes that have ended, by resolved run folder."""
+    with _spent_lock:
+        return dict(_spent)
+
+
+def reap(process, folder, wait_s=None):
+    """Wait for PROCESS, record its CPU time under FOLDER and return its exit status.
+
+    The process is reaped here with os.wait4, which also gives its resource use. Past WAIT_S it is killed.
+    """
+    deadline = None if wait_s is None else time.monotonic() + wait_s
+    while True:
+        pid, status, usage = os.wait4(process.pid, 0 if deadline is None else os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            process.kill()
+            deadline = None
+        else:
+            time.sleep(0.05)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    with _spent_lock:
+        key = Path(folder).resolve()
+        _spent[key] = _spent.get(key, 0.0) + usage.ru_utime + usage.ru_stime
+    return process.returncode
 
 
 def node(port, tag):
@@ -111,13 +148,15 @@ def run(folder, text, kit, points):
     if executable is None:
         raise SimulationError("ngspice is not on PATH")
     environment = {**os.environ, "PDK": kit.name, "PDK_ROOT": str(kit.root.parent), "OMP_NUM_THREADS": "1"}
-    result = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    process = subprocess.Popen([executable, "-b", "deck.sp"], cwd=folder, env=environment,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = process.stdout.read()
+    process.stdout.close()
+    returncode = reap(process, folder)
     (folder / "ngspice.log").write_text(log)
     failures = [line.strip() for line in log.splitlines() if FAILURES.match(line)]
-    if result.returncode != 0 or failures:
-        detail = failures[0] if failures else f"exit status {result.returncode}"
+    if returncode != 0 or failures:
+        detail = failures[0] if failures else f"exit status {returncode}"
         raise SimulationError(f"ngspice failed in {folder}: {detail}")
     missing = [p.file for p in points if not (folder / p.file).is_file()]
     if missing:

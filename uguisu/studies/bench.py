@@ -80,20 +80,65 @@ def states(name, q):
     return {node: value if q else 1 - value for node, value in cell_facts(name)["storage"].items()}
 
 
-def liberty_file(root, vdd):
-    """The library's Liberty file written at the supply VDD; skewed corners take the one of their supply."""
-    found = []
-    for path in sorted(Path(root).glob(LIBERTY)):
+def liberty_files(root, condition):
+    """The Liberty files whose figures hold at CONDITION: the corner's own file at its own point, else every
+    file of the library, because a design timed at every Liberty corner with one clock meets each of them."""
+    paths = sorted(Path(root).glob(LIBERTY))
+    if not paths:
+        raise BenchError(f"no Liberty file {LIBERTY} under {root}")
+    own = []
+    for path in paths:
         library = _library(path)
         try:
-            voltage = float(library.attribute("nom_voltage"))
+            name = library.attribute("default_operating_conditions")
+        except liberty.LibertyError as error:
+            raise BenchError(f"{path.name}: {error}") from None
+        if name != condition.corner:
+            continue
+        try:
+            voltage, temperature = (float(library.attribute(k)) for k in ("nom_voltage", "nom_temperature"))
         except (liberty.LibertyError, ValueError) as error:
             raise BenchError(f"{path.name}: {error}") from None
-        if abs(voltage - vdd) < 1e-6:
-            found.append(path)
-    if len(found) != 1:
-        raise BenchError(f"{len(found)} Liberty files under {root} are written at {vdd} V, not one")
-    return found[0]
+        if abs(voltage - condition.vdd) > 1e-6:
+            raise BenchError(f"{path.name} is written at {voltage} V, but {condition.corner} runs at {condition.vdd} V")
+        if abs(temperature - condition.temp) < 1e-6:
+            own.append(path)
+    if len(own) > 1:
+        raise BenchError(f"{len(own)} Liberty files are written for {condition.corner}, not one")
+    return own or paths
+
+
+def holds_cell(path, cell):
+    """Whether the Liberty file has a cell group CELL; two such groups are an error."""
+    count = len(_library(path).children("cell", cell))
+    if count > 1:
+        raise BenchError(f"{Path(path).name} has {count} cells {cell}")
+    return count == 1
+
+
+def cell_pulses(root, condition, cell):
+    """The CLK-low and CLK-high pulses that the library promises CELL at CONDITION, in s, and None with the
+    reason where a file that must hold them lacks the cell.
+
+    At a Liberty corner's own point these are that file's shortest pulses. Elsewhere they are the cell's
+    longest pulse of each level over every Liberty corner.
+    """
+    files = liberty_files(root, condition)
+    lacking = [path.name for path in files if not holds_cell(path, cell)]
+    if lacking:
+        return None, f"{', '.join(lacking)} states no pulse for {cell}"
+    found = [shortest_pulses(path, cell) for path in files]
+    return {level: max(pulses[level] for pulses in found) for level in ("low", "high")}, None
+
+
+def clock_transition(root, condition, cell):
+    """The CLK max_transition that the library allows CELL at CONDITION, in s, chosen as its pulses are
+    (the longest where several files hold), and None with the reason where a file lacks the cell."""
+    files = liberty_files(root, condition)
+    lacking = [path.name for path in files if not holds_cell(path, cell)]
+    if lacking:
+        return None, f"{', '.join(lacking)} states no CLK max_transition for {cell}"
+    return max(clock_max_transition(path, cell) for path in files), None
 
 
 def _library(path):

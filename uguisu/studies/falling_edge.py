@@ -67,22 +67,38 @@ def races(cell, condition, transition, folder, kit_facts=None):
     return sum(disturbed(bench.vector(table, f"v(q_{tag})"), stored, condition.vdd) for tag, stored in tags)
 
 
-def measure(cell, condition, root, folder):
-    transition = bench.clock_max_transition(bench.liberty_file(root, condition.vdd), cell)
-    return {"race_failures": races(cell, condition, transition, folder),
-            "clock_transition_ps": transition / PS}
+def measure(cells, condition, root, folder):
+    """Races of every cell at its CLK max_transition; race_failures, their sum, is left out when a cell has
+    no max_transition at this point, and the reasons are returned."""
+    figures, reasons, total = {}, [], 0
+    for cell in cells:
+        transition, reason = bench.clock_transition(root, condition, cell)
+        if transition is None:
+            reasons.append(reason)
+            continue
+        prefix = bench.cell_facts(cell)["figure"]
+        count = races(cell, condition, transition, Path(folder) / cell)
+        figures[f"{prefix}_race_failures"] = count
+        figures[f"{prefix}_clock_transition_ps"] = transition / PS
+        total += count
+    if not reasons:
+        figures["race_failures"] = total
+    return figures, reasons
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m uguisu.studies.falling_edge", description=__doc__)
-    parser.add_argument("cell")
+    parser.add_argument("cells", nargs="+", metavar="cell")
     arguments = parser.parse_args(argv)
     try:
         condition = bench.condition()
-        figures = measure(arguments.cell, condition, Path.cwd(), condition.folder / "falling_edge")
+        figures, reasons = measure(arguments.cells, condition, Path.cwd(), condition.folder / "falling_edge")
     except bench.BenchError as error:
         print(f"falling_edge: {error}", file=sys.stderr)
         return 1
+    for reason in reasons:
+        print(f"falling_edge: no race_failures at {condition.corner}, {condition.temp:g} C: {reason}",
+              file=sys.stderr)
     bench.report(figures)
     return 0
 

@@ -100,39 +100,49 @@ def least_pulse(writes, shortest):
 
 
 def measure(cell, condition, root, folder):
+    """Figures of CELL, named by its figure prefix; without a promised pulse, only the least-pulse search
+    is printed, and the reason is returned."""
     kit_facts = bench.kit()
     ramp = bench.fastest_ramp(kit_facts.grid, "rise")
-    pulses = bench.shortest_pulses(bench.liberty_file(root, condition.vdd), cell)
-    folder = Path(folder)
+    prefix = bench.cell_facts(cell)["figure"]
+    pulses, reason = bench.cell_pulses(root, condition, cell)
+    folder = Path(folder) / cell
     runs = iter(range(10 ** 6))
 
     def attempt(cycle):
         return failures(cell, condition, cycle, folder / f"run{next(runs):03d}", ramp, kit_facts)
 
-    figures = {f"{bench.cell_facts(cell)['figure']}_failures": len(attempt(Cycle(pulses["low"], pulses["high"])))}
+    figures = {}
+    if pulses is not None:
+        figures[f"{prefix}_failures"] = len(attempt(Cycle(pulses["low"], pulses["high"])))
+        figures[f"{prefix}_liberty_low_pulse_ps"] = pulses["low"] / PS
+        figures[f"{prefix}_liberty_high_pulse_ps"] = pulses["high"] / PS
     longest = PULSE_GRID_S[-1] * NS
     low = least_pulse(lambda pulse: not attempt(Cycle(pulse, longest)), ramp)
     high = least_pulse(lambda pulse: not attempt(Cycle(longest if low is None else 2 * low, pulse)), ramp)
-    figures["liberty_low_pulse_ps"] = pulses["low"] / PS
-    figures["liberty_high_pulse_ps"] = pulses["high"] / PS
-    figures["low_pulse_found"] = int(low is not None)
-    figures["high_pulse_found"] = int(high is not None)
+    figures[f"{prefix}_low_pulse_found"] = int(low is not None)
+    figures[f"{prefix}_high_pulse_found"] = int(high is not None)
     if low is not None:
-        figures["least_low_pulse_ps"] = low / PS
+        figures[f"{prefix}_least_low_pulse_ps"] = low / PS
     if high is not None:
-        figures["least_high_pulse_ps"] = high / PS
-    if low is not None and high is not None:
-        figures["least_pulse_ps"] = max(low, high) / PS
-    return figures
+        figures[f"{prefix}_least_high_pulse_ps"] = high / PS
+    return figures, reason
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m uguisu.studies.write", description=__doc__)
-    parser.add_argument("cell")
+    parser.add_argument("cells", nargs="+", metavar="cell")
     arguments = parser.parse_args(argv)
+    figures = {}
     try:
         condition = bench.condition()
-        figures = measure(arguments.cell, condition, Path.cwd(), condition.folder / "write")
+        for cell in arguments.cells:
+            found, reason = measure(cell, condition, Path.cwd(), condition.folder / "write")
+            # a cell without a promised pulse leaves its failures unprinted, so that its row fails alone
+            if reason:
+                print(f"write: {cell} has no pulse at {condition.corner}, {condition.temp:g} C: {reason}",
+                      file=sys.stderr)
+            figures.update(found)
     except bench.BenchError as error:
         print(f"write: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,23 @@
+library (uguisu_bench_case) {
+  nom_voltage : 1.08;
+  nom_temperature : -40;
+  default_operating_conditions : cold_1p08V_m40C;
+  cell (uguisu_acff_1) {
+    pin (CLK) {
+      direction : input;
+      max_transition : 0.5;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ("0.2, 0.5, 1.1, 2.2");
+        }
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ("0.9, 1.6, 2.3, 3.6");
+        }
+      }
+    }
+  }
+}

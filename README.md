@@ -4,7 +4,7 @@ uguisu is a radiation-hardened flip-flop library and shuttle test-structure set 
 
 ## State
 
-Three cells are built: uguisu_half_c_1, uguisu_clocked_half_c_1 and the unhardened flip-flop uguisu_acff_1. Each has a hand-written schematic, a layout generated from the kit's SG13_dev PCells on CoreSite, LEF written from the GDS, Liberty at the kit's three corners characterised on the netlists of `signoff extract` (CLK to Q, setup, hold and pulse widths for the flip-flop), and Verilog written from the Liberty. The ACFF is judged by the write, hold-margin and falling-edge benches in signoff/uguisu.toml and signoff/uguisu_skew.toml. shuttle_core holds both ring oscillators, ACFF and sg13g2_dfrbp_1 shift chains and a synchronous ACFF divider, placed and routed by OpenROAD-flow-scripts. The DICE ACFF, synchronisers, reset cells, strike studies and the die are not built yet. signoff/pending lists every unmet item with its reason, among them the ACFF's writes at the shortest Liberty pulses and at -40 C and its area.
+Three cells are built: uguisu_half_c_1, uguisu_clocked_half_c_1 and the unhardened flip-flop uguisu_acff_1. Each has a hand-written schematic, a layout generated from the kit's SG13_dev PCells on CoreSite, LEF written from the GDS, Liberty characterised on the netlists of `signoff extract` (CLK to Q, setup, hold and pulse widths for the flip-flop), and Verilog written from the Liberty. Liberty is written at the kit's three corners and at the cold slow corner cold_1p08V_m40C (ss, 1.08 V, -40 C), which the kit lacks and the ACFF family needs. The ACFF does not write at that corner yet, so lib/uguisu_cold_1p08V_m40C.lib holds the two Half-C cells only and says why in a comment. A flip-flop's two min_pulse_width tables are a pair: one CLK cycle made of both writes every case of the write bench. The ACFF is judged by the write, hold-margin and falling-edge benches in signoff/uguisu.toml and signoff/uguisu_skew.toml. shuttle_core holds both ring oscillators, ACFF and sg13g2_dfrbp_1 shift chains and a synchronous ACFF divider, placed and routed by OpenROAD-flow-scripts. The DICE ACFF, synchronisers, reset cells, strike studies and the die are not built yet. signoff/pending lists every unmet item with its reason, among them the ACFF at the cold corner and its area.
 
 ## Commands
 
@@ -44,10 +44,11 @@ On a fresh machine:
 | characterisation, both cells at three corners | 36.2 s wall, 103.5 CPU-s | the same run |
 | uguisu_acff_1 area | 101.606 um2 (26.88 x 3.78 um, 1.93 times sg13g2_dfrbp_1) | `make`, LEF of 2026-12-23 |
 | uguisu_acff_1, CLK to Q rising and falling | 0.303 ns and 1.160 ns at 0.0966 ns CLK transition and 23.4 fF | lib/uguisu_typ_1p20V_25C.lib, characterised on the extracted netlist on 2026-12-23 |
-| uguisu_acff_1, shortest CLK-high and CLK-low pulses in Liberty | 0.164 ns and 0.429 ns (typ), 0.276 ns and 0.794 ns (slow) | the same run |
+| uguisu_acff_1, shortest CLK-high and CLK-low pulses in Liberty, safe as a pair | 0.216 ns and 0.569 ns (typ), 0.392 ns and 1.063 ns (slow), 0.116 ns and 0.267 ns (fast); none at cold_1p08V_m40C, where no CLK-low pulse up to 20 ns writes | `python -m uguisu.characterise --out build/lib` of 2026-12-23, 07:20 UTC |
+| uguisu_acff_1, write failures at those pulses | 0 of 4 cases at typ, slow and fast | write bench in `signoff run signoff/uguisu.toml` of 2026-12-23, 07:33 UTC |
 | uguisu_acff_1, CLK max_transition | 0.5 ns, a quarter of the least racing CLK fall on the extracted netlist (2.0 ns, ff, 1.32 V, 125 C) | reports/acff_sizing_extracted.md |
 | uguisu_acff_1, least CLK-low pulse that writes every case | 0.26 ns (tt, 125 C) to 5.1 ns (fs, -40 C); none up to 20 ns at ss and -40 C | write bench in `signoff run signoff/uguisu.toml` and `signoff run signoff/uguisu_skew.toml` of 2026-12-23 |
 | uguisu_acff_1, least hold margin | 303 mV (fs, 1.08 V, 125 C) | hold_margin bench in `signoff run signoff/uguisu_skew.toml` of 2026-12-23 |
-| characterisation, three cells at three corners | 428.9 s wall, 1203.4 CPU-s, 3 workers, beside other runs | `python -m uguisu.characterise --out build/lib` of 2026-12-23, reports/ci_budget.md |
+| characterisation, three cells at four corners | 709.5 s wall, 1777.1 CPU-s, 3 workers | `python -m uguisu.characterise --out build/lib` of 2026-12-23, 07:20 UTC, reports/ci_budget.md |
 
-Every drawn check (drc, abutment, lvs, pex, lef, original), the model checks (logic, liberty, arcs) and rebuilt pass for all three cells in `signoff run signoff/uguisu.toml`. The routed check passes: shuttle_core with both ACFF chains and the divider is clean in the kit's DRC and matches in LVS (`signoff run signoff/uguisu.toml` of 2026-12-23).
+Every drawn check (drc, abutment, lvs, pex, lef, original) and rebuilt pass for all three cells in `signoff run signoff/uguisu.toml`, and the model checks (logic, liberty, arcs) pass for every cell and corner except the ACFF at cold_1p08V_m40C, which stands in signoff/pending. The routed check passes: shuttle_core with both ACFF chains and the divider is clean in the kit's DRC and matches in LVS (`signoff run signoff/uguisu.toml` of 2026-12-23).

@@ -81,3 +81,25 @@ These steps were timed on 2026-12-23 on the same shared 8-core machine, with the
 | the skewed corners, the same benches at six points (03:00) | `signoff run signoff/uguisu_skew.toml` | 59 s (spec group 58 s) |
 
 The write bench takes most of each spec group, because its least-pulse searches run about 25 transients at each point. The ACFF sizing study (`python -m uguisu.studies.acff_sizing`) is not part of CI. With 4 workers it took 3 min 59 s on the schematic and 7 min 49 s on the extracted netlist of the 70-site layout; with 3 workers, beside the characterisation, it took 11 min 44 s on the extracted netlist of the 56-site layout (03:00).
+
+## Characterisation at four corners, with the pulse pair
+
+This run was measured on 2026-12-23 between 07:37 and 07:48 UTC on the same 8-core machine, with no other job of this session beside it (load average 0.1 at its end). It characterised the three cells on their `signoff extract` netlists at the four Liberty corners, with 3 workers, and wrote the four files that are committed under lib/ (byte for byte the same as an earlier run of the same code at 07:20).
+
+    .venv/bin/python -m uguisu.characterise --out build/lib
+
+The characteriser records the CPU time of every ngspice process that it starts (from `os.wait4` as it reaps the process) and sums it by corner and cell. Its own Python adds about 20 CPU-seconds to the total.
+
+| cell | typ_1p20V_25C | slow_1p08V_125C | cold_1p08V_m40C | fast_1p32V_m40C | total |
+|---|---|---|---|---|---|
+| uguisu_half_c_1 | 5.1 s | 4.7 s | 4.6 s | 4.0 s | 18.4 s |
+| uguisu_clocked_half_c_1 | 22.7 s | 27.6 s | 24.2 s | 22.4 s | 96.9 s |
+| uguisu_acff_1 | 440.6 s | 467.6 s | 66.9 s | 375.4 s | 1350.5 s |
+| all three | 468.4 s | 499.9 s | 95.7 s | 401.8 s | 1465.8 s |
+
+| figure | value |
+|---|---|
+| wall time | 604.7 s |
+| CPU time, the characteriser and its ngspice runs | 1486.6 s (24.8 CPU-minutes) |
+
+At cold_1p08V_m40C the ACFF's pulse pair finds no CLK-low pulse up to 20 ns that writes every case, so its other parts are not run there and its 66.9 s are the pulse search alone. At the other corners the pulse pair search runs about 130 four-instance transients a corner (200 to 280 s of wall time in trial runs of the search alone between 07:05 and 07:20), which makes the ACFF's cost per corner about the same as before, although the two single-level pulse jobs are gone. The budget of uguisu: architecture (section 5) is about 20 CPU-seconds a corner for a 22-device flip-flop, so the ACFF is still about 20 times over it.
