@@ -82,7 +82,7 @@ Every measured run starts from a known stored value. The delay, setup and hold r
 
 A setup or hold point passes when Q reaches the captured value's 50 % threshold no more than 10 % later than with D settled long before (with a least push-out of 2 ps), and ends within 10 % of VDD of its rail. The setup time is the least offset of the D edge before the CLK edge that passes, and the hold time is the least offset of D's return edge after it. Setup and hold are measured with the grid's least load. A rise_constraint belongs to the D edge that rises, so setup captures a 1 and hold keeps a 0 in it. The two ``min_pulse_width`` tables are found together, so that one CLK cycle made of both pulses writes. The cycle is the write bench's (see Storage-cell benches): four copies of the cell on one CLK, one for each previous value and D, start in their held states with CLK high, D passes its threshold 1 ns before CLK falls, CLK stays low for the low pulse and high for the high pulse, and every Q must end within 10 % of VDD of the rail of D 3 ns after CLK falls again. Pulses are measured between the 50 % points of their ramps, and ramps that overlap meet in a peak, so a pulse narrower than its ramp is a triangle that still passes 50 %.
 
-At each CLK transition, each level's own least pulse is found first, with the other level held 2 ns beyond one CLK ramp (or 20 ns where that writes nothing). Where the two least pulses do not write as one cycle, both are stretched by the least common factor that makes the cycle write, found by bisection to 0.4 %. The factor is common to both levels because signoff's pulse check requires the cell to be disturbed 30 % short of each stated pulse, which a pulse more than 1 / 0.7 = 1.43 times its own least can never show. A search that holds one level at its least and lengthens the other instead ends at a corner of the trade-off. In a run at typ_1p20V_25C it gave a 1.73 ns low pulse beside a 0.167 ns high pulse, where 0.44 ns was the low pulse's own least.
+At each CLK transition, each level's own least pulse is found first, with the other level held 2 ns beyond one CLK ramp (or 20 ns where that writes nothing). Where the two least pulses do not write as one cycle, both are stretched by the least common factor that makes the cycle write, found by bisection to 0.4 %. The factor is common to both levels because signoff's pulse check requires the cell to be disturbed 30 % short of each stated pulse, which a pulse more than 1 / 0.7 = 1.43 times its own least can never show. A search that holds one level at its least and lengthens the other instead ends at a corner of the trade-off. In a run at typ_1p20V_25C it gave a 1.73 ns low pulse beside a 0.167 ns high pulse, where 0.44 ns was the low pulse's own least. No entry of a pulse table is written below the entry of the next faster CLK transition, because a reader that takes the least entry or interpolates would otherwise apply the shorter pulse with a faster edge. In a slow_1p08V_125C run the pair gave 1.447 ns low at 18.6 ps and 1.375 ns at 0.516 ns, and a cycle of 1.375 ns low with the fastest edge left one of the four write cases unwritten.
 
 Setup and hold runs take time steps of at most 10 ps, the other flip-flop runs at most 20 ps, and a delay point at most a tenth of the output transition that its neighbour gave, but never less than 2 ps (ngspice stopped with a time step too small at a 1 ps limit). Near the 10 % push-out, 1 ps of CLK to Q moves the offset by about 10 ps. In a schematic-level run at typ_1p20V_25C, the setup of D rising at 18.6 ps transitions was 484 ps with 20 ps steps and 497 ps with 10 ps and 5 ps steps.
 

@@ -145,7 +145,7 @@ Cases of the third review
      - not built yet, the DICE ACFF is built to a stated envelope (library:study:dice_acff_envelope)
    * - R13
      - The ACFF cannot write within a pulse characterised at 125 C when it is cold, and the two shortest Liberty pulses did not write as one cycle.
-     - the cold slow corner cold_1p08V_m40C is characterised, and the two pulses of each corner are found as a pair (Characterisation). The ACFF has no pulse at that corner until it is sized on its measured front (uguisu:liberty:uguisu_acff_1/cold_1p08V_m40C/present)
+     - the cold slow corner cold_1p08V_m40C is characterised, and the two pulses of each corner are found as a pair (Characterisation). The ACFF is sized on its measured front (ACFF sizing, below) and writes every case at the pulses of all four Liberty corners and at every point of signoff/uguisu_skew.toml
    * - U3
      - The write rows at tt and ff took pulses from a temperature with no Liberty.
      - at a Liberty corner's own point the write bench takes that file's pulses, and elsewhere the cell's longest pulse of each level over every Liberty file (Storage-cell benches), tested in tests/test_benches.py
@@ -156,15 +156,54 @@ Cases of the third review
 ACFF sizing
 -----------
 
-The ACFF (rows S3, R11 and T5) was sized by schematic-level runs over tt, ss, ff, sf and fs at -40 C and 125 C, each at its corner's supply. Two figures decided the sizes. The first is the contention strength of each latch element, the current of its chosen side over that of the other side with the output held at half the supply and both sides' gates on. It must exceed 1 in both AC states, because the same elements become the Half-C-elements of the DICE ACFF, where each must resolve contention the same way whatever D is. The second is the least CLK pulse of the write bench.
+The ACFF is sized on the front that the third review measured (row R13). Its first sizing kept every latch element on its chosen side in both AC states, as the DICE ACFF's Half-C-elements must, and paid for it with a long master feedback NMOS and 8.8 um of CLK gate. That cell needed a CLK-low pulse of 7.9 ns at ss and -40 C on the schematic, and no pulse up to 20 ns wrote its extracted netlist there, so it had no pulse in the cold Liberty. The DICE ACFF now has a sizing of its own (row R12), and the ACFF is the unhardened comparison, so its feedback elements no longer keep their side in the AC state that opposes the write. The master feedback element leans to NMOS with D = 1 (contention strength 0.04 to 0.06), and the slave feedback element is near balance with M = 0 (0.65 to 1.09), while both forward elements keep a strong lean (at least 11.3 to PMOS in the master and 50 to NMOS in the slave). The figures are in reports/acff_sizing.md (schematic) and reports/acff_sizing_extracted.md (extracted netlist).
 
-The master's PMOS pass writes a 0 only down to about half the supply at ss and -40 C, so the pull-up that fights it (the feedback PMOS in series with the AC pair, in the state D = 1 where only the long device conducts) must be weak. The master must also lean to PMOS in that same state, so its whole pull-down path must be weaker still, and an NMOS of a given width and length is several times stronger than a PMOS. The cheapest lever is a long master feedback NMOS, and its length is paid for in cell width. Exploratory schematic runs outside the repository (random draws of widths from 0.15 to 5 um and long lengths up to 8 um) found no sizing that kept both leans and wrote at ss and -40 C within 2 ns, and sizings that wrote there faster gave up the PMOS lean of the master feedback element with D = 1. Those were rejected, because they rely on a feedback element that changes side with D.
+The search started from the review's front (3.59 um of CLK gate), with the slave feedback PMOS widened from 0.175 to 0.18 um, because a dogbone narrower than 0.30 um must lie on the 10 nm grid. It moved the passes, the forward devices that set the trip points and the weak devices that fight each write, each towards a faster write by a factor of up to 1.6, with the CLK gate held to 4.5 um (``python -m uguisu.studies.acff_front --count 11 --seed 17 --workers 4`` of 2026-12-23, 08:33 UTC). Each candidate is laid out by the generator, extracted by ``signoff extract`` and scored by its least CLK-low and CLK-high pulses at ss and fs, 1.08 V, -40 C against the aims of 3 ns and 1 ns. The score is the greatest share of an aim, so a score of 1 or less meets both. The search was stopped at 09:01, after 28 minutes, because each layout took 2 to 15 minutes and two of the first three candidates found no routing. Candidate c04 had been laid out by then, and it was evaluated by the same function (``acff_front.evaluate``) from 09:05 to 09:11. Candidates c05 to c11 were not finished.
 
-With the chosen sizes every element leans the right way at every condition (least strength 1.22, master feedback with D = 1 at fs and -40 C), and every write passes within 0.63 ns at 125 C, but the master needs a CLK-low pulse of 7.9 ns at ss and 2.7 ns at fs, both at -40 C (reports/acff_sizing.md).
+.. list-table:: Candidates of the front search, on their extracted netlists
+   :header-rows: 1
+   :widths: 12 20 20 12 12 24
 
-On the extracted netlist of the generated layout (31 fF of wiring), the same study finds no CLK-low pulse up to 20 ns that writes the master at ss and -40 C, and 5.1 ns at fs and -40 C (reports/acff_sizing_extracted.md). The write bench in the sign-off runs judges one cycle of both Liberty pulses. With each pulse measured alone, with the other clock level held long, that cycle left 1 or 2 of the 4 cases unwritten at every point. The characteriser now finds the two pulses as a pair (Characterisation, Method), and the cycle writes every case at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (``signoff run signoff/uguisu.toml`` of 2026-12-23, 07:33 UTC). At cold_1p08V_m40C no CLK-low pulse up to 20 ns writes the extracted cell, so it has no pulse there, and its write, falling-edge and model items at that corner stay pending with that figure.
+   * - candidate
+     - ss, -40 C, low / high (ns)
+     - fs, -40 C, low / high (ns)
+     - CLK gate (um)
+     - width (um)
+     - score
+   * - c04
+     - 3.78 / 1.48
+     - 1.99 / 0.32
+     - 4.27
+     - 34.56
+     - 1.48
+   * - c01
+     - 4.02 / 1.73
+     - 2.16 / 0.36
+     - 4.27
+     - 53.28
+     - 1.73
+   * - start
+     - 4.44 / 1.79
+     - 2.33 / 0.35
+     - 3.59
+     - 30.72
+     - 1.79
+   * - c02
+     - no layout
+     - no layout
+     - 4.22
+     -
+     - none, no routing with gaps up to 5 um
+   * - c03
+     - no layout
+     - no layout
+     - 4.16
+     -
+     - none, no routing with gaps up to 5 um
 
-Every AC pair is a data-gated device beside an always-on long device of the same kind, so a held node rests at its rail (row T5). The least hold margin on the schematic was 288 mV at fs and 125 C (``signoff sim signoff/uguisu_skew.toml hold_margin --schematic``).
+c04 ranks first and is the sizing of cells/uguisu_acff_1.spice. It misses both aims at ss and -40 C, by 26 % on the CLK-low pulse and 48 % on the CLK-high pulse. The CLK-high pulse there waits for the master's forward element to regenerate M from its degraded level after CLK rises, so the stronger slave devices of c01 and c04 shorten it little. On its schematic c04 meets both aims (2.42 ns and 0.84 ns at ss and -40 C, reports/acff_sizing.md), so the wiring that the layout adds is what the aims are missed by.
+
+Every AC pair is a data-gated device beside an always-on long device of the same kind, so a held node rests at its rail (row T5).
 
 .. list-table:: ACFF device sizes (cells/uguisu_acff_1.spice)
    :header-rows: 1
@@ -175,52 +214,52 @@ Every AC pair is a data-gated device beside an always-on long device of the same
      - L (um)
      - role
    * - XDP, XDN
-     - 1.12, 0.74
-     - 0.13
+     - 0.67, 1.57
+     - 0.17, 0.13
      - input inverter
    * - XMP
-     - 4.8
+     - 2.875
      - 0.13
      - master pass (PMOS)
    * - XMFP, XMFN
-     - 4.0, 0.15
-     - 0.13
+     - 9.615, 0.15
+     - 0.2, 0.13
      - master forward inverter, trip point high
    * - XMBP, XMBN
-     - 1.4, 0.15
-     - 0.13, 4.0
-     - master feedback, long NMOS so that the PMOS side wins in both AC states
+     - 1.25, 0.37
+     - 0.265, 1.7
+     - master feedback
    * - XMUD, XMUW
-     - 0.6, 0.15
-     - 0.13, 0.6
-     - master pull-up AC pair (gate D, always on)
+     - 0.48, 0.15
+     - 0.145, 4.68
+     - master pull-up AC pair (gate D, always on); the long device fights the write of 0
    * - XMDD, XMDW
      - 0.15, 0.15
-     - 0.13, 0.36
+     - 0.13, 0.47
      - master pull-down AC pair (gate D, always on)
    * - XSP
-     - 4.0
+     - 1.395
      - 0.13
      - slave pass (NMOS)
    * - XSFP, XSFN
-     - 0.15, 3.6
-     - 0.4, 0.13
+     - 0.15, 4.345
+     - 0.18, 0.19
      - slave forward inverter, trip point low
    * - XSBP, XSBN
-     - 0.15, 0.4
-     - 2.0, 0.13
-     - slave feedback, long PMOS so that the NMOS side wins in both AC states
+     - 0.18, 0.485
+     - 1.6, 0.2
+     - slave feedback
    * - XSUD, XSUW
-     - 0.15, 0.15
-     - 0.13, 0.9
+     - 0.22, 0.15
+     - 0.145, 0.93
      - slave pull-up AC pair (gate M, always on)
    * - XSDD, XSDW
-     - 1.2, 0.15
-     - 0.13, 3.3
-     - slave pull-down AC pair (gate M, always on), long device weak against the slave pass
+     - 2.0, 0.15
+     - 0.13, 6.505
+     - slave pull-down AC pair (gate M, always on); the long device fights the write of 1
    * - XOP, XON
-     - 1.12, 0.74
-     - 0.13
+     - 0.72, 0.94
+     - 0.175, 0.14
      - output inverter
 
-The figures of every condition are in reports/acff_sizing.md, written by ``python -m uguisu.studies.acff_sizing``.
+The figures of every condition are in reports/acff_sizing.md and reports/acff_sizing_extracted.md, written by ``python -m uguisu.studies.acff_sizing``.

@@ -8,7 +8,7 @@ import pytest
 from uguisu.cells import uguisu_acff_1 as acff
 from uguisu.cells.router import M1, M2, RouteError, Router
 from uguisu.cells.rows import ACTIV_SPACE, FoldError, chain, fold, stack, unit
-from uguisu.netlist import NetlistError, Transistor, micrometres, read_subcircuits, transistors
+from uguisu.netlist import DEVICE_MODELS, NetlistError, Transistor, micrometres, read_subcircuits, transistors
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -23,10 +23,50 @@ def device(name, w, l=0.13, kind="nmos", drain="Y", gate="A", source="VSS"):
 
 
 def test_sizes_are_read_from_the_schematic():
-    found = {t.name: t for t in transistors(read_subcircuits((ROOT / "cells/uguisu_acff_1.spice").read_text()), acff.NAME)}
+    text = (ROOT / "cells/uguisu_acff_1.spice").read_text()
+    found = {t.name: t for t in transistors(read_subcircuits(text), acff.NAME)}
     assert len(found) == 22
-    assert (found["XMBN"].w, found["XMBN"].l) == (0.15, 4.0)
+    line = next(line for line in text.splitlines() if line.startswith("XMBN "))
+    assert (found["XMBN"].w, found["XMBN"].l) == tuple(float(v) for v in re.findall(r"\b[wl]=([0-9.]+)u", line))
     assert found["XMP"].kind == "pmos" and (found["XMP"].drain, found["XMP"].gate, found["XMP"].source) == ("DN", "CLK", "M")
+
+
+def grouped_widths(devices):
+    """Summed width of the devices that share a kind, gate, bulk, length and pair of diffusion nets."""
+    widths = {}
+    for d in devices:
+        key = (d.model, d.gate.lower(), d.body.lower(), frozenset((d.drain.lower(), d.source.lower())), round(d.l, 3))
+        widths[key] = widths.get(key, 0.0) + d.w
+    return widths
+
+
+def extracted_transistors(text):
+    ports, lines = read_subcircuits(text)[acff.NAME]
+    kept = [words for words in lines if len([w for w in words if "=" not in w]) == 6 and words[5] in DEVICE_MODELS]
+    return transistors({acff.NAME: (ports, kept)}, acff.NAME)
+
+
+def test_extracted_sizes_equal_the_schematic_device_by_device():
+    schematic = transistors(read_subcircuits((ROOT / "cells/uguisu_acff_1.spice").read_text()), acff.NAME)
+    # the netlist of `signoff extract`, which `make` writes before the tests run; without it the test fails
+    extracted = extracted_transistors((ROOT / "build/extracted/uguisu_acff_1.spice").read_text())
+    wanted, found = grouped_widths(schematic), grouped_widths(extracted)
+    assert set(found) == set(wanted)
+    for key, width in wanted.items():
+        assert found[key] == pytest.approx(width, rel=0.01), key
+
+
+def test_a_changed_finger_breaks_the_size_comparison():
+    text = (ROOT / "cells/uguisu_acff_1.spice").read_text()
+    schematic = transistors(read_subcircuits(text), acff.NAME)
+    bigger = [Transistor(d.name, d.model, d.drain, d.gate, d.source, d.body, d.w * (1.02 if d.name == "XMP" else 1), d.l)
+              for d in schematic]
+    longer = [Transistor(d.name, d.model, d.drain, d.gate, d.source, d.body, d.w, d.l + (0.01 if d.name == "XSDW" else 0))
+              for d in schematic]
+    wanted = grouped_widths(schematic)
+    assert grouped_widths(bigger)[next(k for k in wanted if k[1] == "clk" and k[0].endswith("pmos"))] != \
+        pytest.approx(wanted[next(k for k in wanted if k[1] == "clk" and k[0].endswith("pmos"))], rel=0.01)
+    assert set(grouped_widths(longer)) != set(wanted)
 
 
 @pytest.mark.parametrize("text, value", [("130.00n", 0.13), ("1.12u", 1.12), ("4e-6", 4.0), ("6.0U", 6.0)])

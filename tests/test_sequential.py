@@ -685,3 +685,12 @@ def test_a_session_records_the_cpu_time_of_its_ngspice(work):
     with Session(folder, "* ledger\nv1 a 0 1\nr1 a 0 1k\n.end\n", kit.load("ihp-sg13g2")) as session:
         session.operating_point(["v(a)"])
     assert simulate.spent()[folder.resolve()] > 0
+
+
+@pytest.mark.parametrize("low", [[1.447, 1.375, 2.2, 3.6], [1.0, 1.375, 2.2, 3.6]])
+def test_a_pulse_table_never_falls_with_a_slower_edge(low):
+    widths = {("low", j): v for j, v in enumerate(low)}
+    widths.update({("high", j): v for j, v in enumerate([0.45, 0.99, 0.9, 2.9])})
+    raised = sequential.rising_tables(widths, 4)
+    assert [raised[("low", j)] for j in range(4)] == [low[0], max(low[:2]), 2.2, 3.6]
+    assert [raised[("high", j)] for j in range(4)] == [0.45, 0.99, 0.99, 2.9]

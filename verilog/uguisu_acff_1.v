@@ -11,11 +11,11 @@ module uguisu_acff_1 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.303097, 1.16049);
-    $setuphold(posedge CLK, posedge D, 0.8375, -0.0796875);
-    $setuphold(posedge CLK, negedge D, 0.359375, -0.0875);
-    $width(posedge CLK, 0.215845);
-    $width(negedge CLK, 0.569391);
+    (posedge CLK => (Q : D)) = (0.432209, 0.694762);
+    $setuphold(posedge CLK, posedge D, 0.678125, -0.05625);
+    $setuphold(posedge CLK, negedge D, 1.08125, -0.36875);
+    $width(posedge CLK, 0.268547);
+    $width(negedge CLK, 0.960832);
   endspecify
 endmodule
 `endcelldefine

@@ -683,7 +683,22 @@ class PairBench:
                 raise type(error)(f"CLK pulse pair at {slew} ns: {error}") from None
             found[("low", j)], found[("high", j)] = low / NS, high / NS
             latest, ramp_before = {"low": low, "high": high}, ramp
-        return found
+        return rising_tables(found, len(slews))
+
+
+def rising_tables(widths, count):
+    """Pulse widths by (level, index) with no entry below the entry of a faster CLK transition.
+
+    A table that falls with a slower edge would let a reader that takes its least entry, or interpolates,
+    apply that shorter pulse with a faster edge, which the pair found at the faster edge does not allow (a
+    slow_1p08V_125C run gave 1.447 ns low at 18.6 ps and 1.375 ns at 0.516 ns, and one of the four write
+    cases failed at 1.375 ns with the fastest edge).
+    """
+    raised = dict(widths)
+    for level in ("low", "high"):
+        for j in range(1, count):
+            raised[(level, j)] = max(raised[(level, j)], raised[(level, j - 1)])
+    return raised
 
 
 def pulse_job(job, title):

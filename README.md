@@ -4,7 +4,7 @@ uguisu is a radiation-hardened flip-flop library and shuttle test-structure set 
 
 ## State
 
-Three cells are built: uguisu_half_c_1, uguisu_clocked_half_c_1 and the unhardened flip-flop uguisu_acff_1. Each has a hand-written schematic, a layout generated from the kit's SG13_dev PCells on CoreSite, LEF written from the GDS, Liberty characterised on the netlists of `signoff extract` (CLK to Q, setup, hold and pulse widths for the flip-flop), and Verilog written from the Liberty. Liberty is written at the kit's three corners and at the cold slow corner cold_1p08V_m40C (ss, 1.08 V, -40 C), which the kit lacks and the ACFF family needs. The ACFF does not write at that corner yet, so lib/uguisu_cold_1p08V_m40C.lib holds the two Half-C cells only and says why in a comment. A flip-flop's two min_pulse_width tables are a pair: one CLK cycle made of both writes every case of the write bench. The ACFF is judged by the write, hold-margin and falling-edge benches in signoff/uguisu.toml and signoff/uguisu_skew.toml. shuttle_core holds both ring oscillators, ACFF and sg13g2_dfrbp_1 shift chains and a synchronous ACFF divider, placed and routed by OpenROAD-flow-scripts. The DICE ACFF, synchronisers, reset cells, strike studies and the die are not built yet. signoff/pending lists every unmet item with its reason, among them the ACFF at the cold corner and its area.
+Three cells are built: uguisu_half_c_1, uguisu_clocked_half_c_1 and the unhardened flip-flop uguisu_acff_1. Each has a hand-written schematic, a layout generated from the kit's SG13_dev PCells on CoreSite, LEF written from the GDS, Liberty characterised on the netlists of `signoff extract` (CLK to Q, setup, hold and pulse widths for the flip-flop), and Verilog written from the Liberty. Liberty is written at the kit's three corners and at the cold slow corner cold_1p08V_m40C (ss, 1.08 V, -40 C), which the kit lacks and the ACFF family needs. The ACFF is sized on the front that writes at that corner, with a CLK-low pulse of about 4 ns there. A flip-flop's two min_pulse_width tables are a pair: one CLK cycle made of both writes every case of the write bench. The ACFF is judged by the write, hold-margin and falling-edge benches in signoff/uguisu.toml and signoff/uguisu_skew.toml. shuttle_core holds both ring oscillators, ACFF and sg13g2_dfrbp_1 shift chains and a synchronous ACFF divider, placed and routed by OpenROAD-flow-scripts. The DICE ACFF, synchronisers, reset cells, strike studies and the die are not built yet. signoff/pending lists every unmet item with its reason, among them the ACFF's area.
 
 ## Commands
 
@@ -42,13 +42,13 @@ On a fresh machine:
 | uguisu_half_c_1, A falling to Y rising (enable) | 0.114 ns at 0.0966 ns input transition and 23.4 fF | characterisation at typ_1p20V_25C, the run recorded in reports/ci_budget.md |
 | uguisu_half_c_1, B rising to Y falling (enable) | 0.101 ns at the same point | the same run |
 | characterisation, both cells at three corners | 36.2 s wall, 103.5 CPU-s | the same run |
-| uguisu_acff_1 area | 101.606 um2 (26.88 x 3.78 um, 1.93 times sg13g2_dfrbp_1) | `make`, LEF of 2026-12-23 |
-| uguisu_acff_1, CLK to Q rising and falling | 0.303 ns and 1.160 ns at 0.0966 ns CLK transition and 23.4 fF | lib/uguisu_typ_1p20V_25C.lib, characterised on the extracted netlist on 2026-12-23 |
-| uguisu_acff_1, shortest CLK-high and CLK-low pulses in Liberty, safe as a pair | 0.216 ns and 0.569 ns (typ), 0.392 ns and 1.063 ns (slow), 0.116 ns and 0.267 ns (fast); none at cold_1p08V_m40C, where no CLK-low pulse up to 20 ns writes | `python -m uguisu.characterise --out build/lib` of 2026-12-23, 07:20 UTC |
-| uguisu_acff_1, write failures at those pulses | 0 of 4 cases at typ, slow and fast | write bench in `signoff run signoff/uguisu.toml` of 2026-12-23, 07:33 UTC |
-| uguisu_acff_1, CLK max_transition | 0.5 ns, a quarter of the least racing CLK fall on the extracted netlist (2.0 ns, ff, 1.32 V, 125 C) | reports/acff_sizing_extracted.md |
-| uguisu_acff_1, least CLK-low pulse that writes every case | 0.26 ns (tt, 125 C) to 5.1 ns (fs, -40 C); none up to 20 ns at ss and -40 C | write bench in `signoff run signoff/uguisu.toml` and `signoff run signoff/uguisu_skew.toml` of 2026-12-23 |
-| uguisu_acff_1, least hold margin | 303 mV (fs, 1.08 V, 125 C) | hold_margin bench in `signoff run signoff/uguisu_skew.toml` of 2026-12-23 |
-| characterisation, three cells at four corners | 709.5 s wall, 1777.1 CPU-s, 3 workers | `python -m uguisu.characterise --out build/lib` of 2026-12-23, 07:20 UTC, reports/ci_budget.md |
+| uguisu_acff_1 area | 130.637 um2 (34.56 x 3.78 um, 2.48 times sg13g2_dfrbp_1) | `make`, LEF of 2026-12-23, 09:12 UTC |
+| uguisu_acff_1, CLK to Q rising and falling | 0.432 ns and 0.695 ns at 0.0966 ns CLK transition and 23.4 fF | lib/uguisu_typ_1p20V_25C.lib, `python -m uguisu.characterise --out build/lib` of 2026-12-23, 09:14 UTC |
+| uguisu_acff_1, shortest CLK-high and CLK-low pulses in Liberty, safe as a pair | 0.269 ns and 0.961 ns (typ), 0.446 ns and 1.375 ns (slow), 1.550 ns and 4.078 ns (cold), 0.184 ns and 0.662 ns (fast) | the same run |
+| uguisu_acff_1, write failures at those pulses | 0 of 4 cases at all four Liberty corners and at the eight points of signoff/uguisu_skew.toml | write bench in `signoff run signoff/uguisu.toml` and `signoff run signoff/uguisu_skew.toml` of 2026-12-23, SIGNOFF_RUN |
+| uguisu_acff_1, CLK max_transition | 0.5 ns; the least racing CLK fall on the extracted netlist is 5.0 ns (ff, 1.32 V, 125 C), and none up to 5 ns races elsewhere | reports/acff_sizing_extracted.md |
+| uguisu_acff_1, least CLK-low and CLK-high pulses that write every case | 0.42 ns and 0.12 ns (ff, -40 C) to 3.78 ns and 1.48 ns (ss, -40 C), on the extracted netlist | reports/acff_sizing_extracted.md, `python -m uguisu.studies.acff_sizing` of 2026-12-23, 09:14 UTC |
+| uguisu_acff_1, least hold margin | 274 mV (fs, 1.08 V, 125 C) | hold_margin bench in `signoff run signoff/uguisu_skew.toml` of 2026-12-23, SIGNOFF_RUN |
+| characterisation, three cells at four corners | 1102.1 s wall, 2265.2 CPU-s, 3 workers, beside two sizing studies | `python -m uguisu.characterise --out build/lib` of 2026-12-23, 09:14 UTC, reports/ci_budget.md |
 
-Every drawn check (drc, abutment, lvs, pex, lef, original) and rebuilt pass for all three cells in `signoff run signoff/uguisu.toml`, and the model checks (logic, liberty, arcs) pass for every cell and corner except the ACFF at cold_1p08V_m40C, which stands in signoff/pending. The routed check passes: shuttle_core with both ACFF chains and the divider is clean in the kit's DRC and matches in LVS (`signoff run signoff/uguisu.toml` of 2026-12-23).
+Every drawn check (drc, abutment, lvs, pex, lef, original) and rebuilt pass for all three cells in `signoff run signoff/uguisu.toml`, and so do the model checks (logic, liberty, arcs) at all four corners. The routed check passes: shuttle_core with both ACFF chains and the divider is clean in the kit's DRC and matches in LVS (`signoff run signoff/uguisu.toml` of 2026-12-23).

@@ -103,3 +103,23 @@ The characteriser records the CPU time of every ngspice process that it starts (
 | CPU time, the characteriser and its ngspice runs | 1486.6 s (24.8 CPU-minutes) |
 
 At cold_1p08V_m40C the ACFF's pulse pair finds no CLK-low pulse up to 20 ns that writes every case, so its other parts are not run there and its 66.9 s are the pulse search alone. At the other corners the pulse pair search runs about 130 four-instance transients a corner (200 to 280 s of wall time in trial runs of the search alone between 07:05 and 07:20), which makes the ACFF's cost per corner about the same as before, although the two single-level pulse jobs are gone. The budget of uguisu: architecture (section 5) is about 20 CPU-seconds a corner for a 22-device flip-flop, so the ACFF is still about 20 times over it.
+
+## Characterisation at four corners, ACFF on its front
+
+This run was measured on 2026-12-23 between 09:14 and 09:33 UTC on the same 8-core machine, with the ACFF at its front sizing (cells/uguisu_acff_1.spice, candidate c04 of the front search) and the two ACFF sizing studies running beside it with 2 and 3 workers, so its wall time is longer than it would be alone. It wrote the four files committed under lib/.
+
+    .venv/bin/python -m uguisu.characterise --out build/lib
+
+| cell | typ_1p20V_25C | slow_1p08V_125C | cold_1p08V_m40C | fast_1p32V_m40C | total |
+|---|---|---|---|---|---|
+| uguisu_half_c_1 | 4.0 s | 4.2 s | 4.5 s | 3.9 s | 16.6 s |
+| uguisu_clocked_half_c_1 | 22.3 s | 23.1 s | 23.6 s | 22.2 s | 91.2 s |
+| uguisu_acff_1 | 430.1 s | 451.0 s | 826.1 s | 425.5 s | 2132.7 s |
+| all three | 456.4 s | 478.3 s | 854.2 s | 451.6 s | 2240.5 s |
+
+| figure | value |
+|---|---|
+| wall time | 1102.1 s |
+| CPU time, the characteriser and its ngspice runs | 2265.2 s (37.8 CPU-minutes) |
+
+The ACFF now writes at cold_1p08V_m40C, and its cold corner costs about twice each other corner, because its pulses there are 1.5 to 6.3 ns long and every transient of the pulse pair, setup and hold searches grows with them. Characterisation of the library so far is 37.8 CPU-minutes against the 30 CPU-minutes that uguisu: architecture (section 5) allows the whole library of ten cells.
