@@ -86,16 +86,20 @@ def test_write_verdict_against_a_plain_deck(work, low, captured):
     assert (q > 1.08) is captured and (q < 0.12) is not captured
 
 
-@pytest.mark.parametrize("transition, racing", [(2.5e-9, True), (0.25e-9, False)])
-def test_race_verdict_against_a_plain_deck(work, transition, racing):
+# the first sizing raced from a 2.5 ns CLK fall with D falling 40 % into it; the front sizing (candidate c04)
+# races at 5 ns where D falls as CLK starts to fall, and not where D falls 40 % into it
+@pytest.mark.parametrize("transition, share, racing", [(5e-9, 0.0, True), (2.5e-9, 0.4, False),
+                                                       (0.25e-9, 0.4, False)])
+def test_race_verdict_against_a_plain_deck(work, transition, share, racing):
     cond, kit_facts = condition(work / "bench", "ff", 1.32, 125)
     found = falling_edge.races(CELL, cond, transition, work / "bench/run", kit_facts)
     assert (found > 0) is racing
 
-    # Q stored 1; D falls when the slowly falling CLK passes 60 % of the supply, while both passes conduct
+    # Q stored 1; D falls when the slowly falling CLK is SHARE of the way down its ramp, while both passes
+    # conduct
     ramp = bench.ramp_time(kit_facts.grid, transition, "fall")
     start = 1e-9
-    toggle = start + 0.4 * ramp
+    toggle = start + share * ramp
     end = start + ramp + 3e-9
     text = "\n".join([
         "* falling-edge race, Q stored 1 and D falling during the CLK fall",

@@ -408,13 +408,63 @@ def test_pair_cycle_moves_d_before_clk_falls_and_lists_the_wrong_cases():
             d.points = [(t, v / 1.2) for t, v in points] + [(falls[-1], points[-1][1] / 1.2)]
             assert crossings(d)[0] == pytest.approx(falls[0] - sequential.CYCLE_DATA_LEAD_S, abs=1e-12)
     assert moved == {case: case[1] for case in sequential.CYCLE_CASES}
-    assert session.step == pytest.approx(0.02e-9)
+    assert session.step == pytest.approx(0.01e-9)
 
 
 def test_pair_cycle_whose_case_lost_its_start_fails():
     session = CycleSession({case: case[1] for case in sequential.CYCLE_CASES}, held=False)
     with pytest.raises(sequential.FlopError, match="before the cycle"):
         pair_bench(session).wrong(0.4e-9, 0.2e-9, 0.05e-9)
+
+
+class TimedCycleSession:
+    """Answers a pulse-pair transient with each moving case's Q stepping to D a set time after the CLK rise,
+    read from the CLK wave of the alter; a case whose time is None keeps its previous value."""
+
+    def __init__(self, after, vdd=1.2):
+        self.after, self.vdd = after, vdd
+
+    def transient(self, alters, step, stop, vectors):
+        clock = sequential.Wave(1)
+        clock.points = [(t, v / self.vdd) for t, v in pwl_points(alters[0])]
+        rise = crossings(clock)[1]
+        time = np.linspace(0, stop, 40001)
+        waves = {"time": time}
+        for (previous, data), vector in zip(sequential.CYCLE_CASES, vectors):
+            delay = self.after.get((previous, data), 0.0)
+            final = previous if delay is None else data
+            waves[vector] = np.where(time < rise + (delay or 0.0), previous, final) * self.vdd
+        return waves
+
+
+# CLK to Q of the two moving cases in a cycle of long pulses, unequal
+NOMINAL = {(0, 0): 0.0, (0, 1): 200e-12, (1, 0): 400e-12, (1, 1): 0.0}
+
+
+def test_pair_delays_are_measured_from_the_clk_rise():
+    found = pair_bench(TimedCycleSession({(0, 1): 200e-12, (1, 0): 400e-12})).delays(2e-9, 2e-9, 0.05e-9)
+    assert found[(0, 1)] == pytest.approx(200e-12, abs=2e-12)
+    assert found[(1, 0)] == pytest.approx(400e-12, abs=2e-12)
+    assert found[(0, 0)] == found[(1, 1)] == 0.0
+
+
+@pytest.mark.parametrize("slow", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("share, wrong", [(1.09, False), (1.11, True)])
+def test_pair_case_pushed_out_past_its_own_nominal_is_wrong(slow, share, wrong):
+    # each case is judged against its own nominal, whichever of the two is the longer
+    after = dict(NOMINAL)
+    after[slow] = NOMINAL[slow] * share
+    found = pair_bench(TimedCycleSession(after)).wrong(0.4e-9, 0.2e-9, 0.05e-9, NOMINAL)
+    assert found == ([slow] if wrong else [])
+
+
+def test_pair_case_that_never_moves_is_wrong_and_fails_the_nominal():
+    after = dict(NOMINAL)
+    after[(1, 0)] = None
+    b = pair_bench(TimedCycleSession(after))
+    assert b.wrong(0.4e-9, 0.2e-9, 0.05e-9, NOMINAL) == [(1, 0)]
+    with pytest.raises(sequential.NoPulse, match="case 10"):
+        b.delays(20e-9, 20e-9, 0.05e-9)
 
 
 @pytest.mark.parametrize("kind, edge, captured", [("setup", "rise", 1), ("setup", "fall", 0),

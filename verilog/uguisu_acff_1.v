@@ -11,11 +11,11 @@ module uguisu_acff_1 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.432209, 0.694762);
-    $setuphold(posedge CLK, posedge D, 0.678125, -0.05625);
-    $setuphold(posedge CLK, negedge D, 1.08125, -0.36875);
-    $width(posedge CLK, 0.268547);
-    $width(negedge CLK, 0.960832);
+    (posedge CLK => (Q : D)) = (0.446872, 0.732342);
+    $setuphold(posedge CLK, posedge D, 0.59375, -0.0484375);
+    $setuphold(posedge CLK, negedge D, 1.125, -0.428125);
+    $width(posedge CLK, 0.277066);
+    $width(negedge CLK, 1.1715);
   endspecify
 endmodule
 `endcelldefine

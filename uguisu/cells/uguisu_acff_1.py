@@ -36,16 +36,20 @@ SLACKS = (0.5, 1.0, 2.0, 3.0, 5.0)
 
 # Sections from left to right, each an NMOS and a PMOS part that start together. A part is a list of blocks, and a
 # block is a chain of devices on one diffusion or a stack of dogbone chains, the lower one under the upper ones.
+# The master's pass and the slave's pass meet in the middle, the input inverter beside them on the pass's
+# diffusion, so that CLK is a short net: spread across the cell it was 8.3 fF of wiring beside 4.3 um of gate.
 SECTIONS = [
-    ([["XDN"]], [["XDP"]]),
     ([{"lower": ["XMDW", "XSDW"], "upper": [["XMBN", "XMDD"]]}, ["XMFN"]],
-     [["XMP"], ["XMBP", "XMUD"], ["XMUW"], ["XMFP"]]),
-    ([["XSDD", "XSBN", "XSP"], ["XSFN"]], [["XSUW", "XSUD", "XSBP"], ["XSFP"]]),
+     [["XMBP", "XMUD"], ["XMUW"], ["XMFP"]]),
+    ([["XDN"]], [["XDP", "XMP"]]),
+    ([["XSP", "XSBN", "XSDD"], ["XSFN"]], [["XSUW", "XSUD", "XSBP"], ["XSFP"]]),
     ([["XON"]], [["XOP"]]),
 ]
 
 # pins: a gate pad or a drain column placed on a routing-grid crossing
 PINS = {"D": ("XDN", "gate"), "CLK": ("XSP", "gate"), "Q": ("XON", "drain")}
+# a unit whose gate pad is placed on the routing grid as a pin's is, so that it shares the pin's pad
+SHARES_PIN_PAD = {"XDP": "XDN"}
 PAD_PIN_Y = 5 * tech.TRACK_Y
 PIN_KEEPOUT = (0.355, 0.31)
 PIN_LANDING = (0.145, 0.10)
@@ -159,6 +163,7 @@ def placed(schematic=SCHEMATIC, slack=0.0):
         raise ValueError(f"{NAME}: the floorplan places {sorted(listed)}, the schematic has {sorted(units)}")
 
     snaps = {device: what for device, what in PINS.values()}
+    snaps.update({name: snaps[pinned] for name, pinned in SHARES_PIN_PAD.items()})
     gates = {device for device, what in PINS.values() if what == "gate"}
     extra = {}
     for attempt in range(40):

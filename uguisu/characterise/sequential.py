@@ -618,8 +618,28 @@ class PairBench:
         thresholds = self.grid.thresholds
         return 1 - thresholds["input_threshold_pct_fall"] / 100, thresholds["input_threshold_pct_rise"] / 100
 
-    def wrong(self, low, high, clock_ramp):
-        """Cases that one cycle of LOW and HIGH leaves with Q not at D; a case that lost its start fails."""
+    def wrong(self, low, high, clock_ramp, nominal=None):
+        """Cases that one cycle of LOW and HIGH leaves with Q not at D; a case that lost its start fails.
+
+        With NOMINAL, {case: CLK to Q} of a cycle of long pulses, a case whose Q moves is also wrong where it
+        reaches its threshold later after the CLK rise than that delay pushed out by PUSH_OUT, as a setup or
+        hold offset is judged: a pair at the bare edge of writing leaves a latch near its trip point, and
+        whether it settles within the judged time then turns on the time step (a slow_1p08V_125C pair that
+        wrote at 20 ps steps left Q at 1.07 V of 1.08 V at 2 ps and 1 ps).
+        """
+        return [case for case, delay in self.judged(low, high, clock_ramp, nominal).items() if delay is None]
+
+    def delays(self, low, high, clock_ramp):
+        """{case: CLK to Q} of the cases whose Q moves in one cycle; a case that is wrong fails."""
+        found = self.judged(low, high, clock_ramp, None)
+        wrong = [case for case, delay in found.items() if delay is None]
+        if wrong:
+            raise NoPulse(f"a cycle of {low / NS:g} ns low and {high / NS:g} ns high leaves case "
+                          f"{''.join(map(str, wrong[0]))} with Q not at D")
+        return found
+
+    def judged(self, low, high, clock_ramp, nominal):
+        """{case: CLK to Q, 0 for a case whose Q stays, None for a wrong case} of one cycle."""
         fall_share, rise_share = self.shares()
         fall_cross = runner.EDGE_START_S + CYCLE_DATA_LEAD_S + fall_share * clock_ramp
         clock = cycle_wave(fall_cross, low, high, clock_ramp, fall_share, rise_share)
@@ -630,11 +650,12 @@ class PairBench:
                 wave.edge(fall_cross - CYCLE_DATA_LEAD_S, self.fast, rise_share if data else fall_share)
             alters.append(f"@{source(self.cell.next_state, cycle_tag(previous, data))}[pwl] = {wave.pwl(self.vdd)}")
         stop = clock.end + CYCLE_SETTLE_S
-        step = min(BENCH_STEP_S, max(LEAST_STEP_S, min(low, high) / STEPS_PER_TRANSITION))
+        step = min(CONSTRAINT_STEP_S, max(LEAST_STEP_S, min(low, high) / STEPS_PER_TRANSITION))
         self.count += 1
         waves = self.session.transient(alters, step, stop, self.vectors)
         start = fall_cross - fall_share * clock_ramp
-        found = []
+        rise_cross = fall_cross + low
+        found = {}
         for (previous, data), vector in zip(CYCLE_CASES, self.vectors):
             q = waves[vector]
             before = float(np.interp(start, waves["time"], q))
@@ -642,10 +663,25 @@ class PairBench:
                 raise FlopError(f"case {previous}{data} left Q at {before:.3g} V before the cycle, "
                                 f"not at {previous * self.vdd:.3g} V")
             if abs(float(q[-1]) - data * self.vdd) > HELD_SHARE * self.vdd:
-                found.append((previous, data))
+                found[(previous, data)] = None
+                continue
+            if data == previous:
+                found[(previous, data)] = 0.0
+                continue
+            direction = "rise" if data else "fall"
+            threshold = self.grid.thresholds[f"output_threshold_pct_{direction}"] / 100 * self.vdd
+            try:
+                delay = measure.crossing(waves["time"], q, threshold, direction, after=start) - rise_cross
+            except measure.MeasureError:
+                raise FlopError(f"case {previous}{data} ends at D but its Q never passed the threshold") from None
+            if nominal is not None:
+                limit = nominal[(previous, data)]
+                if delay > limit + max(PUSH_OUT * abs(limit), LEAST_PUSH_OUT_S):
+                    delay = None
+            found[(previous, data)] = delay
         return found
 
-    def least(self, level, other, clock_ramp, guess, span):
+    def least(self, level, other, clock_ramp, guess, span, nominal=None):
         """Least pulse at LEVEL ("low" or "high") with the other level at OTHER; None where not even
         LONGEST_PULSE_S writes."""
 
@@ -653,7 +689,7 @@ class PairBench:
             if width <= 0:
                 return False
             low, high = (width, other) if level == "low" else (other, width)
-            return not self.wrong(low, high, clock_ramp)
+            return not self.wrong(low, high, clock_ramp, nominal)
 
         try:
             width = bisect(passes, guess, span)[1]
@@ -675,9 +711,11 @@ class PairBench:
                 span = PULSE_SPAN_S / 2 + 0.3 * abs(ramp - ramp_before)
                 searched = {level: (latest[level], span) for level in ("low", "high")}
             try:
-                low, high = pulse_pair(lambda high: self.least("low", high, ramp, *searched["low"]),
-                                       lambda low: self.least("high", low, ramp, *searched["high"]),
-                                       lambda low, high: not self.wrong(low, high, ramp),
+                # CLK to Q of a cycle of the longest pulses, which the pair may push out by PUSH_OUT
+                nominal = self.delays(LONGEST_PULSE_S, LONGEST_PULSE_S, ramp)
+                low, high = pulse_pair(lambda high: self.least("low", high, ramp, *searched["low"], nominal),
+                                       lambda low: self.least("high", low, ramp, *searched["high"], nominal),
+                                       lambda low, high: not self.wrong(low, high, ramp, nominal),
                                        start=START_PULSE_S + ramp)
             except FlopError as error:
                 raise type(error)(f"CLK pulse pair at {slew} ns: {error}") from None

@@ -42,13 +42,14 @@ On a fresh machine:
 | uguisu_half_c_1, A falling to Y rising (enable) | 0.114 ns at 0.0966 ns input transition and 23.4 fF | characterisation at typ_1p20V_25C, the run recorded in reports/ci_budget.md |
 | uguisu_half_c_1, B rising to Y falling (enable) | 0.101 ns at the same point | the same run |
 | characterisation, both cells at three corners | 36.2 s wall, 103.5 CPU-s | the same run |
-| uguisu_acff_1 area | 130.637 um2 (34.56 x 3.78 um, 2.48 times sg13g2_dfrbp_1) | `make`, LEF of 2026-12-23, 09:12 UTC |
-| uguisu_acff_1, CLK to Q rising and falling | 0.432 ns and 0.695 ns at 0.0966 ns CLK transition and 23.4 fF | lib/uguisu_typ_1p20V_25C.lib, `python -m uguisu.characterise --out build/lib` of 2026-12-23, 09:14 UTC |
-| uguisu_acff_1, shortest CLK-high and CLK-low pulses in Liberty, safe as a pair | 0.269 ns and 0.961 ns (typ), 0.446 ns and 1.375 ns (slow), 1.550 ns and 4.078 ns (cold), 0.184 ns and 0.662 ns (fast) | the same run |
-| uguisu_acff_1, write failures at those pulses | 0 of 4 cases at all four Liberty corners and at the eight points of signoff/uguisu_skew.toml | write bench in `signoff run signoff/uguisu.toml` and `signoff run signoff/uguisu_skew.toml` of 2026-12-23, SIGNOFF_RUN |
-| uguisu_acff_1, CLK max_transition | 0.5 ns; the least racing CLK fall on the extracted netlist is 5.0 ns (ff, 1.32 V, 125 C), and none up to 5 ns races elsewhere | reports/acff_sizing_extracted.md |
-| uguisu_acff_1, least CLK-low and CLK-high pulses that write every case | 0.42 ns and 0.12 ns (ff, -40 C) to 3.78 ns and 1.48 ns (ss, -40 C), on the extracted netlist | reports/acff_sizing_extracted.md, `python -m uguisu.studies.acff_sizing` of 2026-12-23, 09:14 UTC |
-| uguisu_acff_1, least hold margin | 274 mV (fs, 1.08 V, 125 C) | hold_margin bench in `signoff run signoff/uguisu_skew.toml` of 2026-12-23, SIGNOFF_RUN |
-| characterisation, three cells at four corners | 1102.1 s wall, 2265.2 CPU-s, 3 workers, beside two sizing studies | `python -m uguisu.characterise --out build/lib` of 2026-12-23, 09:14 UTC, reports/ci_budget.md |
+| uguisu_acff_1 area | 128.822 um2 (34.08 x 3.78 um, 2.45 times sg13g2_dfrbp_1) | `make`, LEF of 2026-12-23, 12:48 UTC |
+| uguisu_acff_1, CLK to Q rising and falling | 0.447 ns and 0.732 ns at 0.0966 ns CLK transition and 23.4 fF | lib/uguisu_typ_1p20V_25C.lib, `python -m uguisu.characterise --out build/lib` of 2026-12-23, 12:51 to 13:11 UTC |
+| uguisu_acff_1, shortest CLK-high and CLK-low pulses in Liberty, safe as a pair with CLK to Q pushed out by at most 10 % | 0.277 ns and 1.172 ns (typ), 0.464 ns and 1.803 ns (slow), 1.585 ns and 4.017 ns (cold), 0.191 ns and 0.789 ns (fast) | the same run |
+| uguisu_acff_1, write failures at those pulses | 0 of 4 cases at all four Liberty corners and at the eight points of signoff/uguisu_skew.toml | write bench in `signoff run signoff/uguisu.toml` and `signoff run signoff/uguisu_skew.toml` of 2026-12-23, 13:16 and 13:18 UTC |
+| uguisu_acff_1, CLK max_transition | 0.5 ns; no CLK fall up to 5 ns races on the extracted netlist at any of the ten points, and on the schematic the least racing fall is 5.0 ns (ff, 1.32 V, 125 C) | reports/acff_sizing_extracted.md and reports/acff_sizing.md |
+| uguisu_acff_1, least CLK-low and CLK-high pulses that write every case | 0.43 ns and 0.13 ns (ff, -40 C) to 3.50 ns and 1.50 ns (ss, -40 C), on the extracted netlist, at the bare edge of writing | reports/acff_sizing_extracted.md, `python -m uguisu.studies.acff_sizing` of 2026-12-23, 12:55 UTC |
+| uguisu_acff_1, least hold margin | 274 mV (fs, 1.08 V, 125 C) | hold_margin bench in `signoff run signoff/uguisu_skew.toml` of 2026-12-23, 13:18 UTC |
+| uguisu_acff_1, CLK pin capacitance | 5.95 fF (sg13g2_dfrbp_1: 2.80 fF) | lib/uguisu_typ_1p20V_25C.lib of the run of 12:51 UTC |
+| characterisation, three cells at four corners | 1189.6 s wall, 2998.5 CPU-s, 3 workers, beside a sizing study | `python -m uguisu.characterise --out build/lib` of 2026-12-23, 12:51 to 13:11 UTC, reports/ci_budget.md |
 
-Every drawn check (drc, abutment, lvs, pex, lef, original) and rebuilt pass for all three cells in `signoff run signoff/uguisu.toml`, and so do the model checks (logic, liberty, arcs) at all four corners. The routed check passes: shuttle_core with both ACFF chains and the divider is clean in the kit's DRC and matches in LVS (`signoff run signoff/uguisu.toml` of 2026-12-23).
+Every drawn check (drc, abutment, lvs, pex, lef, original) and rebuilt pass for all three cells in `signoff run signoff/uguisu.toml`, and so do the model checks (logic, liberty, arcs) at all four corners. The routed check passes: shuttle_core with both ACFF chains and the divider is clean in the kit's DRC and matches in LVS (`signoff run signoff/uguisu.toml` of 2026-12-23, 13:16 UTC, on the block routed by `make block` at 12:52 UTC).

@@ -123,3 +123,23 @@ This run was measured on 2026-12-23 between 09:14 and 09:33 UTC on the same 8-co
 | CPU time, the characteriser and its ngspice runs | 2265.2 s (37.8 CPU-minutes) |
 
 The ACFF now writes at cold_1p08V_m40C, and its cold corner costs about twice each other corner, because its pulses there are 1.5 to 6.3 ns long and every transient of the pulse pair, setup and hold searches grows with them. Characterisation of the library so far is 37.8 CPU-minutes against the 30 CPU-minutes that uguisu: architecture (section 5) allows the whole library of ten cells.
+
+## Characterisation at four corners, pulse pair with push-out
+
+This run was measured on 2026-12-23 between 12:51 and 13:11 UTC on the same 8-core machine, with the ACFF at its front sizing in the floorplan that puts the two passes side by side, and with the pulse pair held to a CLK to Q push-out of 10 % at 10 ps steps (doc/characterisation.rst). A `make block` run (about 1 minute) and the extracted ACFF sizing study with 2 workers ran beside it for most of its time, so its wall time is longer than it would be alone. It wrote the four files committed under lib/.
+
+    .venv/bin/python -m uguisu.characterise --out build/lib
+
+| cell | typ_1p20V_25C | slow_1p08V_125C | cold_1p08V_m40C | fast_1p32V_m40C | total |
+|---|---|---|---|---|---|
+| uguisu_half_c_1 | 4.3 s | 6.1 s | 4.5 s | 4.1 s | 19.0 s |
+| uguisu_clocked_half_c_1 | 24.7 s | 24.2 s | 24.1 s | 22.5 s | 95.5 s |
+| uguisu_acff_1 | 564.2 s | 657.2 s | 1068.0 s | 564.8 s | 2854.2 s |
+| all three | 593.2 s | 687.5 s | 1096.6 s | 591.4 s | 2968.7 s |
+
+| figure | value |
+|---|---|
+| wall time | 1189.6 s |
+| CPU time, the characteriser and its ngspice runs | 2998.5 s (50.0 CPU-minutes) |
+
+The pulse pair alone took 250 to 280 s of wall time on one core each at typ, slow and fast in a trial run of that job by itself (12:44 to 12:49 UTC, about 115 four-instance transients a corner), against about 130 transients before the push-out; each transient now takes 10 ps steps instead of 20 ps and starts from a nominal cycle of 20 ns pulses. The ACFF's cost per corner rose by a third, and the library's characterisation is 50.0 CPU-minutes against the 30 CPU-minutes that uguisu: architecture (section 5) allows the whole library of ten cells.
