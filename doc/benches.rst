@@ -18,16 +18,10 @@ Four copies of the cell share one CLK, one for each previous state and D. CLK st
      - meaning
    * - ``acff_failures``
      - cases whose Q does not end within 10 % of the rail of D (the spec rows allow 0)
-   * - ``acff_least_low_pulse_ps``
-     - least CLK-low pulse that writes every case with a 20 ns CLK-high pulse after it
-   * - ``acff_least_high_pulse_ps``
-     - least CLK-high pulse that writes every case after a CLK-low pulse of twice the least
-   * - ``acff_low_pulse_found``, ``acff_high_pulse_found``
-     - 0 where no pulse up to 20 ns writes every case, and the least pulse is then not printed
    * - ``acff_liberty_low_pulse_ps``, ``acff_liberty_high_pulse_ps``
      - the pulses that were judged, printed only where the library promises them
 
-A least pulse is searched on the grid 0.05, 0.1, 0.2, 0.5, 1, 2, 5, 10 and 20 ns and bisected in 7 steps inside the first interval that writes. No pulse shorter than the full swing of the clock ramp is tried.
+The bench is one transient for each cell and point. The least pulses that write are not searched in CI. The envelope study, ``make envelope``, searches them at the ten points (tt, ss, ff, sf and fs at -40 C and 125 C) on the extracted netlist, with the write bench's cycle: the CLK-low pulse with a 20 ns CLK-high pulse after it, then the CLK-high pulse after a CLK-low pulse of twice the least. Each is searched on the grid 0.05, 0.1, 0.2, 0.5, 1, 2, 5, 10 and 20 ns and bisected in 7 steps inside the first interval that writes, and no pulse shorter than the full swing of the clock ramp is tried. It writes reports/acff_sizing_extracted.md, whose table doc/cells.rst shows with the run named. At one point (fs, 1.08 V, 125 C, on the extracted netlist) the bench took 42 s of CPU with the search and the other two benches 8 s (hold margin) and 13 s (falling edge), run by hand with signoff's environment on 2026-12-23 at 14:03 and 14:04 UTC; without the search, the write bench is one transient.
 
 Hold margin
 -----------

@@ -120,7 +120,9 @@ def test_a_cell_without_a_pulse_fails_its_own_row_only(tmp_path, monkeypatch, ca
     printed = capsys.readouterr()
     assert "acff_failures = 0" in printed.out
     assert "other_failures" not in printed.out and "uguisu_other_1 has no pulse" in printed.err
-    assert (("uguisu_acff_1", write.Cycle(pytest.approx(0.3e-9), pytest.approx(0.25e-9)))) in applied
+    # one transient for each cell and point, at the promised pulses; the least-pulse search is not run in CI
+    assert applied == [("uguisu_acff_1", write.Cycle(pytest.approx(0.3e-9), pytest.approx(0.25e-9)))]
+    assert "least" not in printed.out
 
 
 def test_shortest_pulses_are_the_least_table_values():

@@ -452,7 +452,9 @@ class Bench:
     def nominal(self, captured, slew_ns, load_pf):
         """CLK to Q with D long settled, and the window that a constraint run gives Q after the CLK edge."""
         delay, transition, _ = self.settled_clock_to_q(captured, slew_ns, load_pf, CONSTRAINT_STEP_S)
-        return delay, 2 * (self.ramp(slew_ns, "rise") + abs(delay) + transition) + 0.2 * NS
+        # the window follows the end of the CLK ramp, which the run already waits for, so the ramp is not in it
+        # (with it the run at a 2.5 ns CLK slew went on for two more ramps, 8.4 ns, after Q had settled)
+        return delay, 2 * (abs(delay) + transition) + 0.2 * NS
 
     def constraint_point(self, kind, edge, data_slew_ns, clock_slew_ns, load_pf, nominal, guess, span):
         """Least setup or hold offset of one D edge at one pair of transitions, in seconds."""

@@ -1,4 +1,6 @@
-"""Write bench: every D and previous state through one CLK cycle of the shortest pulses that Liberty states."""
+"""Write bench: every D and previous state through one CLK cycle of the shortest pulses that Liberty states.
+
+least_pulse is the search that the envelope study (`make envelope`) runs outside CI."""
 
 import argparse
 import sys
@@ -100,32 +102,21 @@ def least_pulse(writes, shortest):
 
 
 def measure(cell, condition, root, folder):
-    """Figures of CELL, named by its figure prefix; without a promised pulse, only the least-pulse search
-    is printed, and the reason is returned."""
+    """Figures of CELL, named by its figure prefix, from one cycle at the pulses that the library promises;
+    without a promised pulse nothing is printed, and the reason is returned.
+
+    The least pulses that write are searched outside CI, by `make envelope` (uguisu.studies.acff_sizing).
+    """
     kit_facts = bench.kit()
     ramp = bench.fastest_ramp(kit_facts.grid, "rise")
     prefix = bench.cell_facts(cell)["figure"]
     pulses, reason = bench.cell_pulses(root, condition, cell)
-    folder = Path(folder) / cell
-    runs = iter(range(10 ** 6))
-
-    def attempt(cycle):
-        return failures(cell, condition, cycle, folder / f"run{next(runs):03d}", ramp, kit_facts)
-
     figures = {}
     if pulses is not None:
-        figures[f"{prefix}_failures"] = len(attempt(Cycle(pulses["low"], pulses["high"])))
+        cycle = Cycle(pulses["low"], pulses["high"])
+        figures[f"{prefix}_failures"] = len(failures(cell, condition, cycle, Path(folder) / cell, ramp, kit_facts))
         figures[f"{prefix}_liberty_low_pulse_ps"] = pulses["low"] / PS
         figures[f"{prefix}_liberty_high_pulse_ps"] = pulses["high"] / PS
-    longest = PULSE_GRID_S[-1] * NS
-    low = least_pulse(lambda pulse: not attempt(Cycle(pulse, longest)), ramp)
-    high = least_pulse(lambda pulse: not attempt(Cycle(longest if low is None else 2 * low, pulse)), ramp)
-    figures[f"{prefix}_low_pulse_found"] = int(low is not None)
-    figures[f"{prefix}_high_pulse_found"] = int(high is not None)
-    if low is not None:
-        figures[f"{prefix}_least_low_pulse_ps"] = low / PS
-    if high is not None:
-        figures[f"{prefix}_least_high_pulse_ps"] = high / PS
     return figures, reason
 
 

@@ -21,6 +21,7 @@ On a fresh machine:
 | extract | build/extracted/CELL.spice by `signoff extract` |
 | lef, lib, verilog | build/lef, build/lib, build/verilog |
 | block | block/shuttle_core.v from block/shuttle_core.toml, then build/block/6_final.odb and 6_final.gds through OpenROAD-flow-scripts |
+| envelope | the least CLK-low and CLK-high pulses that write the ACFF at the ten points, on its extracted netlist, into reports/acff_sizing_extracted.md; a study outside CI |
 
 ## Tools
 
@@ -50,6 +51,6 @@ On a fresh machine:
 | uguisu_acff_1, least CLK-low and CLK-high pulses that write every case | 0.43 ns and 0.13 ns (ff, -40 C) to 3.50 ns and 1.50 ns (ss, -40 C), on the extracted netlist, at the bare edge of writing | reports/acff_sizing_extracted.md, `python -m uguisu.studies.acff_sizing` of 2026-12-23, 12:55 UTC |
 | uguisu_acff_1, least hold margin | 274 mV (fs, 1.08 V, 125 C) | hold_margin bench in `signoff run signoff/uguisu_skew.toml` of 2026-12-23, 13:18 UTC |
 | uguisu_acff_1, CLK pin capacitance | 5.95 fF (sg13g2_dfrbp_1: 2.80 fF) | lib/uguisu_typ_1p20V_25C.lib of the run of 12:51 UTC |
-| characterisation, three cells at four corners | 1189.6 s wall, 2998.5 CPU-s, 3 workers, beside a sizing study | `python -m uguisu.characterise --out build/lib` of 2026-12-23, 12:51 to 13:11 UTC, reports/ci_budget.md |
+| characterisation, three cells at four corners | 1056.0 s wall, 2585.6 CPU-s, 3 workers | `python -m uguisu.characterise --out build/lib_new` of 2026-12-23, 14:14 to 14:32 UTC, reports/ci_budget.md |
 
 Every drawn check (drc, abutment, lvs, pex, lef, original) and rebuilt pass for all three cells in `signoff run signoff/uguisu.toml`, and so do the model checks (logic, liberty, arcs) at all four corners. The routed check passes: shuttle_core with both ACFF chains and the divider is clean in the kit's DRC and matches in LVS (`signoff run signoff/uguisu.toml` of 2026-12-23, 13:16 UTC, on the block routed by `make block` at 12:52 UTC).

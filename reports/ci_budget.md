@@ -143,3 +143,58 @@ This run was measured on 2026-12-23 between 12:51 and 13:11 UTC on the same 8-co
 | CPU time, the characteriser and its ngspice runs | 2998.5 s (50.0 CPU-minutes) |
 
 The pulse pair alone took 250 to 280 s of wall time on one core each at typ, slow and fast in a trial run of that job by itself (12:44 to 12:49 UTC, about 115 four-instance transients a corner), against about 130 transients before the push-out; each transient now takes 10 ps steps instead of 20 ps and starts from a nominal cycle of 20 ns pulses. The ACFF's cost per corner rose by a third, and the library's characterisation is 50.0 CPU-minutes against the 30 CPU-minutes that uguisu: architecture (section 5) allows the whole library of ten cells.
+
+## Where the ACFF's characterisation goes, at one corner
+
+Measured on 2026-12-23 by characterising typ_1p20V_25C alone with 3 workers, once before and once after the change below (runs that ended at 13:41 and 14:11 UTC), and reading the CPU time of each job's ngspice process (from `os.wait4`) and the analyses in its log. Each job is one ngspice session that stays open for all its transients, so start-up and model loading (0.2 to 0.7 s a session, the `_held` and `op` sessions beside each job) is a small part.
+
+| job | transients | CPU before | CPU after | per transient, after |
+|---|---|---|---|---|
+| pulse pair (4 instances, 4 CLK transitions) | 106 | 270.5 s | 253.3 s | 2.4 s |
+| setup, D rising | 152 | 62.1 s | 41.1 s | 0.27 s |
+| setup, D falling | 150 | 64.2 s | 44.0 s | 0.29 s |
+| hold, D rising | 148 | 52.5 s | 32.9 s | 0.22 s |
+| hold, D falling | 150 | 59.3 s | 40.5 s | 0.27 s |
+| static (leakage, capacitance, pin energy) | 50 | 30.7 s | 31.1 s | 0.62 s |
+| CLK to Q, Q rising | 51 | 13.1 s | 13.3 s | 0.26 s |
+| CLK to Q, Q falling | 51 | 11.8 s | 11.9 s | 0.23 s |
+| the ACFF at the corner | 858 | 564 s | 468 s | |
+
+The transients are bisection steps: each of the 16 setup or hold points takes its two bracket ends and 7 halvings (9 runs), each CLK transition of the pulse pair takes about 9 runs for each level's own least, 9 for the common stretch where it is needed, and one cycle of 20 ns pulses for the nominal CLK to Q. The pulse pair costs most because each of its transients holds four instances at 10 ps steps.
+
+The change: a setup or hold run went on for twice the CLK ramp, twice CLK to Q and twice Q's transition, plus 0.2 ns, after the CLK ramp had ended. The ramp is no longer in that window, since the run already waits for it, so a run at the slowest CLK (2.5 ns slew, 4.2 ns ramp) ends 8.4 ns sooner. Setup and hold fell from 238 s to 159 s. Every table of the four Liberty files built this way was compared with the files of the earlier method by `python -m uguisu.views.libdiff` (see the section below).
+
+The budget of uguisu: architecture (section 5) is about 20 CPU-seconds a corner for a 22-device flip-flop. At 468 s the ACFF is still 23 times over it, and the pulse pair alone is 13 times over it. Parallel instances, brackets that close in fewer steps and transients that stop once Q has settled are not built.
+
+## Bench cost
+
+Measured with `/usr/bin/time` around `signoff run signoff/uguisu.toml --only spec` and `signoff run signoff/uguisu_skew.toml --only spec` (user CPU of signoff and every bench it starts) on 2026-12-23. The four points of uguisu and the eight of uguisu_skew each run the write, hold-margin and falling-edge benches of the ACFF.
+
+| | uguisu (4 points) | uguisu_skew (8 points) | both |
+|---|---|---|---|
+| write bench with its least-pulse search (14:01 UTC) | 277 s | 511 s | 788 s (13.1 CPU-minutes) |
+| write bench as one transient a point (14:15 UTC) | 97 s | 184 s | 281 s (4.7 CPU-minutes) |
+
+At one point (fs, 1.08 V, 125 C, run by hand with signoff's environment at 14:03 and 14:04 UTC) the write bench took 42 s with its search, the hold-margin bench 8 s and the falling-edge bench 13 s. The least-pulse search is now the envelope study, `make envelope`, outside CI. The three benches at every point are 4.7 CPU-minutes against the 2 of issue 18 and the 4 of uguisu: architecture (section 11); the falling-edge bench (34 instances of the cell in one 5.5 ns transient) is about half of it.
+
+## Characterisation at four corners, setup and hold windows after the CLK ramp
+
+This run was measured on 2026-12-23 between 14:14 and 14:32 UTC on the same 8-core machine, with 3 workers, and two `signoff run --only spec` runs (about a minute) beside it. It wrote its files into build/lib_new.
+
+    .venv/bin/python -m uguisu.characterise --out build/lib_new
+
+| cell | typ_1p20V_25C | slow_1p08V_125C | cold_1p08V_m40C | fast_1p32V_m40C | total | budget |
+|---|---|---|---|---|---|---|
+| uguisu_half_c_1 | 4.0 s | 4.1 s | 4.1 s | 4.4 s | 16.6 s |  |
+| uguisu_clocked_half_c_1 | 21.5 s | 22.4 s | 24.2 s | 25.0 s | 93.1 s |  |
+| uguisu_acff_1 | 479.6 s | 529.9 s | 955.5 s | 485.6 s | 2450.6 s | 80 s (20 s a corner) |
+| all three | 505.1 s | 556.4 s | 983.8 s | 515.0 s | 2560.3 s | |
+
+| figure | value |
+|---|---|
+| wall time | 1056.0 s |
+| CPU time, the characteriser and its ngspice runs | 2585.6 s (43.1 CPU-minutes) |
+
+Equality: `python -m uguisu.views.libdiff lib/FILE build/lib_new/FILE` for each of the four files found 68 tables in each and no difference in any value, and the files differ only in the command named in their first line. Each constraint is the passing end of a bisection, so a run that ends sooner gives the same table wherever every pass and fail is the same. The committed files under lib/ are therefore kept. The delay and slew tables, the pulse pairs and the static job are untouched by the change.
+
+The budget of uguisu: architecture (section 5) is 30 CPU-minutes for the library of ten cells at four corners, about 20 CPU-seconds a corner for a 22-device flip-flop. The three cells built so far take 43.1 CPU-minutes, and the ACFF alone is 2451 s, 31 times its 80 s.
