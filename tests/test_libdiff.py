@@ -25,31 +25,25 @@ def test_a_file_equals_itself(tmp_path):
     assert share == 0 and failures == []
 
 
-@pytest.mark.parametrize("value, past", [("0.35349", False), ("0.35351", True), ("0.34651", False),
-                                         ("0.34649", True)])
-def test_a_timing_value_just_inside_and_just_past_one_percent(tmp_path, value, past):
-    new = BASE.replace(SETUP, f'values ("0.25, 0.3", "{value}, 0.4");')
-    _, failures = libdiff.compare(tables(BASE, tmp_path, "a.lib"), tables(new, tmp_path, "b.lib"))
-    assert bool(failures) is past
+def replaced(table, row):
+    return BASE.replace(table, f'values ({row});')
 
 
-@pytest.mark.parametrize("value, past", [("0.10049", False), ("0.10051", True)])
-def test_a_small_delay_takes_half_a_picosecond(tmp_path, value, past):
-    # 1 % of 0.1 ns is 1 ps, so the floor here is the share; the 0.5 ps floor shows on a 0.01 ns entry
-    new = BASE.replace(DELAY, f'values ("{value}, 0.2", "0.25, 0.3");')
-    _, failures = libdiff.compare(tables(BASE, tmp_path, "a.lib"), tables(new, tmp_path, "b.lib"))
-    assert bool(failures) is (float(value) - 0.1 > 0.001)
-    small_old = BASE.replace(DELAY, 'values ("0.01, 0.2", "0.25, 0.3");')
-    for shifted, expected in (("0.01049", False), ("0.01051", True)):
-        small_new = BASE.replace(DELAY, f'values ("{shifted}, 0.2", "0.25, 0.3");')
-        _, failures = libdiff.compare(tables(small_old, tmp_path, "c.lib"), tables(small_new, tmp_path, "d.lib"))
-        assert bool(failures) is expected
+# (old table, new values, past): a timing entry takes 1 % (0.35 ns) or 0.5 ps (0.01 ns, where 1 % is 0.1 ps);
+# a power entry near zero takes 1 % of its table's largest magnitude (0.1 pJ, so 1 fJ)
+EDGES = [
+    (SETUP, '"0.25, 0.3", "0.35349, 0.4"', False), (SETUP, '"0.25, 0.3", "0.35351, 0.4"', True),
+    (SETUP, '"0.25, 0.3", "0.34651, 0.4"', False), (SETUP, '"0.25, 0.3", "0.34649, 0.4"', True),
+    (DELAY, '"0.01049, 0.2", "0.25, 0.3"', False), (DELAY, '"0.01051, 0.2", "0.25, 0.3"', True),
+    (POWER, '"-0.00299, 0.001", "0.05, 0.1"', False), (POWER, '"-0.00301, 0.001", "0.05, 0.1"', True),
+]
 
 
-@pytest.mark.parametrize("value, past", [("-0.00299", False), ("-0.00301", True)])
-def test_a_power_entry_near_zero_takes_one_percent_of_its_table(tmp_path, value, past):
-    new = BASE.replace(POWER, f'values ("{value}, 0.001", "0.05, 0.1");')
-    _, failures = libdiff.compare(tables(BASE, tmp_path, "a.lib"), tables(new, tmp_path, "b.lib"))
+@pytest.mark.parametrize("table, row, past", EDGES)
+def test_an_entry_just_inside_and_just_past_its_allowance(tmp_path, table, row, past):
+    old = replaced(DELAY, '"0.01, 0.2", "0.25, 0.3"') if table == DELAY else BASE
+    new = replaced(table, row)
+    _, failures = libdiff.compare(tables(old, tmp_path, "a.lib"), tables(new, tmp_path, "b.lib"))
     assert bool(failures) is past
 
 
