@@ -52,5 +52,6 @@ On a fresh machine:
 | uguisu_acff_1, least hold margin | 274 mV (fs, 1.08 V, 125 C) | hold_margin bench in `signoff run signoff/uguisu_skew.toml` of 2026-12-23, 13:18 UTC |
 | uguisu_acff_1, CLK pin capacitance | 5.95 fF (sg13g2_dfrbp_1: 2.80 fF) | lib/uguisu_typ_1p20V_25C.lib of the run of 12:51 UTC |
 | characterisation, three cells at four corners | 1056.0 s wall, 2585.6 CPU-s, 3 workers | `python -m uguisu.characterise --out build/lib_new` of 2026-12-23, 14:14 to 14:32 UTC, reports/ci_budget.md |
+| `.ci/run` on two cores (`taskset -c 0,1`), clean clone | 32 min 34 s wall, 57.9 CPU-minutes, both configurations SIGNOFF OPEN | run of 2026-12-23, 14:51 to 15:24 UTC, reports/ci_budget.md |
 
 Every drawn check (drc, abutment, lvs, pex, lef, original) and rebuilt pass for all three cells in `signoff run signoff/uguisu.toml`, and so do the model checks (logic, liberty, arcs) at all four corners. The routed check passes: shuttle_core with both ACFF chains and the divider is clean in the kit's DRC and matches in LVS (`signoff run signoff/uguisu.toml` of 2026-12-23, 13:16 UTC, on the block routed by `make block` at 12:52 UTC).

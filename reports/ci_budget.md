@@ -198,3 +198,28 @@ This run was measured on 2026-12-23 between 14:14 and 14:32 UTC on the same 8-co
 Equality: `python -m uguisu.views.libdiff lib/FILE build/lib_new/FILE` for each of the four files found 68 tables in each and no difference in any value, and the files differ only in the command named in their first line. Each constraint is the passing end of a bisection, so a run that ends sooner gives the same table wherever every pass and fail is the same. The committed files under lib/ are therefore kept. The delay and slew tables, the pulse pairs and the static job are untouched by the change.
 
 The budget of uguisu: architecture (section 5) is 30 CPU-minutes for the library of ten cells at four corners, about 20 CPU-seconds a corner for a 22-device flip-flop. The three cells built so far take 43.1 CPU-minutes, and the ACFF alone is 2451 s, 31 times its 80 s.
+
+## Whole CI run on two cores, after the bench and window changes
+
+`bash .ci/run` was run on a fresh clone of main (commit "libdiff tests: one table of edges") with CI=true and an empty HOME, pinned to two cores with `taskset -c 0,1`, on 2026-12-23 between 14:51 and 15:24 UTC, under `/usr/bin/time`. Other work of this session ran beside it on the other six cores only (`taskset -c 2-7`). It exited 0, and both sign-off configurations ended in SIGNOFF OPEN.
+
+| step | wall time | budget of uguisu: architecture (section 11), 2 cores |
+|---|---|---|
+| apt packages | 0 s | |
+| python environment | 32 s | 2 min |
+| build (`make`) | 1609 s | |
+| of which characterisation, three cells at four corners, 3 workers on the 2 cores | 1514.4 s wall, 2784.7 CPU-s | 15 min for ten cells |
+| of which the OpenROAD-flow-scripts steps, as the flow's own summary gives them | 34 s | 5 min |
+| tests and signoff (`make check`: 403 pytest cases in 85.9 s, then both sign-off configurations) | 313 s | |
+| of which the spec group of signoff/uguisu.toml and of signoff/uguisu_skew.toml | 104 s and 107 s | 2 min for the three benches |
+| total | 32 min 34 s wall; 3415 s user and 56 s system time (57.9 CPU-minutes) | 60 min, 84 min for the whole plan |
+
+Characterisation by cell and corner in this run, in ngspice CPU-seconds:
+
+| cell | typ_1p20V_25C | slow_1p08V_125C | cold_1p08V_m40C | fast_1p32V_m40C | total |
+|---|---|---|---|---|---|
+| uguisu_half_c_1 | 3.9 s | 4.2 s | 4.1 s | 3.8 s | 16.0 s |
+| uguisu_clocked_half_c_1 | 21.9 s | 22.5 s | 22.8 s | 21.8 s | 89.0 s |
+| uguisu_acff_1 | 521.7 s | 620.7 s | 1006.2 s | 510.3 s | 2658.9 s |
+
+The characteriser's log line gives "8 cores", the machine's count, not the two that taskset left it. The run covers three of the ten cells and shuttle_core with the ACFF chains and divider, without the DICE cells, strike benches or die. Over their budgets: characterisation at 46.4 CPU-minutes (2785 s) against 30 CPU-minutes for the whole library, of which the ACFF's 2659 s is 33 times its 80 s; and the write, hold-margin and falling-edge benches at every point at 4.7 CPU-minutes against 2 (section "Bench cost" above). The two-core wall time of this run, 32 min 34 s, is within 60 minutes, and the row library:ci:two_core_budget carries these figures.
