@@ -80,7 +80,7 @@ A flip-flop is described to the characteriser by its ff group (state variables I
 
 Every measured run starts from a known stored value. The delay, setup and hold runs of one table all start in one held state (CLK low, D and Q at their levels before the measured edge). That state is reached once by a transient, and its nets are given to the session's deck as ``.nodeset``, so that the operating point of every run starts there. The other runs reach their state by preparing edges: CLK captures the old value on a fast edge and falls again, and then D moves. Q is given 2 ns (plus the charging time of its load) after each preparing CLK edge, and D is given 8 ns before an edge that must capture it without delay, because the master's PMOS pass writes a 0 slowly. In a schematic-level run at slow_1p08V_125C with the first sizes, that write took 3 to 4 ns. Either way, Q must be within 10 % of VDD of its rail when the measured edge starts, or the run fails.
 
-A setup or hold point passes when Q reaches the captured value's 50 % threshold no more than 10 % later than with D settled long before (with a least push-out of 2 ps), and ends within 10 % of VDD of its rail. The setup time is the least offset of the D edge before the CLK edge that passes, and the hold time is the least offset of D's return edge after it. Setup and hold are measured with the grid's least load. A setup or hold run ends after the CLK ramp by twice the sum of the nominal CLK to Q and Q's transition, plus 0.2 ns. A rise_constraint belongs to the D edge that rises, so setup captures a 1 and hold keeps a 0 in it. The two ``min_pulse_width`` tables are found together, so that one CLK cycle made of both pulses writes. The cycle is the write bench's (see Storage-cell benches): four copies of the cell on one CLK, one for each previous value and D, start in their held states with CLK high, D passes its threshold 1 ns before CLK falls, CLK stays low for the low pulse and high for the high pulse, and every Q must end within 10 % of VDD of the rail of D 3 ns after CLK falls again. A Q that moves must also reach its 50 % threshold no more than 10 % later after the CLK rise (2 ps at least) than in a cycle of 20 ns pulses, the push-out that setup and hold are held to. Without it the pair sits at the bare edge of writing, where a latch is left near its trip point and the verdict turns on the time step: a slow_1p08V_125C pair of 1.447 ns low and 0.446 ns high wrote at 20 ps steps, and at 2 ps and 1 ps it left Q at 1.07 V of 1.08 V in the case that writes 0 over 1, which the write bench also found. The pair runs take 10 ps steps, as setup and hold do. Pulses are measured between the 50 % points of their ramps, and ramps that overlap meet in a peak, so a pulse narrower than its ramp is a triangle that still passes 50 %.
+A setup or hold point passes when Q reaches the captured value's 50 % threshold no more than 10 % later than with D settled long before (with a least push-out of 2 ps), and ends within 10 % of VDD of its rail. The setup time is the least offset of the D edge before the CLK edge that passes, and the hold time is the least offset of D's return edge after it. Setup and hold are measured with the grid's least load. A setup or hold run ends after the CLK ramp by twice the sum of the nominal CLK to Q and Q's transition, plus 0.2 ns. A rise_constraint belongs to the D edge that rises, so setup captures a 1 and hold keeps a 0 in it. The two ``min_pulse_width`` tables are found together, so that one CLK cycle made of both pulses writes. The cycle is the write bench's (see Storage-cell benches): four copies of the cell on one CLK, one for each previous value and D, start in their held states with CLK high, D passes its threshold 1 ns before CLK falls, CLK stays low for the low pulse and high for the high pulse, and every Q must end within 10 % of VDD of the rail of D 3 ns after CLK falls again. A Q that moves must also reach its 50 % threshold no more than 10 % later after the CLK rise (2 ps at least) than in a cycle of 20 ns pulses, the push-out that setup and hold are held to. Without it the pair sits at the bare edge of writing, where a latch is left near its trip point and the verdict turns on the time step: a slow_1p08V_125C pair of 1.447 ns low and 0.446 ns high wrote at 20 ps steps, and at 2 ps and 1 ps it left Q at 1.07 V of 1.08 V in the case that writes 0 over 1, which the write bench also found (the write bench's deck of ``signoff run signoff/uguisu.toml`` started at 12:39 UTC on 2026-12-23, run again by hand at those steps). The pair runs take 10 ps steps, as setup and hold do. Pulses are measured between the 50 % points of their ramps, and ramps that overlap meet in a peak, so a pulse narrower than its ramp is a triangle that still passes 50 %.
 
 At each CLK transition, each level's own least pulse is found first, with the other level held 2 ns beyond one CLK ramp (or 20 ns where that writes nothing). Where the two least pulses do not write as one cycle, both are stretched by the least common factor that makes the cycle write, found by bisection to 0.4 %. The factor is common to both levels because signoff's pulse check requires the cell to be disturbed 30 % short of each stated pulse, which a pulse more than 1 / 0.7 = 1.43 times its own least can never show. A search that holds one level at its least and lengthens the other instead ends at a corner of the trade-off. In a run at typ_1p20V_25C it gave a 1.73 ns low pulse beside a 0.167 ns high pulse, where 0.44 ns was the low pulse's own least. No entry of a pulse table is written below the entry of the next faster CLK transition, because a reader that takes the least entry or interpolates would otherwise apply the shorter pulse with a faster edge. In a slow_1p08V_125C run the pair gave 1.447 ns low at 18.6 ps and 1.375 ns at 0.516 ns, and a cycle of 1.375 ns low with the fastest edge left one of the four write cases unwritten.
 

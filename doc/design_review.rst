@@ -207,7 +207,7 @@ The search started from the review's front (3.59 um of CLK gate), with the slave
      -
      - none, no routing with gaps up to 5 um
 
-c04 ranks first and is the sizing of cells/uguisu_acff_1.spice. In its first floorplan it misses both aims at ss and -40 C, by 26 % on the CLK-low pulse and 48 % on the CLK-high pulse. The cell was then placed again with the same sizes and the master and slave passes side by side (Cells, Width), which cut CLK's wiring from 8.3 fF to 2.1 fF and its pin capacitance at typ_1p20V_25C from 12.1 fF to 5.95 fF. On that layout the least pulses at ss and -40 C are 3.50 ns and 1.50 ns (reports/acff_sizing_extracted.md, ``python -m uguisu.studies.acff_sizing --workers 2`` of 2026-12-23, 12:55 UTC), 17 % and 50 % over the aims, with a score of 1.50 by the search's measure; the row is listed first because it is the layout built, although by score alone it ranks just behind the first floorplan. CLK to Q falling at typ is 0.732 ns against the aim of 0.5 ns, and the area goal is missed (128.8 um2 against 52.6 um2). The CLK-high pulse there waits for the master's forward element to regenerate M from its degraded level after CLK rises, so the stronger slave devices of c01 and c04 shorten it little. On its schematic c04 meets both aims (2.42 ns and 0.84 ns at ss and -40 C, reports/acff_sizing.md), so the wiring that the layout adds is what the aims are missed by.
+c04 ranks first and is the sizing of cells/uguisu_acff_1.spice. In its first floorplan it misses both aims at ss and -40 C, by 26 % on the CLK-low pulse and 48 % on the CLK-high pulse. The cell was then placed again with the same sizes and the master and slave passes side by side (Cells, Width), which cut CLK's wiring from 8.3 fF to 2.1 fF and its pin capacitance at typ_1p20V_25C from 12.1 fF to 5.95 fF (the runs are named in Cells, Width). On that layout the least pulses at ss and -40 C are 3.50 ns and 1.50 ns (reports/acff_sizing_extracted.md, ``python -m uguisu.studies.acff_sizing --workers 2`` of 2026-12-23, 12:55 UTC), 17 % and 50 % over the aims, with a score of 1.50 by the search's measure; the row is listed first because it is the layout built, although by score alone it ranks just behind the first floorplan. CLK to Q falling at typ is 0.732 ns against the aim of 0.5 ns, and the area goal is missed (128.8 um2 against 52.6 um2). The CLK-high pulse there waits for the master's forward element to regenerate M from its degraded level after CLK rises, so the stronger slave devices of c01 and c04 shorten it little. On its schematic c04 meets both aims (2.42 ns and 0.84 ns at ss and -40 C, reports/acff_sizing.md), so the wiring that the layout adds is what the aims are missed by.
 
 Every AC pair is a data-gated device beside an always-on long device of the same kind, so a held node rests at its rail (row T5).
 

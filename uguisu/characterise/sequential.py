@@ -63,6 +63,11 @@ CONSTRAINT_STEP_S = 10e-12
 STEPS_PER_TRANSITION = 10
 
 
+def pushed_out(delay):
+    """The latest CLK to Q that still passes against a nominal DELAY."""
+    return delay + max(PUSH_OUT * abs(delay), LEAST_PUSH_OUT_S)
+
+
 class FlopError(RuntimeError):
     pass
 
@@ -463,7 +468,7 @@ class Bench:
         data_ramp = self.ramp(data_slew_ns, edge)
         clock_ramp = self.ramp(clock_slew_ns, "rise")
         delay, window = nominal
-        limit = delay + max(PUSH_OUT * abs(delay), LEAST_PUSH_OUT_S)
+        limit = pushed_out(delay)
 
         def passes(offset):
             stimulus = self.constraint_stimulus(kind, captured, data_ramp, clock_ramp, offset, window)
@@ -676,10 +681,8 @@ class PairBench:
                 delay = measure.crossing(waves["time"], q, threshold, direction, after=start) - rise_cross
             except measure.MeasureError:
                 raise FlopError(f"case {previous}{data} ends at D but its Q never passed the threshold") from None
-            if nominal is not None:
-                limit = nominal[(previous, data)]
-                if delay > limit + max(PUSH_OUT * abs(limit), LEAST_PUSH_OUT_S):
-                    delay = None
+            if nominal is not None and delay > pushed_out(nominal[(previous, data)]):
+                delay = None
             found[(previous, data)] = delay
         return found
 
