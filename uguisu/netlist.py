@@ -141,3 +141,68 @@ def transistors(subcircuits, name):
             raise NetlistError(f"{name}: {words[0]} has a size of zero or less")
         devices.append(Transistor(words[0], positional[4], *positional[:4], w, l))
     return devices
+
+
+def storage_nodes(subcircuits, name):
+    """The nets of subcircuit NAME that lie on a feedback loop, sorted.
+
+    A transistor's gate net drives its drain and source nets, and a net on a loop of such edges, a strongly
+    connected group of two or more nets, stores a value. Supply nets (the bodies) are left out, because the
+    always-on devices tie them to each other.
+    """
+    devices = transistors(subcircuits, name)
+    if not devices:
+        raise NetlistError(f"{name} has no transistors")
+    supplies = {device.body for device in devices}
+    edges = {}
+    for device in devices:
+        if device.gate in supplies:
+            continue
+        for net in (device.drain, device.source):
+            if net not in supplies and net != device.gate:
+                edges.setdefault(device.gate, set()).add(net)
+    nets = sorted(set(edges) | {net for targets in edges.values() for net in targets})
+
+    # Tarjan's strongly connected components, iterative
+    index, low, stack, on_stack, found = {}, {}, [], set(), []
+    counter = 0
+    for root in nets:
+        if root in index:
+            continue
+        work = [(root, iter(sorted(edges.get(root, ()))))]
+        index[root] = low[root] = counter
+        counter += 1
+        stack.append(root)
+        on_stack.add(root)
+        while work:
+            net, targets = work[-1]
+            for target in targets:
+                if target not in index:
+                    index[target] = low[target] = counter
+                    counter += 1
+                    stack.append(target)
+                    on_stack.add(target)
+                    work.append((target, iter(sorted(edges.get(target, ())))))
+                    break
+                if target in on_stack:
+                    low[net] = min(low[net], index[target])
+            else:
+                work.pop()
+                if work:
+                    low[work[-1][0]] = min(low[work[-1][0]], low[net])
+                if low[net] == index[net]:
+                    component = []
+                    while True:
+                        member = stack.pop()
+                        on_stack.discard(member)
+                        component.append(member)
+                        if member == net:
+                            break
+                    if len(component) > 1:
+                        found += component
+    return sorted(found)
+
+
+def schematic_storage_nodes(path, name=None):
+    path = Path(path)
+    return storage_nodes(read_subcircuits(path.read_text()), name or path.stem)

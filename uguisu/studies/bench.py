@@ -25,6 +25,15 @@ CELLS = {
         "readers": {"M": ("MN",), "MN": ("M",), "S": ("SN",), "SN": ("S", "Q")},
         # while CLK = 0 the master is open: M follows !D and MN follows D
         "open_master": {"M": 0, "MN": 1},
+        "outputs": {"Q": 1},
+    },
+    "uguisu_dice_acff_1": {
+        "figure": "dice_acff",
+        "ports": ("CLK", "D", "Q", "Q_N", "VDD", "VSS"),
+        "storage": {"M_u": 0, "M_l": 0, "MN_u": 1, "MN_l": 1, "S_u": 1, "S_l": 1, "SN_u": 0, "SN_l": 0},
+        "held": {1: ("M_u", "M_l", "MN_u", "MN_l"), 0: ("S_u", "S_l", "SN_u", "SN_l")},
+        # outputs and the value each has when Q = 1
+        "outputs": {"Q": 1, "Q_N": 0},
     },
 }
 
