@@ -34,6 +34,13 @@ CELLS = {
         "held": {1: ("M_u", "M_l", "MN_u", "MN_l"), 0: ("S_u", "S_l", "SN_u", "SN_l")},
         # outputs and the value each has when Q = 1
         "outputs": {"Q": 1, "Q_N": 0},
+        # One node alone moves no reader past its trip point, because each reader takes its other input from
+        # the node's twin in the other copy, so the hold-margin bench forces a node and its twin together.
+        "forced": {1: ("M_u", "MN_u"), 0: ("S_u", "SN_u")},
+        "twins": {"M_u": "M_l", "MN_u": "MN_l", "S_u": "S_l", "SN_u": "SN_l"},
+        "readers": {"M_u": ("MN_u", "MN_l"), "MN_u": ("M_u", "M_l"), "S_u": ("SN_u", "SN_l", "Q_N"),
+                    "SN_u": ("S_u", "S_l", "Q")},
+        "open_master": {"M_u": 0, "M_l": 0, "MN_u": 1, "MN_l": 1},
     },
 }
 
@@ -212,6 +219,20 @@ def fastest_ramp(grid, edge):
     """Full swing of the kit's fastest input edge, in s."""
     return ramp_time(grid, grid.slews[0] * 1e-9, edge)
 
+
+
+def output_net(pin, tag):
+    return f"{pin.lower()}_{tag}"
+
+
+def output_nets(name, tag):
+    """Each output pin of cell NAME on a net of its own for instance TAG."""
+    return {pin: output_net(pin, tag) for pin in cell_facts(name)["outputs"]}
+
+
+def output_value(name, pin, q):
+    """The value of output PIN of cell NAME while it holds Q = q."""
+    return q if cell_facts(name)["outputs"][pin] else 1 - q
 
 
 def instance(name, tag, nets):

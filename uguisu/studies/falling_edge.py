@@ -39,13 +39,16 @@ def race_deck(cell, condition, ramp, data_ramp):
             tags.append((tag, stored))
             toggle = middle + offset - data_ramp / 2
             data = [(0, stored * vdd), (toggle, stored * vdd), (toggle + data_ramp, (1 - stored) * vdd)]
-            lines += [bench.instance(cell, tag, {"CLK": "clk", "D": f"d_{tag}", "Q": f"q_{tag}", "VDD": "vdd"}),
-                      f"vd_{tag} d_{tag} 0 {bench.pwl(data)}", f"cq_{tag} q_{tag} 0 1f"]
+            outputs = bench.output_nets(cell, tag)
+            lines += [bench.instance(cell, tag, {"CLK": "clk", "D": f"d_{tag}", "VDD": "vdd", **outputs}),
+                      f"vd_{tag} d_{tag} 0 {bench.pwl(data)}"]
+            lines += [f"c{net} {net} 0 1f" for net in outputs.values()]
             ics += [f"v(x{tag}.{node.lower()})={value * vdd:.6g}"
                     for node, value in bench.states(cell, stored).items()]
     lines.append(".ic " + " ".join(ics))
     control = [f"tran {MOST_STEP_S:.4g} {end:.6g} 0 {MOST_STEP_S:.4g}",
-               "wrdata race.txt " + " ".join(f"v(q_{tag})" for tag, _ in tags)]
+               "wrdata race.txt " + " ".join(f"v({net})" for tag, _ in tags
+                                             for net in bench.output_nets(cell, tag).values())]
     return bench.deck(f"falling-edge races of {cell}, CLK fall {ramp:.4g} s", condition, lines, control), tags, end
 
 
@@ -64,7 +67,10 @@ def races(cell, condition, transition, folder, kit_facts=None):
     table = bench.run(folder, text, ["race.txt"], kit_facts)["race.txt"]
     if bench.vector(table, "time")[-1] < end * 0.999:
         raise bench.BenchError(f"the transient in {folder} stopped before {end:.4g} s")
-    return sum(disturbed(bench.vector(table, f"v(q_{tag})"), stored, condition.vdd) for tag, stored in tags)
+    return sum(any(disturbed(bench.vector(table, f"v({bench.output_net(pin, tag)})"),
+                             bench.output_value(cell, pin, stored), condition.vdd)
+                   for pin in bench.cell_facts(cell)["outputs"])
+               for tag, stored in tags)
 
 
 def measure(cells, condition, root, folder):

@@ -17,7 +17,7 @@ def cases(cell):
     """(tag, CLK level, D, node values, forced node) for both CLK levels, both held values and both D."""
     facts = bench.cell_facts(cell)
     found = []
-    for clock, held in sorted(facts["held"].items(), reverse=True):
+    for clock, held in sorted(facts.get("forced", facts["held"]).items(), reverse=True):
         for q in (0, 1):
             for data in (0, 1):
                 values = bench.states(cell, q)
@@ -35,25 +35,39 @@ def margin_deck(cell, condition, found):
              f"vdata1 data1 0 dc {vdd:.6g}", "vdata0 data0 0 dc 0", "vsweep sweep 0 dc 0"]
     nodesets = []
     for tag, clock, data, values, node in found:
-        lines.append(bench.instance(cell, tag, {"CLK": f"clk{clock}", "D": f"data{data}", "Q": f"q_{tag}",
-                                                "VDD": "vdd"}))
-        lines.append(f"cq_{tag} q_{tag} 0 1f")
+        outputs = bench.output_nets(cell, tag)
+        lines.append(bench.instance(cell, tag, {"CLK": f"clk{clock}", "D": f"data{data}", "VDD": "vdd", **outputs}))
+        lines += [f"c{net} {net} 0 1f" for net in outputs.values()]
         start = values[node] * vdd
         end = (1 - values[node]) * vdd
         lines.append(f"bforce_{tag} force_{tag} 0 v = {start:.6g} + ({end - start:.6g}) * v(sweep)")
-        lines.append(f"rforce_{tag} force_{tag} x{tag}.{node.lower()} {OPEN_OHM:g}")
+        for k, forced in enumerate(forced_nodes(cell, node)):
+            lines.append(f"rforce{k}_{tag} force_{tag} x{tag}.{forced.lower()} {OPEN_OHM:g}")
         nodesets += [f"v(x{tag}.{n.lower()})={v * vdd:.6g}" for n, v in values.items()]
     lines.append(".nodeset " + " ".join(nodesets))
     held = " ".join(f"v(x{tag}.{node.lower()})" for tag, _, _, _, node in found)
     swept = []
     for tag, _, _, _, node in found:
         swept.append(f"v(x{tag}.{node.lower()})")
-        swept += [f"v(q_{tag})" if reader == "Q" else f"v(x{tag}.{reader.lower()})"
-                  for reader in bench.cell_facts(cell)["readers"][node]]
+        swept += [f"v({reader_net(cell, reader, tag)})" for reader in bench.cell_facts(cell)["readers"][node]]
     control = ["op", f"wrdata held.txt {held}"]
-    control += [f"alter rforce_{tag} {FORCED_OHM:g}" for tag, *_ in found]
+    control += [f"alter rforce{k}_{tag} {FORCED_OHM:g}" for tag, *_, node in found
+                for k in range(len(forced_nodes(cell, node)))]
     control += [f"dc vsweep 0 1 {SWEEP_STEP:g}", f"wrdata swept.txt {' '.join(swept)}"]
     return bench.deck(f"hold margins of {cell}", condition, lines, control)
+
+
+def forced_nodes(cell, node):
+    """NODE, and its twin in the other copy where the cell has one."""
+    twin = bench.cell_facts(cell).get("twins", {}).get(node)
+    return (node,) if twin is None else (node, twin)
+
+
+def reader_net(cell, reader, tag):
+    """The net of a reading element's output in instance TAG: an output pin's own net, else the inner node."""
+    if reader in bench.cell_facts(cell)["outputs"]:
+        return bench.output_net(reader, tag)
+    return f"x{tag}.{reader.lower()}"
 
 
 def trip(forced, output):
@@ -82,8 +96,7 @@ def margins(cell, condition, held_table, swept_table, found):
             raise bench.BenchError(f"case {tag}: {node} rests at {held:.3f} V and does not hold {values[node]}")
         forced = bench.vector(swept_table, f"v(x{tag}.{node.lower()})")
         for reader in bench.cell_facts(cell)["readers"][node]:
-            name = f"v(q_{tag})" if reader == "Q" else f"v(x{tag}.{reader.lower()})"
-            point = trip(forced, bench.vector(swept_table, name))
+            point = trip(forced, bench.vector(swept_table, f"v({reader_net(cell, reader, tag)})"))
             if point is None:
                 raise bench.BenchError(f"case {tag}: the element from {node} to {reader} never trips")
             result[(tag, node, reader)] = abs(held - point)

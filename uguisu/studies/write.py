@@ -46,22 +46,24 @@ def cycle_deck(cell, condition, cycle, ramp):
     points, end = clock(cycle, vdd, ramp)
     lines = [f"vdd vdd 0 {vdd:.6g}", f"vclk clk 0 {bench.pwl(points)}"]
     ics = []
+    outputs = bench.cell_facts(cell)["outputs"]
     for previous, data in CASES:
         tag = f"w{previous}{data}"
         d_points = [(0, previous * vdd), (D_MOVES_S, previous * vdd), (D_MOVES_S + ramp, data * vdd)]
-        lines += [bench.instance(cell, tag, {"CLK": "clk", "D": f"d_{tag}", "Q": f"q_{tag}", "VDD": "vdd"}),
-                  f"vd_{tag} d_{tag} 0 {bench.pwl(d_points)}", f"cq_{tag} q_{tag} 0 1f"]
+        nets = {"CLK": "clk", "D": f"d_{tag}", "VDD": "vdd", **bench.output_nets(cell, tag)}
+        lines += [bench.instance(cell, tag, nets), f"vd_{tag} d_{tag} 0 {bench.pwl(d_points)}"]
+        lines += [f"c{bench.output_net(pin, tag)} {bench.output_net(pin, tag)} 0 1f" for pin in outputs]
         ics += [f"v(x{tag}.{node.lower()})={value * vdd:.6g}" for node, value in bench.states(cell, previous).items()]
     lines.append(".ic " + " ".join(ics))
     step = min(MOST_STEP_S, min(cycle.low, cycle.high) / 10)
-    vectors = " ".join(f"v(q_w{p}{d})" for p, d in CASES)
+    vectors = " ".join(f"v({bench.output_net(pin, f'w{p}{d}')})" for p, d in CASES for pin in outputs)
     control = [f"tran {step:.4g} {end:.6g} 0 {step:.4g}", f"wrdata cycle.txt {vectors}"]
     return bench.deck(f"write cycle of {cell}, CLK low {cycle.low:.4g} s and high {cycle.high:.4g} s",
                       condition, lines, control), end
 
 
 def failures(cell, condition, cycle, folder, ramp, kit_facts):
-    """Cases of CASES that end with the wrong Q; a case whose stored state did not take is an error."""
+    """Cases of CASES that end with a wrong output; a case whose stored state did not take is an error."""
     text, end = cycle_deck(cell, condition, cycle, ramp)
     table = bench.run(folder, text, ["cycle.txt"], kit_facts)["cycle.txt"]
     time = bench.vector(table, "time")
@@ -70,10 +72,14 @@ def failures(cell, condition, cycle, folder, ramp, kit_facts):
     before = np.searchsorted(time, FALL_S - ramp)
     wrong = []
     for previous, data in CASES:
-        q = bench.vector(table, f"v(q_w{previous}{data})")
-        if bench.level(q[before], condition.vdd) != previous:
-            raise bench.BenchError(f"{folder}: case {previous}{data} did not hold Q = {previous} before the cycle")
-        if bench.level(q[-1], condition.vdd) != data:
+        ends = []
+        for pin in bench.cell_facts(cell)["outputs"]:
+            wave = bench.vector(table, f"v({bench.output_net(pin, f'w{previous}{data}')})")
+            held = bench.output_value(cell, pin, previous)
+            if bench.level(wave[before], condition.vdd) != held:
+                raise bench.BenchError(f"{folder}: case {previous}{data} did not hold {pin} = {held} before the cycle")
+            ends.append(bench.level(wave[-1], condition.vdd) == bench.output_value(cell, pin, data))
+        if not all(ends):
             wrong.append((previous, data))
     return wrong
 

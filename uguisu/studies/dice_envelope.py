@@ -1,0 +1,135 @@
+"""Write envelope of the DICE ACFF: the least CLK-low and CLK-high pulses that write every case at the ten points,
+and where no pulse up to 20 ns writes, the least supply at which one does."""
+
+import argparse
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from uguisu import netlist
+from uguisu.studies import acff_sizing, bench, write
+
+CELL = "uguisu_dice_acff_1"
+SCHEMATIC = Path("cells/uguisu_dice_acff_1.spice")
+CONDITIONS = acff_sizing.CONDITIONS
+# supply search where no pulse writes, in V
+SUPPLY_STEP = 0.02
+HIGHEST_SUPPLY = 1.44
+# capacitance added on each storage node of a schematic, in F, which stands in for the wiring of the layout
+SCHEMATIC_LOAD_F = 1e-15
+
+
+def loaded_schematic(text, cell, load_f, out):
+    """A copy of the schematic whose subcircuit CELL holds a capacitor of LOAD_F on each storage node."""
+    subcircuits = netlist.read_subcircuits(text)
+    nodes = netlist.storage_nodes(subcircuits, cell)
+    lines = text.splitlines()
+    ends = [k for k, line in enumerate(lines) if line.split()[:2] == [".ends", cell]]
+    if len(ends) != 1:
+        raise bench.BenchError(f"the schematic closes {cell} {len(ends)} times, not once, with '.ends {cell}'")
+    loads = [f"cstore_{node.lower()} {node} VSS {load_f:.6g}" for node in nodes]
+    lines[ends[0]:ends[0]] = ["* storage-node loads of a schematic-level study", *loads]
+    path = Path(out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def writes_every_case(condition, folder, ramp, kit_facts, counter):
+    def writes(cycle):
+        return not write.failures(CELL, condition, cycle, Path(folder) / f"write{next(counter):03d}", ramp, kit_facts)
+    return writes
+
+
+def least_pulses(condition, folder, ramp, kit_facts):
+    """(least CLK-low, least CLK-high) in s; the low pulse is found with CLK high for the longest pulse, and the
+    high pulse with CLK low for twice the least low pulse. None where no pulse of the grid writes."""
+    writes = writes_every_case(condition, folder, ramp, kit_facts, iter(range(10 ** 6)))
+    longest = write.PULSE_GRID_S[-1] * write.NS
+    low = write.least_pulse(lambda pulse: writes(write.Cycle(pulse, longest)), ramp)
+    if low is None:
+        return None, None
+    high = write.least_pulse(lambda pulse: writes(write.Cycle(2 * low, pulse)), ramp)
+    return low, high
+
+
+def least_supply(point, netlist_path, folder, kit_facts, ramp):
+    """Least supply in V, on a grid of SUPPLY_STEP above the point's own, at which a cycle of the longest pulses
+    writes every case; None up to HIGHEST_SUPPLY."""
+    process, vdd, temp = point
+    longest = write.PULSE_GRID_S[-1] * write.NS
+    steps = round((HIGHEST_SUPPLY - vdd) / SUPPLY_STEP)
+    for k in range(1, steps + 1):
+        supply = round(vdd + k * SUPPLY_STEP, 3)
+        where = Path(folder) / f"supply{supply:.2f}"
+        condition = bench.Condition(process, process, supply, temp,
+                                    acff_sizing.header(where, kit_facts, process, supply, temp), netlist_path, where)
+        if not write.failures(CELL, condition, write.Cycle(longest, longest), where / "write", ramp, kit_facts):
+            return supply
+    return None
+
+
+def study(point, netlist_path, out):
+    start = time.process_time()
+    process, vdd, temp = point
+    kit_facts = bench.kit()
+    folder = Path(out) / f"{process}_{temp}"
+    condition = bench.Condition(process, process, vdd, temp, acff_sizing.header(folder, kit_facts, process, vdd, temp),
+                                netlist_path, folder)
+    ramp = bench.fastest_ramp(kit_facts.grid, "rise")
+    low, high = least_pulses(condition, folder, ramp, kit_facts)
+    supply = least_supply(point, netlist_path, folder, kit_facts, ramp) if low is None else None
+    return point, low, high, supply, time.process_time() - start
+
+
+def row(point, low, high, supply):
+    process, vdd, temp = point
+    if low is not None:
+        return f"| {process}, {vdd:g} V, {temp} C | {low * 1e12:.0f} | {high * 1e12:.0f} | {vdd:.2f} |"
+    reach = f"{supply:.2f}" if supply is not None else f"none up to {HIGHEST_SUPPLY:.2f}"
+    return f"| {process}, {vdd:g} V, {temp} C | none up to 20000 | none up to 20000 | {reach} |"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m uguisu.studies.dice_envelope", description=__doc__)
+    parser.add_argument("--netlist", default=str(SCHEMATIC),
+                        help="netlist holding the cell; the schematic (default) gets 1 fF on each storage node")
+    parser.add_argument("--out", default="build/studies/dice_envelope")
+    parser.add_argument("--report", default="reports/dice_envelope.md")
+    parser.add_argument("--workers", type=int, default=2)
+    arguments = parser.parse_args(argv)
+    try:
+        source = Path(arguments.netlist).resolve()
+        if not source.is_file():
+            raise bench.BenchError(f"no netlist {arguments.netlist}")
+        used = source
+        if source == SCHEMATIC.resolve():
+            used = loaded_schematic(source.read_text(), CELL, SCHEMATIC_LOAD_F,
+                                    Path(arguments.out).resolve() / "loaded_schematic.spice")
+        with ProcessPoolExecutor(arguments.workers) as pool:
+            results = list(pool.map(study, CONDITIONS, [used] * len(CONDITIONS),
+                                    [str(Path(arguments.out).resolve())] * len(CONDITIONS)))
+    except (bench.BenchError, netlist.NetlistError) as error:
+        print(f"dice_envelope: {error}", file=sys.stderr)
+        return 1
+    command = "python -m uguisu.studies.dice_envelope" + "".join(f" {a}" for a in (argv or sys.argv[1:]))
+    loads = " with 1 fF on each storage node" if used != source else ""
+    text = [f"Generated by `{command}` on {arguments.netlist}{loads}.", "",
+            "The least CLK-low pulse writes every case of the write bench (both D and both previous states) with "
+            "CLK high for 20 ns, and the least CLK-high pulse writes them with CLK low for twice that pulse. Where "
+            f"no CLK-low pulse up to 20 ns writes, the supply is raised in {SUPPLY_STEP * 1e3:.0f} mV steps until "
+            "a cycle of 20 ns pulses writes every case.", "",
+            "| point | least CLK low (ps) | least CLK high (ps) | least supply that writes (V) |", "|---|---|---|---|"]
+    text += [row(point, low, high, supply) for point, low, high, supply, _ in results]
+    cpu = sum(seconds for *_, seconds in results)
+    text += ["", f"ngspice and Python CPU time of the workers: {cpu:.0f} s.", ""]
+    Path(arguments.report).write_text("\n".join(text))
+    outside = [point for point, low, *_ in results if low is None]
+    print(f"dice_envelope_points_outside = {len(outside)}")
+    print(f"wrote {arguments.report}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
