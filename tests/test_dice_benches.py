@@ -1,3 +1,4 @@
+import argparse
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -137,3 +138,25 @@ def test_a_race_on_either_output_counts(monkeypatch, tmp_path, pin):
         return {"race.txt": table}
     monkeypatch.setattr(bench, "run", run)
     assert falling_edge.races(CELL, condition(tmp_path), 0.5e-9, tmp_path / "r", kit_facts) == 1
+
+
+def test_resized_changes_both_copies_of_a_device_only():
+    text = (ROOT / "cells" / f"{CELL}.spice").read_text()
+    changed = dice_envelope.resized(text, CELL, {"XSFP": (0.3, 0.25)})
+    devices = {d.name: d for d in netlist.transistors(netlist.read_subcircuits(changed), CELL)}
+    before = {d.name: d for d in netlist.transistors(netlist.read_subcircuits(text), CELL)}
+    assert (devices["XSFP_u"].w, devices["XSFP_u"].l) == (0.3, 0.25) == (devices["XSFP_l"].w, devices["XSFP_l"].l)
+    assert {k: v for k, v in devices.items() if not k.startswith("XSFP")} == \
+        {k: v for k, v in before.items() if not k.startswith("XSFP")}
+
+
+def test_resized_refuses_an_unknown_device():
+    text = (ROOT / "cells" / f"{CELL}.spice").read_text()
+    with pytest.raises(bench.BenchError):
+        dice_envelope.resized(text, CELL, {"XNOPE": (0.3, 0.25)})
+
+
+@pytest.mark.parametrize("text", ["XSFP", "XSFP=0.3", "XSFP=0.3/x", "XSFP=0/0.13", "=0.3/0.13"])
+def test_a_garbled_size_is_refused(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        dice_envelope.size(text)

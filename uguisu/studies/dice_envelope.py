@@ -2,6 +2,7 @@
 and where no pulse up to 20 ns writes, the least supply at which one does."""
 
 import argparse
+import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -34,6 +35,36 @@ def loaded_schematic(text, cell, load_f, out):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def resized(text, cell, sizes):
+    """The schematic with the devices named in SIZES, {device: (w, l) in um}, resized in both copies.
+
+    A device is named without its copy's suffix (XSFP for XSFP_u and XSFP_l)."""
+    names = {device.name for device in netlist.transistors(netlist.read_subcircuits(text), cell)}
+    lines = text.splitlines()
+    for device, (w, l) in sizes.items():
+        copies = {f"{device}_u", f"{device}_l"}
+        if not copies <= names:
+            raise bench.BenchError(f"{cell} has no devices {' and '.join(sorted(copies))}")
+        for k, line in enumerate(lines):
+            words = line.split()
+            if words and words[0] in copies:
+                lines[k] = " ".join(f"w={w:g}u" if word.lower().startswith("w=") else
+                                    f"l={l:g}u" if word.lower().startswith("l=") else word for word in words)
+    return "\n".join(lines) + "\n"
+
+
+def size(text):
+    """DEVICE=W/L in um, as the command line gives it."""
+    device, _, dimensions = text.partition("=")
+    try:
+        w, l = (float(value) for value in dimensions.split("/"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not DEVICE=W/L") from None
+    if w <= 0 or l <= 0 or not device:
+        raise argparse.ArgumentTypeError(f"{text!r} is not DEVICE=W/L with a positive size")
+    return device, (w, l)
 
 
 def writes_every_case(condition, folder, ramp, kit_facts, counter):
@@ -70,8 +101,14 @@ def least_supply(point, netlist_path, folder, kit_facts, ramp):
     return None
 
 
+def cpu_seconds():
+    """CPU time of this process and of the ngspice runs it has waited for."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
+
+
 def study(point, netlist_path, out):
-    start = time.process_time()
+    start = cpu_seconds()
     process, vdd, temp = point
     kit_facts = bench.kit()
     folder = Path(out) / f"{process}_{temp}"
@@ -80,7 +117,7 @@ def study(point, netlist_path, out):
     ramp = bench.fastest_ramp(kit_facts.grid, "rise")
     low, high = least_pulses(condition, folder, ramp, kit_facts)
     supply = least_supply(point, netlist_path, folder, kit_facts, ramp) if low is None else None
-    return point, low, high, supply, time.process_time() - start
+    return point, low, high, supply, cpu_seconds() - start
 
 
 def row(point, low, high, supply):
@@ -98,6 +135,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/studies/dice_envelope")
     parser.add_argument("--report", default="reports/dice_envelope.md")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--size", action="append", type=size, default=[], metavar="DEVICE=W/L",
+                        help="a candidate sizing of the schematic: DEVICE (XSFP for XSFP_u and XSFP_l) at W/L um")
     arguments = parser.parse_args(argv)
     try:
         source = Path(arguments.netlist).resolve()
@@ -105,8 +144,11 @@ def main(argv=None):
             raise bench.BenchError(f"no netlist {arguments.netlist}")
         used = source
         if source == SCHEMATIC.resolve():
-            used = loaded_schematic(source.read_text(), CELL, SCHEMATIC_LOAD_F,
+            text = resized(source.read_text(), CELL, dict(arguments.size))
+            used = loaded_schematic(text, CELL, SCHEMATIC_LOAD_F,
                                     Path(arguments.out).resolve() / "loaded_schematic.spice")
+        elif arguments.size:
+            raise bench.BenchError("--size resizes the schematic only")
         with ProcessPoolExecutor(arguments.workers) as pool:
             results = list(pool.map(study, CONDITIONS, [used] * len(CONDITIONS),
                                     [str(Path(arguments.out).resolve())] * len(CONDITIONS)))
