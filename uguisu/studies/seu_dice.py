@@ -38,6 +38,7 @@ STRIKE_END_S = STRIKE_S + 5 * FALL_S
 ARM_S = STRIKE_END_S + 300 * PS
 END_S = STRIKE_S + 1000 * NS
 MOST_STEP_S = 100 * PS
+MARK_S = 25 * PS
 # a node is settled within this fraction of the supply from a rail
 SETTLED = 0.1
 LOAD_F = 1 * FC
@@ -145,10 +146,11 @@ def circuit(cell, vdd):
     lines += [f"vtarget_{net} target_{net} 0 dc 0" for net in outputs.values()]
     lines += [f"vlatch{level} latch{level} 0 dc 0" for level in facts["held"]]
 
-    # ngspice sets no breakpoint at the start of an altered exp source and can step over a strike, so a
-    # piecewise-linear source that nothing reads puts time points at the strike, its end and the arming time
-    lines.append(f"vmarks marks 0 pwl(0 0 {STRIKE_S:.6g} 0 {STRIKE_S + RISE_S:.6g} 1 {STRIKE_END_S:.6g} 1 "
-                 f"{ARM_S:.6g} 0)")
+    # ngspice sets no breakpoint at the start of an altered exp source and can step over a strike, and its
+    # steps along the tail grow until the injected charge is 3 % high, so a piecewise-linear source that
+    # nothing reads puts time points every MARK_S through the strike and at the arming time
+    marks = [STRIKE_S + k * MARK_S for k in range(round((STRIKE_END_S - STRIKE_S) / MARK_S) + 1)] + [ARM_S]
+    lines.append(f"vmarks marks 0 {bench.pwl([(0, 0)] + [(t, k % 2) for k, t in enumerate(marks)])}")
 
     # strike every storage node: charge leaves a node that holds 1 and enters one that holds 0
     idle = strike_shape(0)
@@ -182,10 +184,11 @@ def case_file(index):
     return f"case{index:03d}.txt"
 
 
-def session_deck(cell, condition, chosen, early_stop=True):
-    """One ngspice session that runs CHOSEN, a list of (index, case), one transient each."""
+def session_deck(cell, condition, chosen, early_stop=True, probes=()):
+    """One ngspice session that runs CHOSEN, a list of (index, case), one transient each, and writes PROBES
+    beside the bench's own vectors."""
     vdd = condition.vdd
-    vectors = ["time", *columns(cell), "v(flag)"]
+    vectors = ["time", *columns(cell), "v(flag)", *probes]
     control = [f"save {' '.join(v for v in vectors if v != 'time')}"]
     if early_stop:
         control.append("stop when v(flag) > 0.5")
@@ -255,10 +258,11 @@ def check_log(log, returncode, folder):
 def judge(cell, case, table, vdd, early_stop=True):
     """The verdict on CASE from its written table.
 
-    The run is judged at the first time point from ARM_S on where every storage node and output is at
-    its right rail (recovered) or every node of the struck latch is at its flipped rail (upset), or else
-    at END_S. A node near the wrong rail is not settled. A run that stopped anywhere else, or where the
-    flag does not agree, has no verdict and fails.
+    With EARLY_STOP the run is judged at the first time point from ARM_S on where every storage node and
+    output is at its right rail (recovered) or every node of the struck latch is at its flipped rail
+    (upset), or else at END_S. A node near the wrong rail is not settled. A run that stopped anywhere else,
+    or where the flag does not agree, has no verdict and fails. Without EARLY_STOP the run must reach
+    END_S and is judged there.
     """
     stamps = bench.vector(table, "time")
     if len(stamps) < 2 or stamps[0] != 0 or np.any(np.diff(stamps) <= 0):
@@ -293,6 +297,8 @@ def judge(cell, case, table, vdd, early_stop=True):
         if first is not None and first != last:
             raise bench.BenchError(f"case {case}: the run ended at {stamps[-1]:.4g} s, not where it settled "
                                    f"({stamps[first]:.4g} s)")
+    if not early_stop:
+        first = None
     if first is None and not reached_end:
         raise bench.BenchError(f"case {case}: the run ended at {stamps[-1]:.4g} s, before {END_S:.4g} s, unsettled")
 
@@ -351,6 +357,8 @@ def measure(cell, condition, folder, workers=2, kit_facts=None, chosen=None, ear
 
 
 def figures(results):
+    if not results:
+        raise bench.BenchError("no case was run")
     recovered = [verdict.recovery_s for _, verdict in results if not verdict.upset]
     found = {"single_node_upsets": sum(verdict.upset for _, verdict in results),
              "sweep_max_fc": max(case.charge_fc for case, _ in results)}
