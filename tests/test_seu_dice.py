@@ -207,3 +207,17 @@ def test_injected_charge_is_the_integral_of_the_source_current(work, case):
     rows = tables[seu_dice.case_file(0)]
     charge = np.trapezoid(bench.vector(rows, probe), bench.vector(rows, "time"))
     assert charge == pytest.approx(case.charge_fc * seu_dice.FC, rel=0.02)
+
+
+def test_the_schematic_copy_loads_every_storage_node_inside_the_subcircuit(work):
+    path = seu_dice.schematic_copy(ROOT / "cells/uguisu_dice_acff_1.spice", work / "cell.spice", DICE)
+    text = path.read_text()
+    loads = [line.split() for line in text.splitlines() if line.startswith("cstorage_")]
+    assert sorted(words[1] for words in loads) == sorted(bench.cell_facts(DICE)["storage"])
+    assert {words[2] for words in loads} == {"VSS"} and text.index("cstorage_") < text.index(".ends")
+
+
+@pytest.mark.parametrize("source", ["cells/uguisu_acff_1.spice", "tests/cases/unclosed.spice", "no_such.spice"])
+def test_the_schematic_copy_refuses_another_or_a_garbled_schematic(work, source):
+    with pytest.raises(bench.BenchError):
+        seu_dice.schematic_copy(ROOT / source, work / "cell.spice", DICE)
