@@ -51,6 +51,12 @@ def test_a_struck_latch_at_its_flipped_rails_stops_as_an_upset():
     assert (verdict.upset, verdict.stop, verdict.recovery_s) == (True, "upset", None)
 
 
+def test_a_struck_latch_just_short_of_its_flipped_rails_is_not_stopped():
+    verdict = judged("nearly_flipped.txt")
+    assert (verdict.upset, verdict.stop) == (True, "upset")
+    assert verdict.judged_s == pytest.approx(1.3e-9)
+
+
 def test_copies_that_disagree_at_the_end_are_an_upset():
     verdict = judged("disagreeing.txt")
     assert (verdict.upset, verdict.stop) == (True, "end")
@@ -64,6 +70,7 @@ def test_a_settled_run_judged_without_early_stop_is_judged_at_the_end():
 
 @pytest.mark.parametrize("name, message", [
     ("unsettled_short.txt", "before"),
+    ("ends_just_short.txt", "before"),
     ("flag_without_settling.txt", "disagree"),
     ("past_its_settling.txt", "not where it settled"),
     ("no_q_n.txt", "no vector"),
@@ -112,6 +119,18 @@ def test_recovery_max_is_the_longest_of_the_recovered_cases(order):
     results.append((seu_dice.Case("M_u", 0, 0, 200), seu_dice.Verdict(True, "upset", 1e-9)))
     found = seu_dice.figures(results)
     assert found == {"single_node_upsets": 1, "sweep_max_fc": 200, "recovery_max_ns": pytest.approx(7.0)}
+
+
+@pytest.mark.parametrize("late", ["M_u", "MN_u"])
+def test_recovery_ends_at_the_latest_crossing_of_the_last_nodes_back(late):
+    early = "MN_u" if late == "M_u" else "M_u"
+    stamps = np.array([0, 0.5e-9, 0.6e-9, 0.7e-9])
+    targets = {"M_u": 0, "MN_u": 1}
+    # both nodes come back between 0.6 and 0.7 ns, the late one three quarters of the way, the early one half
+    distance = {late: np.array([0, 0, 0.12 + 0.3, 0.12 - 0.1]), early: np.array([0, 0, 0.12 + 0.1, 0.12 - 0.1])}
+    values = {"M_u": distance["M_u"], "MN_u": VDD - distance["MN_u"]}
+    back = np.array([True, True, False, True])
+    assert seu_dice.recovery(stamps, values, targets, back, VDD) == pytest.approx(0.675e-9 - seu_dice.STRIKE_S)
 
 
 def test_no_case_gives_no_figures():
