@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 
 CELLS := uguisu_half_c_1 uguisu_clocked_half_c_1 uguisu_acff_1
 
-.PHONY: all setup lock cells extract lef lib verilog views block update-views check test signoff clean envelope
+.PHONY: all setup lock cells extract lef lib verilog views block update-views check test signoff clean envelope seu-schematic
 
 all: setup views block
 
@@ -54,6 +54,10 @@ update-views: views
 # the least CLK pulses that write the ACFF at the ten points, outside CI; doc/cells.rst shows the table
 envelope: extract
 	$(PY) -m uguisu.studies.acff_sizing --workers 2 --netlist build/extracted/uguisu_acff_1.spice --out build/studies/extracted --report reports/acff_sizing_extracted.md
+
+# single-node strikes of the DICE ACFF schematic at every strike condition, outside CI
+seu-schematic: setup
+	$(PY) -m uguisu.studies.seu_dice --schematic --workers 2 --report reports/seu_dice_schematic.md
 
 # shuttle_core, placed and routed with the committed views
 block: cells

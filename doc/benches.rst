@@ -35,6 +35,40 @@ Falling edge
 
 The falling CLK edge is a straight ramp whose 20 to 80 % share lasts the CLK ``max_transition`` of Liberty. Each copy stores Q, and its D toggles to the other value at one of 17 times: 16 evenly spaced from one full ramp before the 50 % point of CLK to half a ramp after it, and one 0.3 ns before the ramp starts. Both stored values are run, 34 copies in one transient. ``race_failures`` counts the copies whose Q crosses half the supply at any time or does not end within 10 % of its stored rail, 3 ns after the ramp, over every cell that the command names, and ``acff_race_failures`` gives the ACFF's share. ``race_failures`` is printed only when every cell has a CLK ``max_transition`` at the point. The ACFF's CLK ``max_transition`` was chosen from this bench (Design review, row R11).
 
+Single-node strikes
+-------------------
+
+The seu_dice bench (``python -m uguisu.studies.seu_dice uguisu_dice_acff_1``) strikes one storage node of the DICE ACFF at a time. A strike is a double-exponential current source with a 5 ps rise and a 50 ps fall time constant, whose integral is the charge. A node that holds 1 is struck by a source from the node to VSS, so charge leaves it as at an NMOS drain. A node that holds 0 is struck by a source from VDD into the node, as at a PMOS drain. The node is reached by its schematic name in the instance (``xdut.m_u``).
+
+Every storage node (M_u, M_l, MN_u, MN_l, S_u, S_l, SN_u and SN_l) is struck in both held states, with D equal to and opposite to the stored value, at 1, 2, 5, 10, 20, 50, 100 and 200 fC, which makes 256 cases. CLK is held at the level where the struck node's latch holds (1 for the master, 0 for the slave). While CLK = 0 the master is open and follows D, so its nodes are expected at the values that D writes. CLK and D are at their levels from t = 0. Each storage node is held at its expected value through a 1 S behavioural conductance until 10 ps, which is released by 20 ps, so the cell never has to write a state (it may not write at ss, 1.08 V, -40 C). The strike starts at 0.5 ns.
+
+The strike is taken to end five fall time constants after it starts, and a behavioural flag source is armed 300 ps later, at 1.05 ns. The flag is raised at the first time point where every storage node is within 10 % of the rail of its expected value and Q and Q_N are within 10 % of their right rails (recovered), or where every node of the struck latch is within 10 % of its flipped rail (upset), and ``stop when`` on the flag ends the transient. A node near the wrong rail does not raise the flag. A run that raises no flag goes on to 1 us after the strike with CLK held and is judged there. The bench judges every case again from its written waveforms, at the same point. A case is an upset unless every storage node is at its expected value and Q and Q_N are right when it is judged, so a state in which the two copies disagree is an upset. A run that stopped anywhere else, or ended before 1 us without settling, has no verdict and fails the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - figure
+     - meaning
+   * - ``single_node_upsets``
+     - cases judged as upsets (the spec rows allow 0)
+   * - ``sweep_max_fc``
+     - the largest charge that was run
+   * - ``recovery_max_ns``
+     - the longest time from the strike until every storage node is back within 10 % of its expected rail for good, over the cases that recovered, and not printed when none did
+
+Each upset is listed on standard error and in ``seu_dice/upsets.txt`` under ``SIGNOFF_DIR`` with its node, held Q, D, charge, corner and temperature, and ``seu_dice/cases.txt`` holds the verdict and recovery time of every case. The cases are dealt to two workers (``--workers``), and each worker runs its share in one ngspice session. The session's control section sets each case by ``alter`` of DC sources and of the strike sources' ``exp`` parameters, runs the transient with a 100 ps maximum step, writes the case's table with ``wrdata`` and frees the plot with ``destroy all``. The ``stop when`` condition holds for every transient of the session. ngspice 45 prints "tran simulation interrupted" after each stop it makes. The bench accepts that line only right after a met stop condition and fails on any other error line, on a non-zero exit, and on a missing or garbled table.
+
+ngspice sets no breakpoint at the start of an altered ``exp`` source. With a breakpoint at the strike alone, its steps along the tail grew to 45 ps and 20 fC went in as 20.7 fC. A piecewise-linear source that nothing reads therefore puts breakpoints every 25 ps through the strike and at the arming time. The integral of the source current is then within 0.9 % of the charge at 1, 20 and 200 fC (``tests/test_seu_dice.py``, tt, 25 C). On the schematic with 1 fF on each storage node, a condition of 256 cases took 15 to 20 CPU-seconds (reports/seu_dice_schematic.md). A case that runs to 1 us costs about 4 CPU-seconds for the DICE ACFF and 2 for the ACFF. Runs of 2026-12-23 on the same schematics compared the stop with runs to 1 us over every case, 256 of the DICE ACFF at ss, 1.08 V, -40 C (18.5 against 1036 CPU-seconds) and 128 of the ACFF at tt, 25 C (4.1 against 275 CPU-seconds, 35 upsets). Every verdict and every recovery time was the same.
+
+The schematic study runs the same 256 cases at the eleven distinct strike conditions of both configurations (tt at 25 C, ss at -40 C and 125 C, and tt, sf, fs and ff at -40 C and 125 C) on a copy of the schematic with 1 fF from each storage node to VSS inside the subcircuit.
+
+.. code-block:: text
+
+   python -m uguisu.studies.seu_dice --schematic [SCHEMATIC] --workers 2 --report reports/seu_dice_schematic.md
+
+The schematic defaults to ``cells/uguisu_dice_acff_1.spice``, and the copy is refused when its storage nodes differ from the bench's. The report gives the upsets, ``recovery_max_ns``, the runs that went to 1 us and the CPU time of each condition.
+
 Second simulations
 ------------------
 
@@ -55,4 +89,20 @@ Second simulations
      - same verdict
    * - race verdict
      - D falling at 40 % of a 2.5 ns CLK fall, against the bench at 2.5 ns and at 0.25 ns (ff, 1.32 V, 125 C)
+     - same verdict
+
+``tests/test_seu_dice.py`` checks the strike bench in the same way, on the schematic at tt, 25 C:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - figure
+     - second method
+     - agreement
+   * - injected charge
+     - trapezoidal integral of the strike source's current at 1, 20 and 200 fC
+     - 2 %
+   * - strike verdict
+     - the same case run to 1 us without the stop, for 200 fC on M of the ACFF (stopped as an upset) and on M_u of the DICE ACFF (stopped as recovered)
      - same verdict
