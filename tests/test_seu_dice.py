@@ -62,6 +62,14 @@ def test_copies_that_disagree_at_the_end_are_an_upset():
     assert (verdict.upset, verdict.stop) == (True, "end")
 
 
+def test_a_state_lost_before_the_strike_is_an_upset_that_says_so():
+    verdict = judged("not_held.txt")
+    assert (verdict.upset, verdict.held) == (True, False)
+    assert judged("disagreeing.txt").held
+    condition = bench.Condition("tt", "tt", VDD, 25, None, None, None)
+    assert "not held before the strike" in seu_dice.upset_lines([(STRUCK, verdict)], condition)[0]
+
+
 def test_a_settled_run_judged_without_early_stop_is_judged_at_the_end():
     with pytest.raises(bench.BenchError, match="before"):
         judged("settles_before_arming.txt", early_stop=False)

@@ -68,6 +68,8 @@ class Verdict:
     stop: str
     judged_s: float
     recovery_s: float = None
+    # whether every node and output was right when the strike began
+    held: bool = True
 
 
 def clock_level(cell, node):
@@ -305,9 +307,11 @@ def judge(cell, case, table, vdd, early_stop=True):
 
     at = last if first is None else first
     stop = "end" if first is None else ("recovered" if right[at] else "upset")
+    held = bool(right[max(np.searchsorted(stamps, STRIKE_S, side="right") - 1, 0)])
     if not right[at]:
-        return Verdict(True, stop, float(stamps[at]))
-    return Verdict(False, stop, float(stamps[at]), recovery(stamps[:at + 1], values, targets, back[:at + 1], vdd))
+        return Verdict(True, stop, float(stamps[at]), held=held)
+    return Verdict(False, stop, float(stamps[at]), recovery(stamps[:at + 1], values, targets, back[:at + 1], vdd),
+                   held)
 
 
 def recovery(stamps, values, targets, back, vdd):
@@ -371,15 +375,16 @@ def figures(results):
 def upset_lines(results, condition):
     return [f"upset: node {case.node}, Q = {case.q}, D = {case.data}, {case.charge_fc:g} fC, "
             f"{condition.corner}, {condition.temp:g} C, judged at {verdict.judged_s / NS:.4g} ns ({verdict.stop})"
+            + ("" if verdict.held else ", the stored state was not held before the strike")
             for case, verdict in results if verdict.upset]
 
 
 def write_cases(path, results):
-    rows = ["node q d charge_fc upset stop judged_ns recovery_ns"]
+    rows = ["node q d charge_fc upset stop judged_ns recovery_ns held"]
     for case, verdict in results:
         recovery_ns = "-" if verdict.recovery_s is None else f"{verdict.recovery_s / NS:.6g}"
         rows.append(f"{case.node} {case.q} {case.data} {case.charge_fc:g} {int(verdict.upset)} {verdict.stop} "
-                    f"{verdict.judged_s / NS:.6g} {recovery_ns}")
+                    f"{verdict.judged_s / NS:.6g} {recovery_ns} {int(verdict.held)}")
     Path(path).write_text("\n".join(rows) + "\n")
 
 
