@@ -288,7 +288,8 @@ def judge(cell, case, table, vdd, early_stop=True):
     for node in struck_latch(cell, case):
         flipped &= np.abs(values[node] - (1 - targets[node]) * vdd) < band
 
-    armed = stamps >= ARM_S
+    # times are written with ten digits, so the time point at the arming breakpoint may read a little early
+    armed = stamps >= ARM_S * (1 - 1e-9)
     stops = np.nonzero(armed & (right | flipped))[0]
     first = int(stops[0]) if len(stops) else None
     last = len(stamps) - 1
