@@ -28,7 +28,7 @@ FC = 1e-15
 # double-exponential strike, whose integral is the charge
 RISE_S = 5 * PS
 FALL_S = 50 * PS
-# the stored state is forced until RELEASE_S and left alone after; the strike comes after a settling time
+# the stored state is forced until RELEASE_S, and the strike comes after a settling time
 RELEASE_S = 10 * PS
 FORCE_OFF_S = 20 * PS
 FORCE_SIEMENS = 1.0
@@ -155,7 +155,7 @@ def circuit(cell, vdd):
     marks = [STRIKE_S + k * MARK_S for k in range(round((STRIKE_END_S - STRIKE_S) / MARK_S) + 1)] + [ARM_S]
     lines.append(f"vmarks marks 0 {bench.pwl([(0, 0)] + [(t, k % 2) for k, t in enumerate(marks)])}")
 
-    # strike every storage node: charge leaves a node that holds 1 and enters one that holds 0
+    # strike sources, out of a node that holds 1 and into one that holds 0
     idle = strike_shape(0)
     for node in facts["storage"]:
         lines += [f"{source_name(node, 1)} {probe(node)} 0 exp({idle})",
