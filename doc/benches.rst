@@ -59,7 +59,7 @@ The strike is taken to end five fall time constants after it starts, and a behav
 
 Each upset is listed on standard error and in ``seu_dice/upsets.txt`` under ``SIGNOFF_DIR`` with its node, held Q, D, charge, corner and temperature, and is marked when the state was already wrong as the strike began. ``seu_dice/cases.txt`` holds the verdict and recovery time of every case. The cases are dealt to two workers (``--workers``), and each worker runs its share in one ngspice session. The session's control section sets each case by ``alter`` of DC sources and of the strike sources' ``exp`` parameters, runs the transient with a 100 ps maximum step, writes the case's table with ``wrdata`` and frees the plot with ``destroy all``. The ``stop when`` condition holds for every transient of the session. ngspice 45 prints "tran simulation interrupted" after each stop it makes. The bench accepts that line only right after a met stop condition and fails on any other error line, on a non-zero exit, and on a missing or garbled table.
 
-ngspice sets no breakpoint at the start of an altered ``exp`` source. With a breakpoint at the strike alone, its steps along the tail grew to 45 ps and 20 fC went in as 20.7 fC. A piecewise-linear source that nothing reads therefore puts breakpoints every 25 ps through the strike and at the arming time. The integral of the source current is then within 0.9 % of the charge at 1, 20 and 200 fC (``tests/test_seu_dice.py``, tt, 25 C). On the schematic with 1 fF on each storage node, a condition of 256 cases took 15 to 20 CPU-seconds (reports/seu_dice_schematic.md). A case that runs to 1 us costs about 4 CPU-seconds for the DICE ACFF and 2 for the ACFF. Runs of 2026-12-23 on the same schematics compared the stop with runs to 1 us over every case, 256 of the DICE ACFF at ss, 1.08 V, -40 C (18.5 against 1036 CPU-seconds) and 128 of the ACFF at tt, 25 C (4.1 against 275 CPU-seconds, 35 upsets). Every verdict and every recovery time was the same.
+ngspice sets no breakpoint at the start of an altered ``exp`` source. With a breakpoint at the strike alone, its steps along the tail grew to 45 ps and 20 fC went in as 20.7 fC. A piecewise-linear source that nothing reads therefore puts breakpoints every 25 ps through the strike and at the arming time. The integral of the source current is then within 0.9 % of the charge at 1, 20 and 200 fC (``tests/test_seu_dice.py``, tt, 25 C). On the schematic with 1 fF on each storage node, a condition of 256 cases took 12 to 16 CPU-seconds (reports/seu_dice_schematic.md). A case that runs to 1 us costs about 4 CPU-seconds for the DICE ACFF and 2 for the ACFF. Runs of 2026-12-23 on the same schematics compared the stop with runs to 1 us over every case, 256 of the DICE ACFF at ss, 1.08 V, -40 C (18.5 against 1036 CPU-seconds) and 128 of the ACFF at tt, 25 C (4.1 against 275 CPU-seconds, 35 upsets). Every verdict and every recovery time was the same.
 
 The schematic study runs the same 256 cases at the eleven distinct strike conditions of both configurations (tt at 25 C, ss at -40 C and 125 C, and tt, sf, fs and ff at -40 C and 125 C) on a copy of the schematic with 1 fF from each storage node to VSS inside the subcircuit.
 
