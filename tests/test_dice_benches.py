@@ -160,3 +160,48 @@ def test_resized_refuses_an_unknown_device():
 def test_a_garbled_size_is_refused(text):
     with pytest.raises(argparse.ArgumentTypeError):
         dice_envelope.size(text)
+
+
+def delay_table(q_rise=0.3e-9, q_fall=0.5e-9, n_rise=0.2e-9, n_fall=0.4e-9, drop=None):
+    rises = (2e-9, 12e-9)
+    time = np.linspace(0, 20e-9, 20001)
+    clock = np.zeros_like(time)
+    for edge in rises:
+        clock[(time >= edge) & (time < edge + 5e-9)] = VDD
+    q = np.where(time < rises[0] + q_rise, 0, np.where(time < rises[1] + q_fall, VDD, 0))
+    q_n = np.where(time < rises[0] + n_fall, VDD, np.where(time < rises[1] + n_rise, 0, VDD))
+    table = {"time": time, "v(clk)": clock, "v(q_t)": q.astype(float), "v(q_n_t)": q_n.astype(float)}
+    if drop:
+        del table[drop]
+    return table, rises
+
+
+def test_delays_take_each_output_edge_from_its_own_clock_edge():
+    table, rises = delay_table()
+    found = dice_envelope.delays(table, rises, VDD)
+    expected = {("Q", "rise"): 0.3e-9, ("Q", "fall"): 0.5e-9, ("Q_N", "rise"): 0.2e-9, ("Q_N", "fall"): 0.4e-9}
+    assert found == {key: pytest.approx(value, abs=2e-12) for key, value in expected.items()}
+
+
+@pytest.mark.parametrize("drop", ["v(q_n_t)", "v(clk)"])
+def test_delays_refuse_a_missing_vector(drop):
+    table, rises = delay_table(drop=drop)
+    with pytest.raises(bench.BenchError):
+        dice_envelope.delays(table, rises, VDD)
+
+
+@pytest.mark.parametrize("late, fails", [(4.9e-9, False), (5.1e-9, True)])
+def test_a_delay_past_the_clock_high_half_fails(late, fails):
+    table, rises = delay_table(q_fall=late)
+    if fails:
+        with pytest.raises(bench.BenchError):
+            dice_envelope.delays(table, rises, VDD)
+    else:
+        assert dice_envelope.delays(table, rises, VDD)[("Q", "fall")] == pytest.approx(late, abs=2e-12)
+
+
+def test_an_output_that_never_switches_fails():
+    table, rises = delay_table()
+    table["v(q_t)"] = np.zeros_like(table["time"])
+    with pytest.raises(bench.BenchError):
+        dice_envelope.delays(table, rises, VDD)

@@ -9,6 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from uguisu import netlist
+from uguisu.characterise import measure
 from uguisu.studies import acff_sizing, bench, write
 
 CELL = "uguisu_dice_acff_1"
@@ -101,6 +102,66 @@ def least_supply(point, netlist_path, folder, kit_facts, ramp):
     return None
 
 
+# CLK to Q: two rising CLK edges, the first capturing D = 1 and the second D = 0, into LOAD_F on each output
+DELAY_LOAD_F = 5e-15
+DELAY_PERIOD_S = 10 * write.NS
+DELAY_POINT = ("tt", 1.2, 25)
+
+
+def delay_deck(condition, ramp):
+    vdd = condition.vdd
+    half = ramp / 2
+    rises = (2 * write.NS, 2 * write.NS + DELAY_PERIOD_S)
+    clock = [(0, 0)]
+    for edge in rises:
+        clock += [(edge - half, 0), (edge + half, vdd), (edge + DELAY_PERIOD_S / 2 - half, vdd),
+                  (edge + DELAY_PERIOD_S / 2 + half, 0)]
+    data = [(0, 0), (0.5 * write.NS, 0), (0.5 * write.NS + ramp, vdd), (rises[1] - 1.5 * write.NS, vdd),
+            (rises[1] - 1.5 * write.NS + ramp, 0)]
+    outputs = bench.output_nets(CELL, "t")
+    lines = [f"vdd vdd 0 {vdd:.6g}", f"vclk clk 0 {bench.pwl(clock)}", f"vd d 0 {bench.pwl(data)}",
+             bench.instance(CELL, "t", {"CLK": "clk", "D": "d", "VDD": "vdd", **outputs})]
+    lines += [f"c{net} {net} 0 {DELAY_LOAD_F:.6g}" for net in outputs.values()]
+    lines.append(".ic " + " ".join(f"v(xt.{node.lower()})={value * vdd:.6g}"
+                                   for node, value in bench.states(CELL, 0).items()))
+    end = rises[1] + DELAY_PERIOD_S / 2
+    step = 5 * write.PS
+    control = [f"tran {step:.4g} {end:.6g} 0 {step:.4g}",
+               "wrdata delays.txt v(clk) " + " ".join(f"v({net})" for net in outputs.values())]
+    return bench.deck(f"CLK to output delays of {CELL}", condition, lines, control), rises
+
+
+def delays(table, rises, vdd):
+    """CLK to Q and Q_N delays in s, from the 50 % point of each rising CLK edge: the first edge captures
+    D = 1 (Q rises, Q_N falls), the second D = 0."""
+    time = bench.vector(table, "time")
+    clock = bench.vector(table, "v(clk)")
+    found = {}
+    try:
+        for k, edge in enumerate(rises):
+            start = measure.crossing(time, clock, vdd / 2, "rise", after=edge - write.NS)
+            for pin in bench.cell_facts(CELL)["outputs"]:
+                direction = "rise" if bench.output_value(CELL, pin, 1 - k) else "fall"
+                wave = bench.vector(table, f"v({bench.output_net(pin, 't')})")
+                found[(pin, direction)] = measure.crossing(time, wave, vdd / 2, direction, after=start) - start
+    except measure.MeasureError as error:
+        raise bench.BenchError(f"CLK to output: {error}") from None
+    for key, delay in found.items():
+        if delay > DELAY_PERIOD_S / 2:
+            raise bench.BenchError(f"CLK to {key[0]} {key[1]}: {delay:.4g} s, past the CLK-high half of the cycle")
+    return found
+
+
+def clock_to_outputs(netlist_path, out):
+    process, vdd, temp = DELAY_POINT
+    kit_facts = bench.kit()
+    folder = Path(out) / "delays"
+    condition = bench.Condition(process, process, vdd, temp, acff_sizing.header(folder, kit_facts, process, vdd, temp),
+                                netlist_path, folder / "run")
+    text, rises = delay_deck(condition, bench.fastest_ramp(kit_facts.grid, "rise"))
+    return delays(bench.run(condition.folder, text, ["delays.txt"], kit_facts)["delays.txt"], rises, vdd)
+
+
 def cpu_seconds():
     """CPU time of this process and of the ngspice runs it has waited for."""
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -152,6 +213,7 @@ def main(argv=None):
         with ProcessPoolExecutor(arguments.workers) as pool:
             results = list(pool.map(study, CONDITIONS, [used] * len(CONDITIONS),
                                     [str(Path(arguments.out).resolve())] * len(CONDITIONS)))
+        found = clock_to_outputs(used, Path(arguments.out).resolve())
     except (bench.BenchError, netlist.NetlistError) as error:
         print(f"dice_envelope: {error}", file=sys.stderr)
         return 1
@@ -164,6 +226,12 @@ def main(argv=None):
             "a cycle of 20 ns pulses writes every case.", "",
             "| point | least CLK low (ps) | least CLK high (ps) | least supply that writes (V) |", "|---|---|---|---|"]
     text += [row(point, low, high, supply) for point, low, high, supply, _ in results]
+    process, vdd, temp = DELAY_POINT
+    text += ["", f"CLK to output at {process}, {vdd:g} V, {temp} C, with the kit's fastest input ramp and "
+             f"{DELAY_LOAD_F * 1e15:g} fF on each output, from the 50 % point of CLK to the 50 % point of the output:",
+             "", "| output | rising (ps) | falling (ps) |", "|---|---|---|"]
+    text += [f"| {pin} | {found[(pin, 'rise')] * 1e12:.0f} | {found[(pin, 'fall')] * 1e12:.0f} |"
+             for pin in bench.cell_facts(CELL)["outputs"]]
     cpu = sum(seconds for *_, seconds in results)
     text += ["", f"ngspice and Python CPU time of the workers: {cpu:.0f} s.", ""]
     Path(arguments.report).write_text("\n".join(text))
