@@ -20,7 +20,7 @@ XMDW_u MD_u VDD VSS VSS sg13_lv_nmos w=0.15u l=3.71u ng=1
 * slave pass, on while CLK = 1
 XSP_u MN_u CLK S_u VSS sg13_lv_nmos w=1.1u l=0.13u ng=1
 * slave forward element, leaning to its NMOS
-XSFP_u SN_u S_u VDD VDD sg13_lv_pmos w=0.15u l=1.18u ng=1
+XSFP_u SN_u S_u VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1
 XSFN_u SN_u S_l VSS VSS sg13_lv_nmos w=2.81u l=0.13u ng=1
 * slave feedback element
 XSBP_u S_u SN_l SU_u VDD sg13_lv_pmos w=0.15u l=1.83u ng=1
@@ -52,7 +52,7 @@ XMDW_l MD_l VDD VSS VSS sg13_lv_nmos w=0.15u l=3.71u ng=1
 * slave pass, on while CLK = 1
 XSP_l MN_l CLK S_l VSS sg13_lv_nmos w=1.1u l=0.13u ng=1
 * slave forward element, leaning to its NMOS
-XSFP_l SN_l S_l VDD VDD sg13_lv_pmos w=0.15u l=1.18u ng=1
+XSFP_l SN_l S_l VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1
 XSFN_l SN_l S_u VSS VSS sg13_lv_nmos w=2.81u l=0.13u ng=1
 * slave feedback element
 XSBP_l S_l SN_u SU_l VDD sg13_lv_pmos w=0.15u l=1.83u ng=1

@@ -16,7 +16,7 @@ Each finding of the review of the plan is listed below with the fix taken into t
      - A DICE ACFF master with AC pairs in its feedback elements did not recover from one 20 fC strike when D was opposite to the stored value.
      - critical
      - Every Half-C-element of a DICE latch is sized so that the same side wins contention in both AC states, at every corner and temperature extreme. The sizes are chosen by schematic-level strikes before layout.
-     - seu_dice in signoff/uguisu.toml and signoff/uguisu_skew.toml, a later part (DICE ACFF)
+     - the seu_dice bench (uguisu/studies/seu_dice.py, tests/test_seu_dice.py) found no upset in 2,816 strikes on the DICE ACFF's schematic at the eleven distinct conditions of both configurations (reports/seu_dice_schematic.md, DICE ACFF sizing below). Its rows in signoff/uguisu.toml and signoff/uguisu_skew.toml wait for the layout
    * - R1
      - A ring of 21 stages closed through a NAND has an even number of inversions and stops.
      - critical
@@ -113,7 +113,7 @@ Cases of the review of the changed plan
      - state
    * - R11
      - The plan's first sizing rule, NMOS-leaning in both latches, could not write a 1 into the master.
-     - the master leans to PMOS and the slave to NMOS in every element and both AC states (ACFF sizing, below)
+     - the master leans to PMOS and the slave to NMOS in every element and both AC states (ACFF sizing, below), in the ACFF and in both copies of the DICE ACFF (DICE ACFF sizing, below)
    * - T1
      - A strike run that stops once the struck latch settles misjudges strikes that reach the open latch.
      - not built yet, the strike benches stop only when every storage node, Q and Q_N have settled (uguisu:spec:single_node_upsets)
@@ -142,7 +142,7 @@ Cases of the third review
      - state
    * - R12
      - No DICE ACFF sizing found is immune to single-node strikes and still writes at ss, 1.08 V, -40 C.
-     - not built yet, the DICE ACFF is built to a stated envelope (library:study:dice_acff_envelope)
+     - the DICE ACFF is sized for immunity first and writes at the typical, slow and fast Liberty corners. On its schematic it writes at eight of the ten points and needs 1.16 V at ss and fs, -40 C (DICE ACFF sizing, below). The envelope on the extracted netlist is not reported yet (library:study:dice_acff_envelope)
    * - R13
      - The ACFF cannot write within a pulse characterised at 125 C when it is cold, and the two shortest Liberty pulses did not write as one cycle.
      - the cold slow corner cold_1p08V_m40C is characterised, and the two pulses of each corner are found as a pair (Characterisation). The pulse pair is held to a 10 % push-out of CLK to Q, so that it does not sit at the bare edge of writing, where the verdict turned on the time step. The ACFF is sized on its measured front (ACFF sizing, below) and writes every case at the pulses of all four Liberty corners and at every point of signoff/uguisu_skew.toml (``signoff run`` of 2026-12-23, 13:16 and 13:18 UTC)
@@ -269,3 +269,40 @@ Every AC pair is a data-gated device beside an always-on long device of the same
      - output inverter
 
 The figures of every condition are in reports/acff_sizing.md and reports/acff_sizing_extracted.md, written by ``python -m uguisu.studies.acff_sizing``.
+
+DICE ACFF sizing
+----------------
+
+The DICE ACFF starts from the sizing that the third review's schematic-level search found immune and writing at tt and 25 C (row R12). Three candidates were run, each on the schematic with 1 fF on each storage node. They differ only in the slave forward PMOS (XSFP_u and XSFP_l), which is the only pull-up of SN. At the starting size of 0.15 / 1.18 um, Q fell 2.0 ns after CLK at tt, because Q is driven from SN_u. The strike column counts the upsets of the seu_dice bench over its 256 cases at each of the eleven distinct conditions of both configurations (2,816 strikes). The envelope column counts the ten points of the write-envelope study at which a pulse of at most 20 ns writes every case at the point's own supply. CLK to Q is taken at tt, 1.2 V and 25 C with 5 fF on each output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 26 24 14 14
+
+   * - candidate
+     - XSFP (um)
+     - strikes
+     - envelope
+     - CLK to Q falling (ns)
+     - CLK to Q rising (ns)
+   * - c1
+     - 0.15 / 1.18
+     - no upset (reports/seu_dice_schematic.md as of commit 10bbefa, on the schematic of commit bfd5034)
+     - 8 of 10, all but ss and fs at -40 C (reports/dice_envelope_c1.md)
+     - 2.000
+     - 0.318
+   * - c2, chosen
+     - 0.3 / 0.3
+     - no upset (reports/seu_dice_schematic.md)
+     - 8 of 10, the same points (reports/dice_envelope_schematic.md)
+     - 0.527
+     - 0.306
+   * - c3
+     - 0.5 / 0.2
+     - no upset (``python -m uguisu.studies.seu_dice --schematic`` on a copy of the schematic resized by ``uguisu.studies.dice_envelope.resized``, 2026-12-23, 19:10 UTC; the report was not kept)
+     - 7 of 10, and sf, 1.08 V, -40 C needs 1.10 V (reports/dice_envelope_c3.md)
+     - 0.353
+     - 0.314
+
+The envelope reports were made by ``python -m uguisu.studies.dice_envelope --workers 2`` with ``--size XSFP=0.15/1.18`` for c1 and ``--size XSFP=0.5/0.2`` for c3, on the committed schematic, finished at 19:29 and 19:33 UTC. c2 is chosen because it keeps every envelope point of c1 and cuts CLK to Q falling by a factor of 3.8. c3 is faster still, but its stronger PMOS holds SN_u against the slave pass's degraded high level of S at sf and -40 C, and that point leaves the envelope. At sf, 1.08 V and -40 C the least CLK-high pulse of c2 is 4.1 ns against 2.4 ns for c1. No other device was varied, and no AC arrangement other than the data-gated pair beside a long always-on device was tried.
+

@@ -4,15 +4,22 @@ The least CLK-low pulse writes every case of the write bench (both D and both pr
 
 | point | least CLK low (ps) | least CLK high (ps) | least supply that writes (V) |
 |---|---|---|---|
-| tt, 1.2 V, -40 C | 730 | 364 | 1.20 |
-| tt, 1.2 V, 125 C | 291 | 359 | 1.20 |
+| tt, 1.2 V, -40 C | 727 | 373 | 1.20 |
+| tt, 1.2 V, 125 C | 291 | 169 | 1.20 |
 | ss, 1.08 V, -40 C | none up to 20000 | none up to 20000 | 1.16 |
-| ss, 1.08 V, 125 C | 906 | 1109 | 1.08 |
-| ff, 1.32 V, -40 C | 240 | 182 | 1.32 |
-| ff, 1.32 V, 125 C | 152 | 273 | 1.32 |
-| sf, 1.08 V, -40 C | 902 | 2398 | 1.08 |
-| sf, 1.08 V, 125 C | 296 | 664 | 1.08 |
+| ss, 1.08 V, 125 C | 898 | 491 | 1.08 |
+| ff, 1.32 V, -40 C | 240 | 127 | 1.32 |
+| ff, 1.32 V, 125 C | 151 | 152 | 1.32 |
+| sf, 1.08 V, -40 C | 898 | 4109 | 1.08 |
+| sf, 1.08 V, 125 C | 294 | 336 | 1.08 |
 | fs, 1.08 V, -40 C | none up to 20000 | none up to 20000 | 1.16 |
-| fs, 1.08 V, 125 C | 699 | 609 | 1.08 |
+| fs, 1.08 V, 125 C | 695 | 188 | 1.08 |
 
-ngspice and Python CPU time of the workers: 2 s.
+CLK to output at tt, 1.2 V, 25 C, with the kit's fastest input ramp and 5 fF on each output, from the 50 % point of CLK to the 50 % point of the output:
+
+| output | rising (ps) | falling (ps) |
+|---|---|---|
+| Q | 306 | 527 |
+| Q_N | 175 | 580 |
+
+ngspice and Python CPU time of the workers: 410 s.
