@@ -304,5 +304,5 @@ The DICE ACFF starts from the sizing that the third review's schematic-level sea
      - 0.353
      - 0.314
 
-The envelope reports were made by ``python -m uguisu.studies.dice_envelope --workers 2`` with ``--size XSFP=0.15/1.18`` for c1 and ``--size XSFP=0.5/0.2`` for c3, on the committed schematic, finished at 19:29 and 19:33 UTC. c2 is chosen because it keeps every envelope point of c1 and cuts CLK to Q falling by a factor of 3.8. c3 is faster still, but its stronger PMOS holds SN_u against the slave pass's degraded high level of S at sf and -40 C, and that point leaves the envelope. At sf, 1.08 V and -40 C the least CLK-high pulse of c2 is 4.1 ns against 2.4 ns for c1. No other device was varied, and no AC arrangement other than the data-gated pair beside a long always-on device was tried.
+The envelope reports were made by ``python -m uguisu.studies.dice_envelope --workers 2`` with ``--size XSFP=0.15/1.18`` for c1 and ``--size XSFP=0.5/0.2`` for c3, on the committed schematic, finished at 19:29 and 19:33 UTC. c2 is chosen because it keeps every envelope point of c1 and cuts CLK to Q falling by a factor of 3.8. c3 is faster still, but it does not write at sf, 1.08 V and -40 C within 20 ns. The cause was not traced in a waveform. The likely one is that its stronger PMOS holds SN up while the slave pass lifts S only to a degraded high level. At sf, 1.08 V and -40 C the least CLK-high pulse of c2 is 4.1 ns against 2.4 ns for c1. No other device was varied, and no AC arrangement other than the data-gated pair beside a long always-on device was tried.
 
