@@ -223,3 +223,9 @@ Characterisation by cell and corner in this run, in ngspice CPU-seconds:
 | uguisu_acff_1 | 521.7 s | 620.7 s | 1006.2 s | 510.3 s | 2658.9 s |
 
 The characteriser's log line gives "8 cores", the machine's count, not the two that taskset left it. The run covers three of the ten cells and shuttle_core with the ACFF chains and divider, without the DICE cells, strike benches or die. Over their budgets: characterisation at 46.4 CPU-minutes (2785 s) against 30 CPU-minutes for the whole library, of which the ACFF's 2659 s is 33 times its 80 s; and the write, hold-margin and falling-edge benches at every point at 4.7 CPU-minutes against 2 (section "Bench cost" above). The two-core wall time of this run, 32 min 34 s, is within 60 minutes, and the row library:ci:two_core_budget carries these figures.
+
+## Strike bench of the DICE ACFF
+
+The seu_dice bench runs the 256 cases of one condition in two ngspice sessions, one a worker, and stops each case once every storage node and output has settled or the struck latch sits at its flipped rails. `python -m uguisu.studies.seu_dice --schematic --workers 2` on the schematic at this revision's sizes (finished 2026-12-23, 19:21 UTC, reports/seu_dice_schematic.md) took 12.1 to 16.0 ngspice CPU-seconds a condition and 158 CPU-seconds for the eleven distinct conditions, about 0.055 s a case, and no case ran to 1 us. uguisu: architecture (section 11) counts 6144 single-node runs of seu_dice and seu_dice_ff at the twelve conditions at 0.1 s a run, 5.1 CPU-minutes for each of the two cells. At the measured rate the DICE ACFF's twelve conditions take about 2.9 CPU-minutes. A case that runs to 1 us costs about 4 CPU-seconds, so every 19 such cases add a condition's worth. The bench has not yet run in signoff on an extracted netlist, which is larger than the schematic.
+
+Characterisation of the DICE ACFF on its schematic (commit bfd5034's sizes, `python -m uguisu.characterise --schematic-cell uguisu_dice_acff_1 --area uguisu_dice_acff_1=200 --workers 2`, 2026-12-23 from 18:32 UTC, reports/dice_acff_characterisation.md) took 598.1, 673.1 and 525.9 ngspice CPU-seconds at the typical, slow and fast corners, and 8.3 s at the cold corner, which the cell is left out of. That is 30 CPU-minutes for one cell at three corners, against the 30 CPU-minutes that section 11 gives the whole library.
