@@ -651,8 +651,13 @@ def test_flop_without_extracted_netlist_fails_unless_its_schematic_is_asked_for(
 
 # a flip-flop without a pulse at a corner
 
-def planned(corner_name_without_pulse, failing=None):
-    """Jobs of the ACFF in which the pulse pair finds no pulse at one corner; FAILING names a part that fails."""
+COLD = "cold_1p08V_m40C"
+OUTSIDE = {("uguisu_acff_1", COLD): "its master is not expected to write a 0 there"}
+
+
+def planned(corner_name_without_pulse, failing=None, failing_kind=sequential.FlopError):
+    """Jobs of the ACFF in which the pulse pair finds no pulse at one corner (at none if None); FAILING names a
+    part that fails with FAILING_KIND."""
     ran = []
 
     def part_job(job, part):
@@ -660,18 +665,24 @@ def planned(corner_name_without_pulse, failing=None):
         if part.kind == "pulse" and job.corner.name == corner_name_without_pulse:
             raise sequential.NoPulse("no CLK-low pulse up to 20 ns writes every case")
         if part.name == failing:
-            raise sequential.FlopError("the delay did not settle")
-        return sequential.FlopResult()
+            raise failing_kind("the part did not settle")
+        result = sequential.FlopResult()
+        if part.kind == "pulse":
+            result.pulse = {("low", 0): 1.2, ("low", 1): 1.5, ("high", 0): 0.4, ("high", 1): 0.6}
+        return result
 
     def jobs(kit_, corner, cell, netlist, work):
         return [(part, part_job, SimpleNamespace(corner=corner), part) for part in sequential.jobs()]
     return jobs, ran
 
 
-def test_flop_without_a_pulse_is_left_out_of_that_corner_alone(monkeypatch, work):
+def acff_library(outside):
     lib = config.read("signoff/uguisu.toml", ROOT)
-    acff_only = dataclasses.replace(lib, cells=tuple(c for c in lib.cells if c.name == "uguisu_acff_1"))
-    jobs, ran = planned("cold_1p08V_m40C")
+    return dataclasses.replace(lib, cells=tuple(c for c in lib.cells if c.name == "uguisu_acff_1"), outside=outside)
+
+
+def characterised(monkeypatch, lib, jobs):
+    """Cells and left-out cells of each corner's Liberty, and the notes of a run with JOBS."""
     monkeypatch.setattr(run, "_jobs", jobs)
     monkeypatch.setattr(run, "netlist_path", lambda root, cell, source: ROOT / cell.schematic)
     written = {}
@@ -681,23 +692,94 @@ def test_flop_without_a_pulse_is_left_out_of_that_corner_alone(monkeypatch, work
         return ""
     monkeypatch.setattr(run.library, "library_text", library_text)
     notes = []
-    run.characterise(SimpleNamespace(grid=None), acff_only, ROOT, areas={}, notes=notes)
-    assert written["cold_1p08V_m40C"][0] == []
-    assert written["cold_1p08V_m40C"][1][0][0] == "uguisu_acff_1"
-    assert all(written[name][0] == ["uguisu_acff_1"] for name in written if name != "cold_1p08V_m40C")
+    run.characterise(SimpleNamespace(grid=None), lib, ROOT, areas={}, notes=notes)
+    return written, notes
+
+
+def test_listed_flop_without_a_pulse_is_left_out_of_that_corner_alone(monkeypatch):
+    jobs, ran = planned(COLD)
+    written, notes = characterised(monkeypatch, acff_library(OUTSIDE), jobs)
+    assert written[COLD][0] == []
+    assert written[COLD][1][0][0] == "uguisu_acff_1"
+    assert OUTSIDE[("uguisu_acff_1", COLD)] in written[COLD][1][0][1]
+    assert all(written[name][0] == ["uguisu_acff_1"] for name in written if name != COLD)
     # only the pulse pair ran at the corner where it found no pulse
-    assert [part for corner, part in ran if corner == "cold_1p08V_m40C"] == ["pulse_pair"]
-    assert any("left out of cold_1p08V_m40C" in note for note in notes)
+    assert [part for corner, part in ran if corner == COLD] == ["pulse_pair"]
+    left = [note for note in notes if f"left out of {COLD}" in note]
+    assert len(left) == 1 and OUTSIDE[("uguisu_acff_1", COLD)] in left[0] and "no CLK-low pulse" in left[0]
+
+
+def test_unlisted_flop_without_a_pulse_fails_the_run(monkeypatch):
+    jobs, ran = planned(COLD)
+    with pytest.raises(run.RunError, match=f"uguisu_acff_1 at {COLD} does not write"):
+        characterised(monkeypatch, acff_library({}), jobs)
+    # no other part was started once a pulse pair had failed
+    assert {part for _, part in ran} == {"pulse_pair"}
+
+
+def test_flop_listed_at_another_corner_without_a_pulse_fails_the_run(monkeypatch):
+    jobs, _ = planned("typ_1p20V_25C")
+    with pytest.raises(run.RunError, match="uguisu_acff_1 at typ_1p20V_25C does not write"):
+        characterised(monkeypatch, acff_library(OUTSIDE), jobs)
+
+
+def test_listed_flop_that_writes_is_left_out_and_named_for_pruning(monkeypatch):
+    jobs, ran = planned(None)
+    written, notes = characterised(monkeypatch, acff_library(OUTSIDE), jobs)
+    assert written[COLD] == ([], [("uguisu_acff_1", f"outside its write envelope ({OUTSIDE[('uguisu_acff_1', COLD)]})")])
+    assert [part for corner, part in ran if corner == COLD] == ["pulse_pair"]
+    pruning = [note for note in notes if "taken off the list" in note]
+    assert len(pruning) == 1 and COLD in pruning[0]
+    # the widths named are the longest of the table, at the slowest CLK transition
+    assert "low 1.5 ns" in pruning[0] and "high 0.6 ns" in pruning[0]
+
+
+def test_unlisted_flop_that_writes_is_written_at_every_corner(monkeypatch):
+    jobs, _ = planned(None)
+    written, notes = characterised(monkeypatch, acff_library({}), jobs)
+    assert all(cells == ["uguisu_acff_1"] and missing == [] for cells, missing in written.values())
+    assert not [note for note in notes if "envelope" in note]
+
+
+def test_listed_flop_whose_pulse_pair_breaks_still_stops_the_run(monkeypatch):
+    jobs, _ = planned(None, failing="pulse_pair", failing_kind=simulate.SimulationError)
+    with pytest.raises(run.RunError, match="pulse_pair"):
+        characterised(monkeypatch, acff_library(OUTSIDE), jobs)
 
 
 def test_another_part_that_fails_still_stops_the_run(monkeypatch):
-    lib = config.read("signoff/uguisu.toml", ROOT)
-    acff_only = dataclasses.replace(lib, cells=tuple(c for c in lib.cells if c.name == "uguisu_acff_1"))
-    jobs, _ = planned("cold_1p08V_m40C", failing="delay_rise")
-    monkeypatch.setattr(run, "_jobs", jobs)
-    monkeypatch.setattr(run, "netlist_path", lambda root, cell, source: ROOT / cell.schematic)
+    jobs, _ = planned(COLD, failing="delay_rise")
     with pytest.raises(run.RunError, match="delay_rise"):
-        run.characterise(SimpleNamespace(grid=None), acff_only, ROOT, areas={})
+        characterised(monkeypatch, acff_library(OUTSIDE), jobs)
+
+
+def test_listed_pair_that_gave_no_widths_fails():
+    outcomes = {(COLD, "uguisu_acff_1"): {sequential.FlopJob("pulse_pair", "pulse"): sequential.FlopResult()}}
+    with pytest.raises(run.RunError, match="no pulse widths"):
+        run.envelope(outcomes, OUTSIDE)
+
+
+def test_dice_acff_is_listed_outside_its_envelope_at_the_cold_corner():
+    lib = config.read("signoff/uguisu.toml", ROOT)
+    assert set(lib.outside) == {("uguisu_dice_acff_1", COLD)}
+
+
+@pytest.mark.parametrize("table, word", [
+    ({("uguisu_acff_1", "cold_1p08V_m41C"): "a reason"}, "no corner"),
+    ({("uguisu_half_c_1", COLD): "a reason"}, "only a flip-flop"),
+    ({("uguisu_acff_1", COLD): " "}, "no reason"),
+    ({("uguisu_acff_1", COLD): None}, "no reason"),
+])
+def test_garbled_envelope_table_fails(table, word):
+    lib = config.read("signoff/uguisu.toml", ROOT)
+    with pytest.raises(config.ConfigError, match=word):
+        config.outside_envelope(lib.cells, lib.corners, table)
+
+
+def test_envelope_pair_of_a_cell_outside_the_library_is_not_taken():
+    lib = config.read("signoff/uguisu.toml", ROOT)
+    table = {("uguisu_nothing_1", "no_corner"): "a reason", ("uguisu_acff_1", COLD): "a reason"}
+    assert config.outside_envelope(lib.cells, lib.corners, table) == {("uguisu_acff_1", COLD): "a reason"}
 
 
 def test_liberty_of_a_corner_names_the_cell_it_leaves_out():
@@ -744,3 +826,109 @@ def test_a_pulse_table_never_falls_with_a_slower_edge(low):
     raised = sequential.rising_tables(widths, 4)
     assert [raised[("low", j)] for j in range(4)] == [low[0], max(low[:2]), 2.2, 3.6]
     assert [raised[("high", j)] for j in range(4)] == [0.45, 0.99, 0.99, 2.9]
+
+
+# a flip-flop with Q and Q_N
+
+def dice_acff():
+    lib = config.read("signoff/uguisu.toml", ROOT)
+    return next(c for c in lib.cells if c.name == "uguisu_dice_acff_1")
+
+
+def test_dice_acff_is_a_flop_with_a_complementary_output():
+    cell = dice_acff()
+    assert (cell.output, cell.function, cell.complement, cell.state) == ("Q", "IQ", "Q_N", ("IQ", "IQN"))
+    assert cell.inputs == ("CLK", "D")
+
+
+@pytest.mark.parametrize("outputs, word", [
+    ({"Q": ("IQ", None), "Q_N": ("IQ", None)}, "two outputs"),
+    ({"Q": ("IQN", None), "Q_N": ("IQ", None)}, "two outputs"),
+    ({"Q": ("IQ", None), "Q_N": ("IQN", "CLK")}, "two outputs"),
+    ({"Q": ("IQ", None), "Q_N": ("IQN", None), "Q_X": ("IQN", None)}, "one or two"),
+    ({"Q": ("IQ", None), "Q_M": ("IQN", None)}, "ports lack Q_M"),
+])
+def test_garbled_complementary_output_fails(monkeypatch, outputs, word):
+    monkeypatch.setitem(config.OUTPUTS, "uguisu_dice_acff_1", outputs)
+    with pytest.raises(config.ConfigError, match=word):
+        config.read("signoff/uguisu.toml", ROOT)
+
+
+def test_combinational_cell_with_two_outputs_fails(monkeypatch):
+    monkeypatch.setitem(config.OUTPUTS, "uguisu_half_c_1", {"Y": ("!A", "A & !B"), "A": ("B", "0")})
+    with pytest.raises(config.ConfigError, match="other cells one"):
+        config.read("signoff/uguisu.toml", ROOT)
+
+
+def dice_result(read):
+    """Made-up figures in which every table of Q and Q_N differs from the others."""
+    result = made_up_result(read)
+    for i in range(len(read.slews)):
+        for j in range(len(read.loads)):
+            result.delay[("rise", i, j)] = 0.3 + i + j / 10
+            result.delay[("fall", i, j)] = 0.5 + i + j / 10
+            result.complement_delay[("rise", i, j)] = 0.2 + i + j / 10
+            result.complement_delay[("fall", i, j)] = 0.7 + i + j / 10
+            result.transition[("rise", i, j)] = 0.04
+            result.transition[("fall", i, j)] = 0.06
+            result.complement_transition[("rise", i, j)] = 0.08
+            result.complement_transition[("fall", i, j)] = 0.03
+            result.energy[("rise", i, j)] = 0.02
+            result.energy[("fall", i, j)] = 0.01
+    return result
+
+
+def dice_liberty(result):
+    read = kit.load("ihp-sg13g2").grid
+    corner = config.read("signoff/uguisu.toml", ROOT).corners[0]
+    text = library.library_text(corner, read, "python -m uguisu.characterise", "schematic netlists",
+                                [(dice_acff(), result, None, 200.0)])
+    return liberty.parse(text).children("cell", "uguisu_dice_acff_1")[0]
+
+
+def first_value(group, kind):
+    table = next(t for t in group.groups if t.kind == kind)
+    return liberty.numbers(table.complex_values("values")[0], kind)[0]
+
+
+def test_flop_liberty_holds_q_n_with_its_own_arcs():
+    cell = dice_liberty(dice_result(kit.load("ihp-sg13g2").grid))
+    pins = {p.args[0]: p for p in cell.children("pin")}
+    assert list(pins) == ["CLK", "D", "Q", "Q_N"]
+    assert (pins["Q"].attribute("function"), pins["Q_N"].attribute("function")) == ("IQ", "IQN")
+    assert [p.attribute("direction") for p in pins.values()] == ["input", "input", "output", "output"]
+    found = {}
+    for name in ("Q", "Q_N"):
+        arcs = pins[name].children("timing")
+        assert len(arcs) == 1
+        assert (arcs[0].attribute("related_pin"), arcs[0].attribute("timing_type"),
+                arcs[0].attribute("timing_sense")) == ("CLK", "rising_edge", "non_unate")
+        assert {t.kind for t in arcs[0].groups} == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
+        assert float(pins[name].attribute("max_capacitance")) == kit.load("ihp-sg13g2").grid.loads[-1]
+        found[name] = {kind: first_value(arcs[0], kind)
+                       for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        power = pins[name].children("internal_power")
+        assert len(power) == 1 and power[0].attribute("related_pin") == "CLK"
+        found[name].update({kind: first_value(power[0], kind) for kind in ("rise_power", "fall_power")})
+    # Q_N's rise is the edge on which Q falls, and each output carries half of the edge's energy
+    assert found["Q"] == {"cell_rise": 0.3, "cell_fall": 0.5, "rise_transition": 0.04, "fall_transition": 0.06,
+                          "rise_power": 0.01, "fall_power": 0.005}
+    assert found["Q_N"] == {"cell_rise": 0.2, "cell_fall": 0.7, "rise_transition": 0.08, "fall_transition": 0.03,
+                            "rise_power": 0.005, "fall_power": 0.01}
+    checks = {t.attribute("timing_type") for t in pins["D"].children("timing")}
+    assert checks == {"setup_rising", "hold_rising"}
+
+
+def test_flop_liberty_without_a_q_n_table_fails():
+    result = dice_result(kit.load("ihp-sg13g2").grid)
+    result.complement_delay.pop(("fall", 3, 3))
+    with pytest.raises(library.LibraryError, match="Q_N delay"):
+        dice_liberty(result)
+
+
+def test_acff_energy_stays_whole_on_its_single_output():
+    read = kit.load("ihp-sg13g2").grid
+    result = made_up_result(read)
+    result.energy[("rise", 0, 0)] = 0.03
+    power = {p.args[0]: p for p in flop_liberty(result).children("pin")}["Q"].children("internal_power")[0]
+    assert first_value(power, "rise_power") == 0.03

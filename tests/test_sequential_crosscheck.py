@@ -101,3 +101,63 @@ echo setup_least = $hi
     assert nominal[0] == pytest.approx(plain_nominal, rel=0.02, abs=2e-12)
     # the plain bisection ends within 3 ps of its limit, and the two runs take different time steps
     assert setup == pytest.approx(plain_setup, rel=0.02, abs=3e-12)
+
+
+DICE = ROOT / "cells" / "uguisu_dice_acff_1.spice"
+
+
+def test_clock_to_q_n_matches_a_plain_ngspice_run(work):
+    # Two DICE ACFFs capture 0 and then 1 (and the reverse) on CLK edges of 0.174 ns, with 39 fF on Q and Q_N
+    # as the characteriser loads them. ngspice's .meas takes both outputs of the second capture, so a table of
+    # Q_N filled from the wrong edge of Q_N, or from Q, shows as a rise and fall that trade places.
+    lib = config.read("signoff/uguisu.toml", ROOT)
+    cell = next(c for c in lib.cells if c.name == "uguisu_dice_acff_1")
+    corner = next(c for c in lib.corners if c.process == "tt")
+    the_kit = kit.load(lib.kit)
+    grid = the_kit.grid
+    ramp = grid.slews[2] / 0.6 * 1e-9
+    clock = f"pwl(0 0 0.5n 0 {0.5e-9 + ramp} 1.2 3n 1.2 {3e-9 + ramp} 0 14n 0 {14e-9 + ramp} 1.2)"
+    deck = f"""* DICE ACFF clock to Q and Q_N, measured by ngspice itself
+.lib {the_kit.models} mos_tt
+.include {DICE}
+.temp 25
+vdd vdd 0 1.2
+vclk clk 0 {clock}
+xup clk d_up q_up qn_up vdd 0 uguisu_dice_acff_1
+vd_up d_up 0 pwl(0 0 5n 0 5.05n 1.2)
+cq_up q_up 0 39f
+cqn_up qn_up 0 39f
+xdown clk d_down q_down qn_down vdd 0 uguisu_dice_acff_1
+vd_down d_down 0 pwl(0 1.2 5n 1.2 5.05n 0)
+cq_down q_down 0 39f
+cqn_down qn_down 0 39f
+.control
+set num_threads=1
+tran 5p 20n 0 5p
+meas tran edge when v(clk)=0.6 rise=2
+meas tran q_rise when v(q_up)=0.6 rise=1 td=13n
+meas tran qn_fall when v(qn_up)=0.6 fall=1 td=13n
+meas tran q_fall when v(q_down)=0.6 fall=1 td=13n
+meas tran qn_rise when v(qn_down)=0.6 rise=1 td=13n
+.endc
+.end
+"""
+    found = plain_run(work, the_kit, deck)
+    assert {"edge", "q_rise", "qn_fall", "q_fall", "qn_rise"} <= set(found), found
+    plain = {key: found[key] - found["edge"] for key in ("q_rise", "qn_fall", "q_fall", "qn_rise")}
+
+    job = runner.Job(the_kit, corner, cell, DICE, work / "characteriser")
+    text = sequential.flop_deck("crosscheck", the_kit, corner, DICE, cell)
+    with Session(job.folder, text, the_kit) as session:
+        bench = sequential.Bench(job, session)
+        step = sequential.delay_step(50e-12)
+        up = bench.settled_clock_to_outputs(1, grid.slews[2], grid.loads[2], step)
+        down = bench.settled_clock_to_outputs(0, grid.slews[2], grid.loads[2], step)
+
+    # a swap would move each value by at least five times the tolerance
+    assert abs(plain["qn_rise"] - plain["qn_fall"]) > 5 * max(0.02 * plain["qn_rise"], 2e-12)
+    assert abs(plain["qn_rise"] - plain["q_rise"]) > 5 * max(0.02 * plain["qn_rise"], 2e-12)
+    assert up.delay == pytest.approx(plain["q_rise"], rel=0.02, abs=2e-12)
+    assert up.complement_delay == pytest.approx(plain["qn_fall"], rel=0.02, abs=2e-12)
+    assert down.delay == pytest.approx(plain["q_fall"], rel=0.02, abs=2e-12)
+    assert down.complement_delay == pytest.approx(plain["qn_rise"], rel=0.02, abs=2e-12)

@@ -151,6 +151,72 @@ def test_icarus_captures_on_the_rising_edge_after_its_delay(work):
     assert shown.stdout.split() == ["1", "1", "1", "0"]
 
 
+def test_flop_with_two_outputs_drives_both_with_their_own_delays():
+    text = texts()["uguisu_dice_acff_1"]
+    assert "module uguisu_dice_acff_1 (CLK, D, Q, Q_N);" in text
+    assert "  input CLK;\n  input D;\n  output Q;\n  output Q_N;\n" in text
+    assert "  wire IQN = ~IQ;\n" in text
+    assert "  always @(posedge CLK) IQ <= D;\n  assign Q = IQ;\n  assign Q_N = IQN;\n" in text
+    assert "(posedge CLK => (Q : D)) = (0.412, 0.667);" in text
+    assert "(posedge CLK => (Q_N : D)) = (0.278, 0.845);" in text
+    assert text.count("$setuphold") == 2 and text.count("$width") == 2
+
+
+DICE_BENCH = """`timescale 1ns / 1ps
+module bench;
+  reg clk, d;
+  wire q, q_n;
+  uguisu_dice_acff_1 flop (.CLK(clk), .D(d), .Q(q), .Q_N(q_n));
+  initial begin
+    clk = 0; d = 1;
+    #2 clk = 1;
+    #2 $display("%b%b", q, q_n);
+    d = 0;
+    clk = 0;
+    #2 clk = 1;
+    #0.5 $display("%b%b", q, q_n);
+    #0.4 $display("%b%b", q, q_n);
+    #2 $display("%b%b", q, q_n);
+    $finish(0);
+  end
+endmodule
+"""
+
+
+def test_icarus_moves_q_n_against_q_after_its_own_delay(work):
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
+    (work / "cell.v").write_text(texts()["uguisu_dice_acff_1"])
+    (work / "bench.v").write_text(DICE_BENCH)
+    subprocess.run(["iverilog", "-gspecify", "-o", "bench.vvp", "bench.v", "cell.v"], cwd=work, check=True,
+                   capture_output=True)
+    shown = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=work, check=True, capture_output=True, text=True)
+    # Q_N rises 0.278 ns and Q falls 0.667 ns after the edge, so both are 1 half a nanosecond after it
+    assert shown.stdout.split() == ["10", "11", "01", "01"]
+
+
+RISING_Q_N = '''        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          values ("0.2, 0.25"'''
+
+
+@pytest.mark.parametrize("old, new, word", [
+    ('      function : "IQN";', '      function : "IQ";', "not the ff group's IQN"),
+    ('    pin (Q_N) {\n      direction : output;', '    pin (Q_N) {\n      direction : input;', "outputs"),
+    ('        cell_fall (TIMING_DELAY_7x7ds1) {\n          values ("0.7, 0.8", "0.75, 0.845");\n        }\n', '',
+     "Q_N has no cell_fall"),
+    (RISING_Q_N, RISING_Q_N.replace("rising_edge", "falling_edge"), "Q_N has no single rising_edge"),
+])
+def test_garbled_complement_fails(work, old, new, word):
+    text = (CASES / "verilog_typ.lib").read_text()
+    assert text.count(old) == 1
+    (work / "typ.lib").write_text(text.replace(old, new))
+    lib = library_with("verilog_typ.lib")
+    lib = dataclasses.replace(lib, corners=tuple(dataclasses.replace(c, lib="typ.lib") if c.process == "tt" else c
+                                                 for c in lib.corners))
+    with pytest.raises(verilog.VerilogError, match=word):
+        verilog.verilog_texts(lib, work, "python -m uguisu.views.verilog")
+
+
 @pytest.mark.parametrize("old, new, word", [
     ("    ff (IQ, IQN) {\n      clocked_on", "    ffx (IQ, IQN) {\n      clocked_on", "0 ff groups"),
     ('timing_type : setup_rising;', 'timing_type : recovery_rising;', "recovery_rising"),

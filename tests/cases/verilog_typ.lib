@@ -364,4 +364,80 @@ library (uguisu_typ_1p20V_25C) {
       }
     }
   }
+  cell (uguisu_dice_acff_1) {
+    area : 200;
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      clock : true;
+      direction : input;
+      capacitance : 0.009;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          values ("0.134, 0.7");
+        }
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          values ("0.317, 0.9");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.007;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ("-0.069, -0.26", "-0.2, -0.4");
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          values ("-0.072, -0.16", "-0.2, -0.3");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ("0.484, 0.65", "0.64, 0.8");
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          values ("0.319, 0.37", "0.51, 0.55");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          values ("0.3, 0.35", "0.33, 0.412");
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          values ("0.5, 0.6", "0.55, 0.667");
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          values ("0.2, 0.25", "0.22, 0.278");
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          values ("0.7, 0.8", "0.75, 0.845");
+        }
+      }
+    }
+  }
 }

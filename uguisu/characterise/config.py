@@ -2,7 +2,7 @@
 
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from uguisu.characterise import logic
@@ -15,11 +15,21 @@ OUTPUTS = {
     "uguisu_half_c_1": {"Y": ("!A", "A & !B")},
     "uguisu_clocked_half_c_1": {"Y": ("!A", "!CLK | (A & !B)")},
     "uguisu_acff_1": {"Q": ("IQ", None)},
+    "uguisu_dice_acff_1": {"Q": ("IQ", None), "Q_N": ("IQN", None)},
 }
 
 # the ff group of each flip-flop: its state variables, the clock and the next state
 FLOPS = {
     "uguisu_acff_1": {"state": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D"},
+    "uguisu_dice_acff_1": {"state": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D"},
+}
+
+# corners outside a cell's write envelope, by (cell, corner), with the reason: the cell is left out of that
+# corner's Liberty, while a cell that fails to write at any other corner fails the whole run
+OUTSIDE_ENVELOPE = {
+    ("uguisu_dice_acff_1", "cold_1p08V_m40C"):
+        "the immune sizing's master is not expected to write a 0 through its PMOS pass within 20 ns at ss, "
+        "1.08 V and -40 C, where the pass brings M only to about half of VDD",
 }
 
 
@@ -51,6 +61,7 @@ class Cell:
     state: tuple = ()
     clock: str = None
     next_state: str = None
+    complement: str = None
 
     @property
     def sequential(self):
@@ -63,6 +74,7 @@ class Library:
     cells: tuple
     corners: tuple
     config: str
+    outside: dict = field(default_factory=dict)
 
 
 def _read_toml(path):
@@ -152,17 +164,24 @@ def _cell(name, entry, library):
     if len(set(ports)) != len(ports):
         raise ConfigError(f"cell {name}: a port is listed twice")
     outputs = OUTPUTS[name]
-    if len(outputs) != 1:
-        raise ConfigError(f"cell {name}: exactly one output is characterised")
-    (output, (function, three_state)), = outputs.items()
-    inputs = tuple(p for p in ports if p != output and p not in SUPPLIES)
-    missing = [p for p in (output, *SUPPLIES) if p not in ports]
+    flop = FLOPS.get(name, {})
+    if not outputs or len(outputs) > (2 if flop else 1):
+        raise ConfigError(f"cell {name}: {len(outputs)} outputs; a flip-flop has one or two, other cells one")
+    (output, (function, three_state)), *others = outputs.items()
+    inputs = tuple(p for p in ports if p not in outputs and p not in SUPPLIES)
+    missing = [p for p in (*outputs, *SUPPLIES) if p not in ports]
     if missing:
         raise ConfigError(f"cell {name}: ports lack {' '.join(missing)}")
     legal = entry.get("legal", library.get("legal", "1"))
-    flop = FLOPS.get(name, {})
     state = tuple(flop.get("state", ()))
     clock, next_state = flop.get("clocked_on"), flop.get("next_state")
+    complement = None
+    if others:
+        (complement, (inverse, inverse_three_state)), = others
+        # the benches measure this output as the complement of the first, so nothing else is accepted
+        if len(state) != 2 or (function, inverse) != state or inverse_three_state is not None:
+            raise ConfigError(f"cell {name}: two outputs must be the two state variables of the ff group in "
+                              f"its order, with no three-state condition, not {function} and {inverse}")
     if flop:
         if three_state is not None:
             raise ConfigError(f"cell {name}: a flip-flop's output has no three-state condition")
@@ -192,7 +211,28 @@ def _cell(name, entry, library):
     lefs = entry.get("lef", library.get("lef", []))
     lefs = [lefs] if isinstance(lefs, str) else lefs
     return Cell(name, ports, inputs, output, function, three_state, legal, schematic.format(cell=name),
-                layout.format(cell=name), tuple(lef.format(cell=name) for lef in lefs), state, clock, next_state)
+                layout.format(cell=name), tuple(lef.format(cell=name) for lef in lefs), state, clock, next_state,
+                complement)
+
+
+def outside_envelope(cells, corners, table=None):
+    """The pairs of TABLE (OUTSIDE_ENVELOPE by default) whose cell is one of CELLS, with their reasons; such a
+    pair that names no corner of CORNERS fails, because it could never take effect."""
+    table = OUTSIDE_ENVELOPE if table is None else table
+    flops = {cell.name: cell.sequential for cell in cells}
+    known = {corner.name for corner in corners}
+    found = {}
+    for (cell, corner), reason in table.items():
+        if cell not in flops:
+            continue
+        if not flops[cell]:
+            raise ConfigError(f"{cell} is listed outside its write envelope, but only a flip-flop has one")
+        if corner not in known:
+            raise ConfigError(f"{cell} is listed outside its write envelope at {corner}, which is no corner")
+        if not isinstance(reason, str) or not reason.strip():
+            raise ConfigError(f"{cell} at {corner}: no reason is given for leaving it out")
+        found[(cell, corner)] = reason
+    return found
 
 
 def read(config, root):
@@ -210,4 +250,4 @@ def read(config, root):
     corners = tuple(_corner(entry) for entry in _by_name(data["corner"], "corner").values())
     if not corners:
         raise ConfigError(f"{config}: no [[corner]]")
-    return Library(kit, cells, corners, str(config))
+    return Library(kit, cells, corners, str(config), outside_envelope(cells, corners))

@@ -290,25 +290,35 @@ def write_flop_cell(writer, cell, result, grid, area):
         _pin_power(writer, pin_power_template, slews, data_energy[state], arcs.when(state))
     writer.close()
 
-    # output
-    writer.open("pin", output)
-    writer.attribute("direction", "output")
-    writer.attribute("function", f'"{cell.function}"')
-    writer.attribute("max_capacitance", number(loads[-1]))
-    writer.open("timing")
-    writer.attribute("related_pin", f'"{clock}"')
-    writer.attribute("timing_sense", "non_unate")
-    writer.attribute("timing_type", "rising_edge")
-    for edge in ("rise", "fall"):
-        writer.table(f"cell_{edge}", delay_template, slews, table(result.delay, edge, "delay"), loads)
-        writer.table(f"{edge}_transition", delay_template, slews, table(result.transition, edge, "transition"), loads)
-    writer.close()
-    writer.open("internal_power")
-    writer.attribute("related_pin", f'"{clock}"')
-    for edge in ("rise", "fall"):
-        writer.table(f"{edge}_power", power_template, slews, table(result.energy, edge, "energy"), loads)
-    writer.close()
-    writer.close()
+    # outputs
+    outputs = [(output, cell.function, result.delay, result.transition, {"rise": "rise", "fall": "fall"})]
+    if cell.complement:
+        # one CLK edge moves both outputs, so each carries half of its energy, under the edge of its own
+        outputs.append((cell.complement, cell.state[1], result.complement_delay, result.complement_transition,
+                        {"rise": "fall", "fall": "rise"}))
+    share = 1.0 / len(outputs)
+    for pin, function, delays, transitions, edges in outputs:
+        writer.open("pin", pin)
+        writer.attribute("direction", "output")
+        writer.attribute("function", f'"{function}"')
+        writer.attribute("max_capacitance", number(loads[-1]))
+        writer.open("timing")
+        writer.attribute("related_pin", f'"{clock}"')
+        writer.attribute("timing_sense", "non_unate")
+        writer.attribute("timing_type", "rising_edge")
+        for edge in ("rise", "fall"):
+            writer.table(f"cell_{edge}", delay_template, slews, table(delays, edge, f"{pin} delay"), loads)
+            writer.table(f"{edge}_transition", delay_template, slews,
+                         table(transitions, edge, f"{pin} transition"), loads)
+        writer.close()
+        writer.open("internal_power")
+        writer.attribute("related_pin", f'"{clock}"')
+        for edge in ("rise", "fall"):
+            energies = table(result.energy, edges[edge], "energy")
+            writer.table(f"{edge}_power", power_template, slews, [[share * v for v in row] for row in energies],
+                         loads)
+        writer.close()
+        writer.close()
     writer.close()
 
 

@@ -135,12 +135,7 @@ def characterise(kit, lib, root, source="extracted", areas=None, corners=None, w
     # a flip-flop's pulse pair decides whether it writes at the corner at all, so its other parts wait for it
     first = [entry for entry in plan if not _waits(entry[2])]
     outcomes = _outcomes(first, workers)
-    left_out = {}
-    for (corner_name, cell_name), found in outcomes.items():
-        for key, outcome in list(found.items()):
-            if isinstance(outcome, sequential.NoPulse):
-                left_out[(corner_name, cell_name)] = str(outcome)
-                del found[key]
+    left_out = envelope(outcomes, lib.outside, notes)
     second = [entry for entry in plan if _waits(entry[2]) and (entry[0], entry[1]) not in left_out]
     for place, found in _outcomes(second, workers).items():
         outcomes.setdefault(place, {}).update(found)
@@ -151,10 +146,7 @@ def characterise(kit, lib, root, source="extracted", areas=None, corners=None, w
         parts, missing = [], []
         for cell in lib.cells:
             if (corner.name, cell.name) in left_out:
-                reason = left_out[(corner.name, cell.name)]
-                missing.append((cell.name, reason))
-                if notes is not None:
-                    notes.append(f"{cell.name} is left out of {corner.name}: {reason}")
+                missing.append((cell.name, left_out[(corner.name, cell.name)]))
                 continue
             found = outcomes[(corner.name, cell.name)]
             if cell.sequential:
@@ -169,6 +161,39 @@ def characterise(kit, lib, root, source="extracted", areas=None, corners=None, w
         texts[path] = library.library_text(corner, kit.grid, command, described(lib, source, schematic_cells),
                                            parts, missing)
     return texts
+
+
+def envelope(outcomes, outside, notes=None):
+    """The (corner, cell) places that their Liberty leaves out, with the reason, from the pulse pairs' OUTCOMES.
+
+    A place of OUTSIDE, the (cell, corner) pairs outside a cell's write envelope, is left out whatever its pulse
+    pair found, and NOTES gets a line either way; one that writes is named so that the pair can be taken off
+    the list. A pulse pair that finds no pulse anywhere else fails the run. Every NoPulse is taken out of
+    OUTCOMES.
+    """
+    left_out, notes = {}, [] if notes is None else notes
+    for (corner_name, cell_name), found in outcomes.items():
+        reason = outside.get((cell_name, corner_name))
+        for key, outcome in list(found.items()):
+            if isinstance(outcome, sequential.NoPulse):
+                if reason is None:
+                    raise RunError(f"{cell_name} at {corner_name} does not write: {outcome}; a corner outside "
+                                   f"its write envelope must be listed in the characteriser's configuration")
+                del found[key]
+                left_out[(corner_name, cell_name)] = f"outside its write envelope ({reason}); {outcome}"
+                notes.append(f"{cell_name} is left out of {corner_name}, {left_out[(corner_name, cell_name)]}")
+            elif reason is not None and isinstance(outcome, sequential.FlopResult):
+                widths = outcome.pulse
+                low = max((v for (level, _), v in widths.items() if level == "low"), default=None)
+                high = max((v for (level, _), v in widths.items() if level == "high"), default=None)
+                if low is None or high is None:
+                    raise RunError(f"{cell_name} at {corner_name}: the pulse pair gave no pulse widths")
+                del found[key]
+                left_out[(corner_name, cell_name)] = f"outside its write envelope ({reason})"
+                notes.append(f"{cell_name} is left out of {corner_name} as listed outside its write envelope, "
+                             f"but it writes there (CLK low {low:.4g} ns and high {high:.4g} ns at the slowest "
+                             f"CLK transition of the grid), so the pair can be taken off the list")
+    return left_out
 
 
 def cell_costs(before, after, work, corners, cells):

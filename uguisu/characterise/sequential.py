@@ -1,5 +1,6 @@
 """Clocked benches of a rising-edge flip-flop: CLK to Q tables, setup, hold, pulse widths, leakage and pins."""
 
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -255,9 +256,16 @@ def flop_deck(title, kit, corner, netlist, cell, held=None):
     ]
     lines += [f"{source(pin, 'l')} {node(pin, 'l')} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     lines.append(f"cload_l {node(cell.output, 'l')} 0 1e-15")
+    if cell.complement:
+        lines.append(f"{complement_load('l')} {node(cell.complement, 'l')} 0 1e-15")
     lines += [f".nodeset v(x_l.{net})={value:.6g}" for net, value in sorted((held or {}).items())]
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def complement_load(tag):
+    """Name of the capacitor on the complementary output, which takes the same load as the true one."""
+    return f"cload_n_{tag}"
 
 
 @dataclass
@@ -269,12 +277,32 @@ class Stimulus:
     clock_cross: float = None
 
 
+@dataclass(frozen=True)
+class OutputEdge:
+    """What a CLK edge did to the outputs, in seconds and pJ."""
+    delay: float
+    transition: float
+    energy: float
+    complement_delay: float = None
+    complement_transition: float = None
+
+    @property
+    def fastest(self):
+        """The shorter transition of the two outputs, which sets the time step of the next point."""
+        if self.complement_transition is None:
+            return self.transition
+        return min(self.transition, self.complement_transition)
+
+
 @dataclass
 class FlopResult:
     """What one job measured; each job fills its own part."""
     delay: dict = field(default_factory=dict)
     transition: dict = field(default_factory=dict)
     energy: dict = field(default_factory=dict)
+    # CLK to the complementary output, keyed by its own edge
+    complement_delay: dict = field(default_factory=dict)
+    complement_transition: dict = field(default_factory=dict)
     setup: dict = field(default_factory=dict)
     hold: dict = field(default_factory=dict)
     pulse: dict = field(default_factory=dict)
@@ -304,6 +332,8 @@ class Bench:
         self.vectors = [f"v({node(self.clock_pin, 'l')})", f"v({node(self.data_pin, 'l')})",
                         f"v({node(self.cell.output, 'l')})", f"i({source('VDD', 'l')})",
                         f"i({source(self.clock_pin, 'l')})", f"i({source(self.data_pin, 'l')})"]
+        if self.cell.complement:
+            self.vectors.append(f"v({node(self.cell.complement, 'l')})")
 
     def ramp(self, slew_ns, edge):
         return runner.ramp_time(self.grid, slew_ns * NS, edge)
@@ -322,6 +352,8 @@ class Bench:
         alters = [f"@{source(self.clock_pin, 'l')}[pwl] = {stimulus.clock.pwl(self.vdd)}",
                   f"@{source(self.data_pin, 'l')}[pwl] = {stimulus.data.pwl(self.vdd)}",
                   f"cload_l = {load_pf * PF:.6g}"]
+        if self.cell.complement:
+            alters.append(f"{complement_load('l')} = {load_pf * PF:.6g}")
         return self.session.transient(alters, step, stimulus.stop, self.vectors)
 
     def prepared(self, stored, leave_high=False, load_pf=None):
@@ -373,23 +405,36 @@ class Bench:
 
     def clock_to_q(self, captured, slew_ns, load_pf, window, step):
         """Delay, transition and supply energy of the edge that makes Q CAPTURED; None while Q has not settled."""
+        found = self.clock_to_outputs(captured, slew_ns, load_pf, window, step)
+        return None if found is None else (found.delay, found.transition, found.energy)
+
+    def clock_to_outputs(self, captured, slew_ns, load_pf, window, step):
+        """The OutputEdge of the edge that makes Q CAPTURED, with the complementary output's delay and transition
+        where the cell has one; both outputs carry LOAD_PF, and neither load's charge is in the energy."""
         clock_ramp = self.ramp(slew_ns, "rise")
         stimulus = self.delay_stimulus(captured, clock_ramp, window, load_pf)
         waves = self.run(stimulus, load_pf, step)
         self.check_start(waves, 1 - captured, stimulus.clock_start)
-        time, q = waves["time"], self.q(waves)
-        direction = "rise" if captured else "fall"
-        if not measure.settled(q, captured * self.vdd, self.vdd):
+        outputs = [(self.q(waves), captured)]
+        if self.cell.complement:
+            outputs.append((waves[f"v({node(self.cell.complement, 'l')})"], 1 - captured))
+        if not all(measure.settled(wave, level * self.vdd, self.vdd) for wave, level in outputs):
             return None
-        threshold = self.grid.thresholds[f"output_threshold_pct_{direction}"] / 100 * self.vdd
-        delay = measure.crossing(time, q, threshold, direction, after=stimulus.clock_start) - stimulus.clock_cross
-        transition = measure.transition(time, q, self.vdd, direction,
-                                        self.grid.thresholds[f"slew_lower_threshold_pct_{direction}"],
-                                        self.grid.thresholds[f"slew_upper_threshold_pct_{direction}"])
-        charged = load_pf * PF * (float(q[-1]) - float(np.interp(stimulus.clock_start, time, q))) if captured else 0.0
+        time, found, charged = waves["time"], [], 0.0
+        for wave, level in outputs:
+            direction = "rise" if level else "fall"
+            threshold = self.grid.thresholds[f"output_threshold_pct_{direction}"] / 100 * self.vdd
+            delay = measure.crossing(time, wave, threshold, direction, after=stimulus.clock_start) \
+                - stimulus.clock_cross
+            transition = measure.transition(time, wave, self.vdd, direction,
+                                            self.grid.thresholds[f"slew_lower_threshold_pct_{direction}"],
+                                            self.grid.thresholds[f"slew_upper_threshold_pct_{direction}"])
+            found.append((delay, transition))
+            if level:
+                charged += load_pf * PF * (float(wave[-1]) - float(np.interp(stimulus.clock_start, time, wave)))
         after = self.state(1, captured, captured)
         energy = self.energy(waves, stimulus.clock_start, stimulus.stop, after, charged) if after in self.currents else None
-        return delay, transition, energy
+        return OutputEdge(*found[0], energy, *(found[1] if len(found) > 1 else ()))
 
     def state(self, clock_level, data_level, stored):
         return ((self.clock_pin, clock_level), (self.data_pin, data_level), (self.cell.output, stored))
@@ -414,9 +459,13 @@ class Bench:
             self.currents.update(held_currents(self.job, self, missing))
 
     def settled_clock_to_q(self, captured, slew_ns, load_pf, step):
+        found = self.settled_clock_to_outputs(captured, slew_ns, load_pf, step)
+        return found.delay, found.transition, found.energy
+
+    def settled_clock_to_outputs(self, captured, slew_ns, load_pf, step):
         window = runner.settle_time(load_pf * PF, self.vdd)
         for _ in range(runner.ROUNDS):
-            found = self.clock_to_q(captured, slew_ns, load_pf, window, step)
+            found = self.clock_to_outputs(captured, slew_ns, load_pf, window, step)
             if found is not None:
                 return found
             window *= 2
@@ -602,6 +651,8 @@ def pair_deck(title, kit, corner, netlist, cell, held, load_pf):
         lines += ["", f"x{tag} {' '.join(nets.get(p, node(p, tag)) for p in cell.ports)} {cell.name}",
                   f"{source(data, tag)} {node(data, tag)} 0 pwl(0 {previous * vdd:.6g} 1 {previous * vdd:.6g})",
                   f"cload_{tag} {node(output, tag)} 0 {load_pf * PF:.6g}"]
+        if cell.complement:
+            lines.append(f"{complement_load(tag)} {node(cell.complement, tag)} 0 {load_pf * PF:.6g}")
         lines += [f".nodeset v(x{tag}.{net})={level:.6g}" for net, level in sorted(held[previous].items())]
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -750,7 +801,12 @@ def pulse_job(job, title):
     with Session(job.folder.parent / f"{job.folder.name}_held", flop_deck(title, job.kit, job.corner, job.netlist,
                                                                          cell), job.kit) as session:
         bench = Bench(job, session)
-        held = {stored: bench.held_nodes(1, stored, stored) for stored in (0, 1)}
+        # a cell that does not even capture D that has settled for as long as the deck's operating point does
+        # not write at the corner, which a caller treats as any other missing pulse
+        try:
+            held = {stored: bench.held_nodes(1, stored, stored) for stored in (0, 1)}
+        except FlopError as error:
+            raise NoPulse(f"no held state to start the cycles from: {error}") from None
         count = bench.count
     deck = pair_deck(title, job.kit, job.corner, job.netlist, cell, held, job.kit.grid.loads[0])
     with Session(job.folder, deck, job.kit) as session:
@@ -786,7 +842,8 @@ def merged(results):
     """One result from the parts of a flip-flop, each of which filled its own fields."""
     whole = FlopResult()
     for result in results:
-        for name in ("delay", "transition", "energy", "setup", "hold", "pulse", "leakage", "pin_energy"):
+        for name in ("delay", "transition", "energy", "complement_delay", "complement_transition", "setup", "hold",
+                     "pulse", "leakage", "pin_energy"):
             ours = getattr(whole, name)
             for key, value in getattr(result, name).items():
                 if key in ours:
@@ -840,20 +897,26 @@ def flop_job(job, part):
         if part.kind == "delay":
             captured = int(part.edge == "rise")
             bench.hold_states([bench.state(1, captured, captured)])
+            # the complementary output moves the other way
+            other = "fall" if part.edge == "rise" else "rise"
             expected = None
             for i, slew in enumerate(grid.slews):
                 if expected is None:
-                    expected = bench.settled_clock_to_q(captured, slew, grid.loads[0], BENCH_STEP_S)[1]
+                    expected = bench.settled_clock_to_outputs(captured, slew, grid.loads[0], BENCH_STEP_S).fastest
                 else:
-                    expected = result.transition[(part.edge, i - 1, 0)] * NS
+                    expected = min(result.transition[(part.edge, i - 1, 0)],
+                                   result.complement_transition.get((other, i - 1, 0), math.inf)) * NS
                 for j, load in enumerate(grid.loads):
                     step = delay_step(expected)
-                    delay, transition, energy = bench.settled_clock_to_q(captured, slew, load, step)
+                    edge = bench.settled_clock_to_outputs(captured, slew, load, step)
                     # the transition only grows with the load
-                    expected = transition
-                    result.delay[(part.edge, i, j)] = delay / NS
-                    result.transition[(part.edge, i, j)] = transition / NS
-                    result.energy[(part.edge, i, j)] = energy
+                    expected = edge.fastest
+                    result.delay[(part.edge, i, j)] = edge.delay / NS
+                    result.transition[(part.edge, i, j)] = edge.transition / NS
+                    result.energy[(part.edge, i, j)] = edge.energy
+                    if cell.complement:
+                        result.complement_delay[(other, i, j)] = edge.complement_delay / NS
+                        result.complement_transition[(other, i, j)] = edge.complement_transition / NS
         elif part.kind in ("setup", "hold"):
             table = bench.constraint(part.kind, part.edge, grid.loads[0])
             getattr(result, part.kind).update({(part.edge, *point): value for point, value in table.items()})

@@ -103,19 +103,28 @@ def _tables(timing, what):
     return tables
 
 
+def flop_outputs(cell):
+    return [cell.output, cell.complement] if cell.complement else [cell.output]
+
+
 def flop_specify(cell, pins, library):
-    """Specify lines of a rising-edge flip-flop: CLK to Q, setup and hold for each D edge, both CLK pulses."""
-    clock, data, output = cell.clock, cell.next_state, cell.output
+    """Specify lines of a rising-edge flip-flop: CLK to each output, setup and hold for each D edge, both CLK
+    pulses."""
+    clock, data = cell.clock, cell.next_state
     edges = {"rise": "posedge", "fall": "negedge"}
-    arcs = [t for t in pins[output].children("timing") if t.attributes.get("related_pin") == clock]
-    if len(arcs) != 1 or arcs[0].attributes.get("timing_type") != "rising_edge":
-        raise VerilogError(f"{cell.name}: {output} has no single rising_edge arc from {clock}")
-    tables = _tables(arcs[0], f"{cell.name} {clock} to {output}")
-    try:
-        delays = [table_value(tables[f"cell_{edge}"], library) for edge in edges]
-    except KeyError as missing:
-        raise VerilogError(f"{cell.name}: the rising_edge arc has no {missing.args[0]} table") from None
-    lines = [f"    (posedge {clock} => ({output} : {data})) = ({', '.join(liberty.number(v) for v in delays)});"]
+    lines = []
+    for output in flop_outputs(cell):
+        arcs = [t for t in pins[output].children("timing") if t.attributes.get("related_pin") == clock]
+        if len(arcs) != 1 or arcs[0].attributes.get("timing_type") != "rising_edge":
+            raise VerilogError(f"{cell.name}: {output} has no single rising_edge arc from {clock}")
+        tables = _tables(arcs[0], f"{cell.name} {clock} to {output}")
+        try:
+            delays = [table_value(tables[f"cell_{edge}"], library) for edge in edges]
+        except KeyError as missing:
+            raise VerilogError(f"{cell.name}: the rising_edge arc of {output} has no {missing.args[0]} table") \
+                from None
+        lines.append(f"    (posedge {clock} => ({output} : {data})) = "
+                     f"({', '.join(liberty.number(v) for v in delays)});")
     checks = {}
     for timing in pins[data].children("timing"):
         kind = timing.attributes.get("timing_type")
@@ -144,7 +153,7 @@ def flop_specify(cell, pins, library):
 
 
 def flop_body(cell, group, pins):
-    """The state register on the rising clock edge and the output's function of it."""
+    """The state register on the rising clock edge and each output's function of it."""
     ff = _single(group, "ff", cell.name)
     if len(ff.args) != 2:
         raise VerilogError(f"{cell.name}: the ff group names {len(ff.args)} state variables, not two")
@@ -153,15 +162,21 @@ def flop_body(cell, group, pins):
     if clock != cell.clock or not pins[clock].attributes.get("clock") == "true":
         raise VerilogError(f"{cell.name}: clocked_on {clock!r} is not the clock pin {cell.clock}")
     next_state = logic.parse(ff.attribute("next_state"))
-    function = logic.parse(pins[cell.output].attribute("function"))
-    unknown = logic.variables(function) - {state, inverse}
-    if unknown or not logic.variables(function):
-        raise VerilogError(f"{cell.name}: the function of {cell.output} names {' '.join(sorted(unknown)) or 'no state'}")
+    functions = {output: logic.parse(pins[output].attribute("function")) for output in flop_outputs(cell)}
+    named = set()
+    for output, function in functions.items():
+        unknown = logic.variables(function) - {state, inverse}
+        if unknown or not logic.variables(function):
+            raise VerilogError(f"{cell.name}: the function of {output} names "
+                               f"{' '.join(sorted(unknown)) or 'no state'}")
+        named |= logic.variables(function)
+    if cell.complement and functions[cell.complement] != ("var", inverse):
+        raise VerilogError(f"{cell.name}: the function of {cell.complement} is not the ff group's {inverse}")
     lines = [f"  reg {state};"]
-    if inverse in logic.variables(function):
+    if inverse in named:
         lines.append(f"  wire {inverse} = ~{state};")
-    lines += ["", f"  always @(posedge {clock}) {state} <= {logic.to_verilog(next_state)};",
-              f"  assign {cell.output} = {logic.to_verilog(function)};"]
+    lines += ["", f"  always @(posedge {clock}) {state} <= {logic.to_verilog(next_state)};"]
+    lines += [f"  assign {output} = {logic.to_verilog(function)};" for output, function in functions.items()]
     return lines
 
 
@@ -171,8 +186,9 @@ def module_text(cell, group, library, command, source):
     if sorted(pins) != sorted(expected):
         raise VerilogError(f"{cell.name}: Liberty pins {' '.join(sorted(pins))}, ports {' '.join(expected)}")
     outputs = [name for name, pin in pins.items() if pin.attribute("direction") == "output"]
-    if outputs != [cell.output]:
-        raise VerilogError(f"{cell.name}: outputs {outputs} in Liberty, {cell.output} in the configuration")
+    configured = flop_outputs(cell) if cell.sequential else [cell.output]
+    if sorted(outputs) != sorted(configured):
+        raise VerilogError(f"{cell.name}: outputs {outputs} in Liberty, {configured} in the configuration")
     out = pins[cell.output]
     lines = [
         f"// {cell.name}: written by {command} from {source}; specify delays at {SLEW_NS} ns input transition "
@@ -181,8 +197,8 @@ def module_text(cell, group, library, command, source):
         "`celldefine",
         f"module {cell.name} ({', '.join(expected)});",
     ]
-    lines += [f"  input {p};" for p in expected if p != cell.output]
-    lines += [f"  output {cell.output};"]
+    lines += [f"  input {p};" for p in expected if p not in configured]
+    lines += [f"  output {p};" for p in configured]
     if cell.sequential:
         lines += flop_body(cell, group, pins)
         lines += ["", "  specify", *flop_specify(cell, pins, library), "  endspecify", "endmodule", "`endcelldefine", ""]
