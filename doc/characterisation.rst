@@ -34,7 +34,7 @@ The kit publishes no corner with slow devices at -40 C, but every flip-flop of t
 
 A block that also uses kit cells can be timed at cold_1p08V_m40C only with the kit's slow_1p08V_125C Liberty standing in for the kit's cells, because the kit has no cold slow Liberty. Kit cells are usually faster when cold, so their delays are then overstated, and the constraints of the library's own cells are the ones that the cold corner is for.
 
-A cell that no cycle of pulses up to 20 ns writes at a corner has no pulse there. It is left out of that corner's file, and a comment in the file names it with the reason, for example ``/* uguisu_acff_1 is not in this file: CLK pulse pair at 0.0186 ns: no CLK-low pulse up to 20 ns writes every case, with the other level held 20 ns */``. Its other parts are not simulated at that corner, and the characteriser prints the same note. signoff's model checks of that cell at that corner then fail, and they stand in signoff/pending with the measured figure.
+A cell that no cycle of pulses up to 20 ns writes at a corner has no pulse there, and the run fails, unless that corner is known to lie outside the cell's write envelope. Such corners are listed by cell and corner, each with its reason, in the table ``OUTSIDE_ENVELOPE`` of uguisu/characterise/config.py. At present it holds uguisu_dice_acff_1 at cold_1p08V_m40C, because the immune sizing of the DICE ACFF is not expected to write the master's 0 through its PMOS pass within 20 ns at ss, 1.08 V and -40 C. A listed cell is left out of that corner's file, and a comment in the file names it with the reason, for example ``/* uguisu_dice_acff_1 is not in this file: outside its write envelope (...); CLK pulse pair at 0.0186 ns: no CLK-low pulse up to 20 ns writes every case, with the other level held 20 ns */``. Only its pulse pair is simulated at that corner, and the characteriser prints the same text as a note. Where a listed cell does write, it is still left out, and the note gives its longest pulses so that the entry can be taken off the list. Every other cell is written as usual. signoff's model checks of a listed cell at that corner then fail, and they stand in signoff/pending with the measured figure.
 
 Method
 ------
@@ -48,7 +48,7 @@ Pin capacitance is the charge over the swing with the driven device off, leakage
 Flip-flops
 ----------
 
-A flip-flop is described to the characteriser by its ff group (state variables IQ and IQN, ``clocked_on`` CLK, ``next_state`` D) and by the function of its output (Q is ``IQ``). Its Liberty follows the kit's flip-flops such as sg13g2_dfrbp_1, with the group and attribute names given below.
+A flip-flop is described to the characteriser by its ff group (state variables IQ and IQN, ``clocked_on`` CLK, ``next_state`` D) and by the functions of its outputs (Q is ``IQ``, and Q_N, where the cell has it, is ``IQN``). Its Liberty follows the kit's flip-flops such as sg13g2_dfrbp_1, with the group and attribute names given below.
 
 .. list-table::
    :header-rows: 1
@@ -62,6 +62,12 @@ A flip-flop is described to the characteriser by its ff group (state variables I
    * - Q
      - internal_power, related to CLK
      - energy of the CLK edge that moves Q, on the same grid
+   * - Q_N
+     - timing, ``rising_edge`` from CLK, ``non_unate``
+     - the same four tables for Q_N, by Q_N load
+   * - Q_N
+     - internal_power, related to CLK
+     - the energy of Q's opposite edge, on the same grid
    * - D
      - timing, ``setup_rising`` and ``hold_rising``
      - rise_constraint and fall_constraint (D rising and falling) on the kit's 4 x 4 grid of D and CLK transition
@@ -77,6 +83,8 @@ A flip-flop is described to the characteriser by its ff group (state variables I
    * - cell
      - leakage_power
      - every state of CLK, D and Q
+
+Q_N is measured in the same transients as Q, and both outputs carry the table's load in every flip-flop run. Setup, hold and the pulse widths are judged on Q alone. One CLK edge moves both outputs, so Q and Q_N each carry half of its energy, and the loads' charge is left out of it as for Q alone. In a schematic-level run of uguisu_dice_acff_1 at typ_1p20V_25C (by hand, beside the characterisation of 18:32 UTC on 2026-12-23), holding Q at 1 fF instead of the table load moved CLK to Q_N by at most 0.6 % at four points of the grid (1378.98 ps against 1371.40 ps at 0.3294 ns and 64.8 fF).
 
 Every measured run starts from a known stored value. The delay, setup and hold runs of one table all start in one held state (CLK low, D and Q at their levels before the measured edge). That state is reached once by a transient, and its nets are given to the session's deck as ``.nodeset``, so that the operating point of every run starts there. The other runs reach their state by preparing edges: CLK captures the old value on a fast edge and falls again, and then D moves. Q is given 2 ns (plus the charging time of its load) after each preparing CLK edge, and D is given 8 ns before an edge that must capture it without delay, because the master's PMOS pass writes a 0 slowly. In a schematic-level run at slow_1p08V_125C with the first sizes, that write took 3 to 4 ns. Either way, Q must be within 10 % of VDD of its rail when the measured edge starts, or the run fails.
 
@@ -99,7 +107,7 @@ Verilog
 
 ``python -m uguisu.views.verilog --lib-dir build/lib --out build/verilog`` writes one module a cell from the typical Liberty, with the three-state function as a continuous assignment and a ``specify`` block whose delays are the table entries at 0.0966 ns input transition and 23.4 fF load.
 
-A flip-flop's module holds its state in a register that takes ``next_state`` on the rising edge of its clock, and assigns the output from it. Its ``specify`` block has the CLK to Q path delay from the rising_edge tables at the same point, a ``$setuphold`` for each D edge from the setup and hold tables, and a ``$width`` for each CLK level from the pulse-width tables, all at the constraint grid's first point (18.6 ps for D and CLK). ``$setuphold`` is used as in the kit's models because the hold times are negative.
+A flip-flop's module holds its state in a register that takes ``next_state`` on the rising edge of its clock, and assigns each output from it (Q_N from the inverse of the register). Its ``specify`` block has a CLK to Q path delay, and one to Q_N where the cell has it, from the rising_edge tables at the same point, a ``$setuphold`` for each D edge from the setup and hold tables, and a ``$width`` for each CLK level from the pulse-width tables, all at the constraint grid's first point (18.6 ps for D and CLK). ``$setuphold`` is used as in the kit's models because the hold times are negative.
 
 Checks
 ------
@@ -107,6 +115,8 @@ Checks
 signoff's logic, liberty and arcs groups simulate the cells again. The project's own cross-check (tests/test_characterise_crosscheck.py) compares one enable delay and slew with a separate plain ngspice run at 174 ps input transition and 39 fF, where the characterisation run recorded in reports/ci_budget.md gave 190.7 ps against 190.8 ps for the delay and 167.1 ps against 166.2 ps for the slew. The two kinds of figure that signoff does not simulate again are compared with plain ngspice decks on the extracted netlist at 174 ps input transition: the disable delay from A of uguisu_half_c_1, with Y held at 90 % of VDD (within 2 % or 1 ps), and the rise energy of its pin A over the third edge of a steady toggle (within 10 %).
 
 tests/test_sequential_crosscheck.py compares the flip-flop benches with a plain ngspice deck on the schematic at typ_1p20V_25C. The deck measures CLK to Q rising at 0.174 ns and 39 fF with ``.meas`` (343.4 ps against the characteriser's 343.5 ps), and finds the setup of D rising at 18.6 ps transitions by a bisection loop in ngspice's own control language (498.0 ps against 496.9 ps), with the same 10 % push-out criterion. It requires 2 % (or 2 ps and 3 ps) agreement, which a swapped D edge (about 320 ps) or a factor of 2 would break.
+
+The same file compares CLK to Q and CLK to Q_N of uguisu_dice_acff_1 on its schematic with a plain deck at 0.174 ns and 39 fF on both outputs. In a run by hand at 18:36 UTC on 2026-12-23 the plain deck gave 500.81 ps for Q rising, 1061.35 ps for Q_N falling, 2210.84 ps for Q falling and 354.74 ps for Q_N rising, against 500.81 ps, 1061.36 ps, 2210.73 ps and 354.53 ps from the characteriser's bench. The test requires 2 % (or 2 ps), and it requires Q_N's rise and fall, and Q_N's rise and Q's rise, to differ by more than five times that, so a table of Q_N taken from the wrong edge or from Q fails.
 
 Known limits
 ------------
