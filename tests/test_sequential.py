@@ -726,7 +726,8 @@ def test_flop_listed_at_another_corner_without_a_pulse_fails_the_run(monkeypatch
 def test_listed_flop_that_writes_is_left_out_and_named_for_pruning(monkeypatch):
     jobs, ran = planned(None)
     written, notes = characterised(monkeypatch, acff_library(OUTSIDE), jobs)
-    assert written[COLD] == ([], [("uguisu_acff_1", f"outside its write envelope ({OUTSIDE[('uguisu_acff_1', COLD)]})")])
+    reason = OUTSIDE[("uguisu_acff_1", COLD)]
+    assert written[COLD] == ([], [("uguisu_acff_1", f"outside its write envelope ({reason})")])
     assert [part for corner, part in ran if corner == COLD] == ["pulse_pair"]
     pruning = [note for note in notes if "taken off the list" in note]
     assert len(pruning) == 1 and COLD in pruning[0]
