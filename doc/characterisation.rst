@@ -123,4 +123,6 @@ Known limits
 
 signoff's model checks of a cell of kind cells simulate its extracted netlist, so uguisu_acff_1 is judged only once its layout exists. Until then its Liberty comes from the schematic (``--schematic-cell uguisu_acff_1 --area uguisu_acff_1=50``).
 
+uguisu_dice_acff_1 has no layout yet either. It is characterised on its schematic with ``--schematic-cell uguisu_dice_acff_1 --area uguisu_dice_acff_1=200``, where 200 um2 stands in for the area of its LEF, and the figures of such a run are in reports/dice_acff_characterisation.md. Until its layout and extracted netlist exist, a characterisation without that option (``make lib``) stops for want of its netlist.
+
 signoff does not simulate three_state_disable arcs, and no legal input sequence shows it the energy of uguisu_half_c_1 (A, B and Y) or of the clocked cell's Y. Those figures are checked only by the characteriser's own runs. The input-pin energy of a Half-C cell is the small difference of nearly equal charges drawn on the two edges, so it depends on the state sequence and is much smaller than the figure that signoff's own sequence gives (for the clocked cell's A, 0.011 fJ in the characterisation run recorded in reports/ci_budget.md against 0.24 fJ in a signoff arcs run of the same day).
