@@ -933,3 +933,33 @@ def test_acff_energy_stays_whole_on_its_single_output():
     result.energy[("rise", 0, 0)] = 0.03
     power = {p.args[0]: p for p in flop_liberty(result).children("pin")}["Q"].children("internal_power")[0]
     assert first_value(power, "rise_power") == 0.03
+
+
+class NoSession:
+    def __init__(self, *arguments):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+
+@pytest.mark.parametrize("failure, expected", [(sequential.FlopError("Q does not hold 1 with CLK 1 and D 1"),
+                                                sequential.NoPulse),
+                                               (simulate.SimulationError("ngspice stopped"), simulate.SimulationError)])
+def test_pulse_pair_without_a_held_state_has_no_pulse_and_a_broken_run_still_fails(monkeypatch, failure, expected):
+    def held_nodes(self, clock_level, data_level, stored):
+        raise failure
+    monkeypatch.setattr(sequential, "Session", NoSession)
+    monkeypatch.setattr(sequential.Bench, "held_nodes", held_nodes)
+    corner = config.read("signoff/uguisu.toml", ROOT).corners[0]
+    job = SimpleNamespace(cell=dice_acff(), kit=SimpleNamespace(grid=grid(), models="m", sections={"tt": "tt"}),
+                          corner=corner, netlist=ROOT / "cells" / "uguisu_dice_acff_1.spice",
+                          folder=ROOT / "build" / "tests" / "no_session" / "pulse_pair")
+    with pytest.raises(expected) as raised:
+        sequential.pulse_job(job, "no held state")
+    assert type(raised.value) is expected
+    if expected is sequential.NoPulse:
+        assert "no held state" in str(raised.value) and "Q does not hold" in str(raised.value)
