@@ -34,7 +34,7 @@ The kit publishes no corner with slow devices at -40 C, but every flip-flop of t
 
 A block that also uses kit cells can be timed at cold_1p08V_m40C only with the kit's slow_1p08V_125C Liberty standing in for the kit's cells, because the kit has no cold slow Liberty. Kit cells are usually faster when cold, so their delays are then overstated, and the constraints of the library's own cells are the ones that the cold corner is for.
 
-A cell that no cycle of pulses up to 20 ns writes at a corner has no pulse there, and the run fails, unless that corner is known to lie outside the cell's write envelope. Such corners are listed by cell and corner, each with its reason, in the table ``OUTSIDE_ENVELOPE`` of uguisu/characterise/config.py. At present it holds uguisu_dice_acff_1 at cold_1p08V_m40C, because the immune sizing of the DICE ACFF is not expected to write the master's 0 through its PMOS pass within 20 ns at ss, 1.08 V and -40 C. A listed cell is left out of that corner's file, and a comment in the file names it with the reason, for example ``/* uguisu_dice_acff_1 is not in this file: outside its write envelope (...); CLK pulse pair at 0.0186 ns: no CLK-low pulse up to 20 ns writes every case, with the other level held 20 ns */``. Only its pulse pair is simulated at that corner, and the characteriser prints the same text as a note. Where a listed cell does write, it is still left out, and the note gives its longest pulses so that the entry can be taken off the list. Every other cell is written as usual. signoff's model checks of a listed cell at that corner then fail, and they stand in signoff/pending with the measured figure.
+A cell that no cycle of pulses up to 20 ns writes at a corner has no pulse there, and the run fails, unless that corner is known to lie outside the cell's write envelope. Such corners are listed by cell and corner, each with its reason, in the table ``OUTSIDE_ENVELOPE`` of uguisu/characterise/config.py. At present it holds uguisu_dice_acff_1 at cold_1p08V_m40C, because no CLK pulse up to 20 ns writes the immune sizing of the DICE ACFF at ss, 1.08 V and -40 C on its schematic (Cells, DICE ACFF). A listed cell is left out of that corner's file, and a comment in the file names it with the reason, for example ``/* uguisu_dice_acff_1 is not in this file: outside its write envelope (...); CLK pulse pair at 0.0186 ns: no CLK-low pulse up to 20 ns writes every case, with the other level held 20 ns */``. Only its pulse pair is simulated at that corner, and the characteriser prints the same text as a note. Where a listed cell does write, it is still left out, and the note gives its longest pulses so that the entry can be taken off the list. Every other cell is written as usual. signoff's model checks of a listed cell at that corner then fail, and they stand in signoff/pending with the measured figure.
 
 Method
 ------
@@ -123,6 +123,6 @@ Known limits
 
 signoff's model checks of a cell of kind cells simulate its extracted netlist, so uguisu_acff_1 is judged only once its layout exists. Until then its Liberty comes from the schematic (``--schematic-cell uguisu_acff_1 --area uguisu_acff_1=50``).
 
-uguisu_dice_acff_1 has no layout yet either. It is characterised on its schematic with ``--schematic-cell uguisu_dice_acff_1 --area uguisu_dice_acff_1=200``, where 200 um2 stands in for the area of its LEF, and the figures of such a run are in reports/dice_acff_characterisation.md. Until its layout and extracted netlist exist, a characterisation without that option (``make lib``) stops for want of its netlist.
+uguisu_dice_acff_1 has no layout yet either. It is characterised on its schematic with ``--schematic-cell uguisu_dice_acff_1 --area uguisu_dice_acff_1=200``, where 200 um2 stands in for the area of its LEF, and the figures of such a run are in reports/dice_acff_characterisation.md. Until its layout exists it is not listed in signoff/uguisu.toml, so ``make lib`` writes the other three cells only. Such a run takes a configuration that lists it, as tests/cases/library_with_dice.toml does. The figures in that report are of the starting sizes (slave forward PMOS 0.15 / 1.18 um), not of the chosen ones (Cells, DICE ACFF).
 
 signoff does not simulate three_state_disable arcs, and no legal input sequence shows it the energy of uguisu_half_c_1 (A, B and Y) or of the clocked cell's Y. Those figures are checked only by the characteriser's own runs. The input-pin energy of a Half-C cell is the small difference of nearly equal charges drawn on the two edges, so it depends on the state sequence and is much smaller than the figure that signoff's own sequence gives (for the clocked cell's A, 0.011 fJ in the characterisation run recorded in reports/ci_budget.md against 0.24 fJ in a signoff arcs run of the same day).

@@ -9,12 +9,14 @@ from uguisu.characterise import config, kit, liberty, library, run, sequential, 
 from uguisu.characterise.session import Session
 
 ROOT = Path(__file__).resolve().parents[1]
+# the library with the DICE ACFF, which signoff/uguisu.toml lists once its layout exists
+WITH_DICE = "tests/cases/library_with_dice.toml"
 CASES = ROOT / "tests" / "cases"
 FIXTURES = CASES.parent / "fixtures"
 
 
 def acff():
-    lib = config.read("signoff/uguisu.toml", ROOT)
+    lib = config.read(WITH_DICE, ROOT)
     return next(c for c in lib.cells if c.name == "uguisu_acff_1")
 
 
@@ -44,7 +46,7 @@ def test_garbled_flop_description_fails(monkeypatch, change, word):
     if "output" in change:
         monkeypatch.setitem(config.OUTPUTS, "uguisu_acff_1", {"Q": change["output"]})
     with pytest.raises(config.ConfigError, match=word):
-        config.read("signoff/uguisu.toml", ROOT)
+        config.read(WITH_DICE, ROOT)
 
 
 def test_flop_with_legal_states_fails(work):
@@ -59,7 +61,7 @@ def test_flop_with_legal_states_fails(work):
 def test_combinational_output_needs_its_three_state(monkeypatch):
     monkeypatch.setitem(config.OUTPUTS, "uguisu_half_c_1", {"Y": ("!A", None)})
     with pytest.raises(config.ConfigError, match="three-state"):
-        config.read("signoff/uguisu.toml", ROOT)
+        config.read(WITH_DICE, ROOT)
 
 
 def test_kit_constraint_grids_are_read():
@@ -559,7 +561,7 @@ def made_up_result(read):
 
 def flop_liberty(result):
     read = kit.load("ihp-sg13g2").grid
-    corner = config.read("signoff/uguisu.toml", ROOT).corners[0]
+    corner = config.read(WITH_DICE, ROOT).corners[0]
     text = library.library_text(corner, read, "python -m uguisu.characterise", "schematic netlists",
                                 [(acff(), result, None, 50.0)])
     return liberty.parse(text).children("cell", "uguisu_acff_1")[0]
@@ -626,7 +628,7 @@ def test_session_whose_ngspice_stops_fails(work):
 # netlists of a run
 
 def test_netlists_are_named_in_the_header():
-    lib = config.read("signoff/uguisu.toml", ROOT)
+    lib = config.read(WITH_DICE, ROOT)
     assert run.described(lib, "extracted", ()) == "extracted netlists"
     assert run.described(lib, "schematic", ()) == "schematic netlists"
     assert run.described(lib, "extracted", ("uguisu_acff_1",)) == \
@@ -636,13 +638,13 @@ def test_netlists_are_named_in_the_header():
 
 
 def test_schematic_of_an_unknown_cell_fails():
-    lib = config.read("signoff/uguisu.toml", ROOT)
+    lib = config.read(WITH_DICE, ROOT)
     with pytest.raises(run.RunError, match="no cell uguisu_nothing_1"):
         run.characterise(None, lib, ROOT, schematic_cells=("uguisu_nothing_1",))
 
 
 def test_flop_without_extracted_netlist_fails_unless_its_schematic_is_asked_for(work):
-    lib = config.read("signoff/uguisu.toml", ROOT)
+    lib = config.read(WITH_DICE, ROOT)
     acff_only = dataclasses.replace(lib, cells=tuple(c for c in lib.cells if c.name == "uguisu_acff_1"))
     with pytest.raises(run.RunError, match="no netlist"):
         run.characterise(None, acff_only, work, areas={"uguisu_acff_1": 50})
@@ -677,7 +679,7 @@ def planned(corner_name_without_pulse, failing=None, failing_kind=sequential.Flo
 
 
 def acff_library(outside):
-    lib = config.read("signoff/uguisu.toml", ROOT)
+    lib = config.read(WITH_DICE, ROOT)
     return dataclasses.replace(lib, cells=tuple(c for c in lib.cells if c.name == "uguisu_acff_1"), outside=outside)
 
 
@@ -761,8 +763,10 @@ def test_listed_pair_that_gave_no_widths_fails():
 
 
 def test_dice_acff_is_listed_outside_its_envelope_at_the_cold_corner():
-    lib = config.read("signoff/uguisu.toml", ROOT)
-    assert set(lib.outside) == {("uguisu_dice_acff_1", COLD)}
+    assert set(config.OUTSIDE_ENVELOPE) == {("uguisu_dice_acff_1", COLD)}
+    lib = config.read(WITH_DICE, ROOT)
+    in_library = {cell.name for cell in lib.cells}
+    assert set(lib.outside) == {pair for pair in config.OUTSIDE_ENVELOPE if pair[0] in in_library}
 
 
 @pytest.mark.parametrize("table, word", [
@@ -772,13 +776,13 @@ def test_dice_acff_is_listed_outside_its_envelope_at_the_cold_corner():
     ({("uguisu_acff_1", COLD): None}, "no reason"),
 ])
 def test_garbled_envelope_table_fails(table, word):
-    lib = config.read("signoff/uguisu.toml", ROOT)
+    lib = config.read(WITH_DICE, ROOT)
     with pytest.raises(config.ConfigError, match=word):
         config.outside_envelope(lib.cells, lib.corners, table)
 
 
 def test_envelope_pair_of_a_cell_outside_the_library_is_not_taken():
-    lib = config.read("signoff/uguisu.toml", ROOT)
+    lib = config.read(WITH_DICE, ROOT)
     table = {("uguisu_nothing_1", "no_corner"): "a reason", ("uguisu_acff_1", COLD): "a reason"}
     assert config.outside_envelope(lib.cells, lib.corners, table) == {("uguisu_acff_1", COLD): "a reason"}
 
@@ -832,7 +836,7 @@ def test_a_pulse_table_never_falls_with_a_slower_edge(low):
 # a flip-flop with Q and Q_N
 
 def dice_acff():
-    lib = config.read("signoff/uguisu.toml", ROOT)
+    lib = config.read(WITH_DICE, ROOT)
     return next(c for c in lib.cells if c.name == "uguisu_dice_acff_1")
 
 
@@ -852,13 +856,13 @@ def test_dice_acff_is_a_flop_with_a_complementary_output():
 def test_garbled_complementary_output_fails(monkeypatch, outputs, word):
     monkeypatch.setitem(config.OUTPUTS, "uguisu_dice_acff_1", outputs)
     with pytest.raises(config.ConfigError, match=word):
-        config.read("signoff/uguisu.toml", ROOT)
+        config.read(WITH_DICE, ROOT)
 
 
 def test_combinational_cell_with_two_outputs_fails(monkeypatch):
     monkeypatch.setitem(config.OUTPUTS, "uguisu_half_c_1", {"Y": ("!A", "A & !B"), "A": ("B", "0")})
     with pytest.raises(config.ConfigError, match="other cells one"):
-        config.read("signoff/uguisu.toml", ROOT)
+        config.read(WITH_DICE, ROOT)
 
 
 def dice_result(read):
@@ -881,7 +885,7 @@ def dice_result(read):
 
 def dice_liberty(result):
     read = kit.load("ihp-sg13g2").grid
-    corner = config.read("signoff/uguisu.toml", ROOT).corners[0]
+    corner = config.read(WITH_DICE, ROOT).corners[0]
     text = library.library_text(corner, read, "python -m uguisu.characterise", "schematic netlists",
                                 [(dice_acff(), result, None, 200.0)])
     return liberty.parse(text).children("cell", "uguisu_dice_acff_1")[0]
@@ -954,7 +958,7 @@ def test_pulse_pair_without_a_held_state_has_no_pulse_and_a_broken_run_still_fai
         raise failure
     monkeypatch.setattr(sequential, "Session", NoSession)
     monkeypatch.setattr(sequential.Bench, "held_nodes", held_nodes)
-    corner = config.read("signoff/uguisu.toml", ROOT).corners[0]
+    corner = config.read(WITH_DICE, ROOT).corners[0]
     job = SimpleNamespace(cell=dice_acff(), kit=SimpleNamespace(grid=grid(), models="m", sections={"tt": "tt"}),
                           corner=corner, netlist=ROOT / "cells" / "uguisu_dice_acff_1.spice",
                           folder=ROOT / "build" / "tests" / "no_session" / "pulse_pair")

@@ -10,11 +10,13 @@ from uguisu.characterise import config, kit, runner, sequential
 from uguisu.characterise.session import Session
 
 ROOT = Path(__file__).resolve().parents[1]
+# the library with the DICE ACFF, which signoff/uguisu.toml lists once its layout exists
+WITH_DICE = "tests/cases/library_with_dice.toml"
 SCHEMATIC = ROOT / "cells" / "uguisu_acff_1.spice"
 
 
 def typical():
-    lib = config.read("signoff/uguisu.toml", ROOT)
+    lib = config.read(WITH_DICE, ROOT)
     cell = next(c for c in lib.cells if c.name == "uguisu_acff_1")
     corner = next(c for c in lib.corners if c.process == "tt")
     assert (corner.vdd, corner.temp) == (1.2, 25)
@@ -110,7 +112,7 @@ def test_clock_to_q_n_matches_a_plain_ngspice_run(work):
     # Two DICE ACFFs capture 0 and then 1 (and the reverse) on CLK edges of 0.174 ns, with 39 fF on Q and Q_N
     # as the characteriser loads them. ngspice's .meas takes both outputs of the second capture, so a table of
     # Q_N filled from the wrong edge of Q_N, or from Q, shows as a rise and fall that trade places.
-    lib = config.read("signoff/uguisu.toml", ROOT)
+    lib = config.read(WITH_DICE, ROOT)
     cell = next(c for c in lib.cells if c.name == "uguisu_dice_acff_1")
     corner = next(c for c in lib.corners if c.process == "tt")
     the_kit = kit.load(lib.kit)

@@ -9,6 +9,8 @@ from uguisu.characterise import config
 from uguisu.views import verilog
 
 ROOT = Path(__file__).resolve().parents[1]
+# the library with the DICE ACFF, which signoff/uguisu.toml lists once its layout exists
+WITH_DICE = "tests/cases/library_with_dice.toml"
 CASES = ROOT / "tests" / "cases"
 
 BENCH = """`timescale 1ns / 1ps
@@ -32,7 +34,7 @@ endmodule
 
 def library_with(case):
     """The project's cells, with the typical corner's Liberty taken from a test case."""
-    lib = config.read("signoff/uguisu.toml", ROOT)
+    lib = config.read(WITH_DICE, ROOT)
     corners = tuple(dataclasses.replace(c, lib=f"tests/cases/{case}") if c.process == "tt" else c
                     for c in lib.corners)
     return dataclasses.replace(lib, corners=corners)

@@ -28,8 +28,8 @@ FLOPS = {
 # corner's Liberty, while a cell that fails to write at any other corner fails the whole run
 OUTSIDE_ENVELOPE = {
     ("uguisu_dice_acff_1", "cold_1p08V_m40C"):
-        "the immune sizing's master is not expected to write a 0 through its PMOS pass within 20 ns at ss, "
-        "1.08 V and -40 C, where the pass brings M only to about half of VDD",
+        "no CLK pulse up to 20 ns writes D = 1 over a stored 0 at ss, 1.08 V and -40 C, because the master's "
+        "PMOS pass does not pull M below its forward element's trip point there",
 }
 
 

@@ -4,7 +4,7 @@ uguisu is a radiation-hardened flip-flop library and shuttle test-structure set 
 
 ## State
 
-Three cells are built: uguisu_half_c_1, uguisu_clocked_half_c_1 and the unhardened flip-flop uguisu_acff_1. Each has a hand-written schematic, a layout generated from the kit's SG13_dev PCells on CoreSite, LEF written from the GDS, Liberty characterised on the netlists of `signoff extract` (CLK to Q, setup, hold and pulse widths for the flip-flop), and Verilog written from the Liberty. Liberty is written at the kit's three corners and at the cold slow corner cold_1p08V_m40C (ss, 1.08 V, -40 C), which the kit lacks and the ACFF family needs. The ACFF is sized on the front that writes at that corner, with a CLK-low pulse of about 4 ns there. A flip-flop's two min_pulse_width tables are a pair: one CLK cycle made of both writes every case of the write bench. The ACFF is judged by the write, hold-margin and falling-edge benches in signoff/uguisu.toml and signoff/uguisu_skew.toml. shuttle_core holds both ring oscillators, ACFF and sg13g2_dfrbp_1 shift chains and a synchronous ACFF divider, placed and routed by OpenROAD-flow-scripts. The DICE ACFF, synchronisers, reset cells, strike studies and the die are not built yet. signoff/pending lists every unmet item with its reason, among them the ACFF's area.
+Three cells are built: uguisu_half_c_1, uguisu_clocked_half_c_1 and the unhardened flip-flop uguisu_acff_1. Each has a hand-written schematic, a layout generated from the kit's SG13_dev PCells on CoreSite, LEF written from the GDS, Liberty characterised on the netlists of `signoff extract` (CLK to Q, setup, hold and pulse widths for the flip-flop), and Verilog written from the Liberty. Liberty is written at the kit's three corners and at the cold slow corner cold_1p08V_m40C (ss, 1.08 V, -40 C), which the kit lacks and the ACFF family needs. The ACFF is sized on the front that writes at that corner, with a CLK-low pulse of about 4 ns there. A flip-flop's two min_pulse_width tables are a pair: one CLK cycle made of both writes every case of the write bench. The ACFF is judged by the write, hold-margin and falling-edge benches in signoff/uguisu.toml and signoff/uguisu_skew.toml. shuttle_core holds both ring oscillators, ACFF and sg13g2_dfrbp_1 shift chains and a synchronous ACFF divider, placed and routed by OpenROAD-flow-scripts. The DICE ACFF (uguisu_dice_acff_1, Q and Q_N) has its schematic, a sizing chosen by schematic-level strikes and writes, its write envelope and its single-node strike bench seu_dice, and the characteriser writes Liberty with Q_N for it. It has no layout yet, so it is not in the signoff configurations, lib/ or verilog/. The DICE FF, synchronisers, reset cells, the pair and ACFF strike studies and the die are not built yet. signoff/pending lists every unmet item with its reason, among them the ACFF's area.
 
 ## Commands
 
@@ -22,6 +22,7 @@ On a fresh machine:
 | lef, lib, verilog | build/lef, build/lib, build/verilog |
 | block | block/shuttle_core.v from block/shuttle_core.toml, then build/block/6_final.odb and 6_final.gds through OpenROAD-flow-scripts |
 | envelope | the least CLK-low and CLK-high pulses that write the ACFF at the ten points, on its extracted netlist, into reports/acff_sizing_extracted.md; a study outside CI |
+| seu-schematic | the seu_dice strike study on the DICE ACFF's schematic at the eleven distinct conditions of both configurations, into reports/seu_dice_schematic.md; a study outside CI |
 
 ## Tools
 
@@ -52,6 +53,9 @@ On a fresh machine:
 | uguisu_acff_1, least hold margin | 274 mV (fs, 1.08 V, 125 C) | hold_margin bench in `signoff run signoff/uguisu_skew.toml` of 2026-12-23, 13:18 UTC |
 | uguisu_acff_1, CLK pin capacitance | 5.95 fF (sg13g2_dfrbp_1: 2.80 fF) | lib/uguisu_typ_1p20V_25C.lib of the run of 12:51 UTC |
 | characterisation, three cells at four corners | 1056.0 s wall, 2585.6 CPU-s, 3 workers | `python -m uguisu.characterise --out build/lib_new` of 2026-12-23, 14:14 to 14:32 UTC, reports/ci_budget.md |
+| uguisu_dice_acff_1, single-node strikes on the schematic | no upset in 2,816 strikes (8 nodes, both states, D either way, 1 to 200 fC, 11 conditions); longest recovery 17.0 ns | reports/seu_dice_schematic.md, `python -m uguisu.studies.seu_dice --schematic --workers 2`, finished 2026-12-23, 19:21 UTC |
+| uguisu_dice_acff_1, write envelope on the schematic | writes at 8 of the 10 points; ss and fs at 1.08 V, -40 C need 1.16 V | reports/dice_envelope_schematic.md, `python -m uguisu.studies.dice_envelope`, finished 2026-12-23, 19:25 UTC |
+| uguisu_dice_acff_1, CLK to Q rising and falling on the schematic | 0.306 ns and 0.527 ns at tt, 1.2 V, 25 C, fastest input ramp, 5 fF | the same run |
 | `.ci/run` on two cores (`taskset -c 0,1`), clean clone | 32 min 34 s wall, 57.9 CPU-minutes, both configurations SIGNOFF OPEN | run of 2026-12-23, 14:51 to 15:24 UTC, reports/ci_budget.md |
 
 Every drawn check (drc, abutment, lvs, pex, lef, original) and rebuilt pass for all three cells in `signoff run signoff/uguisu.toml`, and so do the model checks (logic, liberty, arcs) at all four corners. The routed check passes: shuttle_core with both ACFF chains and the divider is clean in the kit's DRC and matches in LVS (`signoff run signoff/uguisu.toml` of 2026-12-23, 13:16 UTC, on the block routed by `make block` at 12:52 UTC).
