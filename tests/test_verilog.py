@@ -101,13 +101,19 @@ def test_missing_liberty_writes_nothing(work, monkeypatch, capsys):
     assert not (work / "verilog").exists()
 
 
-def test_icarus_floats_and_drives_the_output(work):
+def icarus(work, cell, bench_text):
+    """What the bench prints with the cell's generated model, run through Icarus with its specify delays."""
     assert shutil.which("iverilog"), "iverilog is not on PATH"
-    (work / "cell.v").write_text(texts()["uguisu_half_c_1"])
-    (work / "bench.v").write_text(BENCH)
-    subprocess.run(["iverilog", "-gspecify", "-o", "bench.vvp", "bench.v", "cell.v"], cwd=work, check=True)
+    (work / "cell.v").write_text(texts()[cell])
+    (work / "bench.v").write_text(bench_text)
+    subprocess.run(["iverilog", "-gspecify", "-o", "bench.vvp", "bench.v", "cell.v"], cwd=work, check=True,
+                   capture_output=True)
     shown = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=work, check=True, capture_output=True, text=True)
-    assert shown.stdout.split() == ["0", "z", "z", "1"]
+    return shown.stdout.split()
+
+
+def test_icarus_floats_and_drives_the_output(work):
+    assert icarus(work, "uguisu_half_c_1", BENCH) == ["0", "z", "z", "1"]
 
 
 FLOP_BENCH = """`timescale 1ns / 1ps
@@ -143,14 +149,8 @@ def test_flop_model_holds_its_register_and_checks():
 
 
 def test_icarus_captures_on_the_rising_edge_after_its_delay(work):
-    assert shutil.which("iverilog"), "iverilog is not on PATH"
-    (work / "cell.v").write_text(texts()["uguisu_acff_1"])
-    (work / "bench.v").write_text(FLOP_BENCH)
-    subprocess.run(["iverilog", "-gspecify", "-o", "bench.vvp", "bench.v", "cell.v"], cwd=work, check=True,
-                   capture_output=True)
-    shown = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=work, check=True, capture_output=True, text=True)
     # the fall takes 0.991 ns, so Q is still 1 half a nanosecond after the edge
-    assert shown.stdout.split() == ["1", "1", "1", "0"]
+    assert icarus(work, "uguisu_acff_1", FLOP_BENCH) == ["1", "1", "1", "0"]
 
 
 def test_flop_with_two_outputs_drives_both_with_their_own_delays():
@@ -186,19 +186,21 @@ endmodule
 
 
 def test_icarus_moves_q_n_against_q_after_its_own_delay(work):
-    assert shutil.which("iverilog"), "iverilog is not on PATH"
-    (work / "cell.v").write_text(texts()["uguisu_dice_acff_1"])
-    (work / "bench.v").write_text(DICE_BENCH)
-    subprocess.run(["iverilog", "-gspecify", "-o", "bench.vvp", "bench.v", "cell.v"], cwd=work, check=True,
-                   capture_output=True)
-    shown = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=work, check=True, capture_output=True, text=True)
     # Q_N rises 0.278 ns and Q falls 0.667 ns after the edge, so both are 1 half a nanosecond after it
-    assert shown.stdout.split() == ["10", "11", "01", "01"]
+    assert icarus(work, "uguisu_dice_acff_1", DICE_BENCH) == ["10", "11", "01", "01"]
 
 
 RISING_Q_N = '''        timing_type : rising_edge;
         cell_rise (TIMING_DELAY_7x7ds1) {
           values ("0.2, 0.25"'''
+
+
+def garbled_library(work, liberty_text):
+    """The project's cells, with the typical corner's Liberty written into WORK from LIBERTY_TEXT."""
+    (work / "typ.lib").write_text(liberty_text)
+    lib = library_with("verilog_typ.lib")
+    return dataclasses.replace(lib, corners=tuple(dataclasses.replace(c, lib="typ.lib") if c.process == "tt" else c
+                                                  for c in lib.corners))
 
 
 @pytest.mark.parametrize("old, new, word", [
@@ -211,12 +213,8 @@ RISING_Q_N = '''        timing_type : rising_edge;
 def test_garbled_complement_fails(work, old, new, word):
     text = (CASES / "verilog_typ.lib").read_text()
     assert text.count(old) == 1
-    (work / "typ.lib").write_text(text.replace(old, new))
-    lib = library_with("verilog_typ.lib")
-    lib = dataclasses.replace(lib, corners=tuple(dataclasses.replace(c, lib="typ.lib") if c.process == "tt" else c
-                                                 for c in lib.corners))
     with pytest.raises(verilog.VerilogError, match=word):
-        verilog.verilog_texts(lib, work, "python -m uguisu.views.verilog")
+        verilog.verilog_texts(garbled_library(work, text.replace(old, new)), work, "python -m uguisu.views.verilog")
 
 
 @pytest.mark.parametrize("old, new, word", [
@@ -231,9 +229,5 @@ def test_garbled_complement_fails(work, old, new, word):
 def test_garbled_flop_liberty_fails(work, old, new, word):
     text = (CASES / "verilog_typ.lib").read_text()
     assert old in text
-    (work / "typ.lib").write_text(text.replace(old, new))
-    lib = library_with("verilog_typ.lib")
-    lib = dataclasses.replace(lib, corners=tuple(dataclasses.replace(c, lib="typ.lib") if c.process == "tt" else c
-                                                 for c in lib.corners))
     with pytest.raises(verilog.VerilogError, match=word):
-        verilog.verilog_texts(lib, work, "python -m uguisu.views.verilog")
+        verilog.verilog_texts(garbled_library(work, text.replace(old, new)), work, "python -m uguisu.views.verilog")

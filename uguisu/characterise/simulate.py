@@ -136,8 +136,8 @@ def deck(title, kit, corner, netlist, cell, instances, points):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, text, kit, points):
-    """Run one ngspice session in FOLDER; fails on any simulator error or missing output."""
+def execute(folder, text, kit):
+    """Write TEXT as the deck of a fresh FOLDER and run ngspice there; returns its log and exit status."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -154,6 +154,13 @@ def run(folder, text, kit, points):
     process.stdout.close()
     returncode = reap(process, folder)
     (folder / "ngspice.log").write_text(log)
+    return log, returncode
+
+
+def run(folder, text, kit, points):
+    """Run one ngspice session in FOLDER; fails on any simulator error or missing output."""
+    folder = Path(folder)
+    log, returncode = execute(folder, text, kit)
     failures = [line.strip() for line in log.splitlines() if FAILURES.match(line)]
     if returncode != 0 or failures:
         detail = failures[0] if failures else f"exit status {returncode}"

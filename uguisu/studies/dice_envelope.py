@@ -2,14 +2,12 @@
 and where no pulse up to 20 ns writes, the least supply at which one does."""
 
 import argparse
-import resource
 import sys
-import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from uguisu import netlist
-from uguisu.characterise import measure
+from uguisu.characterise import measure, simulate
 from uguisu.studies import acff_sizing, bench, write
 
 CELL = "uguisu_dice_acff_1"
@@ -162,14 +160,12 @@ def clock_to_outputs(netlist_path, out):
     return delays(bench.run(condition.folder, text, ["delays.txt"], kit_facts)["delays.txt"], rises, vdd)
 
 
-def cpu_seconds():
-    """CPU time of this process and of the ngspice runs it has waited for."""
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return time.process_time() + children.ru_utime + children.ru_stime
+def ngspice_seconds():
+    return sum(simulate.spent().values())
 
 
 def study(point, netlist_path, out):
-    start = cpu_seconds()
+    start = ngspice_seconds()
     process, vdd, temp = point
     kit_facts = bench.kit()
     folder = Path(out) / f"{process}_{temp}"
@@ -178,7 +174,7 @@ def study(point, netlist_path, out):
     ramp = bench.fastest_ramp(kit_facts.grid, "rise")
     low, high = least_pulses(condition, folder, ramp, kit_facts)
     supply = least_supply(point, netlist_path, folder, kit_facts, ramp) if low is None else None
-    return point, low, high, supply, cpu_seconds() - start
+    return point, low, high, supply, ngspice_seconds() - start
 
 
 def row(point, low, high, supply):
@@ -233,7 +229,7 @@ def main(argv=None):
     text += [f"| {pin} | {found[(pin, 'rise')] * 1e12:.0f} | {found[(pin, 'fall')] * 1e12:.0f} |"
              for pin in bench.cell_facts(CELL)["outputs"]]
     cpu = sum(seconds for *_, seconds in results)
-    text += ["", f"ngspice and Python CPU time of the workers: {cpu:.0f} s.", ""]
+    text += ["", f"ngspice CPU time of the workers: {cpu:.0f} s.", ""]
     Path(arguments.report).write_text("\n".join(text))
     outside = [point for point, low, *_ in results if low is None]
     print(f"dice_envelope_points_outside = {len(outside)}")

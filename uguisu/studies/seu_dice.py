@@ -2,10 +2,7 @@
 opposite to the stored value, on a grid of charges, each worker's cases in one ngspice session."""
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -218,24 +215,12 @@ def session(folder, text, files, kit_facts):
     characteriser reads as a failure; here each such line must follow a met stop condition.
     """
     folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(kit_facts.spiceinit, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    executable = shutil.which("ngspice")
-    if executable is None:
-        raise bench.BenchError("ngspice is not on PATH")
-    environment = {**os.environ, "PDK": kit_facts.name, "PDK_ROOT": str(kit_facts.root.parent),
-                   "OMP_NUM_THREADS": "1"}
     before = simulate.spent().get(folder.resolve(), 0.0)
-    process = subprocess.Popen([executable, "-b", "deck.sp"], cwd=folder, env=environment,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = process.stdout.read()
-    process.stdout.close()
-    returncode = simulate.reap(process, folder)
+    try:
+        log, returncode = simulate.execute(folder, text, kit_facts)
+    except simulate.SimulationError as error:
+        raise bench.BenchError(str(error)) from None
     cpu = simulate.spent().get(folder.resolve(), 0.0) - before
-    (folder / "ngspice.log").write_text(log)
     check_log(log, returncode, folder)
     missing = [name for name in files if not (folder / name).is_file()]
     if missing:
