@@ -10,7 +10,8 @@ export PDK := ihp-sg13g2
 
 CELLS := uguisu_half_c_1 uguisu_clocked_half_c_1 uguisu_acff_1
 
-.PHONY: all setup lock cells extract lef lib verilog views block update-views check test signoff clean envelope seu-schematic
+.PHONY: all setup lock cells extract lef lib verilog views block update-views check test signoff clean envelope seu-schematic \
+	reference-lib
 
 all: setup views block
 
@@ -45,6 +46,12 @@ verilog: lib
 	$(PY) -m uguisu.views.verilog --lib-dir build/lib --out build/verilog
 
 views: lef lib verilog
+
+# the reference set that guards a change of the characteriser's numerics, every run at a largest step equal to
+# its print step and to its full length; CELL=NAME makes one for a cell that lands later, in a folder of its own
+REFERENCE_LIB := tests/cases/reference_lib$(if $(CELL),/$(CELL))
+reference-lib: extract lef
+	$(PY) -m uguisu.characterise --reference $(if $(CELL),--cell $(CELL)) --out $(REFERENCE_LIB)
 
 update-views: views
 	cp build/lef/*.lef lef/

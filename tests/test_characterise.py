@@ -320,11 +320,32 @@ def test_extracted_netlist_older_than_layout_fails(work):
     assert run.netlist_path(work, half_c(), "extracted") == netlist
 
 
-@pytest.mark.parametrize("workers", [0, 4])
-def test_workers_outside_one_to_three_fail(workers):
+@pytest.mark.parametrize("workers", [0, 3])
+def test_workers_outside_the_usable_cpus_fail(monkeypatch, workers):
+    monkeypatch.setattr(run.os, "sched_getaffinity", lambda pid: {0, 1})
     lib = read_case("characterise_config.toml")
-    with pytest.raises(run.RunError, match="workers"):
+    with pytest.raises(run.RunError, match=f"{workers} workers asked for; this process may use 1 to 2 CPUs"):
         run.characterise(None, lib, ROOT, source="schematic", workers=workers)
+
+
+def test_a_run_takes_a_worker_on_each_usable_cpu(monkeypatch):
+    monkeypatch.setattr(run.os, "sched_getaffinity", lambda pid: {0, 1})
+    started = []
+
+    class Pool(run.ThreadPoolExecutor):
+        def __init__(self, max_workers):
+            started.append(max_workers)
+            super().__init__(max_workers=max_workers)
+
+    monkeypatch.setattr(run, "ThreadPoolExecutor", Pool)
+    run._scheduled([], run.worker_count(), {})
+    run._scheduled([], run.worker_count(1), {})
+    assert started == [2, 1]
+
+
+def test_the_command_refuses_no_workers(capsys):
+    assert main(["tests/cases/characterise_config.toml", "--workers", "0"]) == 1
+    assert "0 workers asked for" in capsys.readouterr().err
 
 
 # the command
@@ -369,3 +390,13 @@ def test_schematic_run_writes_liberty(work, monkeypatch):
                      ("B", "three_state_disable", "negative_unate"), ("B", "three_state_enable", "positive_unate")]
     for pin in ("A", "B"):
         assert 0.0005 < float(cell.children("pin", pin)[0].attribute("capacitance")) < 0.005
+
+
+def test_a_run_of_some_cells_keeps_their_order_and_refuses_an_unknown_one():
+    lib = config.read("tests/cases/library_with_dice.toml", ROOT)
+    names = [cell.name for cell in lib.cells]
+    chosen = config.only(lib, [names[-1], names[0]])
+    assert [cell.name for cell in chosen.cells] == [names[0], names[-1]]
+    assert all(place[0] in (names[0], names[-1]) for place in chosen.outside)
+    with pytest.raises(config.ConfigError, match="no cell uguisu_nothing_1"):
+        config.only(lib, ["uguisu_nothing_1"])

@@ -319,7 +319,7 @@ def test_two_parts_that_measure_one_point_fail():
 
 def bench(vdd=1.2):
     """A bench with no session, for the judgements alone."""
-    job = SimpleNamespace(cell=acff(), kit=SimpleNamespace(grid=grid()), corner=SimpleNamespace(vdd=vdd))
+    job = SimpleNamespace(cell=acff(), kit=SimpleNamespace(grid=grid()), corner=SimpleNamespace(vdd=vdd), reference=False)
     return sequential.Bench(job, session=None)
 
 
@@ -371,7 +371,7 @@ class CycleSession:
         self.finals, self.vdd, self.held = finals, vdd, held
         self.alters = None
 
-    def transient(self, alters, step, stop, vectors):
+    def transient(self, alters, step, stop, vectors, largest=None, stops=()):
         self.alters, self.step = alters, step
         time = np.linspace(0, stop, 4001)
         waves = {"time": time}
@@ -382,7 +382,7 @@ class CycleSession:
 
 
 def pair_bench(session):
-    job = SimpleNamespace(cell=acff(), kit=SimpleNamespace(grid=grid()), corner=SimpleNamespace(vdd=1.2))
+    job = SimpleNamespace(cell=acff(), kit=SimpleNamespace(grid=grid()), corner=SimpleNamespace(vdd=1.2), reference=False)
     return sequential.PairBench(job, session)
 
 
@@ -426,7 +426,7 @@ class TimedCycleSession:
     def __init__(self, after, vdd=1.2):
         self.after, self.vdd = after, vdd
 
-    def transient(self, alters, step, stop, vectors):
+    def transient(self, alters, step, stop, vectors, largest=None, stops=()):
         clock = sequential.Wave(1)
         clock.points = [(t, v / self.vdd) for t, v in pwl_points(alters[0])]
         rise = crossings(clock)[1]
@@ -673,7 +673,7 @@ def planned(corner_name_without_pulse, failing=None, failing_kind=sequential.Flo
             result.pulse = {("low", 0): 1.2, ("low", 1): 1.5, ("high", 0): 0.4, ("high", 1): 0.6}
         return result
 
-    def jobs(kit_, corner, cell, netlist, work):
+    def jobs(kit_, corner, cell, netlist, work, reference=False):
         return [(part, part_job, SimpleNamespace(corner=corner), part) for part in sequential.jobs()]
     return jobs, ran
 
@@ -715,8 +715,8 @@ def test_unlisted_flop_without_a_pulse_fails_the_run(monkeypatch):
     jobs, ran = planned(COLD)
     with pytest.raises(run.RunError, match=f"uguisu_acff_1 at {COLD} does not write"):
         characterised(monkeypatch, acff_library({}), jobs)
-    # no other part was started once a pulse pair had failed
-    assert {part for _, part in ran} == {"pulse_pair"}
+    # the other parts of a corner start only once its pulse pair has found a pulse
+    assert [part for corner, part in ran if corner == COLD] == ["pulse_pair"]
 
 
 def test_flop_listed_at_another_corner_without_a_pulse_fails_the_run(monkeypatch):
@@ -967,3 +967,120 @@ def test_pulse_pair_without_a_held_state_has_no_pulse_and_a_broken_run_still_fai
     assert type(raised.value) is expected
     if expected is sequential.NoPulse:
         assert "no held state" in str(raised.value) and "Q does not hold" in str(raised.value)
+
+
+# time steps and early ends
+
+def reference_bench(reference):
+    job = SimpleNamespace(cell=acff(), kit=SimpleNamespace(grid=grid()), corner=SimpleNamespace(vdd=1.2),
+                          reference=reference)
+    return sequential.Bench(job, session=None, kind="setup")
+
+
+def test_each_kind_of_run_takes_its_own_largest_step_and_a_reference_job_its_print_step():
+    assert reference_bench(False).largest(10e-12) == pytest.approx(20e-12)
+    assert reference_bench(False).largest(20e-12, "settle") == pytest.approx(100e-12)
+    assert reference_bench(True).largest(10e-12) == 10e-12
+    assert reference_bench(True).largest(20e-12, "settle") == 20e-12
+    # a bench of no kind takes every run at its print step
+    b = reference_bench(False)
+    b.kind = None
+    assert b.largest(10e-12) == 10e-12
+
+
+@pytest.mark.parametrize("captured, sign", [(1, "<"), (0, ">")])
+def test_a_late_run_ends_where_q_is_still_short_of_its_threshold(captured, sign):
+    assert reference_bench(False).late("v(q_l)", captured, 1.5e-9, 3e-9, 20e-12) == \
+        (f"time > 1.5e-09 when time < 2.98e-09 when v(q_l) {sign} 0.6",)
+    assert reference_bench(True).late("v(q_l)", captured, 1.5e-9, 3e-9, 20e-12) == ()
+
+
+@pytest.mark.parametrize("at, conditions", [(2.979e-9, 1), (2.981e-9, 0)])
+def test_no_condition_can_be_met_within_the_last_largest_step(at, conditions):
+    # ngspice would act on such a condition only by interrupting the next analysis
+    assert len(sequential.late_conditions("v(q_l)", 1, 0.6, at, 3e-9, 20e-12)) == conditions
+
+
+def test_a_capture_that_falls_back_behind_its_threshold_at_the_limit_fails():
+    # Q passes 50 % well before the limit, is back below it at the limit and ends at its rail: the early end
+    # would stop this run there, so the full run must fail it too
+    b = bench()
+    stimulus = sequential.Stimulus(None, None, 2e-9, clock_start=0.9e-9, clock_cross=1e-9)
+    time = np.linspace(0, 2e-9, 2001)
+    q = np.where(time < 1.02e-9, 0.0, 1.2)
+    q = np.where((time >= 1.095e-9) & (time < 1.105e-9), 0.3, q)
+    assert not b.captures_in_time({"time": time, "v(q_l)": q}, stimulus, 1, 0.1e-9)
+    # a glitch that is over before the limit passes, and one after it fails
+    q = np.where((time >= 1.05e-9) & (time < 1.06e-9), 0.3, np.where(time < 1.02e-9, 0.0, 1.2))
+    assert b.captures_in_time({"time": time, "v(q_l)": q}, stimulus, 1, 0.1e-9)
+    q = np.where((time >= 1.3e-9) & (time < 1.31e-9), 0.3, np.where(time < 1.02e-9, 0.0, 1.2))
+    assert not b.captures_in_time({"time": time, "v(q_l)": q}, stimulus, 1, 0.1e-9)
+
+
+@pytest.mark.parametrize("captured, level, behind", [(1, 0.59, True), (1, 0.61, False), (0, 0.61, True),
+                                                     (0, 0.59, False)])
+def test_behind_reads_every_point_from_the_limit_on(captured, level, behind):
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    wave = np.array([0.0 if captured else 1.2, level, 1.2 if captured else 0.0, 1.2 if captured else 0.0])
+    assert sequential.behind(time, wave, captured, 0.6, 1e-9) is behind
+    # a point before the limit is not read
+    assert not sequential.behind(time, wave, captured, 0.6, 1.5e-9)
+
+
+def test_pulse_pair_ends_a_cycle_at_each_moving_case_limit_and_a_reference_runs_to_the_end():
+    seen = []
+
+    class Recording(TimedCycleSession):
+        def transient(self, alters, step, stop, vectors, largest=None, stops=()):
+            seen.append((step, largest, stops, stop))
+            return super().transient(alters, step, stop, vectors, largest, stops)
+
+    b = pair_bench(Recording(dict(NOMINAL)))
+    b.wrong(0.4e-9, 0.2e-9, 0.05e-9, NOMINAL)
+    step, largest, stops, _ = seen[-1]
+    assert largest == pytest.approx(sequential.LARGEST_STEP["pulse"] * step)
+    fall_cross = sequential.runner.EDGE_START_S + sequential.CYCLE_DATA_LEAD_S + 0.5 * 0.05e-9
+    rise = fall_cross + 0.4e-9
+    until = f"when time < {seen[-1][3] - largest:.9g}"
+    assert list(stops) == [f"time > {rise + sequential.pushed_out(200e-12):.9g} {until} when v(q_w01) < 0.6",
+                           f"time > {rise + sequential.pushed_out(400e-12):.9g} {until} when v(q_w10) > 0.6"]
+    b.delays(2e-9, 2e-9, 0.05e-9)
+    assert list(seen[-1][2]) == []
+    b.reference = True
+    b.wrong(0.4e-9, 0.2e-9, 0.05e-9, NOMINAL)
+    assert seen[-1][1] == seen[-1][0] and list(seen[-1][2]) == []
+
+
+@pytest.mark.parametrize("transition, step, largest", [(400e-12, 20e-12, 30e-12), (250e-12, 20e-12, 25e-12),
+                                                       (100e-12, 10e-12, 10e-12), (10e-12, 2e-12, 2e-12)])
+def test_a_delay_point_keeps_ten_points_through_its_edge(transition, step, largest):
+    assert sequential.delay_step(transition) == pytest.approx(step)
+    assert sequential.delay_largest(step, transition, 1.5) == pytest.approx(largest)
+
+
+@pytest.mark.parametrize("largest, refused", [(25.1e-12, True), (24.9e-12, False)])
+def test_a_delay_point_refuses_a_step_past_a_tenth_of_its_transition(largest, refused):
+    if refused:
+        with pytest.raises(sequential.FlopError, match="longer than a tenth"):
+            sequential.checked_delay_step(largest, 20e-12, 250e-12)
+    else:
+        assert sequential.checked_delay_step(largest, 20e-12, 250e-12) == largest
+
+
+@pytest.mark.parametrize("reply, stops, fails", [
+    (["2 : condition met: stop  when time > 1e-09 when v(q) < 0.6\n", "tran simulation interrupted\n"], True, False),
+    (["tran simulation interrupted\n"], True, True),
+    (["2 : condition met: stop  when time > 1e-09 when v(q) < 0.6\n", "tran simulation interrupted\n"], False, True),
+    (["2 : condition met: stop  when time > 1e-09 when v(q) < 0.6\n", "tran simulation interrupted\n",
+      "tran simulation interrupted\n"], True, True),
+    (["Error: no such vector v(q)\n"], True, True),
+    # met at the last time point, so the next analysis would be interrupted instead
+    (["2 : condition met: stop  when time > 1e-09 when v(q) < 0.6\n", "No. of Data Rows : 209\n"], True, True),
+])
+def test_an_interrupted_transient_passes_only_after_its_met_stop_condition(reply, stops, fails):
+    from uguisu.characterise import session
+    if fails:
+        with pytest.raises(simulate.SimulationError):
+            session.checked(reply, stops, "here")
+    else:
+        session.checked(reply, stops, "here")

@@ -11,11 +11,11 @@ module uguisu_acff_1 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.446872, 0.732342);
+    (posedge CLK => (Q : D)) = (0.446872, 0.732339);
     $setuphold(posedge CLK, posedge D, 0.59375, -0.0484375);
     $setuphold(posedge CLK, negedge D, 1.125, -0.428125);
-    $width(posedge CLK, 0.277066);
-    $width(negedge CLK, 1.1715);
+    $width(posedge CLK, 0.278558);
+    $width(negedge CLK, 1.17702);
   endspecify
 endmodule
 `endcelldefine

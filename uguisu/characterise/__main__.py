@@ -25,7 +25,12 @@ def main(argv=None):
     parser.add_argument("--area", action="append", type=_area, default=[], metavar="CELL=UM2",
                         help="area of a cell that has no LEF yet")
     parser.add_argument("--corner", action="append", help="only this corner (repeatable)")
-    parser.add_argument("--workers", type=int, default=run.MOST_WORKERS)
+    parser.add_argument("--cell", action="append", help="only this cell of the configuration (repeatable)")
+    parser.add_argument("--reference", action="store_true",
+                        help="every run at a largest step equal to its print step and to its full length, as the "
+                             "reference set under tests/cases/reference_lib is made")
+    parser.add_argument("--workers", type=int, help="parallel ngspice runs (default: one on each CPU that the "
+                                                    "process may use)")
     parser.add_argument("--out", help="folder for the Liberty files (default: the paths of the configuration)")
     arguments = parser.parse_args(argv)
 
@@ -33,12 +38,16 @@ def main(argv=None):
     start = run.clock()
     notes, costs = [], {}
     try:
+        workers = run.worker_count(arguments.workers)
         lib = config.read(arguments.config, Path.cwd())
+        if arguments.cell:
+            lib = config.only(lib, arguments.cell)
         texts = run.characterise(kit.load(lib.kit), lib, Path.cwd(),
                                  source="schematic" if arguments.schematic else "extracted",
                                  areas=dict(arguments.area), corners=arguments.corner,
-                                 workers=arguments.workers, out=arguments.out, command=command, notes=notes,
-                                 schematic_cells=tuple(arguments.schematic_cell), costs=costs)
+                                 workers=workers, out=arguments.out, command=command, notes=notes,
+                                 schematic_cells=tuple(arguments.schematic_cell), costs=costs,
+                                 reference=arguments.reference)
     except run.FAILURES as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
@@ -51,7 +60,7 @@ def main(argv=None):
     for (corner, cell), seconds in costs.items():
         print(f"characterise: ngspice CPU {seconds:.1f} s, {cell} at {corner}")
     print(f"characterise: {len(texts)} corners, {len(lib.cells)} cells, wall {timing.wall_s:.1f} s, "
-          f"CPU {timing.cpu_s:.1f} s, {timing.cores} cores")
+          f"CPU {timing.cpu_s:.1f} s, {workers} workers on {timing.cores} CPUs")
     return 0
 
 

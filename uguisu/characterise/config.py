@@ -1,5 +1,6 @@
 """The sign-off configuration as the characteriser reads it."""
 
+import dataclasses
 import math
 import tomllib
 from dataclasses import dataclass, field
@@ -251,3 +252,13 @@ def read(config, root):
     if not corners:
         raise ConfigError(f"{config}: no [[corner]]")
     return Library(kit, cells, corners, str(config), outside_envelope(cells, corners))
+
+
+def only(lib, names):
+    """LIB with the cells NAMES alone, in the configuration's order; a name that is no cell of it fails."""
+    unknown = sorted(set(names) - {cell.name for cell in lib.cells})
+    if unknown:
+        raise ConfigError(f"no cell {', '.join(unknown)} in {lib.config}")
+    cells = tuple(cell for cell in lib.cells if cell.name in names)
+    outside = {place: reason for place, reason in lib.outside.items() if place[0] in names}
+    return dataclasses.replace(lib, cells=cells, outside=outside)

@@ -1,16 +1,15 @@
-"""Characterisation of a library at every corner, with at most three parallel ngspice workers."""
+"""Characterisation of a library at every corner, one ngspice worker on each CPU that the process may use."""
 
 import os
 import resource
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
 from uguisu import netlist as schematic
 from uguisu.characterise import arcs, config, kit, liberty, library, logic, measure, runner, sequential, simulate
 
-MOST_WORKERS = 3
 EXTRACTED = "build/extracted/{cell}.spice"
 WORK = "build/characterise"
 
@@ -29,6 +28,20 @@ class Timing:
     wall_s: float
     cpu_s: float
     cores: int
+
+
+def usable_cpus():
+    return len(os.sched_getaffinity(0))
+
+
+def worker_count(asked=None):
+    """Workers of a run: one on each CPU that the process may use, or fewer where ASKED says so."""
+    usable = usable_cpus()
+    if asked is None:
+        return usable
+    if not 1 <= asked <= usable:
+        raise RunError(f"{asked} workers asked for; this process may use 1 to {usable} CPUs")
+    return asked
 
 
 def netlist_path(root, cell, source):
@@ -79,16 +92,16 @@ def cell_area(root, cell, given):
     return area
 
 
-def _jobs(kit, corner, cell, netlist, work):
+def _jobs(kit, corner, cell, netlist, work, reference=False):
     folder = Path(work) / corner.name / cell.name
+
+    def job(name):
+        return runner.Job(kit, corner, cell, netlist, folder / name, reference)
+
     if cell.sequential:
-        return [(part, sequential.flop_job, runner.Job(kit, corner, cell, netlist, folder / part.name), part)
-                for part in sequential.jobs()]
-    events = arcs.events(cell)
-    jobs = [("static", runner.static_job, runner.Job(kit, corner, cell, netlist, folder / "static"),
-             arcs.legal_states(cell))]
-    for event in events:
-        jobs.append((event, runner.event_job, runner.Job(kit, corner, cell, netlist, folder / event.label()), event))
+        return [(part, sequential.flop_job, job(part.name), part) for part in sequential.jobs()]
+    jobs = [("static", runner.static_job, job("static"), arcs.legal_states(cell))]
+    jobs += [(event, runner.event_job, job(event.label()), event) for event in arcs.events(cell)]
     return jobs
 
 
@@ -102,17 +115,17 @@ def described(lib, source, schematic_cells):
     return f"{source} netlists and the schematics of {', '.join(own)}"
 
 
-def characterise(kit, lib, root, source="extracted", areas=None, corners=None, workers=MOST_WORKERS,
+def characterise(kit, lib, root, source="extracted", areas=None, corners=None, workers=None,
                  work=WORK, out=None, command="python -m uguisu.characterise", notes=None, schematic_cells=(),
-                 costs=None):
+                 costs=None, reference=False):
     """Liberty text for every corner, by output path; nothing is written here.
 
     The paths are those of the configuration, or files of the same names in OUT. The cells named in
     SCHEMATIC_CELLS are simulated on their schematics whatever SOURCE is. What a bench saw but did not
     judge is appended to NOTES, and COSTS, if given, receives the CPU seconds of ngspice by (corner, cell).
+    With REFERENCE every run takes the numerics of the reference set (runner.Job).
     """
-    if not 1 <= workers <= MOST_WORKERS:
-        raise RunError(f"{workers} workers asked for; this machine takes 1 to {MOST_WORKERS}")
+    workers = worker_count(workers)
     root = Path(root)
     chosen = [c for c in lib.corners if corners is None or c.name in corners]
     unknown = set(corners or ()) - {c.name for c in lib.corners}
@@ -129,16 +142,11 @@ def characterise(kit, lib, root, source="extracted", areas=None, corners=None, w
     plan = []
     for corner in chosen:
         for cell in lib.cells:
-            for key, function, job, argument in _jobs(kit, corner, cell, netlists[cell.name], root / work):
+            for key, function, job, argument in _jobs(kit, corner, cell, netlists[cell.name], root / work,
+                                                      reference):
                 plan.append((corner.name, cell.name, key, function, job, argument))
     before = simulate.spent()
-    # a flip-flop's pulse pair decides whether it writes at the corner at all, so its other parts wait for it
-    first = [entry for entry in plan if not _waits(entry[2])]
-    outcomes = _outcomes(first, workers)
-    left_out = envelope(outcomes, lib.outside, notes)
-    second = [entry for entry in plan if _waits(entry[2]) and (entry[0], entry[1]) not in left_out]
-    for place, found in _outcomes(second, workers).items():
-        outcomes.setdefault(place, {}).update(found)
+    outcomes, left_out = _scheduled(plan, workers, lib.outside, notes)
     if costs is not None:
         costs.update(cell_costs(before, simulate.spent(), root / work, chosen, lib.cells))
     texts = {}
@@ -220,25 +228,58 @@ def _waits(key):
     return isinstance(key, sequential.FlopJob) and key.kind != "pulse"
 
 
-def _outcomes(plan, workers):
-    """Results of the jobs of PLAN by (corner, cell) and key; a pulse pair that finds no pulse gives its
-    NoPulse, and every other failure stops the run."""
-    outcomes = {}
-    if not plan:
-        return outcomes
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [(c, n, k, pool.submit(f, j, a)) for c, n, k, f, j, a in plan]
-        for corner_name, cell_name, key, future in futures:
-            try:
-                outcome = future.result()
-            except sequential.NoPulse as error:
-                outcome = error
-            except FAILURES as error:
-                pool.shutdown(cancel_futures=True)
-                what = key if isinstance(key, str) else key.label()
-                raise RunError(f"{cell_name} at {corner_name}, {what}: {error}") from error
-            outcomes.setdefault((corner_name, cell_name), {})[key] = outcome
-    return outcomes
+def _scheduled(plan, workers, outside, notes=None):
+    """Results of the jobs of PLAN by (corner, cell) and key, and the places left out of their corner.
+
+    A flip-flop's pulse pair decides whether it writes at the corner at all, so its other parts are started
+    once that pair has ended, and pulse pairs go first. A pulse pair that finds no pulse gives its NoPulse to
+    ENVELOPE, and every other failure stops the run.
+    """
+    outcomes, left_out, waiting = {}, {}, {}
+    for entry in plan:
+        if _waits(entry[2]):
+            waiting.setdefault((entry[0], entry[1]), []).append(entry)
+    first = sorted((entry for entry in plan if not _waits(entry[2])), key=lambda entry: not _pulse(entry[2]))
+    pool = ThreadPoolExecutor(max_workers=workers)
+    running = {}
+
+    def start(entries):
+        for corner_name, cell_name, key, function, job, argument in entries:
+            running[pool.submit(function, job, argument)] = (corner_name, cell_name, key)
+
+    try:
+        start(first)
+        while running:
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                corner_name, cell_name, key = running.pop(future)
+                place = (corner_name, cell_name)
+                try:
+                    outcome = future.result()
+                except sequential.NoPulse as error:
+                    outcome = error
+                except FAILURES as error:
+                    what = key if isinstance(key, str) else key.label()
+                    raise RunError(f"{cell_name} at {corner_name}, {what}: {error}") from error
+                outcomes.setdefault(place, {})[key] = outcome
+                if _pulse(key):
+                    left_out.update(envelope({place: outcomes[place]}, outside, notes))
+                    later = waiting.pop(place, [])
+                    if place not in left_out:
+                        start(later)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    # in the order of the plan, whatever order the jobs ended in
+    ordered = {}
+    for corner_name, cell_name, key, *_ in plan:
+        found = outcomes.get((corner_name, cell_name), {})
+        if key in found:
+            ordered.setdefault((corner_name, cell_name), {})[key] = found[key]
+    return ordered, left_out
+
+
+def _pulse(key):
+    return isinstance(key, sequential.FlopJob) and key.kind == "pulse"
 
 
 def write(texts):
@@ -259,4 +300,4 @@ def clock():
 
 def measured(start_wall, start_cpu):
     """Wall and CPU time since CLOCK gave START_WALL and START_CPU, ngspice's included."""
-    return Timing(time.monotonic() - start_wall, _cpu_s() - start_cpu, os.cpu_count())
+    return Timing(time.monotonic() - start_wall, _cpu_s() - start_cpu, usable_cpus())

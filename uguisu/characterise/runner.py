@@ -30,11 +30,14 @@ class JobError(RuntimeError):
 
 @dataclass(frozen=True)
 class Job:
+    """One part of a cell at a corner; a REFERENCE job takes every run at a largest step equal to its print
+    step and to its full length, as the reference set under tests/cases/reference_lib was made."""
     kit: object
     corner: object
     cell: object
     netlist: Path
     folder: Path
+    reference: bool = False
 
 
 @dataclass

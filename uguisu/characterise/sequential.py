@@ -62,6 +62,9 @@ LEAST_STEP_S = 2e-12
 # about ten (484 ps at 20 ps steps against 497 ps at 10 ps and 5 ps, setup of D rising at typ_1p20V_25C)
 CONSTRAINT_STEP_S = 10e-12
 STEPS_PER_TRANSITION = 10
+# largest time step of each kind of run, as a multiple of its print step; doc/characterisation.rst gives the
+# reason for each, and a reference job takes every run at its print step
+LARGEST_STEP = {"pulse": 7, "setup": 2, "hold": 1, "delay": 1.5, "toggle": 2, "settle": 5}
 
 
 def pushed_out(delay):
@@ -316,11 +319,13 @@ class FlopResult:
 class Bench:
     """Stimuli and judgements of one flip-flop at one corner, in one ngspice session."""
 
-    def __init__(self, job, session, start=None):
-        """START holds the levels of CLK, D and Q in which the session's deck starts every run, if it does."""
+    def __init__(self, job, session, start=None, kind=None):
+        """START holds the levels of CLK, D and Q in which the session's deck starts every run, if it does, and
+        KIND is the key of LARGEST_STEP that its transients take (none: each at its print step)."""
         self.job = job
         self.session = session
         self.start = start
+        self.kind = kind
         self.cell = job.cell
         self.grid = job.kit.grid
         self.vdd = job.corner.vdd
@@ -347,14 +352,20 @@ class Bench:
     def q(self, waves):
         return waves[f"v({node(self.cell.output, 'l')})"]
 
-    def run(self, stimulus, load_pf, step):
+    def largest(self, step, kind=None):
+        """Largest time step of a run of KIND (the bench's own by default) at print step STEP."""
+        kind = kind or self.kind
+        return step if self.job.reference or kind is None else LARGEST_STEP[kind] * step
+
+    def run(self, stimulus, load_pf, step, largest=None, stops=()):
         self.count += 1
         alters = [f"@{source(self.clock_pin, 'l')}[pwl] = {stimulus.clock.pwl(self.vdd)}",
                   f"@{source(self.data_pin, 'l')}[pwl] = {stimulus.data.pwl(self.vdd)}",
                   f"cload_l = {load_pf * PF:.6g}"]
         if self.cell.complement:
             alters.append(f"{complement_load('l')} = {load_pf * PF:.6g}")
-        return self.session.transient(alters, step, stimulus.stop, self.vectors)
+        largest = self.largest(step) if largest is None else largest
+        return self.session.transient(alters, step, stimulus.stop, self.vectors, largest, stops)
 
     def prepared(self, stored, leave_high=False, load_pf=None):
         """CLK captures STORED on a fast edge and, unless LEAVE_HIGH, falls again; returns the waves and the end.
@@ -408,12 +419,12 @@ class Bench:
         found = self.clock_to_outputs(captured, slew_ns, load_pf, window, step)
         return None if found is None else (found.delay, found.transition, found.energy)
 
-    def clock_to_outputs(self, captured, slew_ns, load_pf, window, step):
+    def clock_to_outputs(self, captured, slew_ns, load_pf, window, step, largest=None):
         """The OutputEdge of the edge that makes Q CAPTURED, with the complementary output's delay and transition
         where the cell has one; both outputs carry LOAD_PF, and neither load's charge is in the energy."""
         clock_ramp = self.ramp(slew_ns, "rise")
         stimulus = self.delay_stimulus(captured, clock_ramp, window, load_pf)
-        waves = self.run(stimulus, load_pf, step)
+        waves = self.run(stimulus, load_pf, step, largest)
         self.check_start(waves, 1 - captured, stimulus.clock_start)
         outputs = [(self.q(waves), captured)]
         if self.cell.complement:
@@ -462,10 +473,10 @@ class Bench:
         found = self.settled_clock_to_outputs(captured, slew_ns, load_pf, step)
         return found.delay, found.transition, found.energy
 
-    def settled_clock_to_outputs(self, captured, slew_ns, load_pf, step):
+    def settled_clock_to_outputs(self, captured, slew_ns, load_pf, step, largest=None):
         window = runner.settle_time(load_pf * PF, self.vdd)
         for _ in range(runner.ROUNDS):
-            found = self.clock_to_outputs(captured, slew_ns, load_pf, window, step)
+            found = self.clock_to_outputs(captured, slew_ns, load_pf, window, step, largest)
             if found is not None:
                 return found
             window *= 2
@@ -491,17 +502,32 @@ class Bench:
         return Stimulus(clock, data, stop, start, cross)
 
     def captures_in_time(self, waves, stimulus, captured, limit):
-        """Q reaches CAPTURED's threshold no later than LIMIT after the CLK threshold and ends near its rail."""
+        """Q reaches CAPTURED's threshold no later than LIMIT after the CLK threshold, stays past it from then
+        on and ends near its rail."""
         time, q = waves["time"], self.q(waves)
         if abs(float(q[-1]) - captured * self.vdd) > HELD_SHARE * self.vdd:
             return False
-        direction = "rise" if captured else "fall"
-        threshold = self.grid.thresholds[f"output_threshold_pct_{direction}"] / 100 * self.vdd
+        threshold = self.threshold(captured)
+        if behind(time, q, captured, threshold, stimulus.clock_cross + limit):
+            return False
         try:
-            reached = measure.crossing(time, q, threshold, direction, after=stimulus.clock_start)
+            reached = measure.crossing(time, q, threshold, "rise" if captured else "fall",
+                                       after=stimulus.clock_start)
         except measure.MeasureError:
             return False
         return reached - stimulus.clock_cross <= limit
+
+    def threshold(self, captured):
+        """Q's delay threshold for an edge towards CAPTURED, in volts."""
+        direction = "rise" if captured else "fall"
+        return self.grid.thresholds[f"output_threshold_pct_{direction}"] / 100 * self.vdd
+
+    def late(self, vector, captured, at, stop, largest):
+        """The stop conditions that end a run to STOP at largest step LARGEST whose VECTOR is still short of
+        CAPTURED's threshold after AT; a reference job runs to its end."""
+        if self.job.reference:
+            return ()
+        return late_conditions(vector, captured, self.threshold(captured), at, stop, largest)
 
     def nominal(self, captured, slew_ns, load_pf):
         """CLK to Q with D long settled, and the window that a constraint run gives Q after the CLK edge."""
@@ -516,19 +542,27 @@ class Bench:
         captured = int(edge == "rise") if kind == "setup" else int(edge == "fall")
         data_ramp = self.ramp(data_slew_ns, edge)
         clock_ramp = self.ramp(clock_slew_ns, "rise")
-        delay, window = nominal
-        limit = pushed_out(delay)
 
         def passes(offset):
-            stimulus = self.constraint_stimulus(kind, captured, data_ramp, clock_ramp, offset, window)
-            waves = self.run(stimulus, load_pf, CONSTRAINT_STEP_S)
-            self.check_start(waves, 1 - captured, stimulus.clock_start)
-            return self.captures_in_time(waves, stimulus, captured, limit)
+            return self.constraint_run(kind, captured, data_ramp, clock_ramp, load_pf, nominal, offset)[0]
 
         try:
             return bisect(passes, guess, span)[1]
         except FlopError as error:
             raise FlopError(f"{kind} of D {edge} at {data_slew_ns} ns and CLK {clock_slew_ns} ns: {error}") from None
+
+    def constraint_run(self, kind, captured, data_ramp, clock_ramp, load_pf, nominal, offset):
+        """Whether one setup or hold OFFSET passes against NOMINAL, and the time at which its run ended."""
+        delay, window = nominal
+        limit = pushed_out(delay)
+        stimulus = self.constraint_stimulus(kind, captured, data_ramp, clock_ramp, offset, window)
+        # a run whose Q has not passed its threshold by the pushed-out limit has failed, so it ends there
+        largest = self.largest(CONSTRAINT_STEP_S)
+        stops = self.late(f"v({node(self.cell.output, 'l')})", captured, stimulus.clock_cross + limit,
+                          stimulus.stop, largest)
+        waves = self.run(stimulus, load_pf, CONSTRAINT_STEP_S, largest, stops)
+        self.check_start(waves, 1 - captured, stimulus.clock_start)
+        return self.captures_in_time(waves, stimulus, captured, limit), float(waves["time"][-1])
 
     def constraint(self, kind, edge, load_pf):
         """Setup or hold table of one D edge, by (D transition, CLK transition) point of the constraint grid.
@@ -563,7 +597,7 @@ class Bench:
         self.count += 1
         alters = [f"@{source(self.clock_pin, 'l')}[pwl] = {stimulus.clock.pwl(self.vdd)}",
                   f"@{source(self.data_pin, 'l')}[pwl] = {stimulus.data.pwl(self.vdd)}"]
-        nodes = self.session.final_values(alters, BENCH_STEP_S, stimulus.stop)
+        nodes = self.session.final_values(alters, BENCH_STEP_S, stimulus.stop, self.largest(BENCH_STEP_S, "settle"))
         q = nodes.get(node(self.cell.output, "l"))
         if q is None or abs(q - stored * self.vdd) > HELD_SHARE * self.vdd:
             raise FlopError(f"Q does not hold {stored} with CLK {clock_level} and D {data_level}")
@@ -670,6 +704,7 @@ class PairBench:
         self.fast = runner.ramp_time(self.grid, self.grid.slews[0] * NS, "rise")
         self.count = 0
         self.vectors = [f"v({node(self.cell.output, cycle_tag(*case))})" for case in CYCLE_CASES]
+        self.reference = job.reference
 
     def shares(self):
         """Parts of a falling and of a rising ramp that lie before the input threshold."""
@@ -709,10 +744,21 @@ class PairBench:
             alters.append(f"@{source(self.cell.next_state, cycle_tag(previous, data))}[pwl] = {wave.pwl(self.vdd)}")
         stop = clock.end + CYCLE_SETTLE_S
         step = min(CONSTRAINT_STEP_S, max(LEAST_STEP_S, min(low, high) / STEPS_PER_TRANSITION))
-        self.count += 1
-        waves = self.session.transient(alters, step, stop, self.vectors)
-        start = fall_cross - fall_share * clock_ramp
         rise_cross = fall_cross + low
+        # a moving case whose Q has not passed its threshold by its pushed-out limit is wrong, so the cycle
+        # has failed and ends there
+        largest = step if self.reference else LARGEST_STEP["pulse"] * step
+        limits, stops = {}, []
+        if nominal is not None:
+            for (previous, data), vector in zip(CYCLE_CASES, self.vectors):
+                if data != previous:
+                    limits[(previous, data)] = rise_cross + pushed_out(nominal[(previous, data)])
+                    if not self.reference:
+                        stops += late_conditions(vector, data, self.threshold(data), limits[(previous, data)],
+                                                 stop, largest)
+        self.count += 1
+        waves = self.session.transient(alters, step, stop, self.vectors, largest, stops)
+        start = fall_cross - fall_share * clock_ramp
         found = {}
         for (previous, data), vector in zip(CYCLE_CASES, self.vectors):
             q = waves[vector]
@@ -727,15 +773,20 @@ class PairBench:
                 found[(previous, data)] = 0.0
                 continue
             direction = "rise" if data else "fall"
-            threshold = self.grid.thresholds[f"output_threshold_pct_{direction}"] / 100 * self.vdd
+            threshold = self.threshold(data)
             try:
                 delay = measure.crossing(waves["time"], q, threshold, direction, after=start) - rise_cross
             except measure.MeasureError:
                 raise FlopError(f"case {previous}{data} ends at D but its Q never passed the threshold") from None
-            if nominal is not None and delay > pushed_out(nominal[(previous, data)]):
+            if nominal is not None and (delay > pushed_out(nominal[(previous, data)])
+                                        or behind(waves["time"], q, data, threshold, limits[(previous, data)])):
                 delay = None
             found[(previous, data)] = delay
         return found
+
+    def threshold(self, captured):
+        direction = "rise" if captured else "fall"
+        return self.grid.thresholds[f"output_threshold_pct_{direction}"] / 100 * self.vdd
 
     def least(self, level, other, clock_ramp, guess, span, nominal=None):
         """Least pulse at LEVEL ("low" or "high") with the other level at OTHER; None where not even
@@ -795,6 +846,27 @@ def rising_tables(widths, count):
     return raised
 
 
+def behind(time, wave, captured, threshold, at):
+    """Whether WAVE lies short of THRESHOLD, on the side away from CAPTURED, at any time point from AT on."""
+    later = time >= at
+    return bool(np.any(wave[later] < threshold if captured else wave[later] > threshold))
+
+
+def late_conditions(vector, captured, threshold, at, stop, largest):
+    """The `stop when` condition met at the first time point after AT at which VECTOR is short of THRESHOLD,
+    for a run to STOP at largest step LARGEST; such a point fails the run by BEHIND, which also counts a point
+    at AT itself.
+
+    ngspice acts on a condition met at the last time point of a run only when the next analysis starts, which
+    it then interrupts at once, so no point within the last largest step can meet it; a run that fails only
+    there goes to its end and is judged there.
+    """
+    until = stop - largest
+    if at >= until:
+        return ()
+    return (f"time > {at:.9g} when time < {until:.9g} when {vector} {'<' if captured else '>'} {threshold:.6g}",)
+
+
 def pulse_job(job, title):
     """The CLK pulse pair of a flip-flop at one corner, in a session of its own."""
     cell = job.cell
@@ -836,6 +908,22 @@ def delay_step(transition):
     if not transition > 0:
         raise FlopError(f"an expected transition of {transition:.4g} s is not positive")
     return min(BENCH_STEP_S, max(LEAST_STEP_S, transition / STEPS_PER_TRANSITION))
+
+
+def delay_largest(step, transition, multiple):
+    """Largest time step of a delay point at print step STEP: MULTIPLE times it, but no longer than a tenth of
+    the expected output TRANSITION unless STEP already is, so that the measured edge keeps ten time points."""
+    allowed = max(step, transition / STEPS_PER_TRANSITION)
+    return checked_delay_step(min(multiple * step, allowed), step, transition)
+
+
+def checked_delay_step(largest, step, transition):
+    """LARGEST, which a delay point refuses where it is longer than a tenth of its expected output TRANSITION
+    and than its print step STEP."""
+    if largest > max(step, transition / STEPS_PER_TRANSITION) * (1 + 1e-9):
+        raise FlopError(f"a largest step of {largest:.4g} s is longer than a tenth of the expected output "
+                        f"transition {transition:.4g} s")
+    return largest
 
 
 def merged(results):
@@ -891,7 +979,7 @@ def flop_job(job, part):
             held = bench.held_nodes(*start)
             count = bench.count
     with Session(job.folder, flop_deck(title, job.kit, job.corner, job.netlist, cell, held), job.kit) as session:
-        bench = Bench(job, session, start)
+        bench = Bench(job, session, start, "toggle" if part.kind == "static" else part.kind)
         bench.count = count
         grid = job.kit.grid
         if part.kind == "delay":
@@ -908,7 +996,8 @@ def flop_job(job, part):
                                    result.complement_transition.get((other, i - 1, 0), math.inf)) * NS
                 for j, load in enumerate(grid.loads):
                     step = delay_step(expected)
-                    edge = bench.settled_clock_to_outputs(captured, slew, load, step)
+                    largest = delay_largest(step, expected, 1 if job.reference else LARGEST_STEP["delay"])
+                    edge = bench.settled_clock_to_outputs(captured, slew, load, step, largest)
                     # the transition only grows with the load
                     expected = edge.fastest
                     result.delay[(part.edge, i, j)] = edge.delay / NS

@@ -1,6 +1,7 @@
 """One ngspice process that keeps a netlist loaded while Python chooses each next analysis."""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,6 +9,24 @@ from pathlib import Path
 from uguisu.characterise import measure, simulate
 
 SETTINGS = ("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10")
+STOP_MET = re.compile(r"condition met: stop\s+when", re.I)
+INTERRUPTED = re.compile(r"^\s*tran simulation interrupted\s*$", re.I)
+
+
+def checked(reply, stops, folder):
+    """Fail on any simulator error in REPLY. With STOPS each "tran simulation interrupted" must follow a line
+    that says a stop condition was met, and each such line must be followed by one."""
+    met = 0
+    for line in reply:
+        if stops and STOP_MET.search(line):
+            met += 1
+        elif stops and met and INTERRUPTED.match(line):
+            met -= 1
+        elif simulate.FAILURES.match(line):
+            raise simulate.SimulationError(f"ngspice failed in {folder}: {line.strip()}")
+    # a condition met at a run's last time point interrupts the next analysis instead
+    if met:
+        raise simulate.SimulationError(f"ngspice in {folder} met a stop condition that interrupted no run")
 
 
 class Session:
@@ -36,8 +55,12 @@ class Session:
         self.analyses = 0
         self.command(list(SETTINGS))
 
-    def command(self, lines):
-        """Send LINES and return what ngspice printed; any simulator error fails."""
+    def command(self, lines, stops=False):
+        """Send LINES and return what ngspice printed; any simulator error fails.
+
+        With STOPS a transient may end through a `stop when` of its own: ngspice then prints "tran simulation
+        interrupted", which passes only after a line that says the stop condition was met.
+        """
         self.requests += 1
         marker = f"uguisu_done_{self.requests}"
         try:
@@ -55,26 +78,34 @@ class Session:
             if line.strip() == marker:
                 break
             reply.append(line)
-        failures = [line.strip() for line in reply if simulate.FAILURES.match(line)]
-        if failures:
-            raise simulate.SimulationError(f"ngspice failed in {self.folder}: {failures[0]}")
+        checked(reply, stops, self.folder)
         return reply
 
-    def transient(self, alters, step, stop, vectors):
-        """Waveforms of one transient after the alterations, by vector name."""
+    def transient(self, alters, step, stop, vectors, largest=None, stops=()):
+        """Waveforms of one transient after the alterations, by vector name.
+
+        STEP is the print step and LARGEST the largest time step (STEP where not given). STOPS are conditions
+        of `stop when` (such as "time > 1e-09 when v(q) < 0.6"), any one of which ends the run early; they
+        are deleted again after it.
+        """
         self.analyses += 1
         name = f"tran{self.analyses}.txt"
-        self.command([*(f"alter {a}" for a in alters), f"tran {step:.4g} {stop:.9g} 0 {step:.4g}",
-                      f"wrdata {name} {' '.join(vectors)}", "destroy all"])
+        largest = step if largest is None else largest
+        if not largest >= step > 0:
+            raise simulate.SimulationError(f"a largest step of {largest:.4g} s against a print step of {step:.4g} s")
+        self.command([*(f"alter {a}" for a in alters), *(f"stop when {condition}" for condition in stops),
+                      f"tran {step:.4g} {stop:.9g} 0 {largest:.4g}", f"wrdata {name} {' '.join(vectors)}",
+                      "destroy all", *(["delete all"] if stops else [])], stops=bool(stops))
         waves = measure.read_waveforms(self.folder / name, vectors)
         (self.folder / name).unlink()
         return waves
 
-    def final_values(self, alters, step, stop):
+    def final_values(self, alters, step, stop, largest=None):
         """Every vector of one transient at its last time point, by name."""
         self.analyses += 1
         name = f"tran{self.analyses}.txt"
-        self.command([*(f"alter {a}" for a in alters), f"tran {step:.4g} {stop:.9g} 0 {step:.4g}",
+        largest = step if largest is None else largest
+        self.command([*(f"alter {a}" for a in alters), f"tran {step:.4g} {stop:.9g} 0 {largest:.4g}",
                       f"wrdata {name} all", "destroy all"])
         path = self.folder / name
         if not path.is_file():
