@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 CELLS := uguisu_half_c_1 uguisu_clocked_half_c_1 uguisu_acff_1
 
 .PHONY: all setup lock cells extract lef lib verilog views block update-views check test signoff clean envelope seu-schematic \
-	reference-lib
+	reference-lib kit-reference
 
 all: setup views block
 
@@ -65,6 +65,10 @@ envelope: extract
 # single-node strikes of the DICE ACFF schematic at every strike condition, outside CI
 seu-schematic: setup
 	$(PY) -m uguisu.studies.seu_dice --schematic --workers 2 --report reports/seu_dice_schematic.md
+
+# the kit's sg13g2_dfrbp_1 through the project's characteriser at typ_1p20V_25C, beside the kit's Liberty, outside CI
+kit-reference: setup
+	$(PY) -m uguisu.studies.kit_reference --report reports/kit_reference.md
 
 # shuttle_core, placed and routed with the committed views
 block: cells

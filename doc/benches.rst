@@ -42,7 +42,7 @@ The seu_dice bench (``python -m uguisu.studies.seu_dice uguisu_dice_acff_1``) st
 
 Every storage node (M_u, M_l, MN_u, MN_l, S_u, S_l, SN_u and SN_l) is struck in both held states, with D equal to and opposite to the stored value, at 1, 2, 5, 10, 20, 50, 100 and 200 fC, which makes 256 cases. CLK is held at the level where the struck node's latch holds (1 for the master, 0 for the slave). While CLK = 0 the master is open and follows D, so its nodes are expected at the values that D writes. CLK and D are at their levels from t = 0. Each storage node is held at its expected value through a 1 S behavioural conductance until 10 ps, which is released by 20 ps, so the cell never has to write a state (it may not write at ss, 1.08 V, -40 C). The strike starts at 0.5 ns.
 
-The strike is taken to end five fall time constants after it starts, and a behavioural flag source is armed 300 ps later, at 1.05 ns. The flag is raised at the first time point where every storage node is within 10 % of the rail of its expected value and Q and Q_N are within 10 % of their right rails (recovered), or where every node of the struck latch is within 10 % of its flipped rail (upset), and ``stop when`` on the flag ends the transient. A node near the wrong rail does not raise the flag. A run that raises no flag goes on to 1 us after the strike with CLK held and is judged there. The bench judges every case again from its written waveforms, at the same point. A case is an upset unless every storage node is at its expected value and Q and Q_N are right when it is judged, so a state in which the two copies disagree is an upset. A run that stopped anywhere else, or ended before 1 us without settling, has no verdict and fails the bench.
+The strike is taken to end five fall time constants after it starts, and a behavioural flag source is armed 300 ps later, at 1.05 ns. The flag is raised at the first time point where every storage node is within 10 % of the rail of its expected value and Q and Q_N are within 10 % of their right rails (recovered), or where every node of the struck latch is within 10 % of its flipped rail (upset), and ``stop when`` on the flag ends the transient. A node near the wrong rail does not raise the flag. A run that raises no flag goes on to 1 us after the strike with CLK held and is judged there. The arming is a node of the deck of its own, ``v(arm)``, which steps to 1 at 1 fs before the arming time and is written beside the other vectors, and the flag reads it. The bench judges every case again from its written waveforms, at the same point, and takes the arming of each time point from that vector, never from the printed time. At a breakpoint ngspice's time can lie a few units of the last place below the arming time (1.55e-9 s less 4.1e-25 s with a strike fall time of 150 ps), where a flag reading ``time >= 1.55e-09`` was still low while a judge reading the ten-digit time counted the point as armed, so the two disagreed and the case failed. An arming vector that is missing, not 0 or 1, falls back to 0, or steps away from the arming time fails the case. A case is an upset unless every storage node is at its expected value and Q and Q_N are right when it is judged, so a state in which the two copies disagree is an upset. A run that stopped anywhere else, or ended before 1 us without settling, has no verdict and fails the bench.
 
 .. list-table::
    :header-rows: 1

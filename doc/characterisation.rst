@@ -127,6 +127,10 @@ Each point is searched by bisection. A root search (regula falsi on CLK to Q aga
 
 Leakage is the power of every source at an operating point. The operating point of each state starts from the nets of a transient that has held that state for 10 ns, given to ngspice as ``.nodeset``, because a held latch has two solutions and a transient has not settled its weak nodes within any practical time. Energies are taken from VDD beyond the current of the state that the edge leaves, less the charge that the supply puts into the load. The energy of a CLK edge that moves Q is taken over at least 5 ns from the edge, because the weak devices of the latches go on drawing current long after Q has settled. In a schematic-level run at typ_1p20V_25C, the energy of Q rising and falling at 18.6 ps and 1 fF was 27.6 fJ over the first 1.1 ns, 35.5 fJ over 5 ns and 36.3 fJ over 10 ns. Pin capacitance is the charge of the pin's own source over its swing on the second of two steady toggles, at the least transition.
 
+The delay run's end is kept a quarter of its largest step past the grid of whole steps that ngspice takes once the cell has settled. On a stop that lies on that grid, ngspice arrives about 1e-22 s short, just outside its own test for the end of a run, takes the rest as one more step and stops with "Timestep too small" (sg13g2_dfrbp_1 at a 2.5074 ns CLK transition, 1 fF and 2 ps steps, stopping at 5.1 ns). Such a failure still stops the run.
+
+A cell may be a wrapper around another cell, as the kit's sg13g2_dfrbp_1 is wrapped with RESET_B tied to VDD for ``make kit-reference``. The held state of each run is then given to the nets one instance level below the wrapper too, and a cell instance inside it that shows no net in the held-state transient fails the run.
+
 A bisection needs each next run before it can choose the one after, so the flip-flop benches keep one ngspice process in pipe mode for each job, and send it alterations and analyses one at a time. Each corner has eight such jobs: the two Q edges, setup and hold for each D edge, the pulse pair, and the static job (leakage, capacitance and pin energy). The pulse pair of every flip-flop runs first, with the combinational cells, and a flip-flop's other jobs at a corner start only once its pulse pair has found a pulse there.
 
 Reference set

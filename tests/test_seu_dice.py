@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -8,6 +9,9 @@ from uguisu.studies import acff_sizing, bench, seu_dice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/seu"
+# the tables of CASES with the arming vector that the deck writes at the stated strike, 0 before and 1 from
+# 1.05 ns, added as the last column
+ARMED = CASES / "armed"
 DICE = "uguisu_dice_acff_1"
 ACFF = "uguisu_acff_1"
 # the case of every recorded table: M_u struck while the master holds Q = 1, D opposite
@@ -16,7 +20,7 @@ VDD = 1.2
 
 
 def table(name):
-    return bench.read_table(CASES / name)
+    return bench.read_table(ARMED / name)
 
 
 def judged(name, early_stop=True):
@@ -102,6 +106,121 @@ def test_settling_band_is_ten_percent_of_the_supply():
     assert rows["v(xdut.m_u)"][-1] == pytest.approx(0.1 * VDD - 0.01)
 
 
+# the arming vector
+
+# verdicts of the judge that took the arming from the written time, on the tables of CASES, and where it
+# failed the start of its message
+EARLIER = {
+    "disagreeing.txt": (seu_dice.Verdict(True, "end", 1.0005e-06, None, True),) * 2,
+    "empty.txt": ("holds no data",) * 2,
+    "ends_just_short.txt": ("the run ended at 1e-06 s, before",) * 2,
+    "flag_without_settling.txt": ("the flag source and the judge disagree", "the run ended at 1.05e-09 s, before"),
+    "flipped.txt": (seu_dice.Verdict(True, "upset", 1.2e-09, None, True), "the run ended at 1.2e-09 s, before"),
+    "garbled.txt": ("a row is not numeric",) * 2,
+    "nearly_flipped.txt": (seu_dice.Verdict(True, "upset", 1.3e-09, None, True),
+                           "the run ended at 1.3e-09 s, before"),
+    "no_q_n.txt": ("no vector v(q_n)",) * 2,
+    "not_finite.txt": ("M_u is not finite",) * 2,
+    "not_held.txt": (seu_dice.Verdict(True, "end", 1.0005e-06, None, False),) * 2,
+    "past_its_settling.txt": ("the run ended at 1.15e-09 s, not where it settled (1.05e-09 s)",
+                              "the run ended at 1.15e-09 s, before"),
+    "settles_after_arming.txt": (seu_dice.Verdict(False, "recovered", 1.051e-09, 5.505e-10, True),
+                                 "the run ended at 1.051e-09 s, before"),
+    "settles_before_arming.txt": (seu_dice.Verdict(False, "recovered", 1.05e-09, 5.427636363636364e-10, True),
+                                  "the run ended at 1.05e-09 s, before"),
+    "unsettled_short.txt": ("the run ended at 5e-07 s, before",) * 2,
+    "wrong_rail_at_arming.txt": (seu_dice.Verdict(False, "recovered", 2.2e-09, 1.6745454545454546e-09, True),
+                                 "the run ended at 2.2e-09 s, before"),
+}
+
+
+def test_every_table_of_the_cases_is_re_recorded_with_its_arming():
+    assert sorted(path.name for path in CASES.glob("*.txt")) == sorted(EARLIER)
+    for name in EARLIER:
+        earlier = (CASES / name).read_text().splitlines()
+        lines = (ARMED / name).read_text().splitlines()
+        assert len(lines) == len(earlier) and all(line.startswith(old) for line, old in zip(lines, earlier))
+        if earlier:
+            assert lines[0].split()[-1] == "v(arm)"
+            assert [line.split()[-1] for line in lines[1:]] == [
+                "1.0000000000e+00" if float(line.split()[0]) >= 1.05e-9 else "0.0000000000e+00"
+                for line in lines[1:]]
+
+
+@pytest.mark.parametrize("early_stop", [True, False])
+@pytest.mark.parametrize("name", sorted(EARLIER))
+def test_the_re_recorded_tables_keep_their_verdicts(name, early_stop):
+    expected = EARLIER[name][0 if early_stop else 1]
+    if isinstance(expected, str):
+        with pytest.raises(bench.BenchError, match=re.escape(expected)):
+            judged(name, early_stop)
+    else:
+        assert judged(name, early_stop) == expected
+
+
+# the other four tables fail before the arming is read
+@pytest.mark.parametrize("early_stop", [True, False])
+@pytest.mark.parametrize("name", sorted(set(EARLIER) - {"empty.txt", "garbled.txt", "no_q_n.txt",
+                                                        "not_finite.txt"}))
+def test_a_table_without_the_arming_vector_fails(name, early_stop):
+    with pytest.raises(bench.BenchError, match=re.escape("no vector v(arm)")):
+        seu_dice.judge(DICE, STRUCK, bench.read_table(CASES / name), VDD, early_stop)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("arming_half.txt", "not 0 or 1"),
+    ("arming_not_finite.txt", "not 0 or 1"),
+    ("arming_falls_back.txt", "falls back"),
+    ("arming_garbled.txt", "not numeric"),
+])
+def test_a_garbled_arming_vector_fails(name, message):
+    with pytest.raises(bench.BenchError, match=message):
+        judged(name)
+
+
+def settled(*rows):
+    """The re-recorded settles_before_arming.txt up to 1 ns, then ROWS of (time, arming, flag) at its
+    settled levels."""
+    base = table("settles_before_arming.txt")
+    built = {name: list(values[:4]) for name, values in base.items()}
+    for stamp, arming, flag in rows:
+        for name, values in base.items():
+            built[name].append(values[-1])
+        built["time"][-1], built["v(arm)"][-1], built["v(flag)"][-1] = stamp, arming, flag
+    return {name: np.array(values) for name, values in built.items()}
+
+
+THRESHOLD_S = seu_dice.ARM_S - seu_dice.ARM_EARLY_S
+
+
+@pytest.mark.parametrize("rows, judged_s", [
+    # at the threshold the written time cannot tell, and the vector decides in both ways
+    ([(THRESHOLD_S, 1, 1)], THRESHOLD_S),
+    ([(THRESHOLD_S, 0, 0), (seu_dice.ARM_S, 1, 1)], seu_dice.ARM_S),
+    ([(THRESHOLD_S * (1 - 0.5e-9), 1, 1)], THRESHOLD_S * (1 - 0.5e-9)),
+    ([(THRESHOLD_S * (1 + 0.5e-9), 0, 0), (seu_dice.ARM_S, 1, 1)], seu_dice.ARM_S),
+    ([(seu_dice.ARM_S, 1 - 0.5e-6, 1)], seu_dice.ARM_S),
+    # just past each limit
+    ([(THRESHOLD_S * (1 - 2e-9), 1, 1)], None),
+    ([(THRESHOLD_S * (1 + 2e-9), 0, 0), (seu_dice.ARM_S, 1, 1)], None),
+    ([(seu_dice.ARM_S, 1 - 2e-6, 1)], None),
+    ([(THRESHOLD_S * 0.99, 2e-6, 0), (seu_dice.ARM_S, 1, 1)], None),
+])
+def test_the_arming_is_read_from_its_vector_and_checked_against_the_time(rows, judged_s):
+    if judged_s is None:
+        with pytest.raises(bench.BenchError, match="arming vector"):
+            seu_dice.judge(DICE, STRUCK, settled(*rows), VDD)
+    else:
+        verdict = seu_dice.judge(DICE, STRUCK, settled(*rows), VDD)
+        assert (verdict.stop, verdict.judged_s) == ("recovered", judged_s)
+
+
+def test_a_table_armed_for_another_strike_fails(monkeypatch):
+    monkeypatch.setattr(seu_dice, "ARM_S", 1.55e-9)
+    with pytest.raises(bench.BenchError, match="does not step at 1.549999e-09 s"):
+        judged("settles_before_arming.txt")
+
+
 # cases and figures
 
 def test_the_grid_holds_256_cases_each_in_the_phase_where_its_latch_holds():
@@ -171,7 +290,7 @@ def recorded_session(names):
     def session(folder, text, files, kit_facts):
         Path(folder).mkdir(parents=True, exist_ok=True)
         for name in files:
-            shutil.copy(CASES / queue.pop(0), Path(folder) / name)
+            shutil.copy(ARMED / queue.pop(0), Path(folder) / name)
         return {name: bench.read_table(Path(folder) / name) for name in files}, 0.0
     return session
 
@@ -221,6 +340,25 @@ def test_an_early_stop_gives_the_verdict_of_a_run_to_one_microsecond(work, cell,
     (_, full), = seu_dice.measure(cell, condition, work / "full", 1, kit_facts, [case], early_stop=False)[0]
     assert verdict.stop == stop and verdict.judged_s < 10e-9
     assert full.stop == "end" and full.upset == verdict.upset
+
+
+@pytest.mark.parametrize("fall_ps", [50, 150])
+def test_a_case_settled_by_the_arming_time_is_judged_recovered_there(work, monkeypatch, fall_ps):
+    fall = fall_ps * seu_dice.PS
+    monkeypatch.setattr(seu_dice, "FALL_S", fall)
+    monkeypatch.setattr(seu_dice, "STRIKE_END_S", seu_dice.STRIKE_S + 5 * fall)
+    monkeypatch.setattr(seu_dice, "ARM_S", seu_dice.STRIKE_END_S + 300 * seu_dice.PS)
+    condition, kit_facts = schematic_condition(work, DICE)
+    case = seu_dice.Case("M_u", 1, 0, 1)
+    text = seu_dice.session_deck(DICE, condition, [(0, case)])
+    tables, _ = seu_dice.session(work / "run", text, [seu_dice.case_file(0)], kit_facts)
+    rows = tables[seu_dice.case_file(0)]
+    verdict = seu_dice.judge(DICE, case, rows, condition.vdd)
+    assert (verdict.upset, verdict.stop) == (False, "recovered")
+    assert verdict.judged_s == pytest.approx(seu_dice.ARM_S, rel=1e-9)
+    # the run stops at the time point of the arming breakpoint, the first one armed
+    assert list(bench.vector(rows, "v(arm)")[-2:]) == [0, 1]
+    assert list(bench.vector(rows, "v(flag)")[-2:]) == [0, 1]
 
 
 @pytest.mark.parametrize("case", [seu_dice.Case("M_u", 0, 1, 1), seu_dice.Case("M_u", 1, 0, 20),

@@ -17,12 +17,14 @@ OUTPUTS = {
     "uguisu_clocked_half_c_1": {"Y": ("!A", "!CLK | (A & !B)")},
     "uguisu_acff_1": {"Q": ("IQ", None)},
     "uguisu_dice_acff_1": {"Q": ("IQ", None), "Q_N": ("IQN", None)},
+    "kit_dfrbp_1_wrapper": {"Q": ("IQ", None), "Q_N": ("IQN", None)},
 }
 
 # the ff group of each flip-flop: its state variables, the clock and the next state
 FLOPS = {
     "uguisu_acff_1": {"state": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D"},
     "uguisu_dice_acff_1": {"state": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D"},
+    "kit_dfrbp_1_wrapper": {"state": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D"},
 }
 
 # corners outside a cell's write envelope, by (cell, corner), with the reason: the cell is left out of that

@@ -2,9 +2,11 @@
 
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
+from uguisu import netlist as schematic
 from uguisu.characterise import measure, runner
 from uguisu.characterise.session import Session
 from uguisu.characterise.simulate import node, source
@@ -409,10 +411,15 @@ class Bench:
 
     # CLK to Q
 
-    def delay_stimulus(self, captured, clock_ramp, window, load_pf):
+    def delay_stimulus(self, captured, clock_ramp, window, load_pf, largest=None):
+        """The measured CLK edge and its window; with LARGEST, the run's largest time step, the stop is kept off
+        that step's grid (off_grid)."""
         clock, data, free = self.reached(0, captured, 1 - captured, load_pf)
         start, cross = self.measured_edge(clock, free + self.share(0) * clock_ramp, clock_ramp)
-        return Stimulus(clock, data, start + max(clock_ramp + window, ENERGY_WINDOW_S), start, cross)
+        stop = start + max(clock_ramp + window, ENERGY_WINDOW_S)
+        if largest is not None:
+            stop = off_grid(stop, max(clock.end, data.end), largest)
+        return Stimulus(clock, data, stop, start, cross)
 
     def clock_to_q(self, captured, slew_ns, load_pf, window, step):
         """Delay, transition and supply energy of the edge that makes Q CAPTURED; None while Q has not settled."""
@@ -423,7 +430,8 @@ class Bench:
         """The OutputEdge of the edge that makes Q CAPTURED, with the complementary output's delay and transition
         where the cell has one; both outputs carry LOAD_PF, and neither load's charge is in the energy."""
         clock_ramp = self.ramp(slew_ns, "rise")
-        stimulus = self.delay_stimulus(captured, clock_ramp, window, load_pf)
+        largest = self.largest(step) if largest is None else largest
+        stimulus = self.delay_stimulus(captured, clock_ramp, window, load_pf, largest)
         waves = self.run(stimulus, load_pf, step, largest)
         self.check_start(waves, 1 - captured, stimulus.clock_start)
         outputs = [(self.q(waves), captured)]
@@ -601,7 +609,7 @@ class Bench:
         q = nodes.get(node(self.cell.output, "l"))
         if q is None or abs(q - stored * self.vdd) > HELD_SHARE * self.vdd:
             raise FlopError(f"Q does not hold {stored} with CLK {clock_level} and D {data_level}")
-        return own_nets(nodes, "x_l")
+        return own_nets(nodes, "x_l", cell_instances(self.job.netlist, self.cell.name))
 
     def toggles(self, pin, side_level, slew_ns):
         """Two steady toggles of PIN (CLK with D at SIDE_LEVEL, or D with CLK at it); the second pair is measured.
@@ -888,14 +896,43 @@ def pulse_job(job, title):
     return result
 
 
-def own_nets(vectors, instance):
-    """Voltages of the nets of INSTANCE itself, by net name, from every vector of a transient.
+def own_nets(vectors, instance, below=()):
+    """Voltages of the nets of INSTANCE and of the cell instances BELOW inside it, by net path (such as "m" or
+    "xkit.net5"), from every vector of a transient.
 
-    Nets inside its devices and branch currents are left out; an extracted net may carry a '#'.
+    Nets inside devices and branch currents are left out; an extracted net may carry a '#'. An instance of
+    BELOW that holds no net fails, because its nets would then start from no held state.
     """
     prefix = f"{instance}."
-    return {name[len(prefix):]: value for name, value in vectors.items()
-            if name.startswith(prefix) and "." not in name[len(prefix):] and not name.endswith("#branch")}
+    inner = {name.lower() for name in below}
+    found = {}
+    for name, value in vectors.items():
+        if not name.startswith(prefix) or name.endswith("#branch"):
+            continue
+        path = name[len(prefix):].split(".")
+        if len(path) == 1 or (len(path) == 2 and path[0] in inner):
+            found[".".join(path)] = value
+    for name in sorted(inner):
+        if not any(path.startswith(f"{name}.") for path in found):
+            raise FlopError(f"the transient holds no net of {instance}.{name}")
+    return found
+
+
+def cell_instances(netlist, cell):
+    """Instances of cells (not of devices) inside CELL's subcircuit in the file NETLIST, such as the kit's cell
+    in a wrapper around it."""
+    try:
+        subcircuits = schematic.read_subcircuits(Path(netlist).read_text())
+    except (OSError, schematic.NetlistError) as error:
+        raise FlopError(f"{netlist}: {error}") from None
+    if cell not in subcircuits:
+        raise FlopError(f"{netlist} has no subcircuit {cell}")
+    found = []
+    for words in subcircuits[cell][1]:
+        master = [w for w in words[1:] if "=" not in w][-1]
+        if words[0][0].lower() == "x" and master not in schematic.DEVICE_MODELS:
+            found.append(words[0])
+    return tuple(found)
 
 
 def edge_step(ramp):
@@ -908,6 +945,24 @@ def delay_step(transition):
     if not transition > 0:
         raise FlopError(f"an expected transition of {transition:.4g} s is not positive")
     return min(BENCH_STEP_S, max(LEAST_STEP_S, transition / STEPS_PER_TRANSITION))
+
+
+def off_grid(stop, last_edge, largest):
+    """The first time from STOP on that lies a quarter of LARGEST past a whole number of LARGEST steps after
+    LAST_EDGE, the end of the last input ramp.
+
+    Once the cell has settled, ngspice takes steps of exactly LARGEST on a grid that starts 1.5 steps after its
+    last breakpoint. It reaches a stop on that grid about 1e-22 s short, just outside its own test for the end of
+    a run, and takes the rest as one more step, which it can reject as "timestep too small" (sg13g2_dfrbp_1 at a
+    2.5074 ns CLK transition and 1 fF). A quarter step keeps clear of a grid of whole steps and of half steps.
+    """
+    if not largest > 0:
+        raise FlopError(f"a largest step of {largest:.4g} s is not positive")
+    # ngspice steps by the largest step as the tran line gives it, to four digits
+    largest = float(f"{largest:.4g}")
+    # a millionth of a step keeps a stop that already lies a quarter past from moving on for rounding
+    steps = math.ceil((stop - last_edge) / largest - 0.25 - 1e-6)
+    return last_edge + (steps + 0.25) * largest
 
 
 def delay_largest(step, transition, multiple):

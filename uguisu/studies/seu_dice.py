@@ -33,6 +33,8 @@ STRIKE_S = 0.5 * NS
 # the strike is taken to end 5 tf after it starts, and the flags arm 300 ps after that
 STRIKE_END_S = STRIKE_S + 5 * FALL_S
 ARM_S = STRIKE_END_S + 300 * PS
+# ngspice puts the time point of the ARM_S breakpoint a few ulps early, so the deck arms 1 fs before ARM_S
+ARM_EARLY_S = 1e-3 * PS
 END_S = STRIKE_S + 1000 * NS
 MOST_STEP_S = 100 * PS
 MARK_S = 25 * PS
@@ -166,7 +168,10 @@ def circuit(cell, vdd):
         terms = [f"abs(v({probe(node)}) + v(target_{node.lower()}) - {vdd:.6g}) < {band:.6g}" for node in nodes]
         flipped.append(f"(v(latch{level}) > 0.5 && " + " && ".join(terms) + ")")
     condition = "(" + " && ".join(kept) + ") || " + " || ".join(flipped)
-    lines.append(f"bflag flag 0 v = (time >= {ARM_S:.6g}) && ({condition}) ? 1 : 0")
+    # the arming is a node of its own, written beside the other vectors, so that the judge reads the very
+    # value that the flag used
+    lines.append(f"barm arm 0 v = time >= {ARM_S - ARM_EARLY_S:.12g} ? 1 : 0")
+    lines.append(f"bflag flag 0 v = (v(arm) > 0.5) && ({condition}) ? 1 : 0")
     return lines
 
 
@@ -188,7 +193,7 @@ def session_deck(cell, condition, chosen, early_stop=True, probes=()):
     """One ngspice session that runs CHOSEN, a list of (index, case), one transient each, and writes PROBES
     beside the bench's own vectors."""
     vdd = condition.vdd
-    vectors = ["time", *columns(cell), "v(flag)", *probes]
+    vectors = ["time", *columns(cell), "v(flag)", "v(arm)", *probes]
     control = [f"save {' '.join(v for v in vectors if v != 'time')}"]
     if early_stop:
         control.append("stop when v(flag) > 0.5")
@@ -246,11 +251,11 @@ def check_log(log, returncode, folder):
 def judge(cell, case, table, vdd, early_stop=True):
     """The verdict on CASE from its written table.
 
-    With EARLY_STOP the run is judged at the first time point from ARM_S on where every storage node and
-    output is at its right rail (recovered) or every node of the struck latch is at its flipped rail
-    (upset), or else at END_S. A node near the wrong rail is not settled. A run that stopped anywhere else,
-    or where the flag does not agree, has no verdict and fails. Without EARLY_STOP the run must reach
-    END_S and is judged there.
+    With EARLY_STOP the run is judged at the first time point armed by the deck's arming vector where every
+    storage node and output is at its right rail (recovered) or every node of the struck latch is at its
+    flipped rail (upset), or else at END_S. A node near the wrong rail is not settled. A run that stopped
+    anywhere else, or where the flag does not agree, has no verdict and fails. Without EARLY_STOP the run
+    must reach END_S and is judged there.
     """
     stamps = bench.vector(table, "time")
     if len(stamps) < 2 or stamps[0] != 0 or np.any(np.diff(stamps) <= 0):
@@ -273,8 +278,7 @@ def judge(cell, case, table, vdd, early_stop=True):
     for node in struck_latch(cell, case):
         flipped &= np.abs(values[node] - (1 - targets[node]) * vdd) < band
 
-    # times are written with ten digits, so the time point at the arming breakpoint may read a little early
-    armed = stamps >= ARM_S * (1 - 1e-9)
+    armed = arming(table, stamps, case)
     stops = np.nonzero(armed & (right | flipped))[0]
     first = int(stops[0]) if len(stops) else None
     last = len(stamps) - 1
@@ -298,6 +302,25 @@ def judge(cell, case, table, vdd, early_stop=True):
         return Verdict(True, stop, float(stamps[at]), held=held)
     return Verdict(False, stop, float(stamps[at]), recovery(stamps[:at + 1], values, targets, back[:at + 1], vdd),
                    held)
+
+
+def arming(table, stamps, case):
+    """Whether each time point is armed, read from the arming vector that the flag also reads.
+
+    Times are written with ten digits and cannot place a point at the threshold, so only away from it must
+    the vector agree with the time. A table from a deck that arms elsewhere fails there.
+    """
+    level = bench.vector(table, "v(arm)")
+    if not np.all(np.minimum(np.abs(level), np.abs(level - 1)) < 1e-6):
+        raise bench.BenchError(f"case {case}: the arming vector is not 0 or 1 at every time point")
+    armed = level > 0.5
+    if np.any(armed[:-1] & ~armed[1:]):
+        raise bench.BenchError(f"case {case}: the arming vector falls back to 0")
+    threshold = ARM_S - ARM_EARLY_S
+    clear = np.abs(stamps - threshold) > threshold * 1e-9
+    if np.any(armed[clear] != (stamps[clear] >= threshold)):
+        raise bench.BenchError(f"case {case}: the arming vector does not step at {threshold:.10g} s")
+    return armed
 
 
 def recovery(stamps, values, targets, back, vdd):

@@ -23,6 +23,7 @@ On a fresh machine:
 | block | block/shuttle_core.v from block/shuttle_core.toml, then build/block/6_final.odb and 6_final.gds through OpenROAD-flow-scripts |
 | envelope | the least CLK-low and CLK-high pulses that write the ACFF at the ten points, on its extracted netlist, into reports/acff_sizing_extracted.md; a study outside CI |
 | seu-schematic | the seu_dice strike study on the DICE ACFF's schematic at the eleven distinct conditions of both configurations, into reports/seu_dice_schematic.md; a study outside CI |
+| kit-reference | the kit's sg13g2_dfrbp_1, RESET_B tied high in a wrapper, characterised by the project's characteriser at typ_1p20V_25C and set beside the kit's Liberty, into reports/kit_reference.md; a study outside CI |
 
 ## Tools
 
