@@ -43,7 +43,7 @@ Every ngspice run uses one thread, the kit's .spiceinit and the corner's section
 
 The arcs follow from each cell's function, three-state condition and legal input states. Both Half-C cells have three-state outputs, so their arcs are three_state_enable and three_state_disable arcs. An enable arc starts with the output at the other rail. A disable arc is measured as the time from the input's 50 % point until the current of the output device has halved, with the output held 10 % of VDD from its rail. The inputs drive that device's gate directly, so a disable delay is negative for slow input edges (down to -0.84 ns at a 2.5 ns input transition in the typ_1p20V_25C run recorded in reports/ci_budget.md).
 
-Pin capacitance is the charge over the swing with the driven device off, leakage is written for every legal input state, and internal energy is averaged over the side states that the legal states allow. For the clocked cell, CLK and CLK_N each carry half of the energy of the complementary pair.
+An input pin's capacitance is the charge that its source gives during its own input ramp, less the current it settles at, over the swing, and the output's capacitance is the charge over its swing with both devices off. Leakage is written for every legal input state, and internal energy is averaged over the side states that the legal states allow. For the clocked cell, CLK and CLK_N each carry half of the energy of the complementary pair.
 
 Flip-flops
 ----------
@@ -125,11 +125,11 @@ A run whose verdict is decided ends there. A setup, hold or pulse-pair run in wh
 
 Each point is searched by bisection. A root search (regula falsi on CLK to Q against the offset, from the same bracket, ending at 1 ps or 0.5 %) was measured in its place for setup and hold at typ_1p20V_25C and did not pay (below), so it is not used. The bracket is centred on the result of the neighbouring grid point, whose own result came before it (the 4 x 4 grid is walked row by row, in alternate directions). The first point of a table starts from a bracket of 0 +- 0.1 ns (setup and hold) or one CLK ramp plus 0.1 +- 0.1 ns (each level's own least pulse). The half-width of a later bracket is 50 ps plus 0.3 of the change in ramp from the neighbour. A bracket whose upper end fails or whose lower end passes is moved outward with its width doubled, at most 8 times each way, after which the point fails. Seven halvings then leave an interval of 1/128 of the bracket, and the table holds its passing end.
 
-Leakage is the power of every source at an operating point. The operating point of each state starts from the nets of a transient that has held that state for 10 ns, given to ngspice as ``.nodeset``, because a held latch has two solutions and a transient has not settled its weak nodes within any practical time. Energies are taken from VDD beyond the current of the state that the edge leaves, less the charge that the supply puts into the load. The energy of a CLK edge that moves Q is taken over at least 5 ns from the edge, because the weak devices of the latches go on drawing current long after Q has settled. In a schematic-level run at typ_1p20V_25C, the energy of Q rising and falling at 18.6 ps and 1 fF was 27.6 fJ over the first 1.1 ns, 35.5 fJ over 5 ns and 36.3 fJ over 10 ns. Pin capacitance is the charge of the pin's own source over its swing on the second of two steady toggles, at the least transition.
+Leakage is the power of every source at an operating point. The operating point of each state starts from the nets of a transient that has held that state for 10 ns, given to ngspice as ``.nodeset``, because a held latch has two solutions and a transient has not settled its weak nodes within any practical time. Energies are taken from VDD beyond the current of the state that the edge leaves, less the charge that the supply puts into the load. The energy of a CLK edge that moves Q is taken over at least 5 ns from the edge, because the weak devices of the latches go on drawing current long after Q has settled. In a schematic-level run at typ_1p20V_25C, the energy of Q rising and falling at 18.6 ps and 1 fF was 27.6 fJ over the first 1.1 ns, 35.5 fJ over 5 ns and 36.3 fJ over 10 ns. Pin capacitance is the charge that the pin's own source gives during its input ramp, beyond its current in the held state, over the swing, on the second of two steady toggles at the least transition (a ramp of 31 ps). This is how the kit's Liberty has it. The charge that the source goes on giving after the ramp, while the cell's nodes switch and pull on the pin through the gate capacitances, is in neither the capacitance nor the internal energy, which is taken from VDD alone, as signoff's arcs check takes it. On the kit's sg13g2_dfrbp_1 that later charge is about a quarter of the whole on CLK: the charge over the whole window read 3.75 fF in the design review's run (W2), the ramp alone 2.752 fF in reports/kit_reference.md, against 2.796 fF in the kit's Liberty. The whole-window charge is what the clock driver delivers, so the hand check of clock power at 0 % activity takes it and not the Liberty figure.
 
 The delay run's end is kept a quarter of its largest step past the grid of whole steps that ngspice takes once the cell has settled. On a stop that lies on that grid, ngspice arrives about 1e-22 s short, just outside its own test for the end of a run, takes the rest as one more step and stops with "Timestep too small" (sg13g2_dfrbp_1 at a 2.5074 ns CLK transition, 1 fF and 2 ps steps, stopping at 5.1 ns). Such a failure still stops the run.
 
-A cell may be a wrapper around another cell, as the kit's sg13g2_dfrbp_1 is wrapped with RESET_B tied to VDD for ``make kit-reference``. The held state of each run is then given to the nets one instance level below the wrapper too, and a cell instance inside it that shows no net in the held-state transient fails the run.
+A cell may be a wrapper around another cell, as the kit's sg13g2_dfrbp_1 is wrapped with RESET_B tied to VDD for reports/kit_reference.md. The held state of each run is then given to the nets one instance level below the wrapper too, and a cell instance inside it that shows no net in the held-state transient fails the run.
 
 A bisection needs each next run before it can choose the one after, so the flip-flop benches keep one ngspice process in pipe mode for each job, and send it alterations and analyses one at a time. Each corner has eight such jobs: the two Q edges, setup and hold for each D edge, the pulse pair, and the static job (leakage, capacitance and pin energy). The pulse pair of every flip-flop runs first, with the combinational cells, and a flip-flop's other jobs at a corner start only once its pulse pair has found a pulse there.
 
@@ -138,7 +138,7 @@ Reference set
 
 A change of the characteriser's numerics (time steps, early ends, searches) is guarded by a reference set, tests/cases/reference_lib/, of the four Liberty files made with every run at a largest step equal to its print step and carried to its full window. ``make reference-lib`` makes it (``python -m uguisu.characterise --reference``), and the first line of each file names that command. ``python -m uguisu.views.libdiff REFERENCE NEW`` compares the files figure by figure: delays and transitions within 1 % or 1 ps, setup, hold, recovery, removal and pulse widths within 2 % or 2 ps, energies within 3 % of the value or of the table's largest entry, and leakage and pin capacitances within 3 %. The numbers that are not simulated, text and indices must be equal. A test compares the files that ``make lib`` builds with the reference set at every corner. A cell that lands later gets its own reference set when it lands (``make reference-lib CELL=NAME``, into tests/cases/reference_lib/NAME/), because the probe that chose the steps never ran its writes. A change of a definition (what a figure means) never lands together with a change of numerics, and it rebuilds the reference set in its own change, with libdiff's ``--moved`` listing the tables that moved.
 
-The present set was made on 2026-12-24 from 00:19 to 00:32 UTC with 8 workers (2558.8 CPU-s), and it equals the committed files made by the characteriser before the change of numerics, value for value. With the steps and early ends above, the largest difference from it over the four corners is given in reports/ci_budget.md with the run that made it. The root search at typ_1p20V_25C (a scratch run of 00:30 UTC on 2026-12-24, not committed) took 47.0 CPU-s for setup and 70.6 for hold against 44.9 and 65.2 with bisection in a run beside it, and three hold entries fell outside 2 % of the reference, because bisection's own last interval is up to 20 ps wide at the points whose bracket came from a neighbour with another ramp.
+The first set was made on 2026-12-24 from 00:19 to 00:32 UTC with 8 workers (2558.8 CPU-s), and it equals the committed files made by the characteriser before the change of numerics, value for value. The present set was made again when pin capacitance became the charge over the input ramp (01:36 to 01:50 UTC, 6 workers), and ``libdiff --moved`` against the first set named the ACFF's CLK and D capacitances at every corner and nothing else (at typ_1p20V_25C CLK 5.947 to 5.626 fF and D 10.03 to 8.62 fF). The Half-C cells' pins moved by less than 3 %, and the pin energies, which come from VDD alone, by less than their tolerance. With the steps and early ends above, the largest difference from it over the four corners is given in reports/ci_budget.md with the run that made it. The root search at typ_1p20V_25C (a scratch run of 00:30 UTC on 2026-12-24, not committed) took 47.0 CPU-s for setup and 70.6 for hold against 44.9 and 65.2 with bisection in a run beside it, and three hold entries fell outside 2 % of the reference, because bisection's own last interval is up to 20 ps wide at the points whose bracket came from a neighbour with another ramp.
 
 The CLK ``max_transition`` is the constant ``CLOCK_MAX_TRANSITION_NS`` of uguisu/characterise/sequential.py, which the Liberty writer reads and refuses when it lies beyond the constraint grid. It holds the grid's largest transition (2.5074 ns) until the falling-edge bench sets it from its races with margin. A CLK fall that is slower than the master and slave passes can tolerate lets a D edge made while CLK was high race into the slave. The pin-energy bench sees this, and the characteriser prints a note for each such case without failing, because the limit belongs to the falling-edge bench. In the schematic-level runs recorded in reports/ci_budget.md, Q flipped at fast_1p32V_m40C when CLK fell in 2.5074 ns after D had fallen while CLK was high, so the present CLK max_transition is not safe at that corner.
 

@@ -153,6 +153,38 @@ Cases of the third review
      - A cell without a pulse at a point voided the other cells' figures, and two files at 1.08 V confused the bench's look-up.
      - each cell's figures are printed on their own, a cell without a pulse prints no failure count, and the file of a Liberty corner is found by its ``default_operating_conditions``, tested in tests/test_benches.py
 
+Cases of the fourth review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - case
+     - what was found
+     - state
+   * - W1
+     - Characterisation took 2931 CPU-s for three cells, with the print step as ngspice's largest step in every run and three workers on eight cores.
+     - each kind of run takes its own largest step, a failed run ends at its pushed-out limit, and the characteriser takes a worker on each usable CPU (Characterisation, Method). uguisu_acff_1 took 957.7 CPU-s over the four corners in the clean-clone run recorded in reports/ci_budget.md, and every figure stays within the reference set's tolerances (tests/test_numerics.py)
+   * - W2
+     - Pin capacitance took the charge of the whole window after the edge, 3.75 fF on sg13g2_dfrbp_1's CLK against the kit's 2.80 fF.
+     - pin capacitance is the charge over the input ramp alone. The project reads sg13g2_dfrbp_1's CLK at 2.752 fF (reports/kit_reference.md), and the ACFF's at 5.63 fF. tests/test_sequential.py and tests/test_characterise.py hold cases in which most charge comes after the ramp
+   * - W3
+     - The delay run of sg13g2_dfrbp_1 at a 2.5074 ns CLK transition, 1 fF and 2 ps steps stopped with "Timestep too small" at its end, 5.1 ns, and a wrapper's inner nets got no held state.
+     - a delay run ends a quarter step off ngspice's grid of whole steps, and the nets one instance level below a wrapper get the held state (Characterisation). tests/test_kit_reference.py runs that point on the kit's cell and shows the old stop still failing
+   * - W4
+     - The strike flags and the judge disagreed at the arming time when the strike's fall time was 150 ps.
+     - the deck writes its arming as a vector that both the flag and the judge read (Storage-cell benches). tests/test_seu_dice.py runs a case with the flags armed at 1.55 ns
+   * - W5
+     - doc/cells.rst set the ACFF, measured by the project, beside the kit's Liberty, made by another tool.
+     - ``make kit-reference`` characterises sg13g2_dfrbp_1 through a wrapper, and Cells, ACFF beside sg13g2_dfrbp_1, gives each ratio against both columns
+   * - X1
+     - The characterisation line of the budget was about 95 CPU-minutes short.
+     - reports/ci_budget.md projects the ten cells at 169 CPU-minutes from the measured runs, against the plan's 105. A root search for constraints was measured and did not pay, so the bisection is kept
+   * - X3
+     - The reference guard could compare the new characteriser with itself, and the DICE cells' writes were never in the probe that chose the steps.
+     - the reference set under tests/cases/reference_lib was made before the change of numerics, and rebuilt in a change of its own when pin capacitance was redefined. ``make reference-lib CELL=NAME`` makes a set for a cell that lands later. On the DICE ACFF's schematic at typ_1p20V_25C one hold entry differs from a reference run by 1.5 times its tolerance (reports/ci_budget.md), for its own set to settle
+
 ACFF sizing
 -----------
 

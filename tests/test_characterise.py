@@ -400,3 +400,14 @@ def test_a_run_of_some_cells_keeps_their_order_and_refuses_an_unknown_one():
     assert all(place[0] in (names[0], names[-1]) for place in chosen.outside)
     with pytest.raises(config.ConfigError, match="no cell uguisu_nothing_1"):
         config.only(lib, ["uguisu_nothing_1"])
+
+
+def test_an_input_pin_takes_the_charge_of_its_ramp_less_the_current_it_settles_at():
+    # 2 fC over a 30 ps ramp, 5 fC in the 0.5 ns after it, and a leakage of 1 nA throughout
+    time = np.linspace(0, 1e-9, 100001)
+    current = np.full_like(time, -1e-9)
+    current[(time >= 0.1e-9) & (time < 0.13e-9)] -= 2e-15 / 0.03e-9
+    current[(time >= 0.13e-9) & (time < 0.63e-9)] -= 5e-15 / 0.5e-9
+    ramp_only = runner._window_charge(time, current, 0.1e-9, 0.13e-9, 0.9e-9)
+    assert ramp_only == pytest.approx(2e-15, rel=0.01)
+    assert runner._window_charge(time, current, 0.1e-9, 0.9e-9) == pytest.approx(7e-15, rel=0.01)

@@ -36,3 +36,14 @@ def test_the_case_flop_reads_back():
     assert found["clock_to_q_rise_ns"] == 0.3 and found["clock_to_q_fall_ns"] == 0.4
     assert (found["pulse_high_ns"], found["pulse_low_ns"]) == (0.2, 0.5)
     assert found["clock_ff"] == pytest.approx(5.0)
+
+
+def test_the_measured_columns_give_each_ratio_against_their_own_figure():
+    ours = compare.figures(CASES / "flop.lib", "uguisu_case_1")
+    theirs = {key: 2 * value for key, value in ours.items()}
+    measured = {key: 4 * value for key, value in ours.items()}
+    text = compare.table(ours, theirs, "ours", "kit", measured)
+    row = text.split("   * - CLK pin capacitance (fF)\n")[1].split("   * - ")[0].split("\n")
+    assert [line.strip() for line in row if line.strip()] == ["- 5", "- 10", "- 0.50", "- 20", "- 0.25"]
+    assert "kit, project's characteriser" in text
+    assert "project's characteriser" not in compare.table(ours, theirs, "ours", "kit")

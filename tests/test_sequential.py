@@ -1084,3 +1084,39 @@ def test_an_interrupted_transient_passes_only_after_its_met_stop_condition(reply
             session.checked(reply, stops, "here")
     else:
         session.checked(reply, stops, "here")
+
+
+# pin capacitance
+
+def test_pin_capacitance_takes_the_charge_of_the_ramp_alone_and_energy_the_whole_supply_window(monkeypatch):
+    # CLK's source gives 1 fC during each ramp and 3 fC more in the 0.3 ns after it, as a cell's nodes switch
+    # and pull on its gate; VDD gives 2 fC after each edge
+    b = bench()
+    b.currents = {state: {"VDD": 0.0, "CLK": 0.0, "D": 0.0}
+                  for state in (b.state(1, 0, 0), b.state(0, 0, 0))}
+    ramp = b.ramp(b.grid.slews[0], "rise")
+    seen = {}
+
+    def run(stimulus, load_pf, step, largest=None, stops=()):
+        time = np.linspace(0, stimulus.stop, 400001)
+        clock, supply = np.zeros_like(time), np.zeros_like(time)
+        points = stimulus.clock.points
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if v0 == v1:
+                continue
+            sign = -1 if v1 > v0 else 1
+            clock[(time >= t0) & (time < t1)] = sign * 1e-15 / (t1 - t0)
+            clock[(time >= t1) & (time < t1 + 0.3e-9)] = sign * 3e-15 / 0.3e-9
+            supply[(time >= t1) & (time < t1 + 0.2e-9)] = -2e-15 / 0.2e-9
+        seen["stop"] = stimulus.stop
+        return {"time": time, "i(vclk_l)": clock, "i(vvdd_l)": supply, "v(q_l)": np.zeros_like(time),
+                "i(vd_l)": np.zeros_like(time)}
+
+    monkeypatch.setattr(b, "run", run)
+    found = b.toggles("CLK", 0, b.grid.slews[0])
+    for edge in ("rise", "fall"):
+        charge, energy = found[edge]
+        assert charge / 1.2 / sequential.PF == pytest.approx(1e-15 / 1.2 / 1e-12, rel=0.01)
+        # the supply's 2 fC at 1.2 V, whatever the pin's driver gave after its ramp
+        assert energy == pytest.approx(2e-15 * 1.2 / sequential.PJ, rel=0.01)
+    assert ramp < 0.3e-9

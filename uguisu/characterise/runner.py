@@ -86,9 +86,10 @@ def _pulse_alters(levels, tag, vdd, ramp, width=simulate.HOLD_S, period=2 * simu
             for pin, (first, second) in levels.items()]
 
 
-def _window_charge(time, current, start, stop):
-    """Charge that a source delivers between START and STOP, less the current it settles at."""
-    settled_current = float(np.interp(stop, time, current))
+def _window_charge(time, current, start, stop, settled=None):
+    """Charge that a source delivers between START and STOP, less the current it settles at by SETTLED (STOP
+    where not given)."""
+    settled_current = float(np.interp(stop if settled is None else settled, time, current))
     return -(measure.integral(time, current, start, stop) - settled_current * (stop - start))
 
 
@@ -292,8 +293,10 @@ def static_job(job, states):
             first_level, second_level = sim.data["levels"][pin]
             swing = (second_level - first_level) * vdd
             current = waves[f"i({source(pin, 't')})"]
-            up = _window_charge(time, current, second, second + ramp + settle) / swing
-            down = -_window_charge(time, current, second + ramp + settle, time[-1]) / swing
+            # the charge over the pin's own ramp, as the kit's Liberty takes it
+            back = second + ramp + settle
+            up = _window_charge(time, current, second, second + ramp, back) / swing
+            down = -_window_charge(time, current, back, back + ramp, time[-1]) / swing
             result.input_capacitance.append((pin, "rise" if swing > 0 else "fall", float(up / PF)))
             result.input_capacitance.append((pin, "fall" if swing > 0 else "rise", float(down / PF)))
     return result

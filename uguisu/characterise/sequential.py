@@ -614,7 +614,8 @@ class Bench:
     def toggles(self, pin, side_level, slew_ns):
         """Two steady toggles of PIN (CLK with D at SIDE_LEVEL, or D with CLK at it); the second pair is measured.
 
-        Returns the charge from the pin's source and the supply energy of its second rise and fall.
+        Returns the charge from the pin's source during each edge's ramp and the supply energy of its second
+        rise and fall.
         """
         ramp = self.ramp(slew_ns, "rise")
         if pin == self.clock_pin:
@@ -638,7 +639,9 @@ class Bench:
         windows = {"rise": (starts[2], starts[3]), "fall": (starts[3], stimulus.stop)}
         found = {}
         for edge, (start, stop) in windows.items():
-            charge = self.charge(waves, pin, start, stop, after[edge])
+            # the pin's charge is taken over its own ramp, as the kit's Liberty takes it; what its driver gives
+            # later, while the cell's nodes switch, is neither capacitance nor supply energy
+            charge = self.charge(waves, pin, start, start + ramp, after[edge])
             found[edge] = (charge if edge == "rise" else -charge, self.energy(waves, start, stop, after[edge]))
         return found
 

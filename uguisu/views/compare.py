@@ -109,14 +109,24 @@ ROWS = (
 )
 
 
-def table(ours, theirs, our_name, their_name):
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - figure", f"     - {our_name}", f"     - {their_name}",
-             "     - ratio"]
+def table(ours, theirs, our_name, their_name, measured=None):
+    """The rows of OURS beside THEIRS, the kit's Liberty, with the ratio; with MEASURED, the kit cell's figures as
+    the project's characteriser takes them, a second pair of columns."""
+    heads = [our_name, f"{their_name}, kit's Liberty", "ratio"]
+    if measured is not None:
+        heads += [f"{their_name}, project's characteriser", "ratio"]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - figure", *(f"     - {head}" for head in heads)]
     for key, label, unit in ROWS:
-        ratio = ours[key] / theirs[key] if theirs[key] else float("nan")
-        lines += [f"   * - {label} ({unit})", f"     - {ours[key]:.4g}", f"     - {theirs[key]:.4g}",
-                  f"     - {ratio:.2f}"]
+        columns = [ours[key], theirs[key], _ratio(ours[key], theirs[key])]
+        if measured is not None:
+            columns += [measured[key], _ratio(ours[key], measured[key])]
+        lines += [f"   * - {label} ({unit})"]
+        lines += [f"     - {value:.2f}" if k in (2, 4) else f"     - {value:.4g}" for k, value in enumerate(columns)]
     return "\n".join(lines) + "\n"
+
+
+def _ratio(ours, theirs):
+    return ours / theirs if theirs else float("nan")
 
 
 def main(argv=None):
@@ -124,11 +134,14 @@ def main(argv=None):
     parser.add_argument("--lib", default="lib/uguisu_typ_1p20V_25C.lib")
     parser.add_argument("--cell", default="uguisu_acff_1")
     parser.add_argument("--kit-cell", default="sg13g2_dfrbp_1")
+    parser.add_argument("--measured", nargs=2, metavar=("LIB", "CELL"),
+                        help="the kit cell as the project's characteriser measured it (make kit-reference)")
     arguments = parser.parse_args(argv)
     try:
         kit_lib = kit.load("ihp-sg13g2").root / kit.KITS["ihp-sg13g2"]["liberty"]
+        measured = figures(*arguments.measured) if arguments.measured else None
         text = table(figures(arguments.lib, arguments.cell), figures(kit_lib, arguments.kit_cell),
-                     arguments.cell, arguments.kit_cell)
+                     arguments.cell, arguments.kit_cell, measured)
     except (CompareError, kit.KitError) as error:
         print(f"compare: {error}", file=sys.stderr)
         return 1

@@ -52,7 +52,7 @@ On a fresh machine:
 | uguisu_acff_1, CLK max_transition | 0.5 ns; no CLK fall up to 5 ns races on the extracted netlist at any of the ten points, and on the schematic the least racing fall is 5.0 ns (ff, 1.32 V, 125 C) | reports/acff_sizing_extracted.md and reports/acff_sizing.md |
 | uguisu_acff_1, least CLK-low and CLK-high pulses that write every case | 0.43 ns and 0.13 ns (ff, -40 C) to 3.50 ns and 1.50 ns (ss, -40 C), on the extracted netlist, at the bare edge of writing | reports/acff_sizing_extracted.md, `python -m uguisu.studies.acff_sizing` of 2026-12-23, 12:55 UTC |
 | uguisu_acff_1, least hold margin | 274 mV (fs, 1.08 V, 125 C) | hold_margin bench in `signoff run signoff/uguisu_skew.toml` of 2026-12-23, 13:18 UTC |
-| uguisu_acff_1, CLK pin capacitance | 5.95 fF (sg13g2_dfrbp_1: 2.80 fF) | lib/uguisu_typ_1p20V_25C.lib of the run of 12:51 UTC |
+| uguisu_acff_1, CLK pin capacitance, the charge over the input ramp | 5.63 fF (sg13g2_dfrbp_1: 2.80 fF in the kit's Liberty, 2.75 fF as the project measures it) | lib/uguisu_typ_1p20V_25C.lib, `python -m uguisu.characterise --out build/lib` of 2026-12-24, 01:31 to 01:35 UTC; reports/kit_reference.md |
 | characterisation, three cells at four corners | 1056.0 s wall, 2585.6 CPU-s, 3 workers | `python -m uguisu.characterise --out build/lib_new` of 2026-12-23, 14:14 to 14:32 UTC, reports/ci_budget.md |
 | uguisu_dice_acff_1, single-node strikes on the schematic | no upset in 2,816 strikes (8 nodes, both states, D either way, 1 to 200 fC, 11 conditions); longest recovery 17.0 ns | reports/seu_dice_schematic.md, `python -m uguisu.studies.seu_dice --schematic --workers 2`, finished 2026-12-23, 19:21 UTC |
 | uguisu_dice_acff_1, write envelope on the schematic | writes at 8 of the 10 points; ss and fs at 1.08 V, -40 C need 1.16 V | reports/dice_envelope_schematic.md, `python -m uguisu.studies.dice_envelope`, finished 2026-12-23, 19:25 UTC |
