@@ -121,7 +121,7 @@ ngspice takes the print step as its largest step unless it is given one, so the 
      - 5 x
      - only the final values are read
 
-A run whose verdict is decided ends there. A setup, hold or pulse-pair run in which Q has not passed its 50 % threshold at a time point after the pushed-out limit has failed, so ngspice's ``stop when`` ends it there (``time > LIMIT when v(q) < 0.6`` for Q rising at 1.2 V). A passing run keeps its full window. A transient ended this way makes ngspice print "tran simulation interrupted", which the characteriser accepts only right after a line that says a stop condition was met, and the stop conditions are deleted after each run. The judgement also fails a Q that stands short of its threshold at any time point from the limit on, so a run carried to its end and the same run ended early give the same verdict. Each constraint is the passing end of its bisection, so the tables are unchanged wherever every pass and fail is.
+A run whose verdict is decided ends there. A setup, hold or pulse-pair run in which Q has not passed its 50 % threshold at a time point after the pushed-out limit has failed, so ngspice's ``stop when`` ends it there (``time > LIMIT when v(q) < 0.6`` for Q rising at 1.2 V). A passing run keeps its full window. A transient ended this way makes ngspice print "tran simulation interrupted", which the characteriser accepts only right after a line that says a stop condition was met, and the stop conditions are deleted after each run. The judgement also fails a Q that stands short of its threshold at any time point from the limit on, so a run carried to its end and the same run ended early give the same verdict. That clause is stricter than the one before it only for a Q that passes its threshold and falls back behind it at the limit, and the reference set made again with it (``python -m uguisu.characterise --reference --out build/reference_check`` of 2026-12-24, 01:02 to 01:14 UTC) is identical to the one made before it apart from its first line. No point of the last largest step before a run's end can meet a stop condition, because ngspice acts on a condition met at a run's last time point only by interrupting the next analysis at once; a run that fails only there goes to its end. Each constraint is the passing end of its bisection, so the tables are unchanged wherever every pass and fail is.
 
 Each point is searched by bisection. A root search (regula falsi on CLK to Q against the offset, from the same bracket, ending at 1 ps or 0.5 %) was measured in its place for setup and hold at typ_1p20V_25C and did not pay (below), so it is not used. The bracket is centred on the result of the neighbouring grid point, whose own result came before it (the 4 x 4 grid is walked row by row, in alternate directions). The first point of a table starts from a bracket of 0 +- 0.1 ns (setup and hold) or one CLK ramp plus 0.1 +- 0.1 ns (each level's own least pulse). The half-width of a later bracket is 50 ps plus 0.3 of the change in ramp from the neighbour. A bracket whose upper end fails or whose lower end passes is moved outward with its width doubled, at most 8 times each way, after which the point fails. Seven halvings then leave an interval of 1/128 of the bracket, and the table holds its passing end.
 

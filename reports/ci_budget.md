@@ -229,3 +229,67 @@ The characteriser's log line gives "8 cores", the machine's count, not the two t
 The seu_dice bench runs the 256 cases of one condition in two ngspice sessions, one a worker, and stops each case once every storage node and output has settled or the struck latch sits at its flipped rails. `python -m uguisu.studies.seu_dice --schematic --workers 2` on the schematic at this revision's sizes (finished 2026-12-23, 19:21 UTC, reports/seu_dice_schematic.md) took 12.1 to 16.0 ngspice CPU-seconds a condition and 158 CPU-seconds for the eleven distinct conditions, about 0.055 s a case, and no case ran to 1 us. uguisu: architecture (section 11) counts 6144 single-node runs of seu_dice and seu_dice_ff at the twelve conditions at 0.1 s a run, 5.1 CPU-minutes for each of the two cells. At the measured rate the DICE ACFF's twelve conditions take about 2.9 CPU-minutes. A case that runs to 1 us costs about 4 CPU-seconds, so every 19 such cases add a condition's worth. The bench has not yet run in signoff on an extracted netlist, which is larger than the schematic.
 
 Characterisation of the DICE ACFF on its schematic (commit bfd5034's sizes, `python -m uguisu.characterise --schematic-cell uguisu_dice_acff_1 --area uguisu_dice_acff_1=200 --workers 2`, 2026-12-23 from 18:32 UTC, reports/dice_acff_characterisation.md) took 598.1, 673.1 and 525.9 ngspice CPU-seconds at the typical, slow and fast corners, and 8.3 s at the cold corner, which the cell is left out of. That is 30 CPU-minutes for one cell at three corners, against the 30 CPU-minutes that section 11 gives the whole library.
+
+## Characterisation at its own time steps (characterisation-cost issue)
+
+Each kind of run now takes its own largest time step, a failed setup, hold or pulse-pair run ends at its pushed-out limit, and the characteriser starts one worker on each CPU that its process may use (doc/characterisation.rst, Method). The runs below were made on 2026-12-24 on the same 8-core machine, each with 8 workers unless said, and the figures are ngspice CPU-seconds as the characteriser records them (`os.wait4` of each process).
+
+    .venv/bin/python -m uguisu.characterise --reference --out tests/cases/reference_lib   # before: every run at its print step, 00:19 to 00:32 UTC
+    .venv/bin/python -m uguisu.characterise --out build/lib                                # after: 00:49 to 00:52 UTC
+
+| cell | corner | before | after |
+|---|---|---|---|
+| uguisu_half_c_1 | typ_1p20V_25C | 4.0 s | 4.7 s |
+| uguisu_half_c_1 | slow_1p08V_125C | 4.1 s | 4.5 s |
+| uguisu_half_c_1 | cold_1p08V_m40C | 4.0 s | 4.7 s |
+| uguisu_half_c_1 | fast_1p32V_m40C | 3.7 s | 4.8 s |
+| uguisu_clocked_half_c_1 | typ_1p20V_25C | 21.9 s | 22.9 s |
+| uguisu_clocked_half_c_1 | slow_1p08V_125C | 22.5 s | 25.5 s |
+| uguisu_clocked_half_c_1 | cold_1p08V_m40C | 22.2 s | 28.6 s |
+| uguisu_clocked_half_c_1 | fast_1p32V_m40C | 20.9 s | 24.2 s |
+| uguisu_acff_1 | typ_1p20V_25C | 477.6 s | 217.8 s |
+| uguisu_acff_1 | slow_1p08V_125C | 536.3 s | 233.4 s |
+| uguisu_acff_1 | cold_1p08V_m40C | 961.2 s | 301.8 s |
+| uguisu_acff_1 | fast_1p32V_m40C | 460.9 s | 206.6 s |
+| all | four corners | 2558.8 s (750.2 s wall) | 1095.9 s (184.8 s wall) |
+
+The Half-C cells' runs are the same in both, so their rise is the contention of the run: the after run was shorter and kept all eight workers busy for most of its time, and a run of the three cells at typ_1p20V_25C alone with 3 workers (00:30 UTC) gave 4.2 s and 22.2 s. The ACFF takes 959.6 CPU-seconds over the four corners and 301.8 at its dearest, against the issue's 1000 and 350, and the present library's characterisation took 184.8 s of wall time against 4 minutes.
+
+Where the ACFF's time went at cold_1p08V_m40C, from a run of that corner alone with 8 workers (01:03 UTC on 2026-12-24, pulse pair at 5 x its print step, the others as now): pulse pair 110.5 s, hold 93.8 s, setup 69.0 s, static 18.7 s, CLK to Q tables 19.4 s. At typ_1p20V_25C with 3 workers and the pulse pair at 10 x (00:30 UTC): pulse pair 41.4 s, hold 65.2 s, setup 44.9 s, static 16.8 s, CLK to Q tables 23.9 s.
+
+Accuracy: `python -m uguisu.views.libdiff tests/cases/reference_lib/FILE build/lib/FILE` found every figure of the four files within its tolerance. The largest differences, as a share of their allowance, were 0.392 at typ_1p20V_25C (D's rise energy with CLK high, -1.645 fJ against -1.579 fJ), 0.435 at slow_1p08V_125C (least CLK-high pulse at 0.516 ns, 0.9554 ns against 0.9471 ns), 0.408 at cold_1p08V_m40C (least CLK-high pulse at 18.6 ps, 1.5848 ns against 1.5719 ns) and 0.629 at fast_1p32V_m40C (least CLK-high pulse at 18.6 ps, 0.1911 ns against 0.1887 ns). The reference set itself equals the files committed under lib/ before the change in every figure. With the pulse pair at 10 x its print step (the run of 00:35 UTC) the least CLK-high pulse at fast_1p32V_m40C and 0.516 ns read 0.7524 ns against 0.6705 ns, 6.1 times its allowance, so the pulse pair takes 7 x (the run of 00:49 UTC above), which a run of the pulse pair alone at 5 x, 7 x and 3 x at that corner bracketed (00:40 to 00:46 UTC: 0.6709, 0.6728 and 0.6698 ns).
+
+Root search: a regula falsi on CLK to Q against the offset, ending at 1 ps or 0.5 %, was run in place of the bisection for setup and hold at typ_1p20V_25C (00:30 UTC, a scratch patch that is not committed). It took 47.0 CPU-s for setup and 70.6 for hold against 44.9 and 65.2 for the bisection in the run beside it, and three hold entries fell outside 2 % of the reference, because the bisection's own last interval is up to 20 ps wide. On model curves (no simulator) it took 9.9 runs a point against 9.2 for seven halvings over brackets of 0.05 to 1.3 ns, and fewer only on brackets of 0.1 ns or less. It does not pay, so the bisection is kept.
+
+DICE ACFF: uguisu_dice_acff_1 on its schematic at typ_1p20V_25C (`python -m uguisu.characterise tests/cases/library_with_dice.toml --schematic-cell uguisu_dice_acff_1 --area uguisu_dice_acff_1=200 --cell uguisu_dice_acff_1 --corner typ_1p20V_25C --workers 4`, 00:54 UTC) took 198.9 CPU-s, and the same run with `--reference` (00:56 to 01:01 UTC) 474.9 CPU-s. libdiff between the two found one figure past its tolerance: hold of D falling at 18.6 ps on D and 2.507 ns on CLK, -0.2319 ns against -0.2388 ns (1.5 times its allowance of 4.6 ps). The DICE ACFF's own reference set is made when its layout lands, and this entry is the first thing that reference must settle.
+
+Projection for the ten cells of uguisu: architecture (section 1) at four corners, in ngspice CPU-seconds, from the measured figures above and these runs of 2026-12-24 on the schematics at typ_1p20V_25C with 3 workers each (`python -m uguisu.characterise` through `run.characterise` with `source="schematic"`, 01:26 to 01:28 UTC): uguisu_acff_1 135.5 s (pulse pair 36.9, setup 28.8, hold 41.9, CLK to Q tables 18.0, static 9.8) and uguisu_dice_acff_1 234.5 s (pulse pair 66.4, setup 48.8, hold 71.0, CLK to Q tables 31.1, static 17.2), and reports/kit_reference.md (sg13g2_dfrbp_1, 34 devices, 126.9 s at typ on its schematic). The ACFF's extracted netlist costs 1.57 times its schematic at typ (212.7 s in the CI run below against 135.5 s), and its four corners cost 4.51 times its typ corner (957.7 s against 212.7 s), the three corners other than cold 3.02 times. Both factors are taken for every cell.
+
+| cell | devices | how it is counted | CPU-s |
+|---|---|---|---|
+| uguisu_half_c_1 | 2 | measured, CI run below | 16 |
+| uguisu_clocked_half_c_1 | 4 | measured, CI run below | 89 |
+| uguisu_acff_1 | 22 | measured, CI run below | 958 |
+| uguisu_dice_acff_1 | 44 | 234.5 x 1.57 at typ, x 3.02 for typ, slow and fast; at cold only its pulse pair, which finds no pulse (8 s in the run of 2026-12-23) | 1120 |
+| uguisu_dice_ff_1 | 48 | sg13g2_dfrbp_1's 126.9 x 48 / 34, x 1.57, x 4.51 | 1270 |
+| uguisu_sync2_acff_1 | 44 | the ACFF's tables serve its stages; per corner a pulse pair and a min_period search on the whole cell (1.5 and 1 times the ACFF's extracted pulse pair of 58 s) and one confirmation point of each table (0.3 times the ACFF's setup job at twice the devices), x 4.51 | 780 |
+| uguisu_sync2_dice_1 | 88 | the same from the DICE ACFF's extracted estimates (pulse pair 104 s, setup 77 s), x 3.02 | 930 |
+| uguisu_sync3_dice_1 | 132 | 1.5 times uguisu_sync2_dice_1 | 1390 |
+| uguisu_reset_sync_dice_1 | about 110 | its 55-device resettable stage as a flip-flop (55 / 44 of the DICE ACFF's 368 s a corner) with recovery and removal (two more constraint jobs of 96 s), at four corners because it writes only D = 0, and 300 s for the whole cell | 3240 |
+| uguisu_reset_hold_buf_1 | about 16 | combinational, the clocked Half-C cell's 89 s x 16 / 4 | 360 |
+| total | | | 10150 (169 CPU-minutes) |
+
+The projection is 169 CPU-minutes against the 105 of section 11, and 21 minutes of wall time on eight cores if the work spreads evenly. The synchronisers and the reset synchroniser are the least certain rows, because no part of them exists yet; the reset synchroniser alone is a third of the total, and the plan's 30 CPU-minutes for it assumed about half of these runs.
+
+Whole CI runs after the change (commit ba0f1e0, "Characterisation at its own time steps"), each `bash .ci/run` on a fresh clone with CI=true and an empty HOME, under `/usr/bin/time -v`, on 2026-12-24:
+
+| step | eight cores, 01:15 to 01:24 UTC | two cores (`taskset -c 0,1`), 01:53 to 02:09 UTC |
+|---|---|---|
+| apt packages | 0 s | 0 s |
+| python environment | 25 s | 29 s |
+| build (`make`) | 283 s | 595 s |
+| of which characterisation | 184.4 s wall, 1079.0 CPU-s, 8 workers | 511.8 s wall, 1006.6 CPU-s, 2 workers |
+| tests and signoff (`make check`) | 198 s (619 pytest cases in 120.8 s) | 316 s (619 pytest cases in 105.1 s) |
+| total | 8 min 26 s wall, 1849.6 CPU-s (30.8 CPU-minutes) | 15 min 40 s wall, 1661.3 CPU-s (27.7 CPU-minutes) |
+
+Both runs exited 0, and both configurations ended in SIGNOFF OPEN with liberty (79 items) and arcs (271 items) passing at all four corners. uguisu_acff_1 took 957.7 CPU-s over the four corners on eight cores (212.7, 229.2, 315.9 and 199.9 s) and 888.9 CPU-s on two (191.8, 217.9, 284.3 and 194.9 s). In the eight-core run a study of the kit's sg13g2_dfrbp_1 (2 workers, 85 s) ran beside the build for part of its time. The two-core run was pinned to cores 0 and 1 while other work of the session ran on the other six cores. An earlier two-core run of the same commit (01:25 UTC) was stopped during its characterisation by a command of the session that ended every process whose command line matched the characteriser's, and it is not counted.
