@@ -179,7 +179,8 @@ def stack(lower, uppers, x, y_lower, y_upper):
             while True:
                 chain(members, start, y_upper)
                 span = (members[0].left - GATE_TO_ACTIV, members[-1].right + GATE_TO_ACTIV)
-                hit = [r for r in risers if r < span[1] and r + RISER > span[0]]
+                # a riser that only touches the span within rounding is clear of it, or the chain would never settle
+                hit = [r for r in risers if r < span[1] - 1e-9 and r + RISER > span[0] + 1e-9]
                 if not hit:
                     break
                 start = max(hit) + RISER + GATE_TO_ACTIV

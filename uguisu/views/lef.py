@@ -12,7 +12,9 @@ from uguisu.netlist import read_subcircuits
 
 OUTPUTS = {"Y", "Q", "Q_N"}
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
-SITES = {round(tech.ROW_HEIGHT, 3): "CoreSite"}
+SITES = {round(tech.ROW_HEIGHT, 3): "CoreSite", round(2 * tech.ROW_HEIGHT, 3): "uguisu_DoubleSite"}
+# sites of the library's own, declared ahead of the macro that stands on them
+OWN_SITES = {"uguisu_DoubleSite": 2 * tech.ROW_HEIGHT}
 
 
 class LefError(ValueError):
@@ -89,12 +91,16 @@ def abstract(gds, name, ports):
     taken = db.Region()
     taken_second = db.Region()
     for port in ports:
-        if len(labels[port]) != 1:
+        # a rail in pieces that the level above joins, the two VSS rails of a double-height cell, has a label on each
+        if len(labels[port]) != 1 and port not in POWER:
             raise LefError(f"{name}: port {port} is labelled {len(labels[port])} times")
-        point = labels[port][0]
-        touched = metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
-        if touched.is_empty():
-            raise LefError(f"{name}: label {port} is on no Metal1")
+        touched = db.Region()
+        for point in labels[port]:
+            piece = metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+            if piece.is_empty():
+                raise LefError(f"{name}: label {port} is on no Metal1")
+            touched += piece
+        touched.merge()
         if port not in POWER:
             touched, upper[port] = _joined(metal, second, vias, touched)
             cuts[port] = vias.interacting(touched) & vias.interacting(upper[port])
@@ -152,6 +158,17 @@ def schematic_ports(schematic, name):
     return subcircuits[name][0]
 
 
+def site_definition(site):
+    return [
+        f"SITE {site}",
+        "  CLASS CORE ;",
+        "  SYMMETRY X Y ;",
+        f"  SIZE {tech.SITE_WIDTH:.2f} BY {OWN_SITES[site]:.2f} ;",
+        f"END {site}",
+        "",
+    ]
+
+
 def write(gds, schematic, name, out):
     text = abstract(gds, name, schematic_ports(schematic, name))
     header = [
@@ -161,6 +178,9 @@ def write(gds, schematic, name, out):
         'DIVIDERCHAR "/" ;',
         "",
     ]
+    for site in OWN_SITES:
+        if f"  SITE {site} ;" in text.splitlines():
+            header += site_definition(site)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(header) + text + "END LIBRARY\n")
 
