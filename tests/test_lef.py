@@ -194,3 +194,15 @@ def test_acff_metal2_keeps_clear_of_the_rails():
     clear = tech.um(tech.RAIL_METAL2_CLEAR)
     second = cell.layers[tech.METAL2].bbox()
     assert second.bottom >= clear and second.top <= tech.um(cell.height) - clear
+
+
+@pytest.mark.parametrize("rail", ["VSS", "VDD"])
+def test_a_rail_labelled_twice_in_a_single_height_cell_fails(tmp_path, rail):
+    path = draw(tmp_path / "probe.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    y = 0.0 if rail == "VSS" else 3.78
+    layout.cell("probe").shapes(layout.layer(*tech.METAL1_TEXT)).insert(db.DText(rail, 0.8, y))
+    layout.write(str(path))
+    with pytest.raises(LefError, match=f"port {rail} is labelled 2 times, not 1"):
+        abstract(path, "probe", PORTS)

@@ -312,15 +312,7 @@ def filled(top, out):
 
     Rows alternate from the bottom, the first upright and the next mirrored, as placement puts the kit's rows.
     """
-    kit_cells = tech.kit_root() / KIT_CELLS
-    scratch = db.Layout()
-    try:
-        scratch.read(str(kit_cells))
-    except RuntimeError as error:
-        raise bench.BenchError(f"{kit_cells} is not a readable layout: {error}") from None
-    filler = scratch.cell(FILLER)
-    if filler is None:
-        raise bench.BenchError(f"{kit_cells} holds no {FILLER}")
+    scratch, filler = read_layout(tech.kit_root() / KIT_CELLS, FILLER)
     layout = top.layout()
     if abs(scratch.dbu - layout.dbu) > 1e-12:
         raise bench.BenchError(f"the kit's database unit {scratch.dbu} differs from the cell's {layout.dbu}")

@@ -91,9 +91,10 @@ def abstract(gds, name, ports):
     taken = db.Region()
     taken_second = db.Region()
     for port in ports:
-        # a rail in pieces that the level above joins, the two VSS rails of a double-height cell, has a label on each
-        if len(labels[port]) != 1 and port not in POWER:
-            raise LefError(f"{name}: port {port} is labelled {len(labels[port])} times")
+        # the two VSS rails of a double-height cell, which the level above joins, carry a label each
+        wanted = 2 if port == "VSS" and site in OWN_SITES else 1
+        if len(labels[port]) != wanted:
+            raise LefError(f"{name}: port {port} is labelled {len(labels[port])} times, not {wanted}")
         touched = db.Region()
         for point in labels[port]:
             piece = metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
