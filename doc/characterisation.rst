@@ -32,7 +32,7 @@ The cold slow corner
 
 The kit publishes no corner with slow devices at -40 C, but every flip-flop of the ACFF family needs one. Its master is written through a single PMOS pass, which brings M down only to about its threshold, and with slow devices at 1.08 V and -40 C that degraded level lies within about 0.1 V of the trip point of the forward element that reads M. The least CLK-low pulse there is several times the one at slow_1p08V_125C. A design timed at the slow corner alone would therefore be given a clock that the cell cannot follow when it is cold. cold_1p08V_m40C carries the pulses that the cell needs there, so a user who times a block at that corner sees them.
 
-A block that also uses kit cells can be timed at cold_1p08V_m40C only with the kit's slow_1p08V_125C Liberty standing in for the kit's cells, because the kit has no cold slow Liberty. Kit cells are usually faster when cold, so their delays are then overstated, and the constraints of the library's own cells are the ones that the cold corner is for.
+A block that also uses kit cells can be timed at cold_1p08V_m40C only with the kit's slow_1p08V_125C Liberty standing in for the kit's cells, because the kit has no cold slow Liberty. The kit's slow file was not made at -40 C, so its delays for kit cells at this corner are a stand-in with no stated margin, and the constraints of the library's own cells are the ones that the cold corner is for.
 
 A cell that no cycle of pulses up to 20 ns writes at a corner has no pulse there, and the run fails, unless that corner is known to lie outside the cell's write envelope. Such corners are listed by cell and corner, each with its reason, in the table ``OUTSIDE_ENVELOPE`` of uguisu/characterise/config.py. At present it holds uguisu_dice_acff_1 at cold_1p08V_m40C, because no CLK pulse up to 20 ns writes the immune sizing of the DICE ACFF at ss, 1.08 V and -40 C on its schematic (Cells, DICE ACFF). A listed cell is left out of that corner's file, and a comment in the file names it with the reason, for example ``/* uguisu_dice_acff_1 is not in this file: outside its write envelope (...); CLK pulse pair at 0.0186 ns: no CLK-low pulse up to 20 ns writes every case, with the other level held 20 ns */``. Only its pulse pair is simulated at that corner, and the characteriser prints the same text as a note. Where a listed cell does write, it is still left out, and the note gives its longest pulses so that the entry can be taken off the list. Every other cell is written as usual. signoff's model checks of a listed cell at that corner then fail, and they stand in signoff/pending with the measured figure.
 
