@@ -88,13 +88,13 @@ Q_N is measured in the same transients as Q, and both outputs carry the table's 
 
 Every measured run starts from a known stored value. The delay, setup and hold runs of one table all start in one held state (CLK low, D and Q at their levels before the measured edge). That state is reached once by a transient, and its nets are given to the session's deck as ``.nodeset``, so that the operating point of every run starts there. The other runs reach their state by preparing edges: CLK captures the old value on a fast edge and falls again, and then D moves. Q is given 2 ns (plus the charging time of its load) after each preparing CLK edge, and D is given 8 ns before an edge that must capture it without delay, because the master's PMOS pass writes a 0 slowly. In a schematic-level run at slow_1p08V_125C with the first sizes, that write took 3 to 4 ns. Either way, Q must be within 10 % of VDD of its rail when the measured edge starts, or the run fails.
 
-A setup or hold point passes when Q reaches the captured value's 50 % threshold no more than 10 % later than with D settled long before (with a least push-out of 2 ps), stays past that threshold at every time point from that limit on, and ends within 10 % of VDD of its rail. The setup time is the least offset of the D edge before the CLK edge that passes, and the hold time is the least offset of D's return edge after it. Setup and hold are measured with the grid's least load. A setup or hold run ends after the CLK ramp by twice the sum of the nominal CLK to Q and Q's transition, plus 0.2 ns. A rise_constraint belongs to the D edge that rises, so setup captures a 1 and hold keeps a 0 in it. The two ``min_pulse_width`` tables are found together, so that one CLK cycle made of both pulses writes. The cycle is the write bench's (see Storage-cell benches): four copies of the cell on one CLK, one for each previous value and D, start in their held states with CLK high, D passes its threshold 1 ns before CLK falls, CLK stays low for the low pulse and high for the high pulse, and every Q must end within 10 % of VDD of the rail of D 3 ns after CLK falls again. A Q that moves must also reach its 50 % threshold no more than 10 % later after the CLK rise (2 ps at least) than in a cycle of 20 ns pulses, the push-out that setup and hold are held to. Without it the pair sits at the bare edge of writing, where a latch is left near its trip point and the verdict turns on the time step: a slow_1p08V_125C pair of 1.447 ns low and 0.446 ns high wrote at 20 ps steps, and at 2 ps and 1 ps it left Q at 1.07 V of 1.08 V in the case that writes 0 over 1, which the write bench also found (the write bench's deck of ``signoff run signoff/uguisu.toml`` started at 12:39 UTC on 2026-12-23, run again by hand at those steps). The pair runs take 10 ps steps, as setup and hold do. Pulses are measured between the 50 % points of their ramps, and ramps that overlap meet in a peak, so a pulse narrower than its ramp is a triangle that still passes 50 %.
+A setup or hold point passes when Q reaches the captured value's 50 % threshold no more than 10 % later than with D settled long before (with a least push-out of 2 ps), stays past that threshold at every time point from that limit on, and ends within 10 % of VDD of its rail. The setup time is the least offset of the D edge before the CLK edge that passes, and the hold time is the least offset of D's return edge after it. Setup and hold are measured with the grid's least load. A setup or hold run ends after the CLK ramp by twice the sum of the nominal CLK to Q and Q's transition, plus 0.2 ns. A rise_constraint belongs to the D edge that rises, so setup captures a 1 and hold keeps a 0 in it. The two ``min_pulse_width`` tables are found together, so that one CLK cycle made of both pulses writes. The cycle is the write bench's (see Storage-cell benches): four copies of the cell on one CLK, one for each previous value and D, start in their held states with CLK high, D passes its threshold 1 ns before CLK falls, and CLK stays low for the low pulse and high for the high pulse. A Q that moves must reach its 50 % threshold no more than 10 % later after the CLK rise (2 ps at least) than in a cycle of 20 ns pulses, the push-out that setup and hold are held to, and must stay past it at every time point until 15 ns after CLK falls again, where every Q must be within 10 % of VDD of the rail of D. The cycle of 20 ns pulses is judged 3 ns after its last fall, or as soon as every Q is within 10 % of VDD of its rail after the CLK rise, because its CLK to Q is then known. A cycle is judged that late because a latch left near its trip point can take nanoseconds to resolve, and can resolve to the wrong rail: after writing 1 over 0 at cold_1p08V_m40C, the ACFF's slave sat near S = 0.45 V of 1.08 V 3 ns after the last CLK fall, while Q already read 1.05 V, and S went to the wrong rail by 8 ns with a 1.572 ns high pulse and to the right one by 12 ns with 1.61 ns (the write bench's deck at steps of at most 2 ps, run on 2026-12-24 between 16:20 and 16:30 UTC by a probe script that is not in the repository). The search runs at the pulse pair's own steps (below). The pair it finds is then confirmed at steps of at most 2 ps, with its cycle of 20 ns pulses run again at that step, because near the edge of writing the verdict turns on the step: the cycle of 4.017 ns low and 1.572 ns high at cold_1p08V_m40C and 18.6 ps pushed Q out by 9.0 % at steps of at most 70 ps, 11.3 % at 20 ps, 11.8 % at 10 ps, 11.9 % at 5 ps and 12.0 % at 2 ps (the characteriser's deck on the extracted netlist, 2026-12-24 between 16:15 and 16:22 UTC). Where the pair does not write at 2 ps, both pulses are stretched by one factor, from 1.01 with its excess doubled until the cycle writes, and then halved until the factor is known within 0.005. A confirming run takes the largest step up to 2 ps at which no stretch between successive corners of its sources, or from the last corner to its end, lies within a thousandth of a step of a whole or half number of steps (5 % shorter each try, at most 8 tries). Where nothing moves, ngspice takes steps of exactly the largest one, and it reached a breakpoint on that grid a sliver short and stopped with "timestep too small" at the end of a 2.105 ns CLK ramp, 1052.5 steps of 2 ps from its start. Each corner's four CLK transitions thus take about 10 to 16 runs at 2 ps in all, which cost more than the rest of the pulse pair (CI budget). Pulses are measured between the 50 % points of their ramps, and ramps that overlap meet in a peak, so a pulse narrower than its ramp is a triangle that still passes 50 %.
 
 At each CLK transition, each level's own least pulse is found first, with the other level held 2 ns beyond one CLK ramp (or 20 ns where that writes nothing). Where the two least pulses do not write as one cycle, both are stretched by the least common factor that makes the cycle write, found by bisection to 0.4 %. The factor is common to both levels because signoff's pulse check requires the cell to be disturbed 30 % short of each stated pulse, which a pulse more than 1 / 0.7 = 1.43 times its own least can never show. A search that holds one level at its least and lengthens the other instead ends at a corner of the trade-off. In a run at typ_1p20V_25C it gave a 1.73 ns low pulse beside a 0.167 ns high pulse, where 0.44 ns was the low pulse's own least. No entry of a pulse table is written below the entry of the next faster CLK transition, because a reader that takes the least entry or interpolates would otherwise apply the shorter pulse with a faster edge. In a slow_1p08V_125C run the pair gave 1.447 ns low at 18.6 ps and 1.375 ns at 0.516 ns, and a cycle of 1.375 ns low with the fastest edge left one of the four write cases unwritten.
 
 Every transient has a print step and a largest time step. The print step is 10 ps for setup, hold and the pulse pair (less for a pulse shorter than 100 ps), 20 ps for the other flip-flop runs, and a tenth of the expected output transition for a delay point, but never less than 2 ps (ngspice stopped with a time step too small at a 1 ps limit). Near the 10 % push-out, 1 ps of CLK to Q moves the offset by about 10 ps. In a schematic-level run at typ_1p20V_25C, the setup of D rising at 18.6 ps transitions was 484 ps with 20 ps steps and 497 ps with 10 ps and 5 ps steps.
 
-ngspice takes the print step as its largest step unless it is given one, so the largest step of each kind of run is a multiple of its print step, chosen by what the run measures. Each multiple is the largest that a probe of the design review (W1) found to keep every value of uguisu_acff_1 at typ_1p20V_25C and cold_1p08V_m40C within the tolerances of the reference set (see below), one step short of the multiple that broke them, except the pulse pair's, which a run of this change at fast_1p32V_m40C cut from 10 to 7.
+ngspice takes the print step as its largest step unless it is given one, so the largest step of each kind of run is a multiple of its print step, chosen by what the run measures. Each multiple is the largest that a probe of the design review (W1) found to keep every value of uguisu_acff_1 at typ_1p20V_25C and cold_1p08V_m40C within the tolerances of the reference set (see below), one step short of the multiple that broke them, except the pulse pair's search, whose multiple was cut to 2 once its pair was confirmed at 2 ps (below).
 
 .. list-table::
    :header-rows: 1
@@ -102,9 +102,12 @@ ngspice takes the print step as its largest step unless it is given one, so the 
    * - run
      - largest step
      - reason
-   * - pulse pair
-     - 7 x the print step
-     - it reads only 50 % crossings of Q; at 10 x the least CLK-high pulse at fast_1p32V_m40C and a 0.516 ns CLK transition read 0.752 ns against 0.671 ns in the reference set (``python -m uguisu.characterise --out build/lib`` of 2026-12-24, 00:35 UTC), and at 7 x 0.673 ns
+   * - pulse pair, its search
+     - 2 x the print step
+     - at 7 x the cycle of 20 ns pulses at fast_1p32V_m40C and 18.6 ps gave CLK to Q rising 129.3 ps against 142.0 ps at 2 ps, and the cycle of 0.790 ns low and 0.189 ns high pushed that Q out by 12.5 % against 0.7 %; at 1, 2 and 3 x it gave 141.8, 141.6 and 143.9 ps and 0.7, 0.9 and 0.6 % (the characteriser's deck on the extracted netlist, 2026-12-24 between 17:02 and 17:08 UTC). The pair found is confirmed at 2 ps (above)
+   * - pulse pair, its confirmation
+     - the print step, at most 2 ps
+     - the verdict near the edge of writing turns on the step (above)
    * - setup, and its nominal CLK to Q
      - 2 x
      - it reads only 50 % crossings; at 5 x setup moved by 3.2 %
@@ -121,7 +124,7 @@ ngspice takes the print step as its largest step unless it is given one, so the 
      - 5 x
      - only the final values are read
 
-A run whose verdict is decided ends there. A setup, hold or pulse-pair run in which Q has not passed its 50 % threshold at a time point after the pushed-out limit has failed, so ngspice's ``stop when`` ends it there (``time > LIMIT when v(q) < 0.6`` for Q rising at 1.2 V). A passing run keeps its full window. A transient ended this way makes ngspice print "tran simulation interrupted", which the characteriser accepts only right after a line that says a stop condition was met, and the stop conditions are deleted after each run. The judgement also fails a Q that stands short of its threshold at any time point from the limit on, so a run carried to its end and the same run ended early give the same verdict. That clause is stricter than the one before it only for a Q that passes its threshold and falls back behind it at the limit, and the reference set made again with it (``python -m uguisu.characterise --reference --out build/reference_check`` of 2026-12-24, 01:02 to 01:14 UTC) is identical to the one made before it apart from its first line. No point of the last largest step before a run's end can meet a stop condition, because ngspice acts on a condition met at a run's last time point only by interrupting the next analysis at once; a run that fails only there goes to its end. Each constraint is the passing end of its bisection, so the tables are unchanged wherever every pass and fail is.
+A run whose verdict is decided ends there. A setup, hold or pulse-pair run in which Q has not passed its 50 % threshold at a time point after the pushed-out limit has failed, so ngspice's ``stop when`` ends it there (``time > LIMIT when v(q) < 0.6`` for Q rising at 1.2 V). A passing run keeps its full window, except the pulse pair's cycle of 20 ns pulses, which ends once every Q is at its rail. A transient ended this way makes ngspice print "tran simulation interrupted", which the characteriser accepts only right after a line that says a stop condition was met, and the stop conditions are deleted after each run. The judgement also fails a Q that stands short of its threshold at any time point from the limit on, so a run carried to its end and the same run ended early give the same verdict. That clause is stricter than the one before it only for a Q that passes its threshold and falls back behind it at the limit, and the reference set made again with it (``python -m uguisu.characterise --reference --out build/reference_check`` of 2026-12-24, 01:02 to 01:14 UTC) is identical to the one made before it apart from its first line. No point of the last largest step before a run's end can meet a stop condition, because ngspice acts on a condition met at a run's last time point only by interrupting the next analysis at once; a run that fails only there goes to its end. Each constraint is the passing end of its bisection, so the tables are unchanged wherever every pass and fail is.
 
 Each point is searched by bisection. A root search (regula falsi on CLK to Q against the offset, from the same bracket, ending at 1 ps or 0.5 %) was measured in its place for setup and hold at typ_1p20V_25C and did not pay (below), so it is not used. The bracket is centred on the result of the neighbouring grid point, whose own result came before it (the 4 x 4 grid is walked row by row, in alternate directions). The first point of a table starts from a bracket of 0 +- 0.1 ns (setup and hold) or one CLK ramp plus 0.1 +- 0.1 ns (each level's own least pulse). The half-width of a later bracket is 50 ps plus 0.3 of the change in ramp from the neighbour. A bracket whose upper end fails or whose lower end passes is moved outward with its width doubled, at most 8 times each way, after which the point fails. Seven halvings then leave an interval of 1/128 of the bracket, and the table holds its passing end.
 
@@ -138,7 +141,7 @@ Reference set
 
 A change of the characteriser's numerics (time steps, early ends, searches) is guarded by a reference set, tests/cases/reference_lib/, of the four Liberty files made with every run at a largest step equal to its print step and carried to its full window. ``make reference-lib`` makes it (``python -m uguisu.characterise --reference``), and the first line of each file names that command. ``python -m uguisu.views.libdiff REFERENCE NEW`` compares the files figure by figure: delays and transitions within 1 % or 1 ps, setup, hold, recovery, removal and pulse widths within 2 % or 2 ps, energies within 3 % of the value or of the table's largest entry, and leakage and pin capacitances within 3 %. The numbers that are not simulated, text and indices must be equal. A test compares the files that ``make lib`` builds with the reference set at every corner. A cell that lands later gets its own reference set when it lands (``make reference-lib CELL=NAME``, into tests/cases/reference_lib/NAME/), because the probe that chose the steps never ran its writes. A change of a definition (what a figure means) never lands together with a change of numerics, and it rebuilds the reference set in its own change, with libdiff's ``--moved`` listing the tables that moved.
 
-The first set was made on 2026-12-24 from 00:19 to 00:32 UTC with 8 workers (2558.8 CPU-s), and it equals the committed files made by the characteriser before the change of numerics, value for value. The present set was made again when pin capacitance became the charge over the input ramp (01:36 to 01:50 UTC, 6 workers), and ``libdiff --moved`` against the first set named the ACFF's CLK and D capacitances at every corner and nothing else (at typ_1p20V_25C CLK 5.947 to 5.626 fF and D 10.03 to 8.62 fF). The Half-C cells' pins moved by less than 3 %, and the pin energies, which come from VDD alone, by less than their tolerance. With the steps and early ends above, the largest difference from it over the four corners is given in reports/ci_budget.md with the run that made it. The root search at typ_1p20V_25C (a scratch run of 00:30 UTC on 2026-12-24, not committed) took 47.0 CPU-s for setup and 70.6 for hold against 44.9 and 65.2 with bisection in a run beside it, and three hold entries fell outside 2 % of the reference, because bisection's own last interval is up to 20 ps wide at the points whose bracket came from a neighbour with another ramp.
+The first set was made on 2026-12-24 from 00:19 to 00:32 UTC with 8 workers (2558.8 CPU-s), and it equals the committed files made by the characteriser before the change of numerics, value for value. The present set was made when the pulse pair came to be confirmed at 2 ps and judged 15 ns after its cycle (``python -m uguisu.characterise --reference --out tests/cases/reference_lib --workers 4`` of 2026-12-24, 17:10 to 17:40 UTC, 6140.7 CPU-s, run in a copy of the tree so that its run folder was its own). ``libdiff --moved`` against the set before it moved no figure past its tolerance; only the pulse tables changed, at slow_1p08V_125C and cold_1p08V_m40C, the most the slow CLK-low pulse at 18.6 ps and 0.516 ns (1.80302 to 1.81203 ns). With the steps and early ends above, the largest difference from it over the four corners is given in reports/ci_budget.md with the run that made it. The root search at typ_1p20V_25C (a scratch run of 00:30 UTC on 2026-12-24, not committed) took 47.0 CPU-s for setup and 70.6 for hold against 44.9 and 65.2 with bisection in a run beside it, and three hold entries fell outside 2 % of the reference, because bisection's own last interval is up to 20 ps wide at the points whose bracket came from a neighbour with another ramp.
 
 The CLK ``max_transition`` is the constant ``CLOCK_MAX_TRANSITION_NS`` of uguisu/characterise/sequential.py, which the Liberty writer reads and refuses when it lies beyond the constraint grid. It holds the grid's largest transition (2.5074 ns) until the falling-edge bench sets it from its races with margin. A CLK fall that is slower than the master and slave passes can tolerate lets a D edge made while CLK was high race into the slave. The pin-energy bench sees this, and the characteriser prints a note for each such case without failing, because the limit belongs to the falling-edge bench. In the schematic-level runs recorded in reports/ci_budget.md, Q flipped at fast_1p32V_m40C when CLK fell in 2.5074 ns after D had fallen while CLK was high, so the present CLK max_transition is not safe at that corner.
 

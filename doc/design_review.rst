@@ -184,6 +184,9 @@ Cases of the fourth review
    * - X3
      - The reference guard could compare the new characteriser with itself, and the DICE cells' writes were never in the probe that chose the steps.
      - the reference set under tests/cases/reference_lib was made before the change of numerics, and rebuilt in a change of its own when pin capacitance was redefined. ``make reference-lib CELL=NAME`` makes a set for a cell that lands later. On the DICE ACFF's schematic at typ_1p20V_25C one hold entry differs from a reference run by 1.5 times its tolerance (reports/ci_budget.md), for its own set to settle
+   * - Y1
+     - The cold CLK pulse pair sat at the bare edge of writing; a shift chain failed at a clock STA accepted.
+     - the pair is confirmed at 2 ps and judged 15 ns after its cycle (Characterisation); the write bench keeps the old pair failing
 
 ACFF sizing
 -----------

@@ -112,3 +112,23 @@ def test_race_verdict_against_a_plain_deck(work, transition, share, racing):
         f"meas tran qmin min v(q) from={start:.6g} to={end - 1e-10:.6g}", "quit", ".endc", ".end"]) + "\n"
     qmin = plain(work / "plain", text, kit_facts)["qmin"]
     assert (qmin < 0.66) is racing
+
+
+EXTRACTED = ROOT / "build/extracted/uguisu_acff_1.spice"
+
+
+def test_write_bench_loses_the_capture_of_the_bare_edge_cold_pair(work):
+    # the cold pair that lib/ held before its confirmation at 2 ps steps, on the extracted netlist that `make`
+    # builds: CLK through CLOCK_SOURCE_OHM, steps of at most 2 ps and Q judged again at SETTLED_S lose the
+    # capture of 1 over a stored 0, which Q still held 3 ns after the cycle
+    assert EXTRACTED.is_file(), "run make first: the bench needs the extracted netlist"
+    kit_facts = bench.kit()
+    root = work / "root"
+    (root / "lib").mkdir(parents=True)
+    shutil.copy(ROOT / "tests/cases/benches/bare_edge_cold.lib", root / "lib/uguisu_cold_1p08V_m40C.lib")
+    header = acff_sizing.header(work / "bench", kit_facts, "ss", 1.08, -40)
+    cond = bench.Condition("cold_1p08V_m40C", "ss", 1.08, -40, header, EXTRACTED, work / "bench")
+    figures, reason = write.measure(CELL, cond, root, work / "bench/write")
+    assert reason is None
+    assert figures["acff_liberty_high_pulse_ps"] == pytest.approx(1571.88)
+    assert figures["acff_failures"] == 1

@@ -18,8 +18,9 @@ def condition(tmp_path):
 
 
 def cycle_table(ends, columns=None):
-    """A written cycle table: every output holds its previous state, then ends at ENDS[(case, pin)] in volts."""
-    time = np.linspace(0, 10e-9, 101)
+    """A written cycle table past the cycle's judged end: every output holds its previous state, then from 5 ns
+    on sits at ENDS[(case, pin)] in volts."""
+    time = np.linspace(0, 25e-9, 251)
     table = {"time": time}
     for previous, data in write.CASES:
         for pin, sense in bench.cell_facts(CELL)["outputs"].items():
@@ -57,6 +58,37 @@ def test_one_wrong_output_is_a_failure(monkeypatch, tmp_path, pin):
 
 def test_an_output_between_the_rails_is_a_failure(monkeypatch, tmp_path):
     assert judge(monkeypatch, tmp_path, cycle_table({((0, 1), "Q_N"): 0.5 * VDD})) == [(0, 1)]
+
+
+def timed_table(tmp_path, rises_at, falls_at=None):
+    """A cycle table to the deck's own end in which Q of case 0 -> 1 reaches VDD at RISES_AT and, with FALLS_AT,
+    falls back to 0 there; every other output is right from 5 ns on."""
+    _, end = write.cycle_deck(CELL, condition(tmp_path), write.Cycle(1e-9, 1e-9), 0.03e-9)
+    table = cycle_table({})
+    time = np.linspace(0, end, 2001)
+    table = {name: np.interp(time, table["time"], values) if name != "time" else time
+             for name, values in table.items()}
+    q = np.where(time >= rises_at, VDD, 0.0)
+    if falls_at is not None:
+        q = np.where(time >= falls_at, 0.0, q)
+    table[f"v({bench.output_net('Q', 'w01')})"] = q
+    return table, end
+
+
+# Q is judged SETTLE_S after the last CLK fall and again at the end, SETTLED_S after it
+@pytest.mark.parametrize("rises_before_first, wrong", [(True, False), (False, True)])
+def test_a_capture_must_stand_at_the_first_judged_time(monkeypatch, tmp_path, rises_before_first, wrong):
+    _, end = timed_table(tmp_path, 0.0)
+    first = end - write.SETTLED_S + write.SETTLE_S
+    table, _ = timed_table(tmp_path, first - 0.1e-9 if rises_before_first else first + 0.1e-9)
+    assert judge(monkeypatch, tmp_path, table) == ([(0, 1)] if wrong else [])
+
+
+@pytest.mark.parametrize("falls_before_end, wrong", [(True, True), (False, False)])
+def test_a_capture_that_falls_back_before_the_end_is_a_failure(monkeypatch, tmp_path, falls_before_end, wrong):
+    _, end = timed_table(tmp_path, 0.0)
+    table, _ = timed_table(tmp_path, 5e-9, end - 0.1e-9 if falls_before_end else None)
+    assert judge(monkeypatch, tmp_path, table) == ([(0, 1)] if wrong else [])
 
 
 def test_a_missing_output_vector_fails(monkeypatch, tmp_path):

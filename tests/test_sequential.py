@@ -469,6 +469,111 @@ def test_pair_case_that_never_moves_is_wrong_and_fails_the_nominal():
         b.delays(20e-9, 20e-9, 0.05e-9)
 
 
+class FallingBackSession(TimedCycleSession):
+    """As TimedCycleSession, with case (0, 1) falling back to 0 BACK after the last CLK fall; records each
+    run's stop, print step and largest step."""
+
+    def __init__(self, after, back, vdd=1.2):
+        super().__init__(after, vdd)
+        self.back, self.runs = back, []
+
+    def transient(self, alters, step, stop, vectors, largest=None, stops=()):
+        self.runs.append((stop, step, largest))
+        waves = super().transient(alters, step, stop, vectors, largest, stops)
+        clock = sequential.Wave(1)
+        clock.points = [(t, v / self.vdd) for t, v in pwl_points(alters[0])]
+        last_fall = crossings(clock)[2]
+        vector = vectors[sequential.CYCLE_CASES.index((0, 1))]
+        waves[vector] = np.where(waves["time"] >= last_fall + self.back, 0.0, waves[vector])
+        return waves
+
+
+# a capture that falls back before the judged time is wrong; one that would fall back only after it is not seen
+@pytest.mark.parametrize("back, wrong", [(0.5e-9, True), (8e-9, True), (14.9e-9, True), (15.5e-9, False)])
+def test_pair_case_that_falls_back_before_its_latch_has_settled_is_wrong(back, wrong):
+    session = FallingBackSession(NOMINAL, back)
+    found = pair_bench(session).wrong(0.4e-9, 0.2e-9, 0.05e-9, NOMINAL)
+    assert found == ([(0, 1)] if wrong else [])
+    stop = session.runs[-1][0]
+    clock_end = stop - sequential.CYCLE_SETTLED_S
+    assert 0.4e-9 + 0.2e-9 < clock_end < 1e-8
+
+
+def test_nominal_cycle_is_judged_at_its_own_settling_time():
+    session = FallingBackSession(NOMINAL, 20e-9)
+    b = pair_bench(session)
+    b.delays(2e-9, 2e-9, 0.05e-9)
+    b.wrong(2e-9, 2e-9, 0.05e-9, NOMINAL)
+    (nominal_stop, _, _), (cycle_stop, _, _) = session.runs
+    assert cycle_stop - nominal_stop == pytest.approx(sequential.CYCLE_SETTLED_S - sequential.CYCLE_SETTLE_S)
+
+
+def test_confirmation_takes_its_nominal_and_cycles_at_the_confirming_step():
+    session = FallingBackSession(NOMINAL, 20e-9)
+    assert pair_bench(session).confirmed(0.4e-9, 0.2e-9, 0.05e-9) == 1.0
+    assert len(session.runs) == 2
+    for _, step, largest in session.runs:
+        assert step == largest
+        assert sequential.CONFIRM_STEP_S * (1 - simulate.CLEAR_SHRINK) ** simulate.CLEAR_TRIES < step
+        assert step <= sequential.CONFIRM_STEP_S
+
+
+def test_confirmation_stretches_a_pair_that_is_pushed_out_at_the_confirming_step():
+    # CLK to Q pushed out 15 % in every cycle shorter than the nominal's, so no stretch within reach writes
+    after = dict(NOMINAL)
+    after[(0, 1)] = NOMINAL[(0, 1)] * 1.15
+
+    class Pushed(TimedCycleSession):
+        def transient(self, alters, step, stop, vectors, largest=None, stops=()):
+            self.after = NOMINAL if stop > 40e-9 else after
+            return super().transient(alters, step, stop, vectors, largest, stops)
+    with pytest.raises(sequential.NoPulse, match="2 ps steps"):
+        pair_bench(Pushed(after)).confirmed(4e-9, 2e-9, 0.05e-9)
+
+
+class Stretch:
+    """A pair that writes from stretch LEAST on; records the factors asked for."""
+
+    def __init__(self, least):
+        self.least, self.asked = least, []
+
+    def __call__(self, factor):
+        self.asked.append(factor)
+        return factor >= self.least
+
+
+def test_pair_that_writes_at_the_confirming_step_keeps_its_widths():
+    writes = Stretch(1.0)
+    assert sequential.least_stretch(writes, 4e-9, 1.5e-9) == 1.0
+    assert writes.asked == [1.0]
+
+
+@pytest.mark.parametrize("least", [1.001, 1.0099, 1.0101, 1.013, 1.05, 1.33])
+def test_confirming_stretch_is_the_least_within_its_resolution(least):
+    writes = Stretch(least)
+    found = sequential.least_stretch(writes, 4e-9, 1.5e-9)
+    assert least <= found <= least + sequential.CONFIRM_RESOLUTION
+    assert writes(found) and not writes(found - sequential.CONFIRM_RESOLUTION - 1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(15e-9, 1e-9), (1e-9, 15e-9)])
+@pytest.mark.parametrize("least, fails", [(1.3, False), (1.34, True)])
+def test_confirming_stretch_past_the_longest_pulse_is_no_pulse(low, high, least, fails):
+    # the longer of the two levels, either way round, is held to the longest pulse: 15 ns x 1.32 < 20 ns, x 1.64 >
+    writes = Stretch(least)
+    if fails:
+        with pytest.raises(sequential.NoPulse, match="stretched past 20 ns"):
+            sequential.least_stretch(writes, low, high, longest=20e-9)
+        assert max(writes.asked) * 15e-9 <= 20e-9
+    else:
+        assert sequential.least_stretch(writes, low, high, longest=20e-9) >= 1.3
+
+
+def test_pair_that_never_writes_at_the_confirming_step_is_no_pulse():
+    with pytest.raises(sequential.NoPulse):
+        sequential.least_stretch(lambda factor: False, 4e-9, 1.5e-9)
+
+
 @pytest.mark.parametrize("kind, edge, captured", [("setup", "rise", 1), ("setup", "fall", 0),
                                                   ("hold", "rise", 0), ("hold", "fall", 1)])
 @pytest.mark.parametrize("start", [False, True])
@@ -1044,8 +1149,10 @@ def test_pulse_pair_ends_a_cycle_at_each_moving_case_limit_and_a_reference_runs_
     until = f"when time < {seen[-1][3] - largest:.9g}"
     assert list(stops) == [f"time > {rise + sequential.pushed_out(200e-12):.9g} {until} when v(q_w01) < 0.6",
                            f"time > {rise + sequential.pushed_out(400e-12):.9g} {until} when v(q_w10) > 0.6"]
+    # the nominal cycle has no limit to be late for; it ends once every Q is at its rail
     b.delays(2e-9, 2e-9, 0.05e-9)
-    assert list(seen[-1][2]) == []
+    (settled,) = seen[-1][2]
+    assert settled.startswith(f"time > {fall_cross + 2e-9:.9g} when")
     b.reference = True
     b.wrong(0.4e-9, 0.2e-9, 0.05e-9, NOMINAL)
     assert seen[-1][1] == seen[-1][0] and list(seen[-1][2]) == []
@@ -1120,3 +1227,59 @@ def test_pin_capacitance_takes_the_charge_of_the_ramp_alone_and_energy_the_whole
         # the supply's 2 fC at 1.2 V, whatever the pin's driver gave after its ramp
         assert energy == pytest.approx(2e-15 * 1.2 / sequential.PJ, rel=0.01)
     assert ramp < 0.3e-9
+
+
+# the end of a 2.105 ns CLK ramp 1052.5 steps of 2 ps after its start stopped ngspice; a stretch just off the
+# half-step grid, beyond the share that clear_step keeps clear, does not move the step
+@pytest.mark.parametrize("stretch, moved", [(2.105e-9, True), (2.104e-9, True), (2.1e-9, True),
+                                            (2.105e-9 + 0.0011 * 2e-12, False), (2.105e-9 - 0.0011 * 2e-12, False),
+                                            (2.1033e-9, False)])
+def test_confirming_step_keeps_stretches_between_breakpoints_off_its_grid(stretch, moved):
+    step = simulate.clear_step([1.1e-9, 1.1e-9 + stretch], 2e-12)
+    assert (step < 2e-12) is moved
+    ratio = 2 * stretch / step
+    assert abs(ratio - round(ratio)) >= 2 * simulate.CLEAR_SHARE
+
+
+def test_confirming_step_takes_every_stretch_and_the_run_end():
+    # 1 ns then 2.105 ns: the second stretch alone moves the step, in either order of the stretches
+    for times in ([0.0, 1e-9, 3.105e-9], [0.0, 2.105e-9, 3.105e-9]):
+        assert simulate.clear_step(times, 2e-12) < 2e-12
+
+
+def test_confirming_step_without_a_clear_choice_or_a_stretch_fails():
+    # stretches that are whole numbers of every step tried
+    steps = [2e-12 * (1 - simulate.CLEAR_SHRINK) ** k for k in range(simulate.CLEAR_TRIES)]
+    times = np.cumsum([0.0] + [100 * s for s in steps])
+    with pytest.raises(simulate.SimulationError, match="off the steps' grid"):
+        simulate.clear_step(times, 2e-12)
+    with pytest.raises(simulate.SimulationError, match="no stretch"):
+        simulate.clear_step([1e-9, 1e-9], 2e-12)
+
+
+def test_nominal_cycle_ends_once_every_q_is_at_its_rail():
+    vectors = ["v(q_w00)", "v(q_w01)", "v(q_w10)", "v(q_w11)"]
+    (condition,) = sequential.settled_conditions(vectors, sequential.CYCLE_CASES, 1.2, 21e-9, 44e-9, 70e-12)
+    clauses = condition.split(" when ")
+    assert clauses[:2] == ["time > 2.1e-08", "time < 4.393e-08"]
+    assert clauses[2:] == ["v(q_w00) < 0.12", "v(q_w01) > 1.08", "v(q_w10) < 0.12", "v(q_w11) > 1.08"]
+    # nothing is asked within the last largest step
+    assert sequential.settled_conditions(vectors, sequential.CYCLE_CASES, 1.2, 43.95e-9, 44e-9, 70e-12) == ()
+
+
+def test_reference_pair_runs_take_no_stop_conditions():
+    session = FallingBackSession(NOMINAL, 20e-9)
+    recorded = []
+    original = session.transient
+
+    def transient(alters, step, stop, vectors, largest=None, stops=()):
+        recorded.append(stops)
+        return original(alters, step, stop, vectors, largest, stops)
+    session.transient = transient
+    b = pair_bench(session)
+    b.delays(20e-9, 20e-9, 0.05e-9)
+    assert len(recorded[-1]) == 1
+    b.reference = True
+    b.delays(20e-9, 20e-9, 0.05e-9)
+    b.wrong(0.4e-9, 0.2e-9, 0.05e-9, NOMINAL)
+    assert [list(stops) for stops in recorded[-2:]] == [[], []]

@@ -9,7 +9,7 @@ import numpy as np
 from uguisu import netlist as schematic
 from uguisu.characterise import measure, runner
 from uguisu.characterise.session import Session
-from uguisu.characterise.simulate import node, source
+from uguisu.characterise.simulate import clear_step, node, source
 
 NS = 1e-9
 PF = 1e-12
@@ -41,6 +41,18 @@ LONGEST_PULSE_S = 20e-9
 # cycle's last edge, as in the write bench
 CYCLE_DATA_LEAD_S = 1e-9
 CYCLE_SETTLE_S = 3e-9
+# a cycle of the search is judged this long after its last edge instead, once a latch left near its trip point
+# has resolved: the ACFF's slave at cold_1p08V_m40C sat near S = 0.45 V 3 ns after the last CLK fall and went
+# to the wrong rail by 8 ns with a 1.572 ns high pulse, or to the right one by 12 ns with 1.61 ns (the write
+# bench's deck at 2 ps steps); the nominal cycle of the longest pulses keeps CYCLE_SETTLE_S
+CYCLE_SETTLED_S = 15e-9
+# the pair found at the pulse pair's own steps is confirmed at this largest step, or the step a little under it
+# that simulate.clear_step keeps off ngspice's grid, with a nominal cycle taken at it, because the verdict turns on the step near the edge of writing (one cycle at cold_1p08V_m40C pushed
+# Q out by 9.0 % at 70 ps steps, 11.8 % at 10 ps and 12.0 % at 2 ps); where it does not write there, both
+# levels are stretched alike, from CONFIRM_STRETCH doubled until they write, then halved to CONFIRM_RESOLUTION
+CONFIRM_STEP_S = 2e-12
+CONFIRM_STRETCH = 0.01
+CONFIRM_RESOLUTION = 0.005
 
 # the cell's settling time after each preparing edge, and the gap between edges on one pin
 SETTLE_S = 2e-9
@@ -66,7 +78,7 @@ CONSTRAINT_STEP_S = 10e-12
 STEPS_PER_TRANSITION = 10
 # largest time step of each kind of run, as a multiple of its print step; doc/characterisation.rst gives the
 # reason for each, and a reference job takes every run at its print step
-LARGEST_STEP = {"pulse": 7, "setup": 2, "hold": 1, "delay": 1.5, "toggle": 2, "settle": 5}
+LARGEST_STEP = {"pulse": 2, "setup": 2, "hold": 1, "delay": 1.5, "toggle": 2, "settle": 5}
 
 
 def pushed_out(delay):
@@ -246,6 +258,32 @@ def pulse_pair(least_low, least_high, writes, start=START_PULSE_S, longest=LONGE
     if factor * max(low, high) > longest:
         raise NoPulse(f"the pair writes only when stretched by {factor:.3g}, past {longest / NS:g} ns")
     return factor * low, factor * high
+
+
+def least_stretch(writes, low, high, longest=LONGEST_PULSE_S):
+    """The least common factor, within CONFIRM_RESOLUTION, by which the pair LOW and HIGH writes as judged by
+    WRITES(factor): 1 where the pair writes as it is, else CONFIRM_STRETCH past 1, doubled until it writes,
+    then halved. A factor that would take either pulse past LONGEST is not tried, and the cell then has no
+    pulse."""
+    if writes(1.0):
+        return 1.0
+    below, extra = 1.0, CONFIRM_STRETCH
+    while True:
+        factor = 1 + extra
+        if factor * max(low, high) > longest:
+            raise NoPulse(f"the pair of {low / NS:.4g} ns low and {high / NS:.4g} ns high does not write at "
+                          f"{CONFIRM_STEP_S / 1e-12:g} ps steps unless stretched past {longest / NS:g} ns")
+        if writes(factor):
+            break
+        below, extra = factor, 2 * extra
+    above = factor
+    while above - below > CONFIRM_RESOLUTION:
+        middle = (above + below) / 2
+        if writes(middle):
+            above = middle
+        else:
+            below = middle
+    return above
 
 
 def flop_deck(title, kit, corner, netlist, cell, held=None):
@@ -722,7 +760,7 @@ class PairBench:
         thresholds = self.grid.thresholds
         return 1 - thresholds["input_threshold_pct_fall"] / 100, thresholds["input_threshold_pct_rise"] / 100
 
-    def wrong(self, low, high, clock_ramp, nominal=None):
+    def wrong(self, low, high, clock_ramp, nominal=None, confirm=False):
         """Cases that one cycle of LOW and HIGH leaves with Q not at D; a case that lost its start fails.
 
         With NOMINAL, {case: CLK to Q} of a cycle of long pulses, a case whose Q moves is also wrong where it
@@ -731,35 +769,45 @@ class PairBench:
         whether it settles within the judged time then turns on the time step (a slow_1p08V_125C pair that
         wrote at 20 ps steps left Q at 1.07 V of 1.08 V at 2 ps and 1 ps).
         """
-        return [case for case, delay in self.judged(low, high, clock_ramp, nominal).items() if delay is None]
+        return [case for case, delay in self.judged(low, high, clock_ramp, nominal, CYCLE_SETTLED_S,
+                                                    confirm).items() if delay is None]
 
-    def delays(self, low, high, clock_ramp):
+    def delays(self, low, high, clock_ramp, confirm=False):
         """{case: CLK to Q} of the cases whose Q moves in one cycle; a case that is wrong fails."""
-        found = self.judged(low, high, clock_ramp, None)
+        found = self.judged(low, high, clock_ramp, None, CYCLE_SETTLE_S, confirm)
         wrong = [case for case, delay in found.items() if delay is None]
         if wrong:
             raise NoPulse(f"a cycle of {low / NS:g} ns low and {high / NS:g} ns high leaves case "
                           f"{''.join(map(str, wrong[0]))} with Q not at D")
         return found
 
-    def judged(self, low, high, clock_ramp, nominal):
-        """{case: CLK to Q, 0 for a case whose Q stays, None for a wrong case} of one cycle."""
+    def judged(self, low, high, clock_ramp, nominal, settle, confirm=False):
+        """{case: CLK to Q, 0 for a case whose Q stays, None for a wrong case} of one cycle judged SETTLE after
+        its last edge; with CONFIRM at CONFIRM_STEP_S, or the step under it that clear_step gives, as its print and
+        largest step."""
         fall_share, rise_share = self.shares()
         fall_cross = runner.EDGE_START_S + CYCLE_DATA_LEAD_S + fall_share * clock_ramp
         clock = cycle_wave(fall_cross, low, high, clock_ramp, fall_share, rise_share)
         alters = [f"@{source(self.cell.clock, 'p')}[pwl] = {clock.pwl(self.vdd)}"]
+        data_waves = []
         for previous, data in CYCLE_CASES:
             wave = Wave(previous)
             if data != previous:
                 wave.edge(fall_cross - CYCLE_DATA_LEAD_S, self.fast, rise_share if data else fall_share)
+            data_waves.append(wave)
             alters.append(f"@{source(self.cell.next_state, cycle_tag(previous, data))}[pwl] = {wave.pwl(self.vdd)}")
-        stop = clock.end + CYCLE_SETTLE_S
+        stop = clock.end + settle
         step = min(CONSTRAINT_STEP_S, max(LEAST_STEP_S, min(low, high) / STEPS_PER_TRANSITION))
+        if confirm:
+            corners = [t for t, _ in clock.points] + [t for data in data_waves for t, _ in data.points] + [stop]
+            step = clear_step(corners, CONFIRM_STEP_S)
         rise_cross = fall_cross + low
         # a moving case whose Q has not passed its threshold by its pushed-out limit is wrong, so the cycle
         # has failed and ends there
-        largest = step if self.reference else LARGEST_STEP["pulse"] * step
+        largest = step if self.reference or confirm else LARGEST_STEP["pulse"] * step
         limits, stops = {}, []
+        if nominal is None and not self.reference:
+            stops += settled_conditions(self.vectors, CYCLE_CASES, self.vdd, rise_cross, stop, largest)
         if nominal is not None:
             for (previous, data), vector in zip(CYCLE_CASES, self.vectors):
                 if data != previous:
@@ -817,6 +865,13 @@ class PairBench:
             raise
         return width if width <= LONGEST_PULSE_S else None
 
+    def confirmed(self, low, high, clock_ramp):
+        """The least common stretch of the pair LOW and HIGH that writes at CONFIRM_STEP_S, judged against a
+        nominal cycle taken at that step."""
+        nominal = self.delays(LONGEST_PULSE_S, LONGEST_PULSE_S, clock_ramp, confirm=True)
+        return least_stretch(lambda factor: not self.wrong(factor * low, factor * high, clock_ramp, nominal,
+                                                           confirm=True), low, high)
+
     def widths(self):
         """The pulse pair at each CLK transition of the constraint grid, by (level, index), in ns."""
         slews = self.grid.constraint_slews
@@ -835,10 +890,11 @@ class PairBench:
                                        lambda low: self.least("high", low, ramp, *searched["high"], nominal),
                                        lambda low, high: not self.wrong(low, high, ramp, nominal),
                                        start=START_PULSE_S + ramp)
+                latest, ramp_before = {"low": low, "high": high}, ramp
+                factor = self.confirmed(low, high, ramp)
             except FlopError as error:
                 raise type(error)(f"CLK pulse pair at {slew} ns: {error}") from None
-            found[("low", j)], found[("high", j)] = low / NS, high / NS
-            latest, ramp_before = {"low": low, "high": high}, ramp
+            found[("low", j)], found[("high", j)] = factor * low / NS, factor * high / NS
         return rising_tables(found, len(slews))
 
 
@@ -897,6 +953,20 @@ def pulse_job(job, title):
         result = FlopResult(pulse=pair.widths())
         result.simulations = count + pair.count
     return result
+
+
+def settled_conditions(vectors, cases, vdd, at, stop, largest):
+    """The `stop when` condition met at the first time point after AT at which every Q of VECTORS lies within
+    HELD_SHARE of VDD of the rail of its case's D, for the nominal cycle of a pulse pair to STOP at largest step
+    LARGEST. Every CLK to Q of the cycle is then known, and the cycle is judged at that point instead of after
+    its last edge. As with late_conditions, no point within the last largest step can meet it."""
+    until = stop - largest
+    if at >= until:
+        return ()
+    clauses = [f"time > {at:.9g}", f"time < {until:.9g}"]
+    for vector, (_, data) in zip(vectors, cases):
+        clauses.append(f"{vector} > {(1 - HELD_SHARE) * vdd:.6g}" if data else f"{vector} < {HELD_SHARE * vdd:.6g}")
+    return (" when ".join(clauses),)
 
 
 def own_nets(vectors, instance, below=()):

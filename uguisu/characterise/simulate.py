@@ -57,6 +57,36 @@ def reap(process, folder, wait_s=None):
     return process.returncode
 
 
+# a fixed largest step is shortened by this share at a time, at most CLEAR_TRIES times, until no stretch
+# between breakpoints lies within CLEAR_SHARE of a step of a whole or half number of steps; the sliver that
+# ngspice refuses is about 1e-22 s, some 1e-10 of a 2 ps step, and times are written with nine digits
+CLEAR_SHRINK = 0.05
+CLEAR_TRIES = 8
+CLEAR_SHARE = 1e-3
+
+
+def clear_step(breakpoints, largest):
+    """The largest step, from LARGEST down, at which no stretch between successive BREAKPOINTS (the times of
+    every source's corners and the run's end) lies within CLEAR_SHARE of a step of a whole or half number of
+    steps.
+
+    Where nothing moves, ngspice takes steps of exactly the largest one on a grid from the last breakpoint, and a
+    breakpoint on that grid is reached about 1e-22 s short; the step left is then "too small" (the end of a
+    2.105 ns CLK ramp 1052.5 steps of 2 ps from its start, in a pulse-pair cycle at 2 ps steps).
+    """
+    times = sorted(set(float(t) for t in breakpoints))
+    stretches = [b - a for a, b in zip(times, times[1:]) if b - a > 0]
+    if not stretches:
+        raise SimulationError("a run with no stretch between breakpoints has no step to choose")
+    step = largest
+    for _ in range(CLEAR_TRIES):
+        if all(abs(2 * s / step - round(2 * s / step)) >= 2 * CLEAR_SHARE for s in stretches):
+            return step
+        step *= 1 - CLEAR_SHRINK
+    raise SimulationError(f"no step from {largest:.4g} s down to {step / (1 - CLEAR_SHRINK):.4g} s keeps every "
+                          f"stretch between breakpoints off the steps' grid")
+
+
 def node(port, tag):
     return f"{port.lower()}_{tag}"
 

@@ -9,21 +9,30 @@ from pathlib import Path
 
 import numpy as np
 
+from uguisu.characterise import simulate
 from uguisu.studies import bench
 
 NS = 1e-9
 PS = 1e-12
 CASES = ((0, 0), (0, 1), (1, 0), (1, 1))
 
-# the stored state is set by .ic, D moves 1 ns before CLK falls, and Q is judged this long after the cycle
+# the stored state is set by .ic, D moves 1 ns before CLK falls, and Q is judged twice after the cycle: it
+# must be at the captured value's rail this long after the last CLK fall, and still there at SETTLED_S, once
+# a latch left near its trip point has resolved (an ACFF at cold_1p08V_m40C read 1.05 V of 1.08 V at 3 ns and
+# 0.0 V at 15 ns)
 D_MOVES_S = 0.5 * NS
 FALL_S = 1.5 * NS
 SETTLE_S = 3 * NS
+SETTLED_S = 15 * NS
+# the clock reaches the CLK pins through this resistance, as from a driver; with four ACFF pins it adds about
+# 2 ps of RC to the edge, which decided whether a pair at the bare edge of writing captured
+CLOCK_SOURCE_OHM = 100
 # longest pulse tried by the least-pulse search, its grid, and the bisection inside a grid interval
 PULSE_GRID_S = (0.05, 0.1, 0.2, 0.5, 1, 2, 5, 10, 20)
 BISECTIONS = 7
-# ngspice's largest time step; edges are resolved by the breakpoints of the sources
-MOST_STEP_S = 50 * PS
+# ngspice's largest time step: a latch left near its trip point resolves one way or the other by the step
+# (the ACFF pair above kept its 1 at 70 ps steps and lost it at 2 ps)
+MOST_STEP_S = 2 * PS
 
 
 @dataclass(frozen=True)
@@ -38,15 +47,17 @@ def clock(cycle, vdd, ramp):
     again = rise + cycle.high
     half = ramp / 2
     return [(0, vdd), (fall - half, vdd), (fall + half, 0), (rise - half, 0), (rise + half, vdd),
-            (again - half, vdd), (again + half, 0)], again + half + SETTLE_S
+            (again - half, vdd), (again + half, 0)], again + half + SETTLED_S
 
 
 def cycle_deck(cell, condition, cycle, ramp):
     vdd = condition.vdd
     points, end = clock(cycle, vdd, ramp)
-    lines = [f"vdd vdd 0 {vdd:.6g}", f"vclk clk 0 {bench.pwl(points)}"]
+    lines = [f"vdd vdd 0 {vdd:.6g}", f"vclk clk_source 0 {bench.pwl(points)}",
+             f"rclk clk_source clk {CLOCK_SOURCE_OHM:g}"]
     ics = []
     outputs = bench.cell_facts(cell)["outputs"]
+    corners = [t for t, _ in points] + [D_MOVES_S, D_MOVES_S + ramp, end]
     for previous, data in CASES:
         tag = f"w{previous}{data}"
         d_points = [(0, previous * vdd), (D_MOVES_S, previous * vdd), (D_MOVES_S + ramp, data * vdd)]
@@ -55,7 +66,11 @@ def cycle_deck(cell, condition, cycle, ramp):
         lines += [f"c{bench.output_net(pin, tag)} {bench.output_net(pin, tag)} 0 1f" for pin in outputs]
         ics += [f"v(x{tag}.{node.lower()})={value * vdd:.6g}" for node, value in bench.states(cell, previous).items()]
     lines.append(".ic " + " ".join(ics))
-    step = min(MOST_STEP_S, min(cycle.low, cycle.high) / 10)
+    # kept off the grid on which ngspice would reach a breakpoint a sliver short (simulate.clear_step)
+    try:
+        step = simulate.clear_step(corners, min(MOST_STEP_S, min(cycle.low, cycle.high) / 10))
+    except simulate.SimulationError as error:
+        raise bench.BenchError(str(error)) from None
     vectors = " ".join(f"v({bench.output_net(pin, f'w{p}{d}')})" for p, d in CASES for pin in outputs)
     control = [f"tran {step:.4g} {end:.6g} 0 {step:.4g}", f"wrdata cycle.txt {vectors}"]
     return bench.deck(f"write cycle of {cell}, CLK low {cycle.low:.4g} s and high {cycle.high:.4g} s",
@@ -70,6 +85,8 @@ def failures(cell, condition, cycle, folder, ramp, kit_facts):
     if time[-1] < end * 0.999:
         raise bench.BenchError(f"the transient in {folder} stopped at {time[-1]:.4g} s, before {end:.4g} s")
     before = np.searchsorted(time, FALL_S - ramp)
+    # the first judged point, SETTLE_S after the last CLK fall, and the end, SETTLED_S after it
+    early = min(np.searchsorted(time, end - SETTLED_S + SETTLE_S), len(time) - 1)
     wrong = []
     for previous, data in CASES:
         ends = []
@@ -78,7 +95,8 @@ def failures(cell, condition, cycle, folder, ramp, kit_facts):
             held = bench.output_value(cell, pin, previous)
             if bench.level(wave[before], condition.vdd) != held:
                 raise bench.BenchError(f"{folder}: case {previous}{data} did not hold {pin} = {held} before the cycle")
-            ends.append(bench.level(wave[-1], condition.vdd) == bench.output_value(cell, pin, data))
+            wanted = bench.output_value(cell, pin, data)
+            ends.append(all(bench.level(wave[at], condition.vdd) == wanted for at in (early, -1)))
         if not all(ends):
             wrong.append((previous, data))
     return wrong

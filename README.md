@@ -47,10 +47,10 @@ On a fresh machine:
 | characterisation, both cells at three corners | 36.2 s wall, 103.5 CPU-s | the same run |
 | uguisu_acff_1 area | 128.822 um2 (34.08 x 3.78 um, 2.45 times sg13g2_dfrbp_1) | `make`, LEF of 2026-12-23, 12:48 UTC |
 | uguisu_acff_1, CLK to Q rising and falling | 0.447 ns and 0.732 ns at 0.0966 ns CLK transition and 23.4 fF | lib/uguisu_typ_1p20V_25C.lib, `python -m uguisu.characterise --out build/lib` of 2026-12-24, 01:31 to 01:35 UTC |
-| uguisu_acff_1, shortest CLK-high and CLK-low pulses in Liberty, safe as a pair with CLK to Q pushed out by at most 10 % | 0.279 ns and 1.177 ns (typ), 0.464 ns and 1.810 ns (slow), 1.572 ns and 4.017 ns (cold), 0.189 ns and 0.790 ns (fast) | the same run |
+| uguisu_acff_1, shortest CLK-high and CLK-low pulses in Liberty, safe as a pair with CLK to Q pushed out by at most 10 % at 2 ps steps and Q judged 15 ns after the cycle | 0.275 ns and 1.177 ns (typ), 0.465 ns and 1.812 ns (slow), 1.586 ns and 4.038 ns (cold), 0.191 ns and 0.792 ns (fast) | lib/, `python -m uguisu.characterise --out build/lib --workers 4` of 2026-12-24, 17:03 to 17:18 UTC |
 | uguisu_acff_1, write failures at those pulses | 0 of 4 cases at all four Liberty corners and at the eight points of signoff/uguisu_skew.toml | write bench in both `signoff run` steps of `.ci/run` on a clean clone of ba0f1e0, 2026-12-24, 01:21 to 01:24 UTC |
 | uguisu_acff_1, CLK max_transition | 0.5 ns; no CLK fall up to 5 ns races on the extracted netlist at any of the ten points, and on the schematic the least racing fall is 5.0 ns (ff, 1.32 V, 125 C) | reports/acff_sizing_extracted.md and reports/acff_sizing.md |
-| uguisu_acff_1, least CLK-low and CLK-high pulses that write every case | 0.43 ns and 0.13 ns (ff, -40 C) to 3.50 ns and 1.50 ns (ss, -40 C), on the extracted netlist, at the bare edge of writing | reports/acff_sizing_extracted.md, `python -m uguisu.studies.acff_sizing` of 2026-12-23, 12:55 UTC |
+| uguisu_acff_1, least CLK-low and CLK-high pulses that write every case | 0.43 ns and 0.13 ns (ff, -40 C) to 3.50 ns and 1.50 ns (ss, -40 C), on the extracted netlist, at the bare edge of writing, with the write bench of that date (steps of up to 50 ps, Q judged 3 ns after the cycle) | reports/acff_sizing_extracted.md, `python -m uguisu.studies.acff_sizing` of 2026-12-23, 12:55 UTC |
 | uguisu_acff_1, least hold margin | 274 mV (fs, 1.08 V, 125 C) | hold_margin bench in `signoff run signoff/uguisu_skew.toml` of 2026-12-23, 13:18 UTC |
 | uguisu_acff_1, CLK pin capacitance, the charge over the input ramp | 5.63 fF (sg13g2_dfrbp_1: 2.80 fF in the kit's Liberty, 2.75 fF as the project measures it) | lib/uguisu_typ_1p20V_25C.lib, `python -m uguisu.characterise --out build/lib` of 2026-12-24, 01:31 to 01:35 UTC; reports/kit_reference.md |
 | characterisation, three cells at four corners | 184.4 s wall, 1079.0 CPU-s, 8 workers (uguisu_acff_1 957.7 CPU-s); 750.2 s wall and 2558.8 CPU-s before each run took its own time step | the build step of `.ci/run` on a clean clone of ba0f1e0, 2026-12-24, 01:15 to 01:24 UTC; `python -m uguisu.characterise --reference` of 00:19 to 00:32 UTC; reports/ci_budget.md |

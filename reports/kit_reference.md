@@ -2,9 +2,9 @@
 
 The kit's sg13g2_dfrbp_1 was characterised at typ_1p20V_25C by the project's characteriser on the kit's own schematic netlist (libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice, 34 transistors and no wiring capacitance). The cell is instantiated, with RESET_B tied to VDD, inside the wrapper kit_dfrbp_1_wrapper of build/kit_reference/kit_dfrbp_1_wrapper.spice, which includes the kit's file, so no kit cell is copied. The run wrote build/kit_reference/kit_reference_typ_1p20V_25C.lib, and the kit's figures are read from sg13g2_stdcell_typ_1p20V_25C.lib. Its command was
 
-    python -m uguisu.studies.kit_reference --workers 2
+    python -m uguisu.studies.kit_reference --workers 2 --report reports/kit_reference.md
 
-It started at 2026-12-24 01:08:48 UTC and ended at 01:10:13 UTC, and took 85.0 s of wall time and 129.9 CPU-seconds (126.9 s of them in ngspice) with 2 workers on 2 CPUs. Every point of every table was characterised, because a point that fails stops the run.
+It started at 2026-12-24 17:20:14 UTC and ended at 17:26:03 UTC, and took 348.6 s of wall time and 420.8 CPU-seconds (415.9 s of them in ngspice) with 2 workers on 8 CPUs. Every point of every table was characterised, because a point that fails stops the run.
 
 ## Figures
 
@@ -28,8 +28,8 @@ Delays, transitions and energies are the table entries at 0.0966 ns CLK transiti
 | setup, D falling (ns) | 0.1149 | 0.1172 | 1.02 |
 | hold, D rising (ns) | -0.05624 | -0.04531 | 0.81 |
 | hold, D falling (ns) | -0.03179 | -0.02187 | 0.69 |
-| least CLK-high pulse (ns) | 0.1118 | 0.1198 | 1.07 |
-| least CLK-low pulse (ns) | 0.1311 | 0.1536 | 1.17 |
+| least CLK-high pulse (ns) | 0.1118 | 0.1167 | 1.04 |
+| least CLK-low pulse (ns) | 0.1311 | 0.1579 | 1.20 |
 | leakage, mean of the states (pW) | 567 | 564.8 | 1.00 |
 | leakage, mean of the states with RESET_B high (pW) | 606.3 | 564.8 | 0.93 |
 | internal energy of the CLK edge that makes Q rise (fJ) | 93.05 | 25.81 | 0.28 |
