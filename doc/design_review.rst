@@ -165,7 +165,7 @@ Cases of the fourth review
      - state
    * - W1
      - Characterisation took 2931 CPU-s for three cells, with the print step as ngspice's largest step in every run and three workers on eight cores.
-     - each kind of run takes its own largest step, a failed run ends at its pushed-out limit, and the characteriser takes a worker on each usable CPU (Characterisation, Method). uguisu_acff_1 took 957.7 CPU-s over the four corners in the clean-clone run recorded in reports/ci_budget.md, and every figure stays within the reference set's tolerances (tests/test_numerics.py)
+     - each kind of run takes its own largest step, a failed run ends at its pushed-out limit, and the characteriser takes a worker on each usable CPU (Characterisation, Method). uguisu_acff_1 took 957.7 CPU-s over the four corners in the clean-clone run of ba0f1e0 recorded in reports/ci_budget.md, and 3028.2 CPU-s in that of d60dd75 once its pulse pair was confirmed at 2 ps (Y1), and every figure stays within the reference set's tolerances (tests/test_numerics.py)
    * - W2
      - Pin capacitance took the charge of the whole window after the edge, 3.75 fF on sg13g2_dfrbp_1's CLK against the kit's 2.80 fF.
      - pin capacitance is the charge over the input ramp alone. The project reads sg13g2_dfrbp_1's CLK at 2.752 fF (reports/kit_reference.md), and the ACFF's at 5.63 fF. tests/test_sequential.py and tests/test_characterise.py hold cases in which most charge comes after the ramp
@@ -186,7 +186,7 @@ Cases of the fourth review
      - the reference set under tests/cases/reference_lib was made before the change of numerics, and rebuilt in a change of its own when pin capacitance was redefined. ``make reference-lib CELL=NAME`` makes a set for a cell that lands later. On the DICE ACFF's schematic at typ_1p20V_25C one hold entry differs from a reference run by 1.5 times its tolerance (reports/ci_budget.md), for its own set to settle
    * - Y1
      - The cold CLK pulse pair sat at the bare edge of writing; a shift chain failed at a clock STA accepted.
-     - the pair is confirmed at 2 ps and judged 15 ns after its cycle (Characterisation); the write bench keeps the old pair failing
+     - confirmed at 2 ps and judged 15 ns after its cycle (Characterisation); judged at 1 fF only, so open at real loads
 
 ACFF sizing
 -----------

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from uguisu.characterise import config, kit, runner, sequential
+from uguisu.studies import bench
 from uguisu.characterise.session import Session
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -163,3 +164,38 @@ meas tran qn_rise when v(qn_down)=0.6 rise=1 td=13n
     assert up.complement_delay == pytest.approx(plain["qn_fall"], rel=0.02, abs=2e-12)
     assert down.delay == pytest.approx(plain["q_fall"], rel=0.02, abs=2e-12)
     assert down.complement_delay == pytest.approx(plain["qn_rise"], rel=0.02, abs=2e-12)
+
+
+EXTRACTED = ROOT / "build/extracted/uguisu_acff_1.spice"
+
+
+# Listed miss, kept failing on purpose: the pulse pair is judged with the kit grid's least load (1 fF) on Q, and
+# at cold_1p08V_m40C the Liberty's pair at 18.6 ps pushes CLK to Q rising out far more at a real load: 58 % at
+# 8.9 fF, 97 % at 23.4 fF and 115 % at 64.8 fF against 7.8 % at 1 fF (scratch runs of 2026-12-24, 18:25 UTC).
+# A shift chain timed at cold with this Liberty still fails (issue 31, case 2). strict, so that the day the pair
+# is judged at its loads this case passes and the mark must go.
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the pulse pair is judged at 1 fF only, and at cold the "
+                                        "Liberty's pair pushes CLK to Q out past 10 % at 64.8 fF")
+def test_cold_pulse_pair_keeps_its_push_out_at_a_grid_load(work):
+    # a case that cannot run fails outright: only the push-out assertion at the end is the listed miss
+    if not EXTRACTED.is_file():
+        pytest.fail("run make first: the case needs the extracted netlist")
+    lib = config.read("signoff/uguisu.toml", ROOT)
+    cell = next(c for c in lib.cells if c.name == "uguisu_acff_1")
+    corner = next(c for c in lib.corners if c.name == "cold_1p08V_m40C")
+    the_kit = kit.load(lib.kit)
+    pulses = bench.shortest_pulses(ROOT / "lib/uguisu_cold_1p08V_m40C.lib", cell.name)
+    job = runner.Job(the_kit, corner, cell, EXTRACTED, work / "pair")
+    with Session(work / "held", sequential.flop_deck("held states", the_kit, corner, EXTRACTED, cell),
+                 the_kit) as session:
+        held = {q: sequential.Bench(job, session).held_nodes(1, q, q) for q in (0, 1)}
+    load_pf = 0.0648
+    if load_pf not in the_kit.grid.loads:
+        pytest.fail(f"{load_pf} pF is not a load of the kit's grid {the_kit.grid.loads}")
+    deck = sequential.pair_deck("pulse pair at a grid load", the_kit, corner, EXTRACTED, cell, held, load_pf)
+    ramp = runner.ramp_time(the_kit.grid, the_kit.grid.constraint_slews[0] * sequential.NS, "rise")
+    with Session(work / "pair", deck, the_kit) as session:
+        pair = sequential.PairBench(job, session)
+        nominal = pair.delays(sequential.LONGEST_PULSE_S, sequential.LONGEST_PULSE_S, ramp, confirm=True)
+        wrong = pair.wrong(pulses["low"], pulses["high"], ramp, nominal, confirm=True)
+    assert wrong == []

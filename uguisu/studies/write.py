@@ -30,8 +30,8 @@ CLOCK_SOURCE_OHM = 100
 # longest pulse tried by the least-pulse search, its grid, and the bisection inside a grid interval
 PULSE_GRID_S = (0.05, 0.1, 0.2, 0.5, 1, 2, 5, 10, 20)
 BISECTIONS = 7
-# ngspice's largest time step: a latch left near its trip point resolves one way or the other by the step
-# (the ACFF pair above kept its 1 at 70 ps steps and lost it at 2 ps)
+# ngspice's largest time step: near the edge of writing the verdict turns on the step (the characteriser's
+# deck pushed the ACFF's Q out by 9.0 % at 70 ps steps and 12.0 % at 2 ps in one cold cycle)
 MOST_STEP_S = 2 * PS
 
 

@@ -4,7 +4,7 @@ uguisu is a radiation-hardened flip-flop library and shuttle test-structure set 
 
 ## State
 
-Three cells are built: uguisu_half_c_1, uguisu_clocked_half_c_1 and the unhardened flip-flop uguisu_acff_1. Each has a hand-written schematic, a layout generated from the kit's SG13_dev PCells on CoreSite, LEF written from the GDS, Liberty characterised on the netlists of `signoff extract` (CLK to Q, setup, hold and pulse widths for the flip-flop), and Verilog written from the Liberty. Liberty is written at the kit's three corners and at the cold slow corner cold_1p08V_m40C (ss, 1.08 V, -40 C), which the kit lacks and the ACFF family needs. The ACFF is sized on the front that writes at that corner, with a CLK-low pulse of about 4 ns there. A flip-flop's two min_pulse_width tables are a pair: one CLK cycle made of both writes every case of the write bench. Each kind of characterisation run takes its own largest time step and a failed run ends at its limit, and tests/cases/reference_lib, made with every run at its print step, guards those numerics (`make reference-lib`). The kit's sg13g2_dfrbp_1 is characterised by the same code (`make kit-reference`), so that the ACFF is compared with it like for like. The ACFF is judged by the write, hold-margin and falling-edge benches in signoff/uguisu.toml and signoff/uguisu_skew.toml. shuttle_core holds both ring oscillators, ACFF and sg13g2_dfrbp_1 shift chains and a synchronous ACFF divider, placed and routed by OpenROAD-flow-scripts. The DICE ACFF (uguisu_dice_acff_1, Q and Q_N) has its schematic, a sizing chosen by schematic-level strikes and writes, its write envelope and its single-node strike bench seu_dice, and the characteriser writes Liberty with Q_N for it. Its double-height generator places every device on uguisu_DoubleSite with split NWells, but neither row routes yet, so it is not in the signoff configurations, lib/ or verilog/. The DICE FF, synchronisers, reset cells, the pair and ACFF strike studies and the die are not built yet. signoff/pending lists every unmet item with its reason, among them the ACFF's area.
+Three cells are built: uguisu_half_c_1, uguisu_clocked_half_c_1 and the unhardened flip-flop uguisu_acff_1. Each has a hand-written schematic, a layout generated from the kit's SG13_dev PCells on CoreSite, LEF written from the GDS, Liberty characterised on the netlists of `signoff extract` (CLK to Q, setup, hold and pulse widths for the flip-flop), and Verilog written from the Liberty. Liberty is written at the kit's three corners and at the cold slow corner cold_1p08V_m40C (ss, 1.08 V, -40 C), which the kit lacks and the ACFF family needs. The ACFF is sized on the front that writes at that corner, with a CLK-low pulse of about 4 ns there. A flip-flop's two min_pulse_width tables are a pair: one CLK cycle made of both writes every case of the write bench, confirmed at steps of at most 2 ps with 1 fF on Q. At cold_1p08V_m40C a larger load on Q pushes the ACFF's CLK to Q out far past 10 % in that cycle (58 % at 8.9 fF), so a block timed at the cold corner's least pulses is not safe yet (doc/characterisation.rst). Each kind of characterisation run takes its own largest time step and a failed run ends at its limit, and tests/cases/reference_lib, made with every run at its print step, guards those numerics (`make reference-lib`). The kit's sg13g2_dfrbp_1 is characterised by the same code (`make kit-reference`), so that the ACFF is compared with it like for like. The ACFF is judged by the write, hold-margin and falling-edge benches in signoff/uguisu.toml and signoff/uguisu_skew.toml. shuttle_core holds both ring oscillators, ACFF and sg13g2_dfrbp_1 shift chains and a synchronous ACFF divider, placed and routed by OpenROAD-flow-scripts. The DICE ACFF (uguisu_dice_acff_1, Q and Q_N) has its schematic, a sizing chosen by schematic-level strikes and writes, its write envelope and its single-node strike bench seu_dice, and the characteriser writes Liberty with Q_N for it. Its double-height generator places every device on uguisu_DoubleSite with split NWells, but neither row routes yet, so it is not in the signoff configurations, lib/ or verilog/. The DICE FF, synchronisers, reset cells, the pair and ACFF strike studies and the die are not built yet. signoff/pending lists every unmet item with its reason, among them the ACFF's area.
 
 ## Commands
 
@@ -48,15 +48,15 @@ On a fresh machine:
 | uguisu_acff_1 area | 128.822 um2 (34.08 x 3.78 um, 2.45 times sg13g2_dfrbp_1) | `make`, LEF of 2026-12-23, 12:48 UTC |
 | uguisu_acff_1, CLK to Q rising and falling | 0.447 ns and 0.732 ns at 0.0966 ns CLK transition and 23.4 fF | lib/uguisu_typ_1p20V_25C.lib, `python -m uguisu.characterise --out build/lib` of 2026-12-24, 01:31 to 01:35 UTC |
 | uguisu_acff_1, shortest CLK-high and CLK-low pulses in Liberty, safe as a pair with CLK to Q pushed out by at most 10 % at 2 ps steps and Q judged 15 ns after the cycle | 0.275 ns and 1.177 ns (typ), 0.465 ns and 1.812 ns (slow), 1.586 ns and 4.038 ns (cold), 0.191 ns and 0.792 ns (fast) | lib/, `python -m uguisu.characterise --out build/lib --workers 4` of 2026-12-24, 17:03 to 17:18 UTC |
-| uguisu_acff_1, write failures at those pulses | 0 of 4 cases at all four Liberty corners and at the eight points of signoff/uguisu_skew.toml | write bench in both `signoff run` steps of `.ci/run` on a clean clone of ba0f1e0, 2026-12-24, 01:21 to 01:24 UTC |
+| uguisu_acff_1, write failures at those pulses | 0 of 4 cases at all four Liberty corners and at the eight points of signoff/uguisu_skew.toml, with CLK through 100 ohm, steps of at most 2 ps and Q judged 3 ns and 15 ns after the cycle | write bench in both `signoff run` steps of `.ci/run` on a clean clone of d60dd75, 2026-12-24, 18:12 to 18:32 UTC |
 | uguisu_acff_1, CLK max_transition | 0.5 ns; no CLK fall up to 5 ns races on the extracted netlist at any of the ten points, and on the schematic the least racing fall is 5.0 ns (ff, 1.32 V, 125 C) | reports/acff_sizing_extracted.md and reports/acff_sizing.md |
 | uguisu_acff_1, least CLK-low and CLK-high pulses that write every case | 0.43 ns and 0.13 ns (ff, -40 C) to 3.50 ns and 1.50 ns (ss, -40 C), on the extracted netlist, at the bare edge of writing, with the write bench of that date (steps of up to 50 ps, Q judged 3 ns after the cycle) | reports/acff_sizing_extracted.md, `python -m uguisu.studies.acff_sizing` of 2026-12-23, 12:55 UTC |
 | uguisu_acff_1, least hold margin | 274 mV (fs, 1.08 V, 125 C) | hold_margin bench in `signoff run signoff/uguisu_skew.toml` of 2026-12-23, 13:18 UTC |
 | uguisu_acff_1, CLK pin capacitance, the charge over the input ramp | 5.63 fF (sg13g2_dfrbp_1: 2.80 fF in the kit's Liberty, 2.75 fF as the project measures it) | lib/uguisu_typ_1p20V_25C.lib, `python -m uguisu.characterise --out build/lib` of 2026-12-24, 01:31 to 01:35 UTC; reports/kit_reference.md |
-| characterisation, three cells at four corners | 184.4 s wall, 1079.0 CPU-s, 8 workers (uguisu_acff_1 957.7 CPU-s); 750.2 s wall and 2558.8 CPU-s before each run took its own time step | the build step of `.ci/run` on a clean clone of ba0f1e0, 2026-12-24, 01:15 to 01:24 UTC; `python -m uguisu.characterise --reference` of 00:19 to 00:32 UTC; reports/ci_budget.md |
+| characterisation, three cells at four corners | 754.1 s wall, 3213.1 CPU-s, 8 workers (uguisu_acff_1 3028.2 CPU-s, most of it the pulse pair's confirmation at 2 ps) | the build step of `.ci/run` on a clean clone of d60dd75, 2026-12-24, 18:12 to 18:32 UTC, with scratch runs beside it; reports/ci_budget.md |
 | uguisu_dice_acff_1, single-node strikes on the schematic | no upset in 2,816 strikes (8 nodes, both states, D either way, 1 to 200 fC, 11 conditions); longest recovery 17.0 ns | reports/seu_dice_schematic.md, `python -m uguisu.studies.seu_dice --schematic --workers 2`, finished 2026-12-23, 19:21 UTC |
 | uguisu_dice_acff_1, write envelope on the schematic | writes at 8 of the 10 points; ss and fs at 1.08 V, -40 C need 1.16 V | reports/dice_envelope_schematic.md, `python -m uguisu.studies.dice_envelope`, finished 2026-12-23, 19:25 UTC |
 | uguisu_dice_acff_1, CLK to Q rising and falling on the schematic | 0.306 ns and 0.527 ns at tt, 1.2 V, 25 C, fastest input ramp, 5 fF | the same run |
-| `.ci/run` on a clean clone | 8 min 26 s wall and 30.8 CPU-minutes on eight cores, 15 min 40 s and 27.7 CPU-minutes on two (`taskset -c 0,1`), both configurations SIGNOFF OPEN | runs of ba0f1e0 of 2026-12-24, 01:15 to 01:24 and 01:53 to 02:09 UTC, reports/ci_budget.md |
+| `.ci/run` on a clean clone | 19 min 55 s wall and 71.8 CPU-minutes on eight cores, 40 min 39 s and 74.9 CPU-minutes on two (`taskset -c 0,1`), both configurations SIGNOFF OPEN | runs of d60dd75 of 2026-12-24, 18:12 to 18:32 and 18:43 to 19:24 UTC, reports/ci_budget.md |
 
 Every drawn check (drc, abutment, lvs, pex, lef, original) and rebuilt pass for all three cells in `signoff run signoff/uguisu.toml`, and so do the model checks (logic, liberty, arcs) at all four corners. The routed check passes: shuttle_core with both ACFF chains and the divider is clean in the kit's DRC and matches in LVS (`signoff run signoff/uguisu.toml` of 2026-12-23, 13:16 UTC, on the block routed by `make block` at 12:52 UTC).

@@ -293,3 +293,22 @@ Whole CI runs after the change (commit ba0f1e0, "Characterisation at its own tim
 | total | 8 min 26 s wall, 1849.6 CPU-s (30.8 CPU-minutes) | 15 min 40 s wall, 1661.3 CPU-s (27.7 CPU-minutes) |
 
 Both runs exited 0, and both configurations ended in SIGNOFF OPEN with liberty (79 items) and arcs (271 items) passing at all four corners. uguisu_acff_1 took 957.7 CPU-s over the four corners on eight cores (212.7, 229.2, 315.9 and 199.9 s) and 888.9 CPU-s on two (191.8, 217.9, 284.3 and 194.9 s). In the eight-core run a study of the kit's sg13g2_dfrbp_1 (2 workers, 85 s) ran beside the build for part of its time. The two-core run was pinned to cores 0 and 1 while other work of the session ran on the other six cores. An earlier two-core run of the same commit (01:25 UTC) was stopped during its characterisation by a command of the session that ended every process whose command line matched the characteriser's, and it is not counted.
+
+## Pulse pair confirmed at 2 ps and judged 15 ns after its cycle
+
+The pulse pair's search now takes steps of up to 2 x its print step instead of 7 x, judges each cycle 15 ns after its last edge instead of 3 ns, and confirms the pair it finds at steps of at most 2 ps against a cycle of 20 ns pulses run again at that step (doc/characterisation.rst, Method). The write bench takes steps of at most 2 ps and a transient to 15 ns after the last CLK fall instead of 50 ps and 3 ns. Whole CI runs of commit d60dd75, each `bash .ci/run` on a fresh clone with CI=true and an empty HOME, under `/usr/bin/time -v`, on 2026-12-24:
+
+| step | eight cores, 18:12 to 18:32 UTC | two cores (`taskset -c 0,1`), 18:43 to 19:24 UTC |
+|---|---|---|
+| apt packages | 0 s | 0 s |
+| python environment | 35 s | 42 s |
+| build (`make`) | 862 s | 1758 s |
+| of which characterisation | 754.1 s wall, 3213.1 CPU-s, 8 workers | 1634.1 s wall, 3241.6 CPU-s, 2 workers |
+| tests and signoff (`make check`) | 297 s (836 pytest cases in 195.9 s) | 639 s (836 pytest cases in 212.7 s) |
+| total | 19 min 55 s wall, 4308.7 CPU-s (71.8 CPU-minutes) | 40 min 39 s wall, 4495.8 CPU-s (74.9 CPU-minutes) |
+
+Both runs exited 0, and both configurations ended in SIGNOFF OPEN. In the eight-core run scratch ngspice runs of the load study below (up to six at a time, 18:20 to 18:36 UTC) ran beside the build for most of its characterisation, so its wall time is longer than the run alone would be. uguisu_acff_1 took 3028.2 CPU-s over the four corners on eight cores (676.8, 706.8, 970.9 and 673.7 s), 3.16 times the 957.7 s of ba0f1e0, and all of the rise is in its pulse pair. In runs of the pulse-pair job alone at typ_1p20V_25C (2026-12-24, 16:35 to 16:45 UTC, search at 7 x, scratch scripts that are not in the repository), the search took 69 s with cycles judged at 3 ns and 96 s at 15 ns, and the whole job 353 s with the confirmation: about 12 runs at 2 ps steps, four of them cycles of 20 ns pulses, cost 257 s.
+
+Accuracy: `python -m uguisu.views.libdiff tests/cases/reference_lib/FILE build/lib/FILE` of a characterisation with these numerics (17:03 to 17:18 UTC, whose files are the committed ones) found every figure of the four files within its tolerance. The largest differences, as a share of their allowance, were 0.392 at typ_1p20V_25C (D's rise energy with CLK high), 0.357 at slow_1p08V_125C (setup of D falling at 18.6 ps, 1.7375 ns built against 1.75 ns in the set), 0.331 at cold_1p08V_m40C (D's rise energy with CLK high) and 0.466 at fast_1p32V_m40C (setup of D rising, 0.4962 ns built against 0.5009 ns in the set). The reference set was made again for this change (17:10 to 17:40 UTC, 4 workers, 6140.7 CPU-s).
+
+Budget: both runs are within the 60 minutes of `.ci/run`, the two-core one with 19 minutes to spare, but characterisation alone is 53.6 CPU-minutes for three cells against the 30 that uguisu: architecture (section 5) allows the library of ten. The projection of the ten cells above scales each flip-flop row by the ACFF's own factor of 3.16, which holds only where a row's cost divides as the ACFF's does: about 31,100 CPU-s (518 CPU-minutes) against the 105 of section 11, which two cores could not run within 60 minutes. The finer steps are what press on the budget: each corner's confirmation alone is about 250 ngspice CPU-s for the ACFF.
