@@ -1283,3 +1283,19 @@ def test_reference_pair_runs_take_no_stop_conditions():
     b.delays(20e-9, 20e-9, 0.05e-9)
     b.wrong(0.4e-9, 0.2e-9, 0.05e-9, NOMINAL)
     assert [list(stops) for stops in recorded[-2:]] == [[], []]
+
+
+def test_a_cycle_judged_without_a_nominal_is_not_ended_once_its_q_is_at_its_rail():
+    # only the nominal cycle ends once every Q is at its rail; a judged cycle runs to its settled end
+    session = FallingBackSession(NOMINAL, 20e-9)
+    recorded = []
+    original = session.transient
+
+    def transient(alters, step, stop, vectors, largest=None, stops=()):
+        recorded.append(list(stops))
+        return original(alters, step, stop, vectors, largest, stops)
+    session.transient = transient
+    b = pair_bench(session)
+    b.wrong(0.4e-9, 0.2e-9, 0.05e-9)
+    b.delays(0.4e-9, 0.2e-9, 0.05e-9)
+    assert recorded[0] == [] and len(recorded[1]) == 1

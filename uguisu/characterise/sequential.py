@@ -774,17 +774,18 @@ class PairBench:
 
     def delays(self, low, high, clock_ramp, confirm=False):
         """{case: CLK to Q} of the cases whose Q moves in one cycle; a case that is wrong fails."""
-        found = self.judged(low, high, clock_ramp, None, CYCLE_SETTLE_S, confirm)
+        found = self.judged(low, high, clock_ramp, None, CYCLE_SETTLE_S, confirm, ends_settled=True)
         wrong = [case for case, delay in found.items() if delay is None]
         if wrong:
             raise NoPulse(f"a cycle of {low / NS:g} ns low and {high / NS:g} ns high leaves case "
                           f"{''.join(map(str, wrong[0]))} with Q not at D")
         return found
 
-    def judged(self, low, high, clock_ramp, nominal, settle, confirm=False):
+    def judged(self, low, high, clock_ramp, nominal, settle, confirm=False, ends_settled=False):
         """{case: CLK to Q, 0 for a case whose Q stays, None for a wrong case} of one cycle judged SETTLE after
         its last edge; with CONFIRM at CONFIRM_STEP_S, or the step under it that clear_step gives, as its print and
-        largest step."""
+        largest step. With ENDS_SETTLED, which only the nominal cycle takes, the run ends once every Q is at its
+        rail (settled_conditions)."""
         fall_share, rise_share = self.shares()
         fall_cross = runner.EDGE_START_S + CYCLE_DATA_LEAD_S + fall_share * clock_ramp
         clock = cycle_wave(fall_cross, low, high, clock_ramp, fall_share, rise_share)
@@ -806,7 +807,7 @@ class PairBench:
         # has failed and ends there
         largest = step if self.reference or confirm else LARGEST_STEP["pulse"] * step
         limits, stops = {}, []
-        if nominal is None and not self.reference:
+        if ends_settled and not self.reference:
             stops += settled_conditions(self.vectors, CYCLE_CASES, self.vdd, rise_cross, stop, largest)
         if nominal is not None:
             for (previous, data), vector in zip(CYCLE_CASES, self.vectors):
