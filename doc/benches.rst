@@ -8,7 +8,7 @@ The benches take their CLK pulses and CLK transition from the library's Liberty 
 Write
 -----
 
-Four copies of the cell share one CLK, one for each previous state and D. CLK starts high, D moves to its new value 1 ns before CLK falls, and CLK then goes low for the CLK-low pulse and high for the CLK-high pulse that the library promises at the point (the least values of the ``min_pulse_width`` tables of pin CLK, chosen as above). CLK reaches the four CLK pins through 100 ohm, as from a driver, which adds about 2 ps of RC to each edge of uguisu_acff_1. Q must be within 10 % of VDD of its rail both 3 ns and 15 ns after the last falling edge, and the transient takes steps of at most 2 ps, kept off the grid on which ngspice reaches a breakpoint a sliver short (Characterisation, Method). A latch left near its trip point resolves only after nanoseconds and can resolve to the wrong rail, and at the bare edge of writing whether it does turns on the step and on the RC of the clock edge. The cold pair that the library held before its confirmation at 2 ps (4.017 ns low and 1.572 ns high, kept in tests/cases/benches/bare_edge_cold.lib) loses the capture of 1 over a stored 0 on the extracted netlist, whose Q still read 1.05 V of 1.08 V 3 ns after the cycle, and tests/test_benches_crosscheck.py keeps that case. The bench takes one or more cells (``python -m uguisu.studies.write CELL ...``), and every figure carries the cell's prefix (``acff_`` for uguisu_acff_1).
+Four copies of the cell share one CLK, one for each previous state and D. CLK starts high, D moves to its new value 1 ns before CLK falls, and CLK then goes low for the CLK-low pulse and high for the CLK-high pulse that the library promises at the point (the least values of the ``min_pulse_width`` tables of pin CLK, chosen as above). CLK reaches the four CLK pins through 100 ohm, as from a driver, which adds about 2 ps of RC to each edge of uguisu_acff_1 (100 ohm times the 22 fF of the four CLK pins in lib/uguisu_typ_1p20V_25C.lib). Q must be within 10 % of VDD of its rail both 3 ns and 15 ns after the last falling edge, and the transient takes steps of at most 2 ps, kept off the grid on which ngspice reaches a breakpoint a sliver short (Characterisation, Method). A latch left near its trip point resolves only after nanoseconds and can resolve to the wrong rail, and at the bare edge of writing whether it does turns on the step and on the RC of the clock edge. The cold pair that the library held before its confirmation at 2 ps (4.017 ns low and 1.572 ns high, kept in tests/cases/benches/bare_edge_cold.lib) loses the capture of 1 over a stored 0 on the extracted netlist, whose Q still read 1.05 V of 1.08 V 3 ns after the cycle, and tests/test_benches_crosscheck.py keeps that case. The bench takes one or more cells (``python -m uguisu.studies.write CELL ...``), and every figure carries the cell's prefix (``acff_`` for uguisu_acff_1).
 
 .. list-table::
    :header-rows: 1

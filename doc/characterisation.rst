@@ -88,7 +88,7 @@ Q_N is measured in the same transients as Q, and both outputs carry the table's 
 
 Every measured run starts from a known stored value. The delay, setup and hold runs of one table all start in one held state (CLK low, D and Q at their levels before the measured edge). That state is reached once by a transient, and its nets are given to the session's deck as ``.nodeset``, so that the operating point of every run starts there. The other runs reach their state by preparing edges: CLK captures the old value on a fast edge and falls again, and then D moves. Q is given 2 ns (plus the charging time of its load) after each preparing CLK edge, and D is given 8 ns before an edge that must capture it without delay, because the master's PMOS pass writes a 0 slowly. In a schematic-level run at slow_1p08V_125C with the first sizes, that write took 3 to 4 ns. Either way, Q must be within 10 % of VDD of its rail when the measured edge starts, or the run fails.
 
-A setup or hold point passes when Q reaches the captured value's 50 % threshold no more than 10 % later than with D settled long before (with a least push-out of 2 ps), stays past that threshold at every time point from that limit on, and ends within 10 % of VDD of its rail. The setup time is the least offset of the D edge before the CLK edge that passes, and the hold time is the least offset of D's return edge after it. Setup and hold are measured with the grid's least load. A setup or hold run ends after the CLK ramp by twice the sum of the nominal CLK to Q and Q's transition, plus 0.2 ns. A rise_constraint belongs to the D edge that rises, so setup captures a 1 and hold keeps a 0 in it. The two ``min_pulse_width`` tables are found together, so that one CLK cycle made of both pulses writes. The cycle is the write bench's (see Storage-cell benches): four copies of the cell on one CLK, one for each previous value and D, start in their held states with CLK high, D passes its threshold 1 ns before CLK falls, and CLK stays low for the low pulse and high for the high pulse. A Q that moves must reach its 50 % threshold no more than 10 % later after the CLK rise (2 ps at least) than in a cycle of 20 ns pulses, the push-out that setup and hold are held to, and must stay past it at every time point until 15 ns after CLK falls again, where every Q must be within 10 % of VDD of the rail of D. The cycle of 20 ns pulses is judged 3 ns after its last fall, or as soon as every Q is within 10 % of VDD of its rail after the CLK rise, because its CLK to Q is then known. A cycle is judged that late because a latch left near its trip point can take nanoseconds to resolve, and can resolve to the wrong rail: after writing 1 over 0 at cold_1p08V_m40C, the ACFF's slave sat near S = 0.45 V of 1.08 V 3 ns after the last CLK fall, while Q already read 1.05 V, and S went to the wrong rail by 8 ns with a 1.572 ns high pulse and to the right one by 12 ns with 1.61 ns (the write bench's deck at steps of at most 2 ps, run on 2026-12-24 between 16:20 and 16:30 UTC by a probe script that is not in the repository). The search runs at the pulse pair's own steps (below). The pair it finds is then confirmed at steps of at most 2 ps, with its cycle of 20 ns pulses run again at that step, because near the edge of writing the verdict turns on the step: the cycle of 4.017 ns low and 1.572 ns high at cold_1p08V_m40C and 18.6 ps pushed Q out by 9.0 % at steps of at most 70 ps, 11.3 % at 20 ps, 11.8 % at 10 ps, 11.9 % at 5 ps and 12.0 % at 2 ps (the characteriser's deck on the extracted netlist, 2026-12-24 between 16:15 and 16:22 UTC). Where the pair does not write at 2 ps, both pulses are stretched by one factor, from 1.01 with its excess doubled until the cycle writes, and then halved until the factor is known within 0.005. A confirming run takes the largest step up to 2 ps at which no stretch between successive corners of its sources, or from the last corner to its end, lies within a thousandth of a step of a whole or half number of steps (5 % shorter each try, at most 8 tries). Where nothing moves, ngspice takes steps of exactly the largest one, and it reached a breakpoint on that grid a sliver short and stopped with "timestep too small" at the end of a 2.105 ns CLK ramp, 1052.5 steps of 2 ps from its start. Each corner's four CLK transitions thus take about 10 to 16 runs at 2 ps in all, which cost more than the rest of the pulse pair (CI budget). The pair is judged with the grid's least load, 1 fF, on Q, and at cold_1p08V_m40C it does not hold at larger loads. There the cold pair at 18.6 ps pushes CLK to Q rising out by 7.8 % at 1 fF, but by 58 % at 8.9 fF, 97 % at 23.4 fF, 115 % at 64.8 fF and 67 % at 300 fF, each against a cycle of 20 ns pulses at the same load. The slave is still resolving when CLK falls, and Q's load slows Q further. With CLK high for 2.0 ns the push-out at 64.8 fF is 14.5 %, and with 2.5 ns it is 1.5 %. At typ_1p20V_25C and fast_1p32V_m40C the pairs give 10.4 to 11.9 % at 23.4 and 64.8 fF (the characteriser's deck at 2 ps steps on the extracted netlist, 2026-12-24 between 18:22 and 18:36 UTC, by a probe script that is not in the repository). So the Liberty's CLK to Q tables do not hold for a cycle of its own least pulses at those loads, and an ACFF shift chain timed with the cold file still fails (a scratch run of that chain on 2026-12-24 between 17:00 and 18:15 UTC: 30 wrong stage values and 20 wrong divider bits over 11 edges). tests/test_sequential_crosscheck.py keeps the cold case at 64.8 fF as a listed miss. Pulses are measured between the 50 % points of their ramps, and ramps that overlap meet in a peak, so a pulse narrower than its ramp is a triangle that still passes 50 %.
+A setup or hold point passes when Q reaches the captured value's 50 % threshold no more than 10 % later than with D settled long before (with a least push-out of 2 ps), stays past that threshold at every time point from that limit on, and ends within 10 % of VDD of its rail. The setup time is the least offset of the D edge before the CLK edge that passes, and the hold time is the least offset of D's return edge after it. Setup and hold are measured with the grid's least load. A setup or hold run ends after the CLK ramp by twice the sum of the nominal CLK to Q and Q's transition, plus 0.2 ns. A rise_constraint belongs to the D edge that rises, so setup captures a 1 and hold keeps a 0 in it. The two ``min_pulse_width`` tables are found together, so that one CLK cycle made of both pulses writes. The cycle is the write bench's (see Storage-cell benches): four copies of the cell on one CLK, one for each previous value and D, start in their held states with CLK high, D passes its threshold 1 ns before CLK falls, and CLK stays low for the low pulse and high for the high pulse. A Q that moves must reach its 50 % threshold no more than 10 % later after the CLK rise (2 ps at least) than in a cycle of 20 ns pulses, the push-out that setup and hold are held to, and must stay past it at every time point until 15 ns after CLK falls again, where every Q must be within 10 % of VDD of the rail of D. The cycle of 20 ns pulses is judged 3 ns after its last fall, or as soon as every Q is within 10 % of VDD of its rail after the CLK rise, because its CLK to Q is then known. A cycle is judged that late because a latch left near its trip point can take nanoseconds to resolve, and can resolve to the wrong rail: after writing 1 over 0 at cold_1p08V_m40C, the ACFF's slave sat near S = 0.45 V of 1.08 V 3 ns after the last CLK fall, while Q already read 1.05 V, and S went to the wrong rail by 8 ns with a 1.572 ns high pulse and to the right one by 12 ns with 1.61 ns (the write bench's deck at steps of at most 2 ps, run on 2026-12-24 between 16:20 and 16:30 UTC by a probe script that is not in the repository). The search runs at the pulse pair's own steps (below). The pair it finds is then confirmed at steps of at most 2 ps, with its cycle of 20 ns pulses run again at that step, because near the edge of writing the verdict turns on the step: the cycle of 4.017 ns low and 1.572 ns high at cold_1p08V_m40C and 18.6 ps pushed Q out by 9.0 % at steps of at most 70 ps, 11.3 % at 20 ps, 11.8 % at 10 ps, 11.9 % at 5 ps and 12.0 % at 2 ps (the characteriser's deck on the extracted netlist, 2026-12-24 between 16:15 and 16:22 UTC). Where the pair does not write at 2 ps, both pulses are stretched by one factor, from 1.01 with its excess doubled until the cycle writes, and then halved until the factor is known within 0.005. A confirming run takes the largest step up to 2 ps at which no stretch between successive corners of its sources, or from the last corner to its end, lies within a thousandth of a step of a whole or half number of steps (5 % shorter each try, at most 8 tries). Where nothing moves, ngspice takes steps of exactly the largest one, and it reached a breakpoint on that grid a sliver short and stopped with "timestep too small" at the end of a 2.105 ns CLK ramp, 1052.5 steps of 2 ps from its start. Each corner's four CLK transitions thus took 10 to 12 runs at 2 ps in all in the pulse-pair jobs run alone on 2026-12-24 between 16:35 and 16:45 UTC, which cost more than the rest of the pulse pair (CI budget). The pair is judged with the grid's least load, 1 fF, on Q, and at cold_1p08V_m40C it does not hold at larger loads. There the cold pair at 18.6 ps pushes CLK to Q rising out by 7.8 % at 1 fF, but by 58 % at 8.9 fF, 97 % at 23.4 fF, 115 % at 64.8 fF and 67 % at 300 fF, each against a cycle of 20 ns pulses at the same load. The slave is still resolving when CLK falls, and Q's load slows Q further. With CLK high for 2.0 ns the push-out at 64.8 fF is 14.5 %, and with 2.5 ns it is 1.5 %. At typ_1p20V_25C and fast_1p32V_m40C the pairs give 10.4 to 11.9 % at 23.4 and 64.8 fF (the characteriser's deck at 2 ps steps on the extracted netlist, 2026-12-24 between 18:22 and 18:36 UTC, by a probe script that is not in the repository). So the Liberty's CLK to Q tables do not hold for a cycle of its own least pulses at those loads, and an ACFF shift chain timed with the cold file still fails (a scratch run of that chain on 2026-12-24 between 17:00 and 18:15 UTC: 30 wrong stage values and 20 wrong divider bits over 11 edges). tests/test_sequential_crosscheck.py keeps the cold case at 64.8 fF as a listed miss. Pulses are measured between the 50 % points of their ramps, and ramps that overlap meet in a peak, so a pulse narrower than its ramp is a triangle that still passes 50 %.
 
 At each CLK transition, each level's own least pulse is found first, with the other level held 2 ns beyond one CLK ramp (or 20 ns where that writes nothing). Where the two least pulses do not write as one cycle, both are stretched by the least common factor that makes the cycle write, found by bisection to 0.4 %. The factor is common to both levels because signoff's pulse check requires the cell to be disturbed 30 % short of each stated pulse, which a pulse more than 1 / 0.7 = 1.43 times its own least can never show. A search that holds one level at its least and lengthens the other instead ends at a corner of the trade-off. In a run at typ_1p20V_25C it gave a 1.73 ns low pulse beside a 0.167 ns high pulse, where 0.44 ns was the low pulse's own least. No entry of a pulse table is written below the entry of the next faster CLK transition, because a reader that takes the least entry or interpolates would otherwise apply the shorter pulse with a faster edge. In a slow_1p08V_125C run the pair gave 1.447 ns low at 18.6 ps and 1.375 ns at 0.516 ns, and a cycle of 1.375 ns low with the fastest edge left one of the four write cases unwritten.
 
