@@ -186,7 +186,7 @@ Cases of the fourth review
      - the reference set under tests/cases/reference_lib was made before the change of numerics, and rebuilt in a change of its own when pin capacitance was redefined. ``make reference-lib CELL=NAME`` makes a set for a cell that lands later. On the DICE ACFF's schematic at typ_1p20V_25C one hold entry differs from a reference run by 1.5 times its tolerance (reports/ci_budget.md), for its own set to settle
    * - Y1
      - The cold CLK pulse pair sat at the bare edge of writing; a shift chain failed at a clock STA accepted.
-     - confirmed at 2 ps and judged 15 ns after its cycle (Characterisation); judged at 1 fF only, so open at real loads
+     - confirmed at 2 ps, judged 15 ns after its cycle, and judged with every load of the grid on Q (Characterisation)
 
 ACFF sizing
 -----------

@@ -375,15 +375,22 @@ class CycleSession:
         self.alters, self.step = alters, step
         time = np.linspace(0, stop, 4001)
         waves = {"time": time}
-        for (previous, data), vector in zip(sequential.CYCLE_CASES, vectors):
-            start = previous if self.held else 0.5
-            waves[vector] = np.where(time < stop * 0.9, start, self.finals[(previous, data)]) * self.vdd
+        for vector in vectors:
+            case = case_of(vector)
+            start = case[0] if self.held else 0.5
+            waves[vector] = np.where(time < stop * 0.9, start, self.finals[case]) * self.vdd
         return waves
 
 
-def pair_bench(session):
+def case_of(vector):
+    """(previous, D, load index) of the pulse-pair instance whose Q is VECTOR, such as v(q_w01) or v(q_w01_l2)."""
+    tag = vector[len("v(q_"):-1]
+    return int(tag[1]), int(tag[2]), int(tag.split("_l")[1]) if "_l" in tag else 0
+
+
+def pair_bench(session, count=1):
     job = SimpleNamespace(cell=acff(), kit=SimpleNamespace(grid=grid()), corner=SimpleNamespace(vdd=1.2), reference=False)
-    return sequential.PairBench(job, session)
+    return sequential.PairBench(job, session, count)
 
 
 def pwl_points(alter):
@@ -392,9 +399,9 @@ def pwl_points(alter):
 
 
 def test_pair_cycle_moves_d_before_clk_falls_and_lists_the_wrong_cases():
-    finals = {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 1}
+    finals = {(0, 0, 0): 0, (0, 1, 0): 1, (1, 0, 0): 1, (1, 1, 0): 1}
     session = CycleSession(finals)
-    assert pair_bench(session).wrong(0.4e-9, 0.2e-9, 0.05e-9) == [(1, 0)]
+    assert pair_bench(session).wrong(0.4e-9, 0.2e-9, 0.05e-9) == [(1, 0, 0)]
     clock = sequential.Wave(1)
     clock.points = [(t, v / 1.2) for t, v in pwl_points(session.alters[0])]
     falls = crossings(clock)
@@ -414,7 +421,7 @@ def test_pair_cycle_moves_d_before_clk_falls_and_lists_the_wrong_cases():
 
 
 def test_pair_cycle_whose_case_lost_its_start_fails():
-    session = CycleSession({case: case[1] for case in sequential.CYCLE_CASES}, held=False)
+    session = CycleSession({case: case[1] for case in sequential.pair_cases(1)}, held=False)
     with pytest.raises(sequential.FlopError, match="before the cycle"):
         pair_bench(session).wrong(0.4e-9, 0.2e-9, 0.05e-9)
 
@@ -432,25 +439,27 @@ class TimedCycleSession:
         rise = crossings(clock)[1]
         time = np.linspace(0, stop, 40001)
         waves = {"time": time}
-        for (previous, data), vector in zip(sequential.CYCLE_CASES, vectors):
-            delay = self.after.get((previous, data), 0.0)
+        for vector in vectors:
+            case = case_of(vector)
+            previous, data, _ = case
+            delay = self.after.get(case, 0.0)
             final = previous if delay is None else data
             waves[vector] = np.where(time < rise + (delay or 0.0), previous, final) * self.vdd
         return waves
 
 
 # CLK to Q of the two moving cases in a cycle of long pulses, unequal
-NOMINAL = {(0, 0): 0.0, (0, 1): 200e-12, (1, 0): 400e-12, (1, 1): 0.0}
+NOMINAL = {(0, 0, 0): 0.0, (0, 1, 0): 200e-12, (1, 0, 0): 400e-12, (1, 1, 0): 0.0}
 
 
 def test_pair_delays_are_measured_from_the_clk_rise():
-    found = pair_bench(TimedCycleSession({(0, 1): 200e-12, (1, 0): 400e-12})).delays(2e-9, 2e-9, 0.05e-9)
-    assert found[(0, 1)] == pytest.approx(200e-12, abs=2e-12)
-    assert found[(1, 0)] == pytest.approx(400e-12, abs=2e-12)
-    assert found[(0, 0)] == found[(1, 1)] == 0.0
+    found = pair_bench(TimedCycleSession({(0, 1, 0): 200e-12, (1, 0, 0): 400e-12})).delays(2e-9, 2e-9, 0.05e-9)
+    assert found[(0, 1, 0)] == pytest.approx(200e-12, abs=2e-12)
+    assert found[(1, 0, 0)] == pytest.approx(400e-12, abs=2e-12)
+    assert found[(0, 0, 0)] == found[(1, 1, 0)] == 0.0
 
 
-@pytest.mark.parametrize("slow", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("slow", [(0, 1, 0), (1, 0, 0)])
 @pytest.mark.parametrize("share, wrong", [(1.09, False), (1.11, True)])
 def test_pair_case_pushed_out_past_its_own_nominal_is_wrong(slow, share, wrong):
     # each case is judged against its own nominal, whichever of the two is the longer
@@ -462,10 +471,10 @@ def test_pair_case_pushed_out_past_its_own_nominal_is_wrong(slow, share, wrong):
 
 def test_pair_case_that_never_moves_is_wrong_and_fails_the_nominal():
     after = dict(NOMINAL)
-    after[(1, 0)] = None
+    after[(1, 0, 0)] = None
     b = pair_bench(TimedCycleSession(after))
-    assert b.wrong(0.4e-9, 0.2e-9, 0.05e-9, NOMINAL) == [(1, 0)]
-    with pytest.raises(sequential.NoPulse, match="case 10"):
+    assert b.wrong(0.4e-9, 0.2e-9, 0.05e-9, NOMINAL) == [(1, 0, 0)]
+    with pytest.raises(sequential.NoPulse, match="case 10 at load 0"):
         b.delays(20e-9, 20e-9, 0.05e-9)
 
 
@@ -483,7 +492,7 @@ class FallingBackSession(TimedCycleSession):
         clock = sequential.Wave(1)
         clock.points = [(t, v / self.vdd) for t, v in pwl_points(alters[0])]
         last_fall = crossings(clock)[2]
-        vector = vectors[sequential.CYCLE_CASES.index((0, 1))]
+        vector = vectors[sequential.pair_cases(1).index((0, 1, 0))]
         waves[vector] = np.where(waves["time"] >= last_fall + self.back, 0.0, waves[vector])
         return waves
 
@@ -493,7 +502,7 @@ class FallingBackSession(TimedCycleSession):
 def test_pair_case_that_falls_back_before_its_latch_has_settled_is_wrong(back, wrong):
     session = FallingBackSession(NOMINAL, back)
     found = pair_bench(session).wrong(0.4e-9, 0.2e-9, 0.05e-9, NOMINAL)
-    assert found == ([(0, 1)] if wrong else [])
+    assert found == ([(0, 1, 0)] if wrong else [])
     stop = session.runs[-1][0]
     clock_end = stop - sequential.CYCLE_SETTLED_S
     assert 0.4e-9 + 0.2e-9 < clock_end < 1e-8
@@ -508,10 +517,68 @@ def test_nominal_cycle_is_judged_at_its_own_settling_time():
     assert cycle_stop - nominal_stop == pytest.approx(sequential.CYCLE_SETTLED_S - sequential.CYCLE_SETTLE_S)
 
 
+def test_pair_deck_runs_every_case_at_the_least_load_and_each_moving_case_at_every_load():
+    cases = sequential.pair_cases(3)
+    assert cases[:4] == tuple((p, d, 0) for p, d in sequential.CYCLE_CASES)
+    assert cases[4:] == ((0, 1, 1), (1, 0, 1), (0, 1, 2), (1, 0, 2))
+    assert len({sequential.pair_tag(case) for case in cases}) == len(cases)
+    held = {0: {"m": 0.0}, 1: {"m": 1.2}}
+    corner = config.read(WITH_DICE, ROOT).corners[0]
+    the_kit = SimpleNamespace(models="m.lib", sections={corner.process: "tt"})
+    deck = sequential.pair_deck("loads", the_kit, corner, ROOT / "cells/uguisu_acff_1.spice", acff(), held,
+                                (0.001, 0.0234, 0.3))
+    loads = {line.split()[1]: float(line.split()[3]) for line in deck.splitlines() if line.startswith("cload_")}
+    assert loads == {"q_w00": 1e-15, "q_w01": 1e-15, "q_w10": 1e-15, "q_w11": 1e-15, "q_w01_l1": 2.34e-14,
+                     "q_w10_l1": 2.34e-14, "q_w01_l2": 3e-13, "q_w10_l2": 3e-13}
+    assert ".nodeset v(xw10_l2.m)=1.2" in deck and ".nodeset v(xw01_l2.m)=0" in deck
+    with pytest.raises(sequential.FlopError, match="no load"):
+        sequential.pair_deck("loads", the_kit, corner, ROOT / "cells/uguisu_acff_1.spice", acff(), held, ())
+
+
+# CLK to Q of every case of a deck on two loads, the larger load slower
+NOMINAL_TWO_LOADS = {**NOMINAL, (0, 1, 1): 600e-12, (1, 0, 1): 900e-12}
+
+
+@pytest.mark.parametrize("slow", [(0, 1, 0), (0, 1, 1), (1, 0, 1)])
+def test_pair_case_pushed_out_at_one_load_alone_is_wrong(slow):
+    # the pair must write at every load: a push-out past 10 % at either load fails the cycle
+    after = dict(NOMINAL_TWO_LOADS)
+    after[slow] = NOMINAL_TWO_LOADS[slow] * 1.11
+    found = pair_bench(TimedCycleSession(after), count=2).wrong(0.4e-9, 0.2e-9, 0.05e-9, NOMINAL_TWO_LOADS)
+    assert found == [slow]
+    # a moving case is judged against the nominal at its own load: 660 ps is within 10 % of 600 ps
+    after = dict(NOMINAL_TWO_LOADS)
+    after[(0, 1, 1)] = 660e-12 - 2e-12
+    assert pair_bench(TimedCycleSession(after), count=2).wrong(0.4e-9, 0.2e-9, 0.05e-9, NOMINAL_TWO_LOADS) == []
+
+
+def test_pair_case_that_keeps_its_value_at_a_larger_load_only_is_wrong():
+    after = dict(NOMINAL_TWO_LOADS)
+    after[(1, 0, 1)] = None
+    b = pair_bench(TimedCycleSession(after), count=2)
+    assert b.wrong(0.4e-9, 0.2e-9, 0.05e-9, NOMINAL_TWO_LOADS) == [(1, 0, 1)]
+    with pytest.raises(sequential.NoPulse, match="case 10 at load 1"):
+        b.delays(20e-9, 20e-9, 0.05e-9)
+
+
+def test_pulse_pairs_of_each_clk_transition_are_merged_into_rising_tables():
+    parts = [sequential.FlopResult(pulse={("low", 0): 1.2, ("high", 0): 0.5}),
+             sequential.FlopResult(pulse={("low", 1): 1.1, ("high", 1): 0.7})]
+    # in either order of the parts, the slower transition takes the faster one's longer low pulse
+    for order in (parts, parts[::-1]):
+        assert sequential.merged(order).pulse == {("low", 0): 1.2, ("high", 0): 0.5, ("low", 1): 1.2,
+                                                  ("high", 1): 0.7}
+    with pytest.raises(sequential.FlopError, match="not both levels"):
+        sequential.merged([parts[0], sequential.FlopResult(pulse={("low", 1): 1.1, ("low", 2): 1.3})])
+    assert [(job.name, job.index) for job in sequential.jobs(4) if job.kind == "pulse"] == [
+        (f"pulse_pair_{j}", j) for j in range(4)]
+
+
 def test_confirmation_takes_its_nominal_and_cycles_at_the_confirming_step():
     session = FallingBackSession(NOMINAL, 20e-9)
     assert pair_bench(session).confirmed(0.4e-9, 0.2e-9, 0.05e-9) == 1.0
-    assert len(session.runs) == 2
+    # the nominal, then the pair stretched by the resolution and as it is
+    assert len(session.runs) == 3
     for _, step, largest in session.runs:
         assert step == largest
         assert sequential.CONFIRM_STEP_S * (1 - simulate.CLEAR_SHRINK) ** simulate.CLEAR_TRIES < step
@@ -521,7 +588,7 @@ def test_confirmation_takes_its_nominal_and_cycles_at_the_confirming_step():
 def test_confirmation_stretches_a_pair_that_is_pushed_out_at_the_confirming_step():
     # CLK to Q pushed out 15 % in every cycle shorter than the nominal's, so no stretch within reach writes
     after = dict(NOMINAL)
-    after[(0, 1)] = NOMINAL[(0, 1)] * 1.15
+    after[(0, 1, 0)] = NOMINAL[(0, 1, 0)] * 1.15
 
     class Pushed(TimedCycleSession):
         def transient(self, alters, step, stop, vectors, largest=None, stops=()):
@@ -545,10 +612,27 @@ class Stretch:
 def test_pair_that_writes_at_the_confirming_step_keeps_its_widths():
     writes = Stretch(1.0)
     assert sequential.least_stretch(writes, 4e-9, 1.5e-9) == 1.0
+    assert writes.asked == [1 + sequential.CONFIRM_RESOLUTION, 1.0]
+
+
+def test_pair_just_short_of_writing_as_it_is_takes_two_runs():
+    writes = Stretch(1.003)
+    assert sequential.least_stretch(writes, 4e-9, 1.5e-9) == 1 + sequential.CONFIRM_RESOLUTION
+    assert writes.asked == [1 + sequential.CONFIRM_RESOLUTION, 1.0]
+
+
+@pytest.mark.parametrize("least, fails", [(1.0, False), (1.001, True)])
+def test_pair_at_the_longest_pulse_is_tried_as_it_is_alone(least, fails):
+    writes = Stretch(least)
+    if fails:
+        with pytest.raises(sequential.NoPulse, match="stretched past 20 ns"):
+            sequential.least_stretch(writes, 20e-9, 1.5e-9, longest=20e-9)
+    else:
+        assert sequential.least_stretch(writes, 20e-9, 1.5e-9, longest=20e-9) == 1.0
     assert writes.asked == [1.0]
 
 
-@pytest.mark.parametrize("least", [1.001, 1.0099, 1.0101, 1.013, 1.05, 1.33])
+@pytest.mark.parametrize("least", [1.001, 1.0049, 1.0051, 1.0099, 1.0101, 1.013, 1.05, 1.33])
 def test_confirming_stretch_is_the_least_within_its_resolution(least):
     writes = Stretch(least)
     found = sequential.least_stretch(writes, 4e-9, 1.5e-9)
@@ -763,23 +847,24 @@ OUTSIDE = {("uguisu_acff_1", COLD): "its master is not expected to write a 0 the
 
 
 def planned(corner_name_without_pulse, failing=None, failing_kind=sequential.FlopError):
-    """Jobs of the ACFF in which the pulse pair finds no pulse at one corner (at none if None); FAILING names a
-    part that fails with FAILING_KIND."""
+    """Jobs of the ACFF, with a pulse pair at each of two CLK transitions, in which the pair at the slower one
+    finds no pulse at one corner (at none if None); FAILING names a part that fails with FAILING_KIND."""
     ran = []
+    widths = {("low", 0): 1.2, ("low", 1): 1.5, ("high", 0): 0.4, ("high", 1): 0.6}
 
     def part_job(job, part):
         ran.append((job.corner.name, part.name))
-        if part.kind == "pulse" and job.corner.name == corner_name_without_pulse:
+        if part.kind == "pulse" and part.index == 1 and job.corner.name == corner_name_without_pulse:
             raise sequential.NoPulse("no CLK-low pulse up to 20 ns writes every case")
         if part.name == failing:
             raise failing_kind("the part did not settle")
         result = sequential.FlopResult()
         if part.kind == "pulse":
-            result.pulse = {("low", 0): 1.2, ("low", 1): 1.5, ("high", 0): 0.4, ("high", 1): 0.6}
+            result.pulse = {(level, j): value for (level, j), value in widths.items() if j == part.index}
         return result
 
     def jobs(kit_, corner, cell, netlist, work, reference=False):
-        return [(part, part_job, SimpleNamespace(corner=corner), part) for part in sequential.jobs()]
+        return [(part, part_job, SimpleNamespace(corner=corner), part) for part in sequential.jobs(2)]
     return jobs, ran
 
 
@@ -810,8 +895,8 @@ def test_listed_flop_without_a_pulse_is_left_out_of_that_corner_alone(monkeypatc
     assert written[COLD][1][0][0] == "uguisu_acff_1"
     assert OUTSIDE[("uguisu_acff_1", COLD)] in written[COLD][1][0][1]
     assert all(written[name][0] == ["uguisu_acff_1"] for name in written if name != COLD)
-    # only the pulse pair ran at the corner where it found no pulse
-    assert [part for corner, part in ran if corner == COLD] == ["pulse_pair"]
+    # only the pulse pairs ran at the corner where one of them found no pulse
+    assert sorted(part for corner, part in ran if corner == COLD) == ["pulse_pair_0", "pulse_pair_1"]
     left = [note for note in notes if f"left out of {COLD}" in note]
     assert len(left) == 1 and OUTSIDE[("uguisu_acff_1", COLD)] in left[0] and "no CLK-low pulse" in left[0]
 
@@ -820,8 +905,8 @@ def test_unlisted_flop_without_a_pulse_fails_the_run(monkeypatch):
     jobs, ran = planned(COLD)
     with pytest.raises(run.RunError, match=f"uguisu_acff_1 at {COLD} does not write"):
         characterised(monkeypatch, acff_library({}), jobs)
-    # the other parts of a corner start only once its pulse pair has found a pulse
-    assert [part for corner, part in ran if corner == COLD] == ["pulse_pair"]
+    # the other parts of a corner start only once every pulse pair of it has found a pulse
+    assert sorted(part for corner, part in ran if corner == COLD) == ["pulse_pair_0", "pulse_pair_1"]
 
 
 def test_flop_listed_at_another_corner_without_a_pulse_fails_the_run(monkeypatch):
@@ -835,10 +920,10 @@ def test_listed_flop_that_writes_is_left_out_and_named_for_pruning(monkeypatch):
     written, notes = characterised(monkeypatch, acff_library(OUTSIDE), jobs)
     reason = OUTSIDE[("uguisu_acff_1", COLD)]
     assert written[COLD] == ([], [("uguisu_acff_1", f"outside its write envelope ({reason})")])
-    assert [part for corner, part in ran if corner == COLD] == ["pulse_pair"]
+    assert sorted(part for corner, part in ran if corner == COLD) == ["pulse_pair_0", "pulse_pair_1"]
     pruning = [note for note in notes if "taken off the list" in note]
     assert len(pruning) == 1 and COLD in pruning[0]
-    # the widths named are the longest of the table, at the slowest CLK transition
+    # the widths named are the longest of the table, at the slowest CLK transition, from its own pulse pair
     assert "low 1.5 ns" in pruning[0] and "high 0.6 ns" in pruning[0]
 
 
@@ -850,8 +935,8 @@ def test_unlisted_flop_that_writes_is_written_at_every_corner(monkeypatch):
 
 
 def test_listed_flop_whose_pulse_pair_breaks_still_stops_the_run(monkeypatch):
-    jobs, _ = planned(None, failing="pulse_pair", failing_kind=simulate.SimulationError)
-    with pytest.raises(run.RunError, match="pulse_pair"):
+    jobs, _ = planned(None, failing="pulse_pair_0", failing_kind=simulate.SimulationError)
+    with pytest.raises(run.RunError, match="pulse_pair_0"):
         characterised(monkeypatch, acff_library(OUTSIDE), jobs)
 
 
@@ -861,8 +946,27 @@ def test_another_part_that_fails_still_stops_the_run(monkeypatch):
         characterised(monkeypatch, acff_library(OUTSIDE), jobs)
 
 
+def test_pulse_pairs_of_the_slowest_clk_transition_start_first():
+    ran = []
+
+    def part(job, key):
+        ran.append((job, key.name if isinstance(key, sequential.FlopJob) else key))
+        if isinstance(key, sequential.FlopJob) and key.kind == "pulse":
+            return sequential.FlopResult(pulse={("low", key.index): 1.0, ("high", key.index): 0.5})
+        return sequential.FlopResult()
+    plan = [(corner, "uguisu_acff_1", key, part, corner, key) for corner in ("typ", "cold")
+            for key in sequential.jobs(2)]
+    plan.insert(0, ("typ", "uguisu_half_c_1", "static", part, "typ", "static"))
+    run._scheduled(plan, 1, {})
+    assert ran[:5] == [("typ", "pulse_pair_1"), ("cold", "pulse_pair_1"), ("typ", "pulse_pair_0"),
+                       ("cold", "pulse_pair_0"), ("typ", "static")]
+    # a flip-flop's other parts come only after every pulse pair of it
+    assert {name for _, name in ran[5:]} == {"delay_rise", "delay_fall", "setup_rise", "setup_fall", "hold_rise",
+                                             "hold_fall", "static"}
+
+
 def test_listed_pair_that_gave_no_widths_fails():
-    outcomes = {(COLD, "uguisu_acff_1"): {sequential.FlopJob("pulse_pair", "pulse"): sequential.FlopResult()}}
+    outcomes = {(COLD, "uguisu_acff_1"): {sequential.FlopJob("pulse_pair_0", "pulse", index=0): sequential.FlopResult()}}
     with pytest.raises(run.RunError, match="no pulse widths"):
         run.envelope(outcomes, OUTSIDE)
 
@@ -1068,7 +1172,7 @@ def test_pulse_pair_without_a_held_state_has_no_pulse_and_a_broken_run_still_fai
                           corner=corner, netlist=ROOT / "cells" / "uguisu_dice_acff_1.spice",
                           folder=ROOT / "build" / "tests" / "no_session" / "pulse_pair")
     with pytest.raises(expected) as raised:
-        sequential.pulse_job(job, "no held state")
+        sequential.pulse_job(job, "no held state", 0)
     assert type(raised.value) is expected
     if expected is sequential.NoPulse:
         assert "no held state" in str(raised.value) and "Q does not hold" in str(raised.value)
@@ -1259,12 +1363,12 @@ def test_confirming_step_without_a_clear_choice_or_a_stretch_fails():
 
 def test_nominal_cycle_ends_once_every_q_is_at_its_rail():
     vectors = ["v(q_w00)", "v(q_w01)", "v(q_w10)", "v(q_w11)"]
-    (condition,) = sequential.settled_conditions(vectors, sequential.CYCLE_CASES, 1.2, 21e-9, 44e-9, 70e-12)
+    (condition,) = sequential.settled_conditions(vectors, sequential.pair_cases(1), 1.2, 21e-9, 44e-9, 70e-12)
     clauses = condition.split(" when ")
     assert clauses[:2] == ["time > 2.1e-08", "time < 4.393e-08"]
     assert clauses[2:] == ["v(q_w00) < 0.12", "v(q_w01) > 1.08", "v(q_w10) < 0.12", "v(q_w11) > 1.08"]
     # nothing is asked within the last largest step
-    assert sequential.settled_conditions(vectors, sequential.CYCLE_CASES, 1.2, 43.95e-9, 44e-9, 70e-12) == ()
+    assert sequential.settled_conditions(vectors, sequential.pair_cases(1), 1.2, 43.95e-9, 44e-9, 70e-12) == ()
 
 
 def test_reference_pair_runs_take_no_stop_conditions():

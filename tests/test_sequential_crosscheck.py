@@ -169,15 +169,10 @@ meas tran qn_rise when v(qn_down)=0.6 rise=1 td=13n
 EXTRACTED = ROOT / "build/extracted/uguisu_acff_1.spice"
 
 
-# Listed miss, kept failing on purpose: the pulse pair is judged with the kit grid's least load (1 fF) on Q, and
-# at cold_1p08V_m40C the Liberty's pair at 18.6 ps pushes CLK to Q rising out far more at a real load: 58 % at
-# 8.9 fF, 97 % at 23.4 fF and 115 % at 64.8 fF against 7.8 % at 1 fF (scratch runs of 2026-12-24, 18:25 UTC).
-# A shift chain timed at cold with this Liberty still fails (issue 31, case 2). strict, so that the day the pair
-# is judged at its loads this case passes and the mark must go.
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the pulse pair is judged at 1 fF only, and at cold the "
-                                        "Liberty's pair pushes CLK to Q out past 10 % at 64.8 fF")
+# The pulse pair must write at every load of the grid, since min_pulse_width has no load index. A pair judged
+# with 1 fF alone pushed CLK to Q rising out by 115 % at 64.8 fF at cold_1p08V_m40C (issue 31); this runs the
+# shipped cold pair at 18.6 ps with 64.8 fF on Q, at 2 ps steps, on a deck of its own.
 def test_cold_pulse_pair_keeps_its_push_out_at_a_grid_load(work):
-    # a case that cannot run fails outright: only the push-out assertion at the end is the listed miss
     if not EXTRACTED.is_file():
         pytest.fail("run make first: the case needs the extracted netlist")
     lib = config.read("signoff/uguisu.toml", ROOT)
@@ -192,10 +187,10 @@ def test_cold_pulse_pair_keeps_its_push_out_at_a_grid_load(work):
     load_pf = 0.0648
     if load_pf not in the_kit.grid.loads:
         pytest.fail(f"{load_pf} pF is not a load of the kit's grid {the_kit.grid.loads}")
-    deck = sequential.pair_deck("pulse pair at a grid load", the_kit, corner, EXTRACTED, cell, held, load_pf)
+    deck = sequential.pair_deck("pulse pair at a grid load", the_kit, corner, EXTRACTED, cell, held, (load_pf,))
     ramp = runner.ramp_time(the_kit.grid, the_kit.grid.constraint_slews[0] * sequential.NS, "rise")
     with Session(work / "pair", deck, the_kit) as session:
-        pair = sequential.PairBench(job, session)
+        pair = sequential.PairBench(job, session, 1)
         nominal = pair.delays(sequential.LONGEST_PULSE_S, sequential.LONGEST_PULSE_S, ramp, confirm=True)
         wrong = pair.wrong(pulses["low"], pulses["high"], ramp, nominal, confirm=True)
     assert wrong == []

@@ -14,8 +14,8 @@ module uguisu_acff_1 (CLK, D, Q);
     (posedge CLK => (Q : D)) = (0.446872, 0.732339);
     $setuphold(posedge CLK, posedge D, 0.59375, -0.0484375);
     $setuphold(posedge CLK, negedge D, 1.125, -0.428125);
-    $width(posedge CLK, 0.274968);
-    $width(negedge CLK, 1.17736);
+    $width(posedge CLK, 0.288599);
+    $width(negedge CLK, 1.16907);
   endspecify
 endmodule
 `endcelldefine

@@ -99,7 +99,8 @@ def _jobs(kit, corner, cell, netlist, work, reference=False):
         return runner.Job(kit, corner, cell, netlist, folder / name, reference)
 
     if cell.sequential:
-        return [(part, sequential.flop_job, job(part.name), part) for part in sequential.jobs()]
+        return [(part, sequential.flop_job, job(part.name), part)
+                for part in sequential.jobs(len(kit.grid.constraint_slews))]
     jobs = [("static", runner.static_job, job("static"), arcs.legal_states(cell))]
     jobs += [(event, runner.event_job, job(event.label()), event) for event in arcs.events(cell)]
     return jobs
@@ -172,35 +173,41 @@ def characterise(kit, lib, root, source="extracted", areas=None, corners=None, w
 
 
 def envelope(outcomes, outside, notes=None):
-    """The (corner, cell) places that their Liberty leaves out, with the reason, from the pulse pairs' OUTCOMES.
+    """The (corner, cell) places that their Liberty leaves out, with the reason, from the pulse pairs' OUTCOMES,
+    every pulse pair of a place given.
 
     A place of OUTSIDE, the (cell, corner) pairs outside a cell's write envelope, is left out whatever its pulse
-    pair found, and NOTES gets a line either way; one that writes is named so that the pair can be taken off
-    the list. A pulse pair that finds no pulse anywhere else fails the run. Every NoPulse is taken out of
-    OUTCOMES.
+    pairs found, and NOTES gets a line either way; one that writes is named so that the pair can be taken off
+    the list. A pulse pair that finds no pulse anywhere else fails the run. The pulse pairs of a place left out
+    are taken out of OUTCOMES.
     """
     left_out, notes = {}, [] if notes is None else notes
     for (corner_name, cell_name), found in outcomes.items():
         reason = outside.get((cell_name, corner_name))
-        for key, outcome in list(found.items()):
-            if isinstance(outcome, sequential.NoPulse):
-                if reason is None:
-                    raise RunError(f"{cell_name} at {corner_name} does not write: {outcome}; a corner outside "
-                                   f"its write envelope must be listed in the characteriser's configuration")
-                del found[key]
-                left_out[(corner_name, cell_name)] = f"outside its write envelope ({reason}); {outcome}"
-                notes.append(f"{cell_name} is left out of {corner_name}, {left_out[(corner_name, cell_name)]}")
-            elif reason is not None and isinstance(outcome, sequential.FlopResult):
-                widths = outcome.pulse
-                low = max((v for (level, _), v in widths.items() if level == "low"), default=None)
-                high = max((v for (level, _), v in widths.items() if level == "high"), default=None)
-                if low is None or high is None:
-                    raise RunError(f"{cell_name} at {corner_name}: the pulse pair gave no pulse widths")
-                del found[key]
-                left_out[(corner_name, cell_name)] = f"outside its write envelope ({reason})"
-                notes.append(f"{cell_name} is left out of {corner_name} as listed outside its write envelope, "
-                             f"but it writes there (CLK low {low:.4g} ns and high {high:.4g} ns at the slowest "
-                             f"CLK transition of the grid), so the pair can be taken off the list")
+        pairs = [key for key in found if _pulse(key)]
+        missing = [found[key] for key in pairs if isinstance(found[key], sequential.NoPulse)]
+        if missing:
+            if reason is None:
+                raise RunError(f"{cell_name} at {corner_name} does not write: {missing[0]}; a corner outside "
+                               f"its write envelope must be listed in the characteriser's configuration")
+            left_out[(corner_name, cell_name)] = f"outside its write envelope ({reason}); {missing[0]}"
+            notes.append(f"{cell_name} is left out of {corner_name}, {left_out[(corner_name, cell_name)]}")
+        elif reason is not None and pairs:
+            widths = {}
+            for key in pairs:
+                widths.update(found[key].pulse)
+            low = max((v for (level, _), v in widths.items() if level == "low"), default=None)
+            high = max((v for (level, _), v in widths.items() if level == "high"), default=None)
+            if low is None or high is None:
+                raise RunError(f"{cell_name} at {corner_name}: the pulse pair gave no pulse widths")
+            left_out[(corner_name, cell_name)] = f"outside its write envelope ({reason})"
+            notes.append(f"{cell_name} is left out of {corner_name} as listed outside its write envelope, "
+                         f"but it writes there (CLK low {low:.4g} ns and high {high:.4g} ns at the slowest "
+                         f"CLK transition of the grid), so the pair can be taken off the list")
+        else:
+            continue
+        for key in pairs:
+            del found[key]
     return left_out
 
 
@@ -231,15 +238,17 @@ def _waits(key):
 def _scheduled(plan, workers, outside, notes=None):
     """Results of the jobs of PLAN by (corner, cell) and key, and the places left out of their corner.
 
-    A flip-flop's pulse pair decides whether it writes at the corner at all, so its other parts are started
-    once that pair has ended, and pulse pairs go first. A pulse pair that finds no pulse gives its NoPulse to
-    ENVELOPE, and every other failure stops the run.
+    A flip-flop's pulse pairs decide whether it writes at the corner at all, so its other parts are started
+    once every pulse pair of it has ended, and pulse pairs go first. A pulse pair that finds no pulse gives its
+    NoPulse to ENVELOPE, and every other failure stops the run.
     """
-    outcomes, left_out, waiting = {}, {}, {}
+    outcomes, left_out, waiting, pairs = {}, {}, {}, {}
     for entry in plan:
         if _waits(entry[2]):
             waiting.setdefault((entry[0], entry[1]), []).append(entry)
-    first = sorted((entry for entry in plan if not _waits(entry[2])), key=lambda entry: not _pulse(entry[2]))
+        elif _pulse(entry[2]):
+            pairs[(entry[0], entry[1])] = pairs.get((entry[0], entry[1]), 0) + 1
+    first = sorted((entry for entry in plan if not _waits(entry[2])), key=_first)
     pool = ThreadPoolExecutor(max_workers=workers)
     running = {}
 
@@ -263,6 +272,9 @@ def _scheduled(plan, workers, outside, notes=None):
                     raise RunError(f"{cell_name} at {corner_name}, {what}: {error}") from error
                 outcomes.setdefault(place, {})[key] = outcome
                 if _pulse(key):
+                    pairs[place] -= 1
+                    if pairs[place]:
+                        continue
                     left_out.update(envelope({place: outcomes[place]}, outside, notes))
                     later = waiting.pop(place, [])
                     if place not in left_out:
@@ -280,6 +292,12 @@ def _scheduled(plan, workers, outside, notes=None):
 
 def _pulse(key):
     return isinstance(key, sequential.FlopJob) and key.kind == "pulse"
+
+
+def _first(entry):
+    """Pulse pairs first, those of the slowest CLK transition first, because they run the longest."""
+    key = entry[2]
+    return (0, -key.index) if _pulse(key) else (1, 0)
 
 
 def write(texts):

@@ -49,9 +49,8 @@ CYCLE_SETTLED_S = 15e-9
 # the pair found at the pulse pair's own steps is confirmed at this largest step, or the step a little under it
 # that simulate.clear_step keeps off ngspice's grid, with a nominal cycle taken at it, because the verdict turns on the step near the edge of writing (one cycle at cold_1p08V_m40C pushed
 # Q out by 9.0 % at 70 ps steps, 11.8 % at 10 ps and 12.0 % at 2 ps); where it does not write there, both
-# levels are stretched alike, from CONFIRM_STRETCH doubled until they write, then halved to CONFIRM_RESOLUTION
+# levels are stretched alike, from CONFIRM_RESOLUTION doubled until they write, then halved to it
 CONFIRM_STEP_S = 2e-12
-CONFIRM_STRETCH = 0.01
 CONFIRM_RESOLUTION = 0.005
 
 # the cell's settling time after each preparing edge, and the gap between edges on one pin
@@ -262,20 +261,31 @@ def pulse_pair(least_low, least_high, writes, start=START_PULSE_S, longest=LONGE
 
 def least_stretch(writes, low, high, longest=LONGEST_PULSE_S):
     """The least common factor, within CONFIRM_RESOLUTION, by which the pair LOW and HIGH writes as judged by
-    WRITES(factor): 1 where the pair writes as it is, else CONFIRM_STRETCH past 1, doubled until it writes,
-    then halved. A factor that would take either pulse past LONGEST is not tried, and the cell then has no
-    pulse."""
-    if writes(1.0):
-        return 1.0
-    below, extra = 1.0, CONFIRM_STRETCH
+    WRITES(factor): CONFIRM_RESOLUTION past 1 first, its excess doubled until the pair writes, then halved, and 1
+    where the first factor writes. A factor that would take either pulse past LONGEST is not tried, and the cell
+    then has no pulse.
+
+    The first try is past 1 because the searched pair lies at the bare edge of writing at the search's own step,
+    and at the confirming step it seldom writes as it is: four probe runs of the fastest CLK transition at
+    typ_1p20V_25C and cold_1p08V_m40C, with 1 fF and with every load of the grid, each needed 1.005, which takes
+    three runs when 1 is tried first and two this way.
+    """
+    def past_longest(factor):
+        return factor * max(low, high) > longest
+
+    below, extra = 1.0, CONFIRM_RESOLUTION
     while True:
         factor = 1 + extra
-        if factor * max(low, high) > longest:
+        if past_longest(factor):
+            if below == 1.0 and writes(1.0):
+                return 1.0
             raise NoPulse(f"the pair of {low / NS:.4g} ns low and {high / NS:.4g} ns high does not write at "
                           f"{CONFIRM_STEP_S / 1e-12:g} ps steps unless stretched past {longest / NS:g} ns")
         if writes(factor):
             break
         below, extra = factor, 2 * extra
+    if below == 1.0:
+        return 1.0 if writes(1.0) else factor
     above = factor
     while above - below > CONFIRM_RESOLUTION:
         middle = (above + below) / 2
@@ -703,7 +713,7 @@ class Bench:
         return self.energy(waves, start, stimulus.stop, self.state(0, 1 - stored, stored))
 
 
-# previous value and D of each instance of the pulse-pair deck, the cases of the write bench
+# previous value and D of each case of the pulse-pair deck, the cases of the write bench
 CYCLE_CASES = ((0, 0), (0, 1), (1, 0), (1, 1))
 
 
@@ -711,13 +721,38 @@ def cycle_tag(previous, data):
     return f"w{previous}{data}"
 
 
-def pair_deck(title, kit, corner, netlist, cell, held, load_pf):
-    """One instance for each case of CYCLE_CASES on one CLK, each starting at HELD[previous], the nets of the
-    cell holding its previous value with CLK high."""
+def pair_cases(count):
+    """(previous, D, load index) of each instance of the pulse-pair deck on COUNT loads: every case of CYCLE_CASES
+    at the least load, and each case whose Q moves at every other load.
+
+    min_pulse_width has no load index, so the pair must write at every load of the grid: at cold_1p08V_m40C a
+    pair found with 1 fF on Q pushed CLK to Q rising out by 7.8 % at 1 fF and by 115 % at 64.8 fF. A case
+    whose D is its stored value has no Q edge to push out, so it is run at the least load alone.
+    """
+    found = [(previous, data, 0) for previous, data in CYCLE_CASES]
+    found += [(previous, data, j) for j in range(1, count) for previous, data in CYCLE_CASES if previous != data]
+    return tuple(found)
+
+
+def pair_tag(case):
+    previous, data, j = case
+    return cycle_tag(previous, data) if j == 0 else f"{cycle_tag(previous, data)}_l{j}"
+
+
+def case_name(case):
+    previous, data, j = case
+    return f"{previous}{data} at load {j}"
+
+
+def pair_deck(title, kit, corner, netlist, cell, held, loads):
+    """One instance for each case of pair_cases on one CLK, with LOADS[j] pF on the Q of a case at load J, each
+    starting at HELD[previous], the nets of the cell holding its previous value with CLK high."""
     clock, data, output = cell.clock, cell.next_state, cell.output
     others = [p for p in cell.inputs if p not in (clock, data)]
     if others:
         raise FlopError(f"{cell.name}: the pulse-pair deck drives CLK and D only, not {' '.join(others)}")
+    if not loads:
+        raise FlopError(f"{cell.name}: the pulse-pair deck has no load")
     vdd = corner.vdd
     lines = [
         f"* {title}",
@@ -728,8 +763,10 @@ def pair_deck(title, kit, corner, netlist, cell, held, load_pf):
         f"{source('VDD', 'p')} {node('VDD', 'p')} 0 dc {vdd:.6g}",
         f"{source(clock, 'p')} {node(clock, 'p')} 0 pwl(0 {vdd:.6g} 1 {vdd:.6g})",
     ]
-    for previous, value in CYCLE_CASES:
-        tag = cycle_tag(previous, value)
+    for case in pair_cases(len(loads)):
+        previous, value, j = case
+        tag = pair_tag(case)
+        load_pf = loads[j]
         nets = {clock: node(clock, "p"), "VDD": node("VDD", "p"), "VSS": "0"}
         lines += ["", f"x{tag} {' '.join(nets.get(p, node(p, tag)) for p in cell.ports)} {cell.name}",
                   f"{source(data, tag)} {node(data, tag)} 0 pwl(0 {previous * vdd:.6g} 1 {previous * vdd:.6g})",
@@ -742,9 +779,9 @@ def pair_deck(title, kit, corner, netlist, cell, held, load_pf):
 
 
 class PairBench:
-    """Cycles of one CLK-low and one CLK-high pulse on the four instances of the pulse-pair deck."""
+    """Cycles of one CLK-low and one CLK-high pulse on the instances of a pair_deck on LOAD_COUNT loads."""
 
-    def __init__(self, job, session):
+    def __init__(self, job, session, load_count=1):
         self.job = job
         self.session = session
         self.cell = job.cell
@@ -752,7 +789,8 @@ class PairBench:
         self.vdd = job.corner.vdd
         self.fast = runner.ramp_time(self.grid, self.grid.slews[0] * NS, "rise")
         self.count = 0
-        self.vectors = [f"v({node(self.cell.output, cycle_tag(*case))})" for case in CYCLE_CASES]
+        self.cases = pair_cases(load_count)
+        self.vectors = [f"v({node(self.cell.output, pair_tag(case))})" for case in self.cases]
         self.reference = job.reference
 
     def shares(self):
@@ -778,7 +816,7 @@ class PairBench:
         wrong = [case for case, delay in found.items() if delay is None]
         if wrong:
             raise NoPulse(f"a cycle of {low / NS:g} ns low and {high / NS:g} ns high leaves case "
-                          f"{''.join(map(str, wrong[0]))} with Q not at D")
+                          f"{case_name(wrong[0])} with Q not at D")
         return found
 
     def judged(self, low, high, clock_ramp, nominal, settle, confirm=False, ends_settled=False):
@@ -791,12 +829,13 @@ class PairBench:
         clock = cycle_wave(fall_cross, low, high, clock_ramp, fall_share, rise_share)
         alters = [f"@{source(self.cell.clock, 'p')}[pwl] = {clock.pwl(self.vdd)}"]
         data_waves = []
-        for previous, data in CYCLE_CASES:
+        for case in self.cases:
+            previous, data, _ = case
             wave = Wave(previous)
             if data != previous:
                 wave.edge(fall_cross - CYCLE_DATA_LEAD_S, self.fast, rise_share if data else fall_share)
             data_waves.append(wave)
-            alters.append(f"@{source(self.cell.next_state, cycle_tag(previous, data))}[pwl] = {wave.pwl(self.vdd)}")
+            alters.append(f"@{source(self.cell.next_state, pair_tag(case))}[pwl] = {wave.pwl(self.vdd)}")
         stop = clock.end + settle
         step = min(CONSTRAINT_STEP_S, max(LEAST_STEP_S, min(low, high) / STEPS_PER_TRANSITION))
         if confirm:
@@ -808,40 +847,41 @@ class PairBench:
         largest = step if self.reference or confirm else LARGEST_STEP["pulse"] * step
         limits, stops = {}, []
         if ends_settled and not self.reference:
-            stops += settled_conditions(self.vectors, CYCLE_CASES, self.vdd, rise_cross, stop, largest)
+            stops += settled_conditions(self.vectors, self.cases, self.vdd, rise_cross, stop, largest)
         if nominal is not None:
-            for (previous, data), vector in zip(CYCLE_CASES, self.vectors):
+            for case, vector in zip(self.cases, self.vectors):
+                previous, data, _ = case
                 if data != previous:
-                    limits[(previous, data)] = rise_cross + pushed_out(nominal[(previous, data)])
+                    limits[case] = rise_cross + pushed_out(nominal[case])
                     if not self.reference:
-                        stops += late_conditions(vector, data, self.threshold(data), limits[(previous, data)],
-                                                 stop, largest)
+                        stops += late_conditions(vector, data, self.threshold(data), limits[case], stop, largest)
         self.count += 1
         waves = self.session.transient(alters, step, stop, self.vectors, largest, stops)
         start = fall_cross - fall_share * clock_ramp
         found = {}
-        for (previous, data), vector in zip(CYCLE_CASES, self.vectors):
+        for case, vector in zip(self.cases, self.vectors):
+            previous, data, _ = case
             q = waves[vector]
             before = float(np.interp(start, waves["time"], q))
             if abs(before - previous * self.vdd) > HELD_SHARE * self.vdd:
-                raise FlopError(f"case {previous}{data} left Q at {before:.3g} V before the cycle, "
+                raise FlopError(f"case {case_name(case)} left Q at {before:.3g} V before the cycle, "
                                 f"not at {previous * self.vdd:.3g} V")
             if abs(float(q[-1]) - data * self.vdd) > HELD_SHARE * self.vdd:
-                found[(previous, data)] = None
+                found[case] = None
                 continue
             if data == previous:
-                found[(previous, data)] = 0.0
+                found[case] = 0.0
                 continue
             direction = "rise" if data else "fall"
             threshold = self.threshold(data)
             try:
                 delay = measure.crossing(waves["time"], q, threshold, direction, after=start) - rise_cross
             except measure.MeasureError:
-                raise FlopError(f"case {previous}{data} ends at D but its Q never passed the threshold") from None
-            if nominal is not None and (delay > pushed_out(nominal[(previous, data)])
-                                        or behind(waves["time"], q, data, threshold, limits[(previous, data)])):
+                raise FlopError(f"case {case_name(case)} ends at D but its Q never passed the threshold") from None
+            if nominal is not None and (delay > pushed_out(nominal[case])
+                                        or behind(waves["time"], q, data, threshold, limits[case])):
                 delay = None
-            found[(previous, data)] = delay
+            found[case] = delay
         return found
 
     def threshold(self, captured):
@@ -873,30 +913,22 @@ class PairBench:
         return least_stretch(lambda factor: not self.wrong(factor * low, factor * high, clock_ramp, nominal,
                                                            confirm=True), low, high)
 
-    def widths(self):
-        """The pulse pair at each CLK transition of the constraint grid, by (level, index), in ns."""
-        slews = self.grid.constraint_slews
-        found, latest, ramp_before = {}, None, None
-        for j, slew in enumerate(slews):
-            ramp = runner.ramp_time(self.grid, slew * NS, "rise")
-            if latest is None:
-                searched = {level: (ramp + PULSE_SPAN_S, PULSE_SPAN_S) for level in ("low", "high")}
-            else:
-                span = PULSE_SPAN_S / 2 + 0.3 * abs(ramp - ramp_before)
-                searched = {level: (latest[level], span) for level in ("low", "high")}
-            try:
-                # CLK to Q of a cycle of the longest pulses, which the pair may push out by PUSH_OUT
-                nominal = self.delays(LONGEST_PULSE_S, LONGEST_PULSE_S, ramp)
-                low, high = pulse_pair(lambda high: self.least("low", high, ramp, *searched["low"], nominal),
-                                       lambda low: self.least("high", low, ramp, *searched["high"], nominal),
-                                       lambda low, high: not self.wrong(low, high, ramp, nominal),
-                                       start=START_PULSE_S + ramp)
-                latest, ramp_before = {"low": low, "high": high}, ramp
-                factor = self.confirmed(low, high, ramp)
-            except FlopError as error:
-                raise type(error)(f"CLK pulse pair at {slew} ns: {error}") from None
-            found[("low", j)], found[("high", j)] = factor * low / NS, factor * high / NS
-        return rising_tables(found, len(slews))
+    def widths(self, j):
+        """The pulse pair at CLK transition J of the constraint grid, by (level, J), in ns."""
+        slew = self.grid.constraint_slews[j]
+        ramp = runner.ramp_time(self.grid, slew * NS, "rise")
+        searched = (ramp + PULSE_SPAN_S, PULSE_SPAN_S)
+        try:
+            # CLK to Q of a cycle of the longest pulses, which the pair may push out by PUSH_OUT
+            nominal = self.delays(LONGEST_PULSE_S, LONGEST_PULSE_S, ramp)
+            low, high = pulse_pair(lambda high: self.least("low", high, ramp, *searched, nominal),
+                                   lambda low: self.least("high", low, ramp, *searched, nominal),
+                                   lambda low, high: not self.wrong(low, high, ramp, nominal),
+                                   start=START_PULSE_S + ramp)
+            factor = self.confirmed(low, high, ramp)
+        except FlopError as error:
+            raise type(error)(f"CLK pulse pair at {slew} ns: {error}") from None
+        return {("low", j): factor * low / NS, ("high", j): factor * high / NS}
 
 
 def rising_tables(widths, count):
@@ -935,8 +967,9 @@ def late_conditions(vector, captured, threshold, at, stop, largest):
     return (f"time > {at:.9g} when time < {until:.9g} when {vector} {'<' if captured else '>'} {threshold:.6g}",)
 
 
-def pulse_job(job, title):
-    """The CLK pulse pair of a flip-flop at one corner, in a session of its own."""
+def pulse_job(job, title, j):
+    """The CLK pulse pair of a flip-flop at one corner and CLK transition J of the constraint grid, in a session of
+    its own, on a pair_deck with every load of the grid."""
     cell = job.cell
     with Session(job.folder.parent / f"{job.folder.name}_held", flop_deck(title, job.kit, job.corner, job.netlist,
                                                                          cell), job.kit) as session:
@@ -948,10 +981,11 @@ def pulse_job(job, title):
         except FlopError as error:
             raise NoPulse(f"no held state to start the cycles from: {error}") from None
         count = bench.count
-    deck = pair_deck(title, job.kit, job.corner, job.netlist, cell, held, job.kit.grid.loads[0])
+    loads = job.kit.grid.loads
+    deck = pair_deck(title, job.kit, job.corner, job.netlist, cell, held, loads)
     with Session(job.folder, deck, job.kit) as session:
-        pair = PairBench(job, session)
-        result = FlopResult(pulse=pair.widths())
+        pair = PairBench(job, session, len(loads))
+        result = FlopResult(pulse=pair.widths(j))
         result.simulations = count + pair.count
     return result
 
@@ -965,7 +999,7 @@ def settled_conditions(vectors, cases, vdd, at, stop, largest):
     if at >= until:
         return ()
     clauses = [f"time > {at:.9g}", f"time < {until:.9g}"]
-    for vector, (_, data) in zip(vectors, cases):
+    for vector, (_, data, *_) in zip(vectors, cases):
         clauses.append(f"{vector} > {(1 - HELD_SHARE) * vdd:.6g}" if data else f"{vector} < {HELD_SHARE * vdd:.6g}")
     return (" when ".join(clauses),)
 
@@ -1069,6 +1103,11 @@ def merged(results):
         whole.capacitance += result.capacitance
         whole.notes += result.notes
         whole.simulations += result.simulations
+    if whole.pulse:
+        count = len(whole.pulse) // 2
+        if set(whole.pulse) != {(level, j) for level in ("low", "high") for j in range(count)}:
+            raise FlopError(f"the pulse pairs give {sorted(whole.pulse)}, not both levels at every CLK transition")
+        whole.pulse = rising_tables(whole.pulse, count)
     return whole
 
 
@@ -1077,16 +1116,18 @@ class FlopJob:
     name: str
     kind: str
     edge: str = None
+    # the CLK transition of a pulse pair, as an index of the constraint grid
+    index: int = None
 
     def label(self):
         return self.name
 
 
-def jobs():
-    """The parallel parts of one flip-flop at one corner."""
+def jobs(count):
+    """The parallel parts of one flip-flop at one corner whose constraint grid has COUNT CLK transitions."""
     found = [FlopJob(f"delay_{edge}", "delay", edge) for edge in ("rise", "fall")]
     found += [FlopJob(f"{kind}_{edge}", kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")]
-    found.append(FlopJob("pulse_pair", "pulse"))
+    found += [FlopJob(f"pulse_pair_{j}", "pulse", index=j) for j in range(count)]
     found.append(FlopJob("static", "static"))
     return found
 
@@ -1098,7 +1139,7 @@ def flop_job(job, part):
         raise FlopError(f"{cell.name}: next_state {cell.next_state!r} is not a single input")
     title = f"{cell.name} {part.name} at {job.corner.name}"
     if part.kind == "pulse":
-        return pulse_job(job, title)
+        return pulse_job(job, title, part.index)
     result = FlopResult()
     start, held, count = start_state(part), None, 0
     if start is not None:

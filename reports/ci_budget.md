@@ -312,3 +312,18 @@ Both runs exited 0, and both configurations ended in SIGNOFF OPEN. In the eight-
 Accuracy: `python -m uguisu.views.libdiff tests/cases/reference_lib/FILE build/lib/FILE` of a characterisation with these numerics (17:03 to 17:18 UTC, whose files are the committed ones) found every figure of the four files within its tolerance. The largest differences, as a share of their allowance, were 0.392 at typ_1p20V_25C (D's rise energy with CLK high), 0.357 at slow_1p08V_125C (setup of D falling at 18.6 ps, 1.7375 ns built against 1.75 ns in the set), 0.331 at cold_1p08V_m40C (D's rise energy with CLK high) and 0.466 at fast_1p32V_m40C (setup of D rising, 0.4962 ns built against 0.5009 ns in the set). The reference set was made again for this change (17:10 to 17:40 UTC, 4 workers, 6140.7 CPU-s).
 
 Budget: both runs are within the 60 minutes of `.ci/run`, the two-core one with 19 minutes to spare, but characterisation alone is 53.6 CPU-minutes for three cells against the 30 that uguisu: architecture (section 5) allows the library of ten. The projection of the ten cells above scales each flip-flop row by the ACFF's own factor of 3.16, which holds only where a row's cost divides as the ACFF's does: about 31,100 CPU-s (518 CPU-minutes) against the 105 of section 11, which two cores could not run within 60 minutes. The finer steps are what press on the budget: each corner's confirmation alone is about 250 ngspice CPU-s for the ACFF.
+
+## Pulse pair judged at every load of the grid
+
+The pulse pair's deck now holds 16 copies of the cell instead of 4 (every case at 1 fF, and the two cases whose Q moves at each of the six larger loads of the grid), and each CLK transition's pair is a job of its own, the slowest transition's first (doc/characterisation.rst, Method). Two characterisations were run with `python -m uguisu.characterise --out build/lib` on the shared 8-core machine, 8 workers each, and gave the same four files value for value:
+
+| run | wall time | CPU time | beside it |
+|---|---|---|---|
+| 2026-12-24, 21:36 to 22:15 UTC, with the confirming stretch tried from 1 | 2336.3 s | 12719.6 s | the reference run with 4 workers until 22:09 UTC |
+| 2026-12-24, 22:20 to 23:44 UTC, with the confirming stretch tried from 1.005 (the committed files) | 5019.6 s | 15497.2 s | the reference run with 8 workers throughout, `make kit-reference` with 4 workers until 22:58 UTC and scratch chain runs on two cores until 23:01 UTC |
+
+uguisu_acff_1 took 2745.8, 2833.9, 3950.5 and 3009.6 ngspice CPU-s at typ_1p20V_25C, slow_1p08V_125C, cold_1p08V_m40C and fast_1p32V_m40C in the first run, and 3443.6, 3569.8, 4778.3 and 3519.7 CPU-s in the second. Both ran with the machine loaded past its cores (a load average of 16 to 22), so their CPU times are larger than the same work takes alone, and neither is a record of the cost. Against the 957.7 CPU-s of the ACFF at four corners with a pair judged at 1 fF and 7 x steps, and the 3028.2 CPU-s at 1 fF with the confirmation at 2 ps (above), the first run is 4.1 times the second figure. In single-transition probe runs at the fastest CLK transition (2026-12-24, 21:09 to 21:29 UTC, one core each, beside other work), the search took 452 s and the confirmation 430 s at cold_1p08V_m40C with every load, against 102 s and 90 s with 1 fF, and 257 s and 328 s against 49 s and 83 s at typ_1p20V_25C.
+
+Accuracy: `python -m uguisu.views.libdiff tests/cases/reference_lib/FILE build/lib/FILE` of the committed files found every figure of the four files within its tolerance. The largest differences, as a share of their allowance, were 0.392 at typ_1p20V_25C (D's rise energy with CLK high), 0.357 at slow_1p08V_125C (setup of D falling at 18.6 ps), 0.772 at cold_1p08V_m40C (the CLK-low pulse at 18.6 ps, 4.861 ns built against 4.937 ns in the set) and 0.466 at fast_1p32V_m40C (setup of D rising). The reference set was made again for this change (2026-12-24, 22:20 UTC, to 2026-12-25, 00:21 UTC, 8 workers, 28814.7 CPU-s, beside the second run above).
+
+The whole CI record of this change is given in the README with its run. At this cost the characterisation of the ACFF alone is about 210 CPU-minutes, so the ten cells of the plan cannot be characterised within the 105 CPU-minutes of uguisu: architecture (section 11), and two cores cannot run `.ci/run` within 60 minutes.

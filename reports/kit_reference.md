@@ -2,9 +2,9 @@
 
 The kit's sg13g2_dfrbp_1 was characterised at typ_1p20V_25C by the project's characteriser on the kit's own schematic netlist (libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice, 34 transistors and no wiring capacitance). The cell is instantiated, with RESET_B tied to VDD, inside the wrapper kit_dfrbp_1_wrapper of build/kit_reference/kit_dfrbp_1_wrapper.spice, which includes the kit's file, so no kit cell is copied. The run wrote build/kit_reference/kit_reference_typ_1p20V_25C.lib, and the kit's figures are read from sg13g2_stdcell_typ_1p20V_25C.lib. Its command was
 
-    python -m uguisu.studies.kit_reference --workers 2 --report reports/kit_reference.md
+    python -m uguisu.studies.kit_reference --workers 4 --report reports/kit_reference.md
 
-It started at 2026-12-24 17:20:14 UTC and ended at 17:26:03 UTC, and took 348.6 s of wall time and 420.8 CPU-seconds (415.9 s of them in ngspice) with 2 workers on 8 CPUs. Every point of every table was characterised, because a point that fails stops the run.
+It started at 2026-12-24 22:21:25 UTC and ended at 22:57:50 UTC, and took 2184.6 s of wall time and 2364.5 CPU-seconds (2356.4 s of them in ngspice) with 4 workers on 8 CPUs. Every point of every table was characterised, because a point that fails stops the run.
 
 ## Figures
 
