@@ -48,7 +48,7 @@ On a fresh machine:
 | uguisu_acff_1 area | 128.822 um2 (34.08 x 3.78 um, 2.45 times sg13g2_dfrbp_1) | `make`, LEF of 2026-12-23, 12:48 UTC |
 | uguisu_acff_1, CLK to Q rising and falling | 0.447 ns and 0.732 ns at 0.0966 ns CLK transition and 23.4 fF | lib/uguisu_typ_1p20V_25C.lib, `python -m uguisu.characterise --out build/lib` of 2026-12-24, 01:31 to 01:35 UTC |
 | uguisu_acff_1, shortest CLK-high and CLK-low pulses in Liberty, safe as a pair with CLK to Q pushed out by at most 10 % at every load of the grid, at 2 ps steps, and Q judged 15 ns after the cycle | 0.289 ns and 1.169 ns (typ), 0.493 ns and 1.786 ns (slow), 2.040 ns and 4.861 ns (cold), 0.197 ns and 0.789 ns (fast) | lib/, `python -m uguisu.characterise --out build/lib` of 2026-12-24, 22:20 to 23:44 UTC |
-| uguisu_acff_1, write failures at those pulses | 0 of 4 cases at all four Liberty corners and at the eight points of signoff/uguisu_skew.toml, with CLK through 100 ohm, steps of at most 2 ps and Q judged 3 ns and 15 ns after the cycle | write bench in both `signoff run` steps of `.ci/run` on a clean clone of d60dd75, 2026-12-24, 18:12 to 18:32 UTC |
+| uguisu_acff_1, write failures at those pulses | 0 of 4 cases at all four Liberty corners and at the eight points of signoff/uguisu_skew.toml, with CLK through 100 ohm, steps of at most 2 ps and Q judged 3 ns and 15 ns after the cycle | write bench in both `signoff run` steps of `.ci/run` on a clean clone of cfffcee, 2026-12-25, 00:37 to 01:19 UTC |
 | uguisu_acff_1, CLK max_transition | 0.5 ns; no CLK fall up to 5 ns races on the extracted netlist at any of the ten points, and on the schematic the least racing fall is 5.0 ns (ff, 1.32 V, 125 C) | reports/acff_sizing_extracted.md and reports/acff_sizing.md |
 | uguisu_acff_1, least CLK-low and CLK-high pulses that write every case | 0.43 ns and 0.13 ns (ff, -40 C) to 3.50 ns and 1.50 ns (ss, -40 C), on the extracted netlist, at the bare edge of writing, with the write bench of that date (steps of up to 50 ps, Q judged 3 ns after the cycle) | reports/acff_sizing_extracted.md, `python -m uguisu.studies.acff_sizing` of 2026-12-23, 12:55 UTC |
 | uguisu_acff_1, least hold margin | 274 mV (fs, 1.08 V, 125 C) | hold_margin bench in `signoff run signoff/uguisu_skew.toml` of 2026-12-23, 13:18 UTC |
@@ -57,6 +57,6 @@ On a fresh machine:
 | uguisu_dice_acff_1, single-node strikes on the schematic | no upset in 2,816 strikes (8 nodes, both states, D either way, 1 to 200 fC, 11 conditions); longest recovery 17.0 ns | reports/seu_dice_schematic.md, `python -m uguisu.studies.seu_dice --schematic --workers 2`, finished 2026-12-23, 19:21 UTC |
 | uguisu_dice_acff_1, write envelope on the schematic | writes at 8 of the 10 points; ss and fs at 1.08 V, -40 C need 1.16 V | reports/dice_envelope_schematic.md, `python -m uguisu.studies.dice_envelope`, finished 2026-12-23, 19:25 UTC |
 | uguisu_dice_acff_1, CLK to Q rising and falling on the schematic | 0.306 ns and 0.527 ns at tt, 1.2 V, 25 C, fastest input ramp, 5 fF | the same run |
-| `.ci/run` on a clean clone | 19 min 55 s wall and 71.8 CPU-minutes on eight cores, 40 min 39 s and 74.9 CPU-minutes on two (`taskset -c 0,1`), both configurations SIGNOFF OPEN | runs of d60dd75 of 2026-12-24, 18:12 to 18:32 and 18:43 to 19:24 UTC, reports/ci_budget.md |
+| `.ci/run` on a clean clone | 41 min 33 s wall and 249.8 CPU-minutes on eight cores (characterisation 1973.9 s wall and 13670.7 CPU-s), both configurations SIGNOFF OPEN; not run on two cores since the pulse pair is judged at every load | run of cfffcee of 2026-12-25, 00:37 to 01:19 UTC, reports/ci_budget.md |
 
 Every drawn check (drc, abutment, lvs, pex, lef, original) and rebuilt pass for all three cells in `signoff run signoff/uguisu.toml`, and so do the model checks (logic, liberty, arcs) at all four corners. The routed check passes: shuttle_core with both ACFF chains and the divider is clean in the kit's DRC and matches in LVS (`signoff run signoff/uguisu.toml` of 2026-12-23, 13:16 UTC, on the block routed by `make block` at 12:52 UTC).

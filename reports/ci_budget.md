@@ -326,4 +326,17 @@ uguisu_acff_1 took 2745.8, 2833.9, 3950.5 and 3009.6 ngspice CPU-s at typ_1p20V_
 
 Accuracy: `python -m uguisu.views.libdiff tests/cases/reference_lib/FILE build/lib/FILE` of the committed files found every figure of the four files within its tolerance. The largest differences, as a share of their allowance, were 0.392 at typ_1p20V_25C (D's rise energy with CLK high), 0.357 at slow_1p08V_125C (setup of D falling at 18.6 ps), 0.772 at cold_1p08V_m40C (the CLK-low pulse at 18.6 ps, 4.861 ns built against 4.937 ns in the set) and 0.466 at fast_1p32V_m40C (setup of D rising). The reference set was made again for this change (2026-12-24, 22:20 UTC, to 2026-12-25, 00:21 UTC, 8 workers, 28814.7 CPU-s, beside the second run above).
 
-The whole CI record of this change is given in the README with its run. At this cost the characterisation of the ACFF alone is about 210 CPU-minutes, so the ten cells of the plan cannot be characterised within the 105 CPU-minutes of uguisu: architecture (section 11), and two cores cannot run `.ci/run` within 60 minutes.
+The whole CI run of commit cfffcee, `bash .ci/run` on a fresh clone with CI=true and an empty HOME, under `/usr/bin/time -v`, on all eight cores of the machine with nothing else running, 2026-12-25 from 00:37 to 01:19 UTC:
+
+| step | wall time |
+|---|---|
+| apt packages | 0 s |
+| python environment | 28 s |
+| build (`make`) | 2078 s |
+| of which characterisation | 1973.9 s wall, 13670.7 CPU-s, 8 workers (uguisu_acff_1 3080.1, 3115.9, 4232.3 and 3052.5 ngspice CPU-s at typ_1p20V_25C, slow_1p08V_125C, cold_1p08V_m40C and fast_1p32V_m40C) |
+| tests and signoff (`make check`) | 387 s (850 pytest cases in 258.2 s) |
+| total | 41 min 33 s wall, 14988.8 CPU-s (249.8 CPU-minutes) |
+
+It exited 0, and both configurations ended in SIGNOFF OPEN. The pulse-pair jobs ran from 00:38 to 01:10 UTC: the eight of the two slowest CLK transitions took 11 to 18 minutes each, and the longest of the rest, cold_1p08V_m40C at 18.6 ps, took 15 minutes from 00:55 UTC and ended last.
+
+At this cost the characterisation of the ACFF alone is about 225 CPU-minutes (the CI run), so the ten cells of the plan cannot be characterised within the 105 CPU-minutes of uguisu: architecture (section 11), and two cores cannot run `.ci/run` within 60 minutes.
