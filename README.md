@@ -4,7 +4,7 @@ uguisu is a radiation-hardened flip-flop library and shuttle test-structure set 
 
 ## State
 
-Three cells are built: uguisu_half_c_1, uguisu_clocked_half_c_1 and the unhardened flip-flop uguisu_acff_1. Each has a hand-written schematic, a layout generated from the kit's SG13_dev PCells on CoreSite, LEF written from the GDS, Liberty characterised on the netlists of `signoff extract` (CLK to Q, setup, hold and pulse widths for the flip-flop), and Verilog written from the Liberty. Liberty is written at the kit's three corners and at the cold slow corner cold_1p08V_m40C (ss, 1.08 V, -40 C), which the kit lacks and the ACFF family needs. The ACFF is sized on the front that writes at that corner, with a CLK-low pulse of about 4 ns there. A flip-flop's two min_pulse_width tables are a pair: one CLK cycle made of both writes every case of the write bench, confirmed at steps of at most 2 ps with 1 fF on Q. At cold_1p08V_m40C a larger load on Q pushes the ACFF's CLK to Q out far past 10 % in that cycle (58 % at 8.9 fF), so a block timed at the cold corner's least pulses is not safe yet (doc/characterisation.rst). Each kind of characterisation run takes its own largest time step and a failed run ends at its limit, and tests/cases/reference_lib, made with every run at its print step, guards those numerics (`make reference-lib`). The kit's sg13g2_dfrbp_1 is characterised by the same code (`make kit-reference`), so that the ACFF is compared with it like for like. The ACFF is judged by the write, hold-margin and falling-edge benches in signoff/uguisu.toml and signoff/uguisu_skew.toml. shuttle_core holds both ring oscillators, ACFF and sg13g2_dfrbp_1 shift chains and a synchronous ACFF divider, placed and routed by OpenROAD-flow-scripts. The DICE ACFF (uguisu_dice_acff_1, Q and Q_N) has its schematic, a sizing chosen by schematic-level strikes and writes, its write envelope and its single-node strike bench seu_dice, and the characteriser writes Liberty with Q_N for it. Its double-height generator places every device on uguisu_DoubleSite with split NWells, but neither row routes yet, so it is not in the signoff configurations, lib/ or verilog/. The DICE FF, synchronisers, reset cells, the pair and ACFF strike studies and the die are not built yet. signoff/pending lists every unmet item with its reason, among them the ACFF's area.
+Three cells are built: uguisu_half_c_1, uguisu_clocked_half_c_1 and the unhardened flip-flop uguisu_acff_1. Each has a hand-written schematic, a layout generated from the kit's SG13_dev PCells on CoreSite, LEF written from the GDS, Liberty characterised on the netlists of `signoff extract` (CLK to Q, setup, hold and pulse widths for the flip-flop), and Verilog written from the Liberty. Liberty is written at the kit's three corners and at the cold slow corner cold_1p08V_m40C (ss, 1.08 V, -40 C), which the kit lacks and the ACFF family needs. The ACFF is sized on the front that writes at that corner, with a CLK-low pulse of about 4 ns there. A flip-flop's two min_pulse_width tables are a pair: one CLK cycle made of both writes every case of the write bench, confirmed at steps of at most 2 ps with every load of the grid on Q. Each kind of characterisation run takes its own largest time step and a failed run ends at its limit, and tests/cases/reference_lib, made with every run at its print step, guards those numerics (`make reference-lib`). The kit's sg13g2_dfrbp_1 is characterised by the same code (`make kit-reference`), so that the ACFF is compared with it like for like. The ACFF is judged by the write, hold-margin and falling-edge benches in signoff/uguisu.toml and signoff/uguisu_skew.toml. shuttle_core holds both ring oscillators, ACFF and sg13g2_dfrbp_1 shift chains and a synchronous ACFF divider, placed and routed by OpenROAD-flow-scripts. The DICE ACFF (uguisu_dice_acff_1, Q and Q_N) has its schematic, a sizing chosen by schematic-level strikes and writes, its write envelope and its single-node strike bench seu_dice, and the characteriser writes Liberty with Q_N for it. Its double-height generator places every device on uguisu_DoubleSite with split NWells, but neither row routes yet, so it is not in the signoff configurations, lib/ or verilog/. The DICE FF, synchronisers, reset cells, the pair and ACFF strike studies and the die are not built yet. signoff/pending lists every unmet item with its reason, among them the ACFF's area.
 
 ## Commands
 
